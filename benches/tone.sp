@@ -1,0 +1,35 @@
+Notalo tone bench: 2.44 GHz at -40 dBm through both ranges
+.include cells/notalo_core.spice
+.include cells/notalo.spice
+.include benches/harness.sp
+
+.param gmode=1 gmode_after=0 t_gmode=20n trim=4 ramp=0 t_ramp=1n port2_ac=0
+.param tone=2.44e9 emf=6.3246e-3
+
+* -40 dBm available from 50 ohm is 6.32 mV of EMF
+vport1 PORT1 0 dc 0 sin(0 {emf} {tone})
+
+.tran 2p 40n
+.control
+set num_threads=1
+save v(rfout)
+run
+linearize v(rfout)
+
+* single-bin DFT over 24 whole periods in each range
+let period = 1/2.44e9
+let window = 24*period
+let emf = 6.3246e-3
+let phase = 2*pi*2.44e9*time
+let high = (time ge 10n) * (time lt (10n + window))
+let low = (time ge 30n) * (time lt (30n + window))
+let high_re = mean(v(rfout)*cos(phase)*high)/mean(high)
+let high_im = mean(v(rfout)*sin(phase)*high)/mean(high)
+let low_re = mean(v(rfout)*cos(phase)*low)/mean(low)
+let low_im = mean(v(rfout)*sin(phase)*low)/mean(low)
+let gain_hg = 20*log10(4*sqrt(high_re^2 + high_im^2)/emf)
+let gain_lg = 20*log10(4*sqrt(low_re^2 + low_im^2)/emf)
+echo "gain_hg_db = $&gain_hg"
+echo "gain_lg_db = $&gain_lg"
+.endc
+.end

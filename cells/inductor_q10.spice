@@ -1,0 +1,5 @@
+* Lumped on-chip inductor, series loss for Q = 10 at 2.44 GHz
+.subckt inductor_q10 A B l=1n
+L1 A mid {l}
+R1 mid B {2*3.14159265*2.44e9*l/10}
+.ends inductor_q10

@@ -1,0 +1,1 @@
+"""Notalo measurement, extraction and trim code."""

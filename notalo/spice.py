@@ -1,0 +1,213 @@
+"""Run ngspice in batch mode and read what it writes, strictly.
+
+Nothing here guesses: a log that mentions an error, a raw file that does not
+add up, or a figure that does not parse raises SpiceError.
+"""
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SpiceError(RuntimeError):
+    """ngspice failed, or its output cannot be trusted."""
+
+
+# Lines of an ngspice 45 log that mean the results cannot be used.
+# Collected from real logs: syntax errors, missing models and includes,
+# failed operating points, .meas/meas failures, bad vectors in print/write.
+LOG_ERRORS = re.compile(
+    r"\berror\b|\baborted\b|timestep too small|singular matrix|\bno such\b"
+    r"|could not find|can't find|cannot find|\bundefined\b|\bunknown\b"
+    r"|not a valid|is not available|interrupted|no simulations run"
+    r"|cannot compute|can't evaluate|\bfailed\b",
+    re.IGNORECASE,
+)
+# Convergence aids that may fail on the way to an operating point that is
+# then found; if none succeeds, ngspice also prints an Error line.
+LOG_BENIGN = re.compile(r"stepping failed", re.IGNORECASE)
+
+
+def log_problem(text):
+    """First line of an ngspice log that reports an error, or None."""
+    for line in text.splitlines():
+        if line.startswith("Circuit:"):  # the deck's own title
+            continue
+        if LOG_ERRORS.search(line) and not LOG_BENIGN.search(line):
+            return line.strip()
+    return None
+
+
+def _tail(text, lines=15):
+    return "\n".join(text.strip().splitlines()[-lines:])
+
+
+def run(deck, folder, name="run"):
+    """Write deck to folder/name.sp, run ngspice on it, return the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    log = folder / f"{name}.log"
+    log.unlink(missing_ok=True)  # a stale log must never pass for this run
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
+                              cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as exc:
+        raise SpiceError("ngspice is not installed or not on PATH") from exc
+    text = log.read_text(errors="replace") if log.exists() else ""
+    problem = log_problem(text) or log_problem(done.stderr)
+    if done.returncode != 0:
+        problem = f"ngspice exited with {done.returncode}" + (f": {problem}" if problem else "")
+    elif not text:
+        problem = "ngspice wrote no log"
+    if problem:
+        raise SpiceError(f"{folder / name}.sp: {problem}\n--- last lines ---\n"
+                         + _tail(text + "\n" + done.stderr))
+    return text
+
+
+# ---------------------------------------------------------------- raw files
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+HEADER_KEYS = {"Title", "Date", "Command", "Plotname", "Flags", "No. Variables",
+               "No. Points", "Option", "Dimensions"}
+
+
+def _number(token, where):
+    if token.lower().lstrip("+-") in ("nan", "inf", "infinity"):
+        raise SpiceError(f"{where}: non-finite value {token!r}")
+    if not NUMBER.fullmatch(token):
+        raise SpiceError(f"{where}: cannot parse number {token!r}")
+    value = float(token)
+    if not math.isfinite(value):  # e.g. 1e999
+        raise SpiceError(f"{where}: non-finite value {token!r}")
+    return value
+
+
+def _value(token, is_complex, where):
+    parts = token.split(",")
+    if len(parts) != (2 if is_complex else 1):
+        raise SpiceError(f"{where}: expected a {'complex' if is_complex else 'real'} value, got {token!r}")
+    if is_complex:
+        return complex(_number(parts[0], where), _number(parts[1], where))
+    return _number(parts[0], where)
+
+
+def _plot(lines, where):
+    """Parse one plot (header then values) from a list of lines."""
+    head, i = {}, 0
+    while i < len(lines) and lines[i] != "Variables:":
+        key, sep, val = lines[i].partition(":")
+        if not sep or key not in HEADER_KEYS or key in head:
+            raise SpiceError(f"{where}: unexpected header line {lines[i]!r}")
+        head[key] = val.strip()
+        i += 1
+    for key in ("Plotname", "Flags", "No. Variables", "No. Points"):
+        if key not in head:
+            raise SpiceError(f"{where}: header line {key!r} missing")
+    flags = set(head["Flags"].split())
+    if len(flags & {"real", "complex"}) != 1 or flags - {"real", "complex", "padded", "unpadded"}:
+        raise SpiceError(f"{where}: unknown flags {head['Flags']!r}")
+    is_complex = "complex" in flags
+    try:
+        nvar, npts = int(head["No. Variables"]), int(head["No. Points"])
+    except ValueError:
+        raise SpiceError(f"{where}: bad variable or point count") from None
+    if nvar < 1 or npts < 1:
+        raise SpiceError(f"{where}: empty plot ({nvar} variables, {npts} points)")
+
+    names = []
+    for k, line in enumerate(lines[i + 1:i + 1 + nvar]):
+        cols = line.split()
+        if len(cols) < 3 or cols[0] != str(k):
+            raise SpiceError(f"{where}: bad variable line {line!r}")
+        names.append(cols[1].lower())
+    i += 1 + nvar
+    if len(names) != nvar or i >= len(lines) or lines[i] != "Values:":
+        raise SpiceError(f"{where}: variable list does not match 'No. Variables: {nvar}'")
+
+    rows = [line for line in lines[i + 1:] if line.strip()]
+    if len(rows) != nvar * npts:
+        raise SpiceError(f"{where}: {len(rows)} value lines, expected {nvar} x {npts} points")
+    data = np.empty((npts, nvar), dtype=complex if is_complex else float)
+    for p in range(npts):
+        for v in range(nvar):
+            cols = rows[p * nvar + v].split()
+            if v == 0:  # first line of a point: index, value
+                if len(cols) != 2 or cols[0] != str(p):
+                    raise SpiceError(f"{where}: point {p} starts with {rows[p * nvar].strip()!r}")
+                cols = cols[1:]
+            if len(cols) != 1:
+                raise SpiceError(f"{where}: point {p}: bad value line {rows[p * nvar + v]!r}")
+            data[p, v] = _value(cols[0], is_complex, f"{where}, point {p}, {names[v]}")
+    vectors = {}
+    for k, name in enumerate(names):  # an op plot repeats its scale vector
+        if name in vectors and not np.array_equal(vectors[name], data[:, k]):
+            raise SpiceError(f"{where}: vector {name} given twice with different values")
+        vectors[name] = data[:, k].copy()
+    return head["Plotname"], vectors
+
+
+def read_raw(path, plot=None):
+    """Vectors of one plot of an ngspice ASCII rawfile, as {name: array}.
+
+    A file holding several plots needs plot= (an index, or the Plotname).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no such raw file")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise SpiceError(f"{path}: empty raw file")
+    if not text.endswith("\n"):
+        raise SpiceError(f"{path}: truncated, the last line is cut off")
+    lines = text.splitlines()
+    if any(line.startswith("Binary:") for line in lines):
+        raise SpiceError(f"{path}: binary raw file, write with 'set filetype=ascii'")
+    starts = [k for k, line in enumerate(lines) if line.startswith("Title:")]
+    if not starts or starts[0] != 0:
+        raise SpiceError(f"{path}: does not start with a 'Title:' header line")
+    chunks = [lines[a:b] for a, b in zip(starts, starts[1:] + [len(lines)])]
+    plots = [_plot(chunk, f"{path} plot {k}") for k, chunk in enumerate(chunks)]
+    if plot is None:
+        if len(plots) != 1:
+            raise SpiceError(f"{path}: holds {len(plots)} plots "
+                             f"({[name for name, _ in plots]}); say which with plot=")
+        return plots[0][1]
+    if isinstance(plot, str):
+        found = [vectors for name, vectors in plots if name == plot]
+        if len(found) != 1:
+            raise SpiceError(f"{path}: {len(found)} plots named {plot!r}")
+        return found[0]
+    if not -len(plots) <= plot < len(plots):
+        raise SpiceError(f"{path}: no plot {plot}, file holds {len(plots)}")
+    return plots[plot][1]
+
+
+# ------------------------------------------------------------------ figures
+
+FIGURE = re.compile(r"\s*([A-Za-z_][^\s=]*)\s*=\s*(.*?)\s*")
+RESOURCE = re.compile(r"Stack = \d+ bytes\.")  # from the usage report at the end of a log
+# .meas results carry annotations after the value: "vmax = 1.2e+00 at= 2.4e+09"
+MEAS_TAIL = re.compile(r"(\s+[a-z]+=\s*" + NUMBER.pattern + ")*")
+
+
+def read_figures(text):
+    """{name: value} from 'name = number' lines (ngspice echo, print, meas)."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.fullmatch(line)
+        if not match or RESOURCE.fullmatch(line.strip()):
+            continue
+        name, rest = match.groups()
+        token, _, tail = rest.partition(" ")
+        if not rest or not MEAS_TAIL.fullmatch(" " + tail if tail else ""):
+            raise SpiceError(f"figure line does not parse: {line.strip()!r}")
+        value = _number(token, f"figure line does not parse: {line.strip()!r}")
+        if name in figures and figures[name] != value:
+            raise SpiceError(f"figure {name} given twice: {figures[name]} and {value}")
+        figures[name] = value
+    return figures

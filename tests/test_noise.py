@@ -1,0 +1,50 @@
+"""Noise figure of a matched 6 dB pad: its loss at 290 K, more when hot."""
+import numpy as np
+import pytest
+
+from notalo import noise, spice
+
+LOSS = 10 ** (6 / 10)  # power ratio of the pad in pad_noise.sp
+
+
+@pytest.fixture
+def pad(simulate):
+    folder = simulate("pad_noise.sp")
+    gain = spice.read_raw(folder / "ac.raw")["v(out)"]
+    psd = {t: spice.read_raw(folder / f"noise_{t}.raw")["onoise_spectrum"] ** 2
+           for t in ("16.85", "85")}
+    return gain, psd
+
+
+def test_pad_at_290k_nf_is_its_loss(pad):
+    gain, psd = pad
+    assert np.allclose(abs(gain), 0.5 / np.sqrt(LOSS), rtol=1e-6)  # matched, 6 dB
+    nf = noise.nf_ieee_db(psd["16.85"], gain, 16.85)
+    assert np.max(abs(nf - 10 * np.log10(LOSS))) < 0.1
+
+
+def test_pad_at_85c_source_still_at_290k(pad):
+    gain, psd = pad
+    nf = noise.nf_ieee_db(psd["85"], gain, 85.0)
+    want = 10 * np.log10(1 + (LOSS - 1) * 358.15 / 290)
+    assert np.max(abs(nf - want)) < 0.1
+    # without referring the source to 290 K the answer would be the loss, 0.7 dB off
+    assert np.min(abs(nf - 10 * np.log10(LOSS))) > 0.5
+
+
+def test_noiseless_amplifier_has_0_db():
+    gain = 3.0
+    psd = 4 * 1.380649e-23 * 290 * 50 * gain ** 2
+    assert noise.nf_ieee_db(psd, gain, 16.85) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("psd, gain, temp", [
+    (-1e-18, 1.0, 27.0),          # negative noise
+    (np.nan, 1.0, 27.0),          # not finite
+    (1e-18, np.inf, 27.0),        # not finite gain
+    (1e-18, 1.0, -300.0),         # below absolute zero
+    (1e-21, 1.0, 27.0),           # less noise than the source alone makes
+])
+def test_refuses_bad_inputs(psd, gain, temp):
+    with pytest.raises(ValueError):
+        noise.nf_ieee_db(psd, gain, temp)
