@@ -24,12 +24,13 @@ xm2 OUT1 CASG X1 VSS sky130_fd_pr__nfet_01v8_lvt w=125 l=0.15 nf=50
 + ad=18.125 as=18.85 pd=139.5 ps=145.08
 
 * LOAD
-* R1 4 x 164 ohm = 41 ohm for A0 = 1.5 from EMF to OUT1
-xr1a OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=1.6
-xr1b OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=1.6
-xr1c OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=1.6
-xr1d OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=1.6
-* C_T1 0.84 pF tops OUT1 up to 1.29 pF with the gain stage input, so L1 = 3.3 nH resonates at 2.44 GHz
-xct1 OUT1 MID sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+* R1 4 x 177 ohm = 44 ohm, A0 = 1.6 from EMF to OUT1. More gain here lowers NF at the hot corners but
+* costs low-gain IIP3 at ss_cold, and 44 ohm leaves both rows inside their limits.
+xr1a OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=1.85
+xr1b OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=1.85
+xr1c OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=1.85
+xr1d OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=1.85
+* C_T1 0.49 pF tops OUT1 up to 1.29 pF with the gain stage input (0.70 pF), so L1 = 3.3 nH resonates at 2.44 GHz
+xct1 OUT1 MID sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 .ends notalo_input

@@ -1,19 +1,22 @@
-* Notalo gain-range switch across the stage 2 tank
+* Notalo gain-range switch
 .subckt notalo_range OUT2 GMODE VDD
 
-* Resistor bodies return to VDD because they sit on the switch's n-well.
-* Junctions: ad = int((nf+1)/2)*Wf*0.29, as = int((nf+2)/2)*Wf*0.29, pd and ps likewise with 2*(Wf+0.29).
+* Resistor bodies return to VDD because the resistors are placed on the switch's n-well.
+* Junctions come from the finger geometry with Wf = w/nf and 0.29 um of diffusion beyond the gate:
+* ad = int((nf+1)/2)*Wf*0.29, as = int((nf+2)/2)*Wf*0.29, pd = 2*int((nf+1)/2)*(Wf+0.29), ps = 2*int((nf+2)/2)*(Wf+0.29).
 
 * COUPLING
+* C_R 5.1 pF, 13 ohm at 2.44 GHz, small against the 35 ohm shunt
 XCR1 OUT2 N1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCR2 OUT2 N1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCR3 OUT2 N1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCR4 OUT2 N1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* Bleed across C_R holds N1 and the off switch's drain at OUT2's level, reverse-biasing the junction
+* 100 kohm across C_R holds the off switch's drain at OUT2's level, 0.3 V or more below its n-well
 XRBL OUT2 N1 VDD sky130_fd_pr__res_high_po_0p35 l=100
 
 * SHUNT RESISTOR
-* R_R 32 ohm, four 129 ohm segments in parallel, with the 16 ohm switch gives the 49 ohm shunt for a 12 dB step
+* R_R 18.5 ohm, seven 129 ohm segments in parallel. With the switch it makes a 35 ohm shunt, which
+* takes A2 from 4.4 to 1.1 (12 dB) at tt
 XRR1 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
 XRR2 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
 XRR3 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
@@ -23,7 +26,7 @@ XRR6 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
 XRR7 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
 
 * SWITCH
-* W for 16 ohm on at tt and 1.8 V (3.25 kohm um from an on-resistance sweep), 5 um fingers
+* W for 16 ohm on at tt, 1.8 V (3.25 kohm um at VSG = VDD, L 0.15), 21 ohm at ss_cold; 62 fF when off
 XMR N2 GMODE VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40
 + ad=29.0 as=30.45 pd=211.6 ps=222.18
 

@@ -10,7 +10,9 @@ from notalo import iip3, kit, noise, sparams, spice, trim
 BAND = (2.4e9, 2.5e9)
 CENTER = 2.44e9
 UNTRIMMED = 4
-TRIM_STEP_HZ = 44e6  # designed tank step of the gain stage's bank
+# The tank moves 48 MHz a code, but the input match and OUT1's resonance hold the LNA's
+# peak back, so its designed step at tt is 34 MHz.
+TRIM_STEP_HZ = 34e6
 SWEEP = (2.0e9, 2.9e9, 91)  # trim search, 10 MHz steps
 WIDE = (0.1e9, 10e9, 100)  # points a decade, stability
 BAND_POINTS = 21  # 5 MHz steps, 2.44 GHz on the grid
