@@ -1,4 +1,3 @@
-"""iip3 bench: trim search, then two tones in low gain at two levels."""
 import math
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""rf bench: trim search, then S-parameters, stability and noise at the chosen code."""
 import sys
 from pathlib import Path
 

@@ -8,11 +8,12 @@ xcin3 RFIN LGA sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcin4 RFIN LGA sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
 * INPUT DEVICE
-* 50 fingers of 2.5 um, 50:1 to MB, ID/W 40 uA/um for gm/ID 8.4 and fT 69 GHz (tables tt, L 0.15)
+* ID/W 40 uA/um for gm/ID 8.4 and fT 69 GHz (tables tt, L 0.15), in fingers of 2.5 um like MB.
+* 58 fingers, not 50, because M1 sits at a lower VDS than MB and loses 14 % to output conductance.
 * Junctions: int((nf+1)/2) drain and int((nf+2)/2) source strips, each wf = w/nf wide and
-* 0.29 um long, so ad = 25 x 2.5 x 0.29 and pd = 25 x 2 x (2.5 + 0.29)
-xm1 X1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=125 l=0.15 nf=50
-+ ad=18.125 as=18.85 pd=139.5 ps=145.08
+* 0.29 um long, so ad = 29 x 2.5 x 0.29 and pd = 29 x 2 x (2.5 + 0.29)
+xm1 X1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=145 l=0.15 nf=58
++ ad=21.025 as=21.75 pd=161.82 ps=167.4
 
 * C_EX 0.35 pF brings C_gs + C_EX to 0.50 pF, which Lg 8.5 nH + Ls 0.67 nH tune with C_IN
 * at 2.44 GHz. Smaller than 0.6 pF because M1 and R1 noise both scale with (C_gs + C_EX)^2.
@@ -20,8 +21,8 @@ xcex GATE SRC sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
 
 * CASCODE
 * Same 40 uA/um as M1, lvt for VGS 0.84 V (tables ss -40, L 0.15), so CASG fits under MID + 0.5 (VDD - MID)
-xm2 OUT1 CASG X1 VSS sky130_fd_pr__nfet_01v8_lvt w=125 l=0.15 nf=50
-+ ad=18.125 as=18.85 pd=139.5 ps=145.08
+xm2 OUT1 CASG X1 VSS sky130_fd_pr__nfet_01v8_lvt w=145 l=0.15 nf=58
++ ad=21.025 as=21.75 pd=161.82 ps=167.4
 
 * LOAD
 * R1 4 x 177 ohm = 44 ohm, A0 = 1.6 from EMF to OUT1. More gain here lowers NF at the hot corners but

@@ -15,15 +15,13 @@ XCR4 OUT2 N1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRBL OUT2 N1 VDD sky130_fd_pr__res_high_po_0p35 l=100
 
 * SHUNT RESISTOR
-* R_R 18.5 ohm, seven 129 ohm segments in parallel. With the switch it makes a 35 ohm shunt, which
-* takes A2 from 4.4 to 1.1 (12 dB) at tt
+* R_R 26 ohm, five 129 ohm segments in parallel. With the switch it makes a shunt of about 45 ohm,
+* which sets the step near 12 dB at tt and between 10.5 and 12.9 dB over the corners
 XRR1 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
 XRR2 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
 XRR3 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
 XRR4 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
 XRR5 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
-XRR6 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
-XRR7 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
 
 * SWITCH
 * W for 16 ohm on at tt, 1.8 V (3.25 kohm um at VSG = VDD, L 0.15), 21 ohm at ss_cold; 62 fF when off

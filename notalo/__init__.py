@@ -1,1 +1,0 @@
-"""Notalo measurement, extraction and trim code."""

@@ -1,12 +1,10 @@
-"""Two-tone IIP3 from a transient record.
-
-Convention: amplitudes at the input are source EMF amplitudes (peak volts)
-behind r_source, so each tone's available power is A^2 / (8 R).  A cubic
-y = a1 e + a3 e^3 of the EMF e then has IIP3 at A = sqrt(4/3 |a1/a3|).
-If the cubic acts on the voltage across a matched input, v = e/2, the EMF
-intercept is twice that (6 dB more power).
-"""
 import numpy as np
+
+# Convention: amplitudes at the input are source EMF amplitudes (peak volts)
+# behind r_source, so each tone's available power is A^2 / (8 R).  A cubic
+# y = a1 e + a3 e^3 of the EMF e then has IIP3 at A = sqrt(4/3 |a1/a3|).
+# If the cubic acts on the voltage across a matched input, v = e/2, the EMF
+# intercept is twice that (6 dB more power).
 
 POINTS_PER_PERIOD = 64
 NOISE_MARGIN = 10.0  # an IM3 tone must stand this far above the numerical floor,

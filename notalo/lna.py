@@ -1,4 +1,3 @@
-"""Whole-LNA runs: trim sweep, S-parameters, noise and two tones, on the harness of the benches."""
 import os
 from dataclasses import dataclass
 from pathlib import Path

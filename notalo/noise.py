@@ -1,10 +1,8 @@
-"""IEEE noise figure from an ngspice .noise run, source referred to 290 K.
-
-ngspice gives the source resistor's noise at the simulation temperature T.
-With N_src(T) = 4 k T R |H|^2 at the output (H: source EMF to output):
-    F = (N_out - N_src(T) + N_src(290)) / N_src(290)
-"""
 import numpy as np
+
+# ngspice gives the source resistor's noise at the simulation temperature T.
+# With N_src(T) = 4 k T R |H|^2 at the output (H: source EMF to output):
+#     F = (N_out - N_src(T) + N_src(290)) / N_src(290)
 
 K_BOLTZMANN = 1.380649e-23  # J/K
 T0 = 290.0                  # K, IEEE reference

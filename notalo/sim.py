@@ -1,4 +1,3 @@
-"""make sim and make trim: S11, S21, NF and K from 0.1 to 10 GHz, or the trim search, at one condition."""
 import argparse
 
 import numpy as np

@@ -1,12 +1,10 @@
-"""S-parameters from two AC runs of a bench, one per driven port.
-
-Bench convention: the driven port is an AC source of EMF `emf` behind z0,
-the other port a z0 load to ground.  With V1, V2 the port node voltages
-    S11 = 2 V1/emf - 1,  S21 = 2 V2/emf       (port 1 driven)
-    S12 = 2 V1/emf,      S22 = 2 V2/emf - 1   (port 2 driven)
-"""
 import numpy as np
 import skrf
+
+# Bench convention: the driven port is an AC source of EMF `emf` behind z0,
+# the other port a z0 load to ground.  With V1, V2 the port node voltages
+#     S11 = 2 V1/emf - 1,  S21 = 2 V2/emf       (port 1 driven)
+#     S12 = 2 V1/emf,      S22 = 2 V2/emf - 1   (port 2 driven)
 
 
 def two_port(freq, v1_drive1, v2_drive1, v1_drive2, v2_drive2, emf=1.0, z0=50.0):

@@ -1,14 +1,12 @@
-"""Run ngspice in batch mode and read what it writes, strictly.
-
-Nothing here guesses: a log that mentions an error, a raw file that does not
-add up, or a figure that does not parse raises SpiceError.
-"""
 import math
 import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
+
+# Nothing here guesses: a log that mentions an error, a raw file that does not
+# add up, or a figure that does not parse raises SpiceError.
 
 
 class SpiceError(RuntimeError):
@@ -49,7 +47,9 @@ def run(deck, folder, name="run"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # The kit's models expect HSPICE compatibility, where a multi-finger device is binned by its
+    # finger width; sign-off runs plain decks the same way.
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     log = folder / f"{name}.log"
     log.unlink(missing_ok=True)  # a stale log must never pass for this run
     try:

@@ -1,10 +1,8 @@
-"""Pick the trim code from a high-gain S21 sweep of the eight codes.
-
-Codes rise with capacitance, so the peak falls with the code.  The sweep is
-trusted only if every code moves the peak down by 0.5 to 2 designed steps;
-then the code whose worst in-band S21 is best wins, the lower on a tie.
-"""
 import numpy as np
+
+# Codes rise with capacitance, so the peak falls with the code.  The sweep is
+# trusted only if every code moves the peak down by 0.5 to 2 designed steps;
+# then the code whose worst in-band S21 is best wins, the lower on a tie.
 
 CODES = 8
 TIE_DB = 1e-9

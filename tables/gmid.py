@@ -1,4 +1,3 @@
-"""Writes the gm/ID tables of the three core devices from ngspice DC sweeps."""
 import argparse
 import sys
 from pathlib import Path

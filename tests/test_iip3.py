@@ -1,13 +1,11 @@
-"""Two-tone IIP3 of a cubic with a known intercept.
-
-Convention: amplitudes are source EMF amplitudes (peak) behind 50 ohm, and
-IIP3 is the available power per tone, A^2/(8 R).  The cubic y = a1 e + a3 e^3
-of the EMF e has its intercept at A = sqrt(4/3 |a1/a3|).
-"""
 import numpy as np
 import pytest
 
 from notalo import iip3, spice
+
+# Convention: amplitudes are source EMF amplitudes (peak) behind 50 ohm, and
+# IIP3 is the available power per tone, A^2/(8 R).  The cubic y = a1 e + a3 e^3
+# of the EMF e has its intercept at A = sqrt(4/3 |a1/a3|).
 
 F1, F2, T_START, T_STOP = 2.44e9, 2.46e9, 50e-9, 150e-9
 A1, A_IIP3, A_TONE = 10.0, 1.0, 0.05  # as in cubic_tran.sp

@@ -1,4 +1,3 @@
-"""Noise figure of a matched 6 dB pad: its loss at 290 K, more when hot."""
 import numpy as np
 import pytest
 

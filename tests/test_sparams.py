@@ -1,4 +1,3 @@
-"""S-parameters of an ideal RLC two-port from ngspice against the closed form."""
 import numpy as np
 
 from notalo import spice, sparams

@@ -1,4 +1,3 @@
-"""ngspice runner and readers: real output is read, garbled output refused."""
 import numpy as np
 import pytest
 
@@ -130,7 +129,7 @@ print v(b)
 def test_run_returns_the_log(tmp_path):
     log = spice.run(GOOD, tmp_path, "divider")
     assert spice.read_figures(log) == {"v(b)": 0.5}
-    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert (tmp_path / ".spiceinit").read_text() == "set ngbehavior=hsa\nset num_threads=1\n"
     assert (tmp_path / "divider.sp").read_text() == GOOD
 
 

@@ -1,13 +1,11 @@
-"""The trim picker: worst in-band S21 wins, lower code on a tie, bad sweeps refused.
-
-Curves are V-shaped in dB, slope a_lo dB per 10 MHz below the peak and a_hi
-above, so the lowest in-band value sits on a band edge and can be worked out
-by hand.  Peaks at 2.52 GHz - n * 20 MHz: code 0 at 2.52, code 4 at 2.44.
-"""
 import numpy as np
 import pytest
 
 from notalo.trim import TrimRefused, peak_frequency, pick_code
+
+# Curves are V-shaped in dB, slope a_lo dB per 10 MHz below the peak and a_hi
+# above, so the lowest in-band value sits on a band edge and can be worked out
+# by hand.  Peaks at 2.52 GHz - n * 20 MHz: code 0 at 2.52, code 4 at 2.44.
 
 FREQ = np.arange(2200, 2701) * 1e6
 STEP = 20e6
