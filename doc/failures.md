@@ -11,6 +11,23 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
 - **Stage 1 IIP3 of -3.7 dBm at ss_cold with the CASG tap at 0.4.** M1 had only 0.13 V of saturation margin at MID = 0.78 V. The tap moved to 0.5, which gave -1.9 dBm, at the cost of M2's margin at a point (MID 0.75 V with VDD 1.98 V) that the self-bias never reaches.
 - **`.noise` printed no per-device breakdown.** ngspice 45 prints contributions only with the points-per-summary argument, so the block bench passes it.
 
+## Gain stage, trim and range
+
+- **MID at 0.58 V at ss_cold, 1.62 V, with k = 0.8 and a 300 um M3 (gm/ID 6).** The pfet threshold is 0.92 V there. M3 went to 700 um and k to 0.75.
+- **M3 34 mV above VSDsat at ff_hot, 1.98 V, with k = 0.70, and A2 down to 2.4.** MID rises by 1/k per volt of VDD and eats M3's VSD. k = 0.75 balances this against MID at ss_cold.
+- **The bank could not reach ff_cold with a 5.1 um unit and a 20 um switch.** The off capacitance was 17 fF, not 10 fF, so the LSB was 42 fF. A 5.6 um unit with a 24 um switch gives 50.6 fF, and C_T moved towards code 3.
+- **A2 of 4.1 with R_T2 at 1.3 kohm.** M3's output resistance is only about 170 ohm at VSD 0.6 V, so R_T2 became 9.5 kohm, light damping only.
+- **res_high_po is about 325 ohm/sq plus 700 ohm a head at w 0.35, not the 2 kohm/sq first assumed.** Every resistor was sized from an operating point of the kit model.
+- **A step of 9.6 dB at ff_cold with a 42 ohm shunt.** The shunt went to 35 ohm in the block bench, and then back to about 45 ohm in the whole circuit (below).
+
+## Whole circuit
+
+- **OUT1 resonated at about 2.2 GHz.** The input stage had been sized for 0.35 pF of gain stage input at OUT1, but M3's Miller-loaded gate behind C_C2 presents 0.70 pF. C_T1 went from 0.84 to 0.49 pF.
+- **The trim picker refused ff_hot once R1 was raised.** The rule was written with the tank's own step of 48 MHz, but the input match and OUT1's resonance hold the LNA's peak back to 24 to 42 MHz a code. The designed step of the picker is now that of the LNA's peak, 34 MHz at tt.
+- **NF of 4.59 dB at ss_hot with R1 = 41 ohm.** A .noise breakdown gave M3 0.49, M1 0.43, R1 0.44 and Lg's loss 0.32 of F - 1. R1 = 48 ohm brought NF to 4.26 dB but low-gain IIP3 at ss_cold to -8.6 dBm. 150 pF of lvt MOS capacitance at MID did not help IIP3 at ss_cold, where MID is too low to invert it. R1 = 44 ohm meets both.
+- **The command benches ran in ngspice's default mode and the plain decks in the kit's HSPICE compatibility mode.** In that mode a multi-finger device is binned by its finger width, so the same deck gave 9.33 mA in one mode and 8.27 mA in the other, and NF and the step moved by up to 0.6 dB. The runner now writes `set ngbehavior=hsa` beside every deck.
+- **M1 carried 4.27 mA and MT 3.86 mA at tt in that mode, against 5.0 and 4.0 mA planned.** M1 and MT sit at a lower VDS than MB. M1 went from 50 to 58 fingers (4.3 mA at tt) and MT from 40 to 44 fingers (3.9 mA). The step then rose to 14.5 dB at ss_hot, so the range shunt went from seven to five segments.
+
 ## Benches
 
 - **`sum()` is not an ngspice control-language function.** The tone and supply decks failed with "no function as sum with that arity". They now use `mean()` over the same windows.
