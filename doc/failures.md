@@ -9,7 +9,7 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
 - **R1 took 0.50 of F - 1 in that first cut.** The stage gain A0 was only 1.0, so R1's noise was referred to the input with little gain ahead of it. Setting A0 to 1.5 with R1 = 41 ohm brought its share to 0.31.
 - **L1 of 3.3 nH could not resonate OUT1.** OUT1 carried only 0.45 pF. C_T1 of 0.84 pF from OUT1 to MID was added.
 - **Stage 1 IIP3 of -3.7 dBm at ss_cold with the CASG tap at 0.4.** M1 had only 0.13 V of saturation margin at MID = 0.78 V. The tap moved to 0.5, which gave -1.9 dBm, at the cost of M2's margin at a point (MID 0.75 V with VDD 1.98 V) that the self-bias never reaches.
-- **`.noise` printed no per-device breakdown.** ngspice 45 prints contributions only with the points-per-summary argument, so the block bench passes it.
+- **`.noise` printed no per-device breakdown.** ngspice 45 prints the contributions only when .noise is given its points-per-summary argument.
 
 ## Gain stage, trim and range
 
