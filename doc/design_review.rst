@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan and the specification followed. Each finding below holds a failing case of the plan, its severity, the fix that went into the design, and the test or run that covers it. Figures come from ``signoff run signoff/notalo.toml`` on the schematic with estimated wire loads, unless the entry says otherwise.
+The Notalo architecture was reviewed before any design work, and a second reading of it and of the specification followed. Each finding below holds a failing case of that architecture, its severity, the fix that went into the design, and the test or run that covers it. Figures come from ``signoff run signoff/notalo.toml`` on the schematic with estimated wire loads, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1

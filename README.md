@@ -37,7 +37,7 @@ Every figure below comes from the schematic with estimated wire loads, at tt, 1.
 | M1 VDS less VDSAT, M3 margin | 0.51 V, 0.40 V | | supply |
 | Tone gain at code 4, high then low gain | 17.2 dB, 5.1 dB | at least 10 dB in high gain | tone |
 
-The supply current is 9.26 mA against the 12 mA limit and the 9.2 mA budget of the plan, well above the specification's aim of about 6 mA. The stack runs at 4.3 mA and the follower at 3.9 mA.
+The supply current is 9.26 mA against the 12 mA limit and the 9.2 mA budget of the Notalo architecture (section Budgets), well above the specification's aim of about 6 mA. The stack runs at 4.3 mA and the follower at 3.9 mA.
 
 The same run meets every row at the other four corners on the schematic. The tightest are NF at ss_hot (4.34 dB), low-gain IIP3 at ss_cold (-7.84 dBm) and MID at ss_cold with 1.62 V (0.747 V). The drawn core and the Verilog-A model are not built yet, so `signoff run` ends SIGNOFF OPEN, and `signoff/pending` lists what is missing.
 
