@@ -27,7 +27,6 @@ class Setup:
     netlist: str
     temp: float
     folder: Path
-    label: str
 
     @classmethod
     def from_environment(cls, corner="tt", vdd=None, temp=None, folder=None):
@@ -37,12 +36,12 @@ class Setup:
             cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
             parents = "".join(f".include {kit.ROOT / 'cells' / name}.spice\n" for name in kit.PARENTS)
             return cls(header, cells + parents, float(os.environ["SIGNOFF_TEMP"]),
-                       Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", "signoff"))
+                       Path(os.environ["SIGNOFF_DIR"]))
         spec = kit.corner(corner)
         temp = spec["temp"] if temp is None else temp
         folder = Path(folder or kit.ROOT / "build" / "sim" / corner)
         folder.mkdir(parents=True, exist_ok=True)
-        return cls(kit.header(corner, vdd=vdd, temp=temp), kit.netlist(), float(temp), folder, corner)
+        return cls(kit.header(corner, vdd=vdd, temp=temp), kit.netlist(), float(temp), folder)
 
 
 def deck(setup, title, params, source, control):
