@@ -6,8 +6,8 @@
 * pd = 2*int((nf+1)/2)*(Wf+0.29), ps = 2*int((nf+2)/2)*(Wf+0.29).
 
 * INPUT DEVICE
-* W from gm/ID = 8.8 at L = 0.15, tables tt (ID/W 7.1 uA/um at 5.0 mA), 5 um fingers as tabulated.
-* 700 um keeps VSG low enough for MID >= 0.73 V at ss_cold, 1.62 V; wider only adds Miller capacitance.
+* W from gm/ID = 8.8 at L = 0.15, tables tt (ID/W 7.1 uA/um at the 5.0 mA budget, 4.9 mA in the circuit).
+* 700 um keeps VSG low enough for MID >= 0.75 V at ss_cold, 1.62 V; wider only adds Miller capacitance.
 XM3 OUT2 G2 VDD VDD sky130_fd_pr__pfet_01v8 w=700 l=0.15 nf=140
 + ad=101.5 as=102.95 pd=740.6 ps=751.18
 
@@ -19,8 +19,8 @@ XCC3 OUT1 G2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCC4 OUT1 G2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * MID TAP AND GATE FEED
-* k = 0.75 from four equal 26.8 kohm segments, one above the tap. It puts MID at 0.73 V (ss_cold)
-* to 1.18 V (ff_hot) at 1.62 V and leaves M3 0.11 V above VSDsat at ff_hot, 1.98 V.
+* k = 0.75 from four equal 26.8 kohm segments, one above the tap. It puts MID at 0.75 V (ss_cold)
+* to 1.18 V (ff_hot) at 1.62 V in the whole circuit and leaves M3 0.11 V above VSDsat at ff_hot, 1.98 V.
 XRD1 MID TAP VSS sky130_fd_pr__res_high_po_0p35 l=26
 XRD2 TAP D2 VSS sky130_fd_pr__res_high_po_0p35 l=26
 XRD3 D2 D3 VSS sky130_fd_pr__res_high_po_0p35 l=26

@@ -6,7 +6,7 @@
 * ad = int((nf+1)/2)*Wf*0.29, as = int((nf+2)/2)*Wf*0.29, pd = 2*int((nf+1)/2)*(Wf+0.29), ps = 2*int((nf+2)/2)*(Wf+0.29).
 
 * COUPLING
-* C_R 5.1 pF, 13 ohm at 2.44 GHz, small against the 35 ohm shunt
+* C_R 5.1 pF, 13 ohm at 2.44 GHz, small against the 45 ohm shunt
 XCR1 OUT2 N1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCR2 OUT2 N1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCR3 OUT2 N1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25

@@ -20,12 +20,12 @@ The Notalo architecture was reviewed before any design work, and a second readin
    * - R2
      - NF was budgeted at 290 K with square-law gm. At 85 C every internal source is 1.23 times larger and the hot corners reach 4.5 to 5.1 dB.
      - Blocks nf_hg at ss_hot and ff_hot.
-     - OUT1 is resonated so that R1 alone loads stage 1, R1 is 44 ohm for a stage gain of about 1.6, and M1 has 58 fingers so that the stack carries 4.3 mA at tt in spite of the mirror's output conductance. gm comes from the tables.
+     - OUT1 is resonated so that R1 alone loads stage 1, R1 is 44 ohm for a stage gain of about 1.6, and M1 has 58 fingers so that the stack carries 4.9 mA at tt in spite of the mirror's output conductance. gm comes from the tables.
      - The nf_hg row at every corner: 4.34 dB at ss_hot and 4.09 dB at ff_hot.
    * - R3
      - IIP3 had 0.15 to 0.3 dB of margin at tt alone. The cold corners raise the stage 1 gain, ff lowers the gate capacitance, and ff with high passives reaches -8.7 dBm.
      - Blocks iip3_lg at ss_cold, ss_hot and ff_cold.
-     - The step is set near 12 dB, the follower runs at 3.9 mA, and no credit is taken for cancellation between M1 and M3, whose third-order terms have the same sign at tt and ss_cold. The second-order current at the 20 MHz tone spacing flows into MID, whose impedance is about 23 ohm there, so it is the main term of stage 2's share.
+     - The step is set near 12 dB, the follower runs at 4.2 mA, and no credit is taken for cancellation between M1 and M3, whose third-order terms have the same sign at tt and ss_cold. The second-order current at the 20 MHz tone spacing flows into MID, whose impedance is about 23 ohm there, so it is the main term of stage 2's share.
      - The iip3_lg row at every corner (worst -7.84 dBm at ss_cold). The crossing of ff transistors with high passives is not run yet and stands in ``signoff/pending``.
    * - R4
      - omega_T Ls with Ls of 0.5 nH gives 29 ohm and the inductor losses 12 ohm, so the input real part is 41 ohm and the input Q rises.

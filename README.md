@@ -10,8 +10,8 @@ Notalo is a 2.4 GHz low-noise amplifier for the radio of a wireless microcontrol
  IREF -- MB -- VB ---+     Ls        MID                          |               VSS
             `-- VB -- MT                                         MID
 
- VDD - M3 - OUT2 - L2 - MID - L1 - OUT1 - M2 - M1 - SRC - Ls - VSS    stack, 4.3 mA at tt
- VDD - MF - MT - VSS                                                 follower, 3.9 mA at tt
+ VDD - M3 - OUT2 - L2 - MID - L1 - OUT1 - M2 - M1 - SRC - Ls - VSS    stack, 4.9 mA at tt
+ VDD - MF - MT - VSS                                                 follower, 4.2 mA at tt
 ```
 
 MID is an AC ground for both stages, bypassed by C_MID to VSS and C_VM to VDD. M3's gate is fed through R_FB from a tap at 0.75 of MID, so M3 acts as a level-shifted diode and sets MID. The cascode gate CASG sits halfway between MID and VDD. The core (`cells/notalo_core.spice`) holds every transistor, resistor and capacitor; the four inductors are lumped models with a Q of 10, outside it, in `cells/notalo.spice`.
@@ -37,7 +37,7 @@ Every figure below comes from the schematic with estimated wire loads, at tt, 1.
 | M1 VDS less VDSAT, M3 margin | 0.51 V, 0.40 V | | supply |
 | Tone gain at code 4, high then low gain | 17.2 dB, 5.1 dB | at least 10 dB in high gain | tone |
 
-The supply current is 9.26 mA against the 12 mA limit and the 9.2 mA budget of the Notalo architecture (section Budgets), well above the specification's aim of about 6 mA. The stack runs at 4.3 mA and the follower at 3.9 mA.
+The supply current is 9.26 mA against the 12 mA limit and the 9.2 mA budget of the Notalo architecture (section Budgets), well above the specification's aim of about 6 mA. An operating point of the same schematic at tt (`.op` through the `notalo` runner) puts 4.9 mA in the stack and 4.2 mA in the follower.
 
 The same run meets every row at the other four corners on the schematic. The tightest are NF at ss_hot (4.34 dB), low-gain IIP3 at ss_cold (-7.84 dBm) and MID at ss_cold with 1.62 V (0.747 V). The drawn core and the Verilog-A model are not built yet, so `signoff run` ends SIGNOFF OPEN, and `signoff/pending` lists what is missing.
 

@@ -26,7 +26,7 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
 - **The trim picker refused ff_hot once R1 was raised.** The rule was written with the tank's own step of 48 MHz, but the input match and OUT1's resonance hold the LNA's peak back to 24 to 42 MHz a code. The designed step of the picker is now that of the LNA's peak, 34 MHz at tt.
 - **NF of 4.59 dB at ss_hot with R1 = 41 ohm.** A .noise breakdown gave M3 0.49, M1 0.43, R1 0.44 and Lg's loss 0.32 of F - 1. R1 = 48 ohm brought NF to 4.26 dB but low-gain IIP3 at ss_cold to -8.6 dBm. 150 pF of lvt MOS capacitance at MID did not help IIP3 at ss_cold, where MID is too low to invert it. R1 = 44 ohm meets both.
 - **The command benches ran in ngspice's default mode and the plain decks in the kit's HSPICE compatibility mode.** In that mode a multi-finger device is binned by its finger width, so the same deck gave 9.33 mA in one mode and 8.27 mA in the other, and NF and the step moved by up to 0.6 dB. The runner now writes `set ngbehavior=hsa` beside every deck.
-- **M1 carried 4.27 mA and MT 3.86 mA at tt in that mode, against 5.0 and 4.0 mA planned.** M1 and MT sit at a lower VDS than MB. M1 went from 50 to 58 fingers (4.3 mA at tt) and MT from 40 to 44 fingers (3.9 mA). The step then rose to 14.5 dB at ss_hot, so the range shunt went from seven to five segments.
+- **M1 carried 4.27 mA and MT 3.86 mA at tt in that mode, against 5.0 and 4.0 mA planned.** M1 and MT sit at a lower VDS than MB. M1 went from 50 to 58 fingers (4.9 mA at tt) and MT from 40 to 44 fingers (4.2 mA), both from a .op of the whole schematic. The step then rose to 14.5 dB at ss_hot, so the range shunt went from seven to five segments.
 
 ## Benches
 
