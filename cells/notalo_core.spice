@@ -3,9 +3,9 @@
 
 * BLOCKS
 xinput RFIN LGA GATE SRC OUT1 MID CASG VSS notalo_input
-xbias IREF VB GATE CASG MID VDD VSS notalo_bias
-xgain OUT1 G2 OUT2 MID TRIM0 TRIM1 TRIM2 VDD VSS notalo_gain
-xrange OUT2 GMODE VDD notalo_range
+xbias IREF VB GATE CASG MID TAP VDD VSS notalo_bias
+xgain OUT1 G2 OUT2 MID TAP TRIM0 TRIM1 TRIM2 VDD VSS notalo_gain
+xrange OUT1 OUT2 GMODE VDD notalo_range
 xfollower OUT2 FG RFOUT VB VDD VSS notalo_follower
 
 * MID BYPASS

@@ -1,5 +1,5 @@
 * Notalo gain stage
-.subckt notalo_gain OUT1 G2 OUT2 MID TRIM0 TRIM1 TRIM2 VDD VSS
+.subckt notalo_gain OUT1 G2 OUT2 MID TAP TRIM0 TRIM1 TRIM2 VDD VSS
 
 * Junctions come from the finger geometry with Wf = w/nf and 0.29 um of diffusion beyond the gate,
 * drain on the inner strips: ad = int((nf+1)/2)*Wf*0.29, as = int((nf+2)/2)*Wf*0.29,
@@ -19,47 +19,44 @@ XCC3 OUT1 G2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCC4 OUT1 G2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * MID TAP AND GATE FEED
-* k = 0.75 from four equal 26.8 kohm segments, one above the tap. It puts MID at 0.75 V (ss_cold)
-* to 1.18 V (ff_hot) at 1.62 V in the whole circuit and leaves M3 0.11 V above VSDsat at ff_hot, 1.98 V.
-XRD1 MID TAP VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRD2 TAP D2 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRD3 D2 D3 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRD4 D3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=26
+* R_SH carries the bias block's 25 uA, so the tap sits about 0.26 V below MID and MID follows VDD one for one.
+* A divider tap (k MID) moved MID by 1.33 V a volt and left M3 without headroom at ff, 1.98 V.
+XRSH MID TAP VSS sky130_fd_pr__res_high_po_0p35 l=9.6
 * R_FB 40 kohm, large against the few hundred ohm that G2 sees through C_C2, so the divider adds no noise
 XRFB TAP G2 VSS sky130_fd_pr__res_high_po_0p35 l=39
 
 * TANK
-* C_T 0.68 pF puts 2.45 GHz between codes 3 and 4 at tt, biased towards code 3 so that code 7 still
-* reaches 2.45 GHz at ff_cold
-XCT OUT2 VSS sky130_fd_pr__cap_mim_m3_1 w=18.35 l=18.35
-* R_T2 9.5 kohm is light damping beside L2's loss (510 ohm) and M3's output (170 ohm at tt), and gives OUT2
+* C_T 0.92 pF puts the LNA's peak at code 4 on 2.45 GHz at tt. L2 is 2.2 nH, not 3.3 nH, so that M3's
+* output resistance loads the tank less and each code moves the peak further.
+XCT OUT2 VSS sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+* R_T2 9.5 kohm is light damping beside L2's loss (340 ohm) and M3's output (170 ohm at tt), and gives OUT2
 * a DC path inside the block
 XRT2 OUT2 MID VSS sky130_fd_pr__res_high_po_0p69 l=19
 
 * TRIM BANK
-* Unit cap 5.6 um square (66 fF) over a 24 um switch (about 20 fF off) steps the tank by 50 fF.
-* Each unit switch is 32 ohm at tt (45 ohm at ss_hot), so a branch keeps Q above 20 on.
+* Unit cap 8.6 um square (about 150 fF) over a 72 um switch (about 35 fF off) steps the LNA's peak by
+* 49 to 82 MHz a code at tt, so ss_hot picks code 2 and ff_cold code 6. Each unit switch is 11 ohm at tt and 15 ohm at ss_hot, so a branch keeps Q near 25 when on.
 * The 100 kohm pull-ups hold off drains at VDD, so the junctions stay reverse-biased under swing.
-XCB0 OUT2 B0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XMB0 B0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XCB0 OUT2 B0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+XMB0 B0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XRB0 VDD B0 VSS sky130_fd_pr__res_high_po_0p35 l=100
 
 * bit 1, two units
-XCB1A OUT2 B1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCB1B OUT2 B1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XMB1A B1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMB1B B1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XCB1A OUT2 B1 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+XCB1B OUT2 B1 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+XMB1A B1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
+XMB1B B1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XRB1 VDD B1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 
-* bit 2, four units, 8 ohm switch at tt
-XCB2A OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCB2B OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCB2C OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCB2D OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XMB2A B2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMB2B B2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMB2C B2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMB2D B2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* bit 2, four units
+XCB2A OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+XCB2B OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+XCB2C OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+XCB2D OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+XMB2A B2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
+XMB2B B2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
+XMB2C B2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
+XMB2D B2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XRB2 VDD B2 VSS sky130_fd_pr__res_high_po_0p35 l=100
 
 .ends notalo_gain

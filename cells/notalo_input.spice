@@ -25,12 +25,11 @@ xm2 OUT1 CASG X1 VSS sky130_fd_pr__nfet_01v8_lvt w=145 l=0.15 nf=58
 + ad=21.025 as=21.75 pd=161.82 ps=167.4
 
 * LOAD
-* R1 4 x 177 ohm = 44 ohm, A0 = 1.6 from EMF to OUT1. More gain here lowers NF at the hot corners but
-* costs low-gain IIP3 at ss_cold, and 44 ohm leaves both rows inside their limits.
-xr1a OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=1.85
-xr1b OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=1.85
-xr1c OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=1.85
-xr1d OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=1.85
+* R1 3 x 210 ohm = 70 ohm. The gain ahead of M3 sets NF at ss_hot, and the range block's OUT1 shunt
+* takes it back in low gain, where M3's IIP3 share depends on it.
+xr1a OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=2.2
+xr1b OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=2.2
+xr1c OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=2.2
 * C_T1 0.49 pF tops OUT1 up to 1.29 pF with the gain stage input (0.70 pF), so L1 = 3.3 nH resonates at 2.44 GHz
 xct1 OUT1 MID sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 

@@ -1,5 +1,5 @@
 * Notalo gain-range switch
-.subckt notalo_range OUT2 GMODE VDD
+.subckt notalo_range OUT1 OUT2 GMODE VDD
 
 * Resistor bodies return to VDD because the resistors are placed on the switch's n-well.
 * Junctions come from the finger geometry with Wf = w/nf and 0.29 um of diffusion beyond the gate:
@@ -15,17 +15,28 @@ XCR4 OUT2 N1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRBL OUT2 N1 VDD sky130_fd_pr__res_high_po_0p35 l=100
 
 * SHUNT RESISTOR
-* R_R 26 ohm, five 129 ohm segments in parallel. With the switch it makes a shunt of about 45 ohm,
-* which sets the step near 12 dB at tt and between 10.5 and 12.9 dB over the corners
+* R_R 65 ohm, two 129 ohm segments in parallel, about 80 ohm with the switch. With the OUT1 shunt it
+* sets the step near 11.5 dB at tt. Most of the step is taken here, because a high low-gain S21 loads
+* M3's drain and the follower with swing.
 XRR1 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
 XRR2 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
-XRR3 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
-XRR4 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
-XRR5 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
 
 * SWITCH
 * W for 16 ohm on at tt, 1.8 V (3.25 kohm um at VSG = VDD, L 0.15), 21 ohm at ss_cold; 62 fF when off
 XMR N2 GMODE VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40
 + ad=29.0 as=30.45 pd=211.6 ps=222.18
+
+* STAGE 1 SHUNT
+* C_R1 5.1 pF into R_R1 (two 129 ohm segments) and MR1 (32 ohm), about 100 ohm across R1 in low gain.
+* It lowers M3's gate swing, so the gain that R1 buys for NF costs no IIP3.
+XCS1 OUT1 N3 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCS2 OUT1 N3 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCS3 OUT1 N3 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCS4 OUT1 N3 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XRBL1 OUT1 N3 VDD sky130_fd_pr__res_high_po_0p35 l=100
+XRS1 N3 N4 VDD sky130_fd_pr__res_high_po_5p73 l=1
+XRS2 N3 N4 VDD sky130_fd_pr__res_high_po_5p73 l=1
+XMR1 N4 GMODE VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20
++ ad=14.5 as=15.225 pd=111.6 ps=117.18
 
 .ends notalo_range

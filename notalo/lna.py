@@ -1,4 +1,6 @@
+import math
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,9 +11,9 @@ from notalo import iip3, kit, noise, sparams, spice, trim
 BAND = (2.4e9, 2.5e9)
 CENTER = 2.44e9
 UNTRIMMED = 4
-# The tank moves 48 MHz a code, but the input match and OUT1's resonance hold the LNA's
-# peak back, so its designed step at tt is 34 MHz.
-TRIM_STEP_HZ = 34e6
+# The LNA's peak moves 49 to 82 MHz a code at tt, more at the low codes, where the bank is a
+# larger share of the tank; the designed step sits near the middle.
+TRIM_STEP_HZ = 60e6
 SWEEP = (2.0e9, 2.9e9, 91)  # trim search, 10 MHz steps
 WIDE = (0.1e9, 10e9, 100)  # points a decade, stability
 BAND_POINTS = 21  # 5 MHz steps, 2.44 GHz on the grid
@@ -21,27 +23,49 @@ ANALYSED_NS = 100
 HARNESS = kit.ROOT / "benches" / "harness.sp"
 
 
+# ngspice flattens xdut before it joins nets by name, so these nodes are the top cell's own GATE,
+# SRC and the rest, reached without a port. A misspelt net would float silently, which the tests
+# guard against by reading the top cell.
+WIRE_LOADS = "xwires xdut.GATE xdut.SRC xdut.OUT1 xdut.G2 xdut.OUT2 xdut.FG RFOUT 0 notalo_wires"
+
+
 @dataclass
 class Setup:
     header: str
     netlist: str
     temp: float
     folder: Path
+    wires: bool = False  # the schematic's estimated wire loads, for the iip3 bench only
 
     @classmethod
-    def from_environment(cls, corner="tt", vdd=None, temp=None, folder=None):
+    def from_environment(cls, corner="tt", vdd=None, temp=None, folder=None, wires=False):
         """Sign-off's header and cells when it runs us, else the kit's models and our cells."""
         if "SIGNOFF_HEADER" in os.environ:
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-            parents = "".join(f".include {kit.ROOT / 'cells' / name}.spice\n" for name in kit.PARENTS)
-            return cls(header, cells + parents, float(os.environ["SIGNOFF_TEMP"]),
-                       Path(os.environ["SIGNOFF_DIR"]))
+            return cls(header, cells + parents(cells), float(os.environ["SIGNOFF_TEMP"]),
+                       Path(os.environ["SIGNOFF_DIR"]), wires)
         spec = kit.corner(corner)
+        folder = folder or kit.ROOT / "build" / "sim" / corner
+        return cls.at(spec, folder, vdd=vdd, temp=temp, wires=wires)
+
+    @classmethod
+    def at(cls, spec, folder, vdd=None, temp=None, wires=False, core=None, cells=None):
+        """Any corner or condition of kit.condition, with the schematic core or an extracted one."""
         temp = spec["temp"] if temp is None else temp
-        folder = Path(folder or kit.ROOT / "build" / "sim" / corner)
+        folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        return cls(kit.header(corner, vdd=vdd, temp=temp), kit.netlist(), float(temp), folder)
+        return cls(kit.header(spec, vdd=vdd, temp=temp), kit.netlist(wires=wires, core=core, cells=cells),
+                   float(temp), folder, wires)
+
+
+def parents(cells):
+    """Include lines for the levels above the leaves that the given netlist does not define."""
+    lines = ""
+    for name in kit.PARENTS:
+        if not re.search(rf"^\s*\.subckt\s+{name}\s", cells, re.IGNORECASE | re.MULTILINE):
+            lines += f".include {kit.cell_file(name)}\n"
+    return lines
 
 
 def deck(setup, title, params, source, control):
@@ -52,6 +76,7 @@ def deck(setup, title, params, source, control):
         setup.netlist,
         f".param {values}",
         f".include {HARNESS}",
+        *([WIRE_LOADS] if setup.wires else []),
         source,
         ".control",
         "set num_threads=1",
@@ -193,3 +218,121 @@ def two_tone(setup, code, emf):
     vectors = spice.read_raw(setup.folder / f"{name}.raw")
     return iip3.iip3_two_tone(np.real(vectors["time"]), np.real(vectors["v(rfout)"]),
                               emf, f1, f2, start, stop)
+
+
+# BENCHES
+
+LEVELS_DBM = (-30, -25)  # iip3, available power per tone
+HEADROOM = {  # figure: device below the top cell
+    "vds1_margin_v": "xcore.xinput.xm1",
+    "m2_margin_v": "xcore.xinput.xm2",
+    "m3_margin_v": "xcore.xgain.xm3",
+    "mt_margin_v": "xcore.xfollower.xmt",
+}
+RAMP_US = 1
+SETTLED_US = (9, 10)  # after the supply ramp, where the bias is read
+INCLUDE = re.compile(r"\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def rf_bench(setup):
+    code, table, _, _ = pick(setup)
+    untrimmed = table[UNTRIMMED]
+    figures = {
+        "trim_code": code,
+        "s21_untrimmed_peak_db": untrimmed["peak_db"],
+        "f_untrimmed_peak_ghz": untrimmed["peak_hz"] / 1e9,
+        "s21_untrimmed_min_db": untrimmed["min_in_band_db"],
+    }
+    figures.update(rf_figures(setup, code))
+    return figures
+
+
+def iip3_bench(setup):
+    code, _, _, _ = pick(setup)
+    figures, results = {}, []
+    for level in LEVELS_DBM:
+        emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        results.append(two_tone(setup, code, emf))
+        figures[f"iip3_at_{abs(level)}dbm_dbm"] = results[-1]["iip3_dbm"]
+    rise = 20 * math.log10(results[1]["amp_2f1_f2"] / results[0]["amp_2f1_f2"])
+    figures["trim_code"] = code
+    figures["im3_slope"] = rise / (LEVELS_DBM[1] - LEVELS_DBM[0])
+    figures["iip3_lg_dbm"] = min(result["iip3_dbm"] for result in results)
+    return figures
+
+
+def device_probe(setup, path, quantity):
+    """Vector of a kit device inside the DUT, which exists on the schematic only."""
+    model = spice.device_model(spice.subcircuits(setup.netlist), kit.TOP, path)
+    return f"@m.xdut.{path}.m{model}[{quantity}]"
+
+
+def saturation_margin(time, vds, vdsat, window):
+    """|VDS| less |VDSAT|, each averaged over the time window."""
+    time, vds, vdsat = (np.asarray(vector, dtype=float) for vector in (time, vds, vdsat))
+    if time.ndim != 1 or vds.shape != time.shape or vdsat.shape != time.shape:
+        raise ValueError("time, vds and vdsat must be 1-D of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vds)) and np.all(np.isfinite(vdsat))):
+        raise ValueError("record holds non-finite values")
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two points between {window[0]:g} and {window[1]:g} s")
+    span = time[inside][-1] - time[inside][0]
+    if not span > 0:
+        raise ValueError("time must rise across the window")
+
+    def mean(vector):
+        return np.trapezoid(np.abs(vector[inside]), time[inside]) / span
+
+    return float(mean(vds) - mean(vdsat))
+
+
+def headroom_bench(setup):
+    # Bias comes from a supply ramp rather than .op, because a failed operating point turns into a
+    # transient one without a word.
+    probes = {figure: (device_probe(setup, path, "vds"), device_probe(setup, path, "vdsat"))
+              for figure, path in HEADROOM.items()}
+    saved = " ".join(probe for pair in probes.values() for probe in pair)
+    params = base_params(1, UNTRIMMED) | {"ramp": 1, "t_ramp": f"{RAMP_US}u"}
+    control = [f"save {saved}", f"tran 5n {SETTLED_US[1]}u 0 10n", f"write headroom.raw {saved}"]
+    spice.run(deck(setup, "headroom", params, AC_SOURCE, control), setup.folder, "headroom")
+
+    vectors = spice.read_raw(setup.folder / "headroom.raw")
+    window = (SETTLED_US[0] * 1e-6, SETTLED_US[1] * 1e-6)
+    return {figure: saturation_margin(np.real(vectors["time"]), probed(vectors, vds), probed(vectors, vdsat), window)
+            for figure, (vds, vdsat) in probes.items()}
+
+
+def probed(vectors, probe):
+    # ngspice writes a saved device quantity as v(@m...[vds])
+    for name in (probe.lower(), f"v({probe.lower()})"):
+        if name in vectors:
+            return np.real(vectors[name])
+    raise spice.SpiceError(f"no vector {probe} in the raw file")
+
+
+def run_deck(setup, path):
+    """A plain deck of benches/, its own cell includes replaced by the setup's models and netlist."""
+    path = Path(path)
+    title, *body = path.read_text().splitlines()
+    lines = [title, setup.header, setup.netlist]
+    for line in body:
+        match = INCLUDE.fullmatch(line)
+        if match:
+            target = (kit.ROOT / match.group(1)).resolve()
+            if target.parent == kit.ROOT / "cells":
+                continue
+            if not target.is_file():
+                raise spice.SpiceError(f"{path}: included file {target} does not exist")
+            line = f".include {target}"
+        lines.append(line)
+    log = spice.run("\n".join(lines) + "\n", setup.folder, path.stem)
+    figures = spice.read_figures(log)
+    if not figures:
+        raise spice.SpiceError(f"{path}: the run printed no figures")
+    return figures

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -54,7 +55,8 @@ def run(deck, folder, name="run"):
     log.unlink(missing_ok=True)  # a stale log must never pass for this run
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
-                              cwd=folder, capture_output=True, text=True)
+                              cwd=folder, capture_output=True, text=True,
+                              env={**os.environ, "OMP_NUM_THREADS": "1"})
     except FileNotFoundError as exc:
         raise SpiceError("ngspice is not installed or not on PATH") from exc
     text = log.read_text(errors="replace") if log.exists() else ""
@@ -211,3 +213,87 @@ def read_figures(text):
             raise SpiceError(f"figure {name} given twice: {figures[name]} and {value}")
         figures[name] = value
     return figures
+
+
+# ---------------------------------------------------------------- netlists
+
+INLINE_COMMENT = re.compile(r"\s[$;].*")
+INCLUDE = re.compile(r"\.inc(lude)?$", re.IGNORECASE)
+
+
+def logical_lines(text, where="netlist"):
+    """Netlist lines with continuations joined, comments and blank lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = INLINE_COMMENT.sub("", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise SpiceError(f"{where}: continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return [re.sub(r"\s*=\s*", "=", line) for line in lines]
+
+
+def subcircuits(text, base=Path("."), where="netlist", _seen=None):
+    """{name: [element lines]} for every .subckt in text and in the files that it includes."""
+    seen = set() if _seen is None else _seen
+    found, current = {}, None
+    for line in logical_lines(text, where):
+        words = line.split()
+        keyword = words[0].lower()
+        if INCLUDE.fullmatch(keyword):
+            if len(words) != 2:
+                raise SpiceError(f"{where}: cannot read include line {line!r}")
+            path = Path(words[1].strip("\"'"))
+            path = path if path.is_absolute() else Path(base) / path
+            if not path.is_file():
+                raise SpiceError(f"{where}: included file {path} does not exist")
+            if path.resolve() in seen:
+                continue
+            seen.add(path.resolve())
+            nested = subcircuits(path.read_text(errors="replace"), path.parent, str(path), seen)
+            twice = sorted(nested.keys() & found.keys())
+            if twice:
+                raise SpiceError(f"{where}: subcircuit {twice[0]} is defined twice")
+            found.update(nested)
+        elif keyword == ".subckt":
+            if current is not None:
+                raise SpiceError(f"{where}: .subckt {words[1:2]} inside {current}")
+            if len(words) < 2:
+                raise SpiceError(f"{where}: .subckt without a name")
+            current = words[1].lower()
+            if current in found:
+                raise SpiceError(f"{where}: subcircuit {current} is defined twice")
+            found[current] = []
+        elif keyword == ".ends":
+            if current is None:
+                raise SpiceError(f"{where}: .ends outside a subcircuit")
+            current = None
+        elif current is not None:
+            found[current].append(line)
+    if current is not None:
+        raise SpiceError(f"{where}: subcircuit {current} has no .ends")
+    return found
+
+
+def device_model(cells, top, path):
+    """Kit subcircuit of the device at path (xa.xb.xm1) below the project's subcircuit top."""
+    cell = top.lower()
+    for name in path.lower().split("."):
+        if cell not in cells:
+            raise SpiceError(f"{path}: {cell} is not a subcircuit of the netlist")
+        lines = [line for line in cells[cell] if line.split()[0].lower() == name]
+        if len(lines) != 1:
+            raise SpiceError(f"{path}: {cell} holds {len(lines)} instances named {name}")
+        if not name.startswith("x"):
+            raise SpiceError(f"{path}: {name} is not a subcircuit instance")
+        nodes_and_cell = [word for word in lines[0].split()[1:] if "=" not in word]
+        if len(nodes_and_cell) < 2:
+            raise SpiceError(f"{path}: cannot read instance line {lines[0]!r}")
+        cell = nodes_and_cell[-1].lower()
+    if cell in cells:
+        raise SpiceError(f"{path} is the project's subcircuit {cell}, not a kit device")
+    return cell

@@ -1,0 +1,2 @@
+.subckt top A B
+xm1 A B 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15

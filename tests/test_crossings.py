@@ -1,0 +1,97 @@
+import math
+
+import pytest
+
+from notalo import crossings, kit
+
+NAMED = kit.corners()
+
+
+def key(spec):
+    return (spec["process"], spec.get("res"), spec["vdd"], spec["temp"])
+
+
+def test_twelve_crossings_and_no_named_corner():
+    specs = crossings.conditions()
+    assert len(specs) == len({spec["name"] for spec in specs}) == 12
+    named = {(c["process"], c.get("res"), float(c["vdd"]), float(c["temp"])) for c in NAMED.values()}
+    assert not {key(spec) for spec in specs} & named
+    for wanted in [("ss", "low", 1.62, -40.0), ("ss", "high", 1.98, -40.0), ("ff", "low", 1.62, 85.0)]:
+        assert wanted in {key(spec) for spec in specs}
+    for process, other in (("ss", "low"), ("ff", "high")):
+        found = {(spec["temp"], spec["vdd"]) for spec in specs if spec["process"] == process and spec["res"] == other}
+        assert found == {(-40.0, 1.62), (-40.0, 1.98), (85.0, 1.62), (85.0, 1.98)}
+
+
+def test_a_named_corner_is_left_out():
+    named = {"slow": kit.condition("ss", "low", 1.62, -40, name="slow")}
+    specs = crossings.conditions(named)
+    assert len(specs) == 15 and ("ss", "low", 1.62, -40.0) not in {key(spec) for spec in specs}
+
+
+ROWS = crossings.spec_rows()
+AT_LOW = kit.condition("ss", "low", 1.62, -40)
+AT_HIGH = kit.condition("ss", "low", 1.98, -40)
+
+
+@pytest.mark.parametrize("figure, spec, limit", [
+    ("rf.gain_step_db", AT_LOW, (8, 14, "dB")),
+    ("rf.nf_hg_db", AT_LOW, (-math.inf, 4.5, "dB")),     # the stretch row gates nothing
+    ("rf.s21_hg_min_db", AT_LOW, (10, math.inf, "dB")),  # the mismatch row is tt alone
+    ("supply.vmid_v", AT_LOW, (0.7, 1.3, "V")),
+    ("supply.vmid_v", AT_HIGH, None),                    # bounded at 1.62 V alone
+    ("supply.idd_ma", AT_LOW, None),                     # bounded at tt alone
+    ("rf.trim_code", AT_LOW, None),
+])
+def test_bounds_from_the_limits_file(figure, spec, limit):
+    assert crossings.bounds(ROWS, figure, spec) == limit
+
+
+def test_bounds_refuse_a_row_at_an_unknown_condition():
+    rows = [{"figure": "rf.k_min", "min": 1, "at": {"cload": "1p"}}]
+    with pytest.raises(KeyError, match="cload"):
+        crossings.bounds(rows, "rf.k_min", AT_LOW)
+
+
+def results_for(spec, **changes):
+    figures = {"supply": {"idd_ma": 9.0, "vmid_v": 0.9, "settle_us": 1.0},
+               "headroom": {"vds1_margin_v": 0.2, "m2_margin_v": 0.3, "m3_margin_v": 0.4, "mt_margin_v": 0.5},
+               "rf": {"s21_hg_min_db": 17.0, "nf_hg_db": 3.9, "s11_max_db": -12.0, "gain_step_db": 12.0,
+                      "k_min": 5.0, "trim_code": 3, "s21_untrimmed_min_db": 16.5},
+               "iip3": {"iip3_lg_dbm": -6.0}}
+    results = {(spec["name"], bench): (dict(found), None) for bench, found in figures.items()}
+    results.update(changes)
+    return results
+
+
+def test_document_marks_misses_and_failures():
+    spec = AT_LOW
+    results = results_for(spec)
+    results[(spec["name"], "rf")][0]["nf_hg_db"] = 4.6
+    del results[(spec["name"], "supply")][0]["settle_us"]
+    results[(spec["name"], "iip3")] = (None, "SpiceError: timestep too small")
+    text, misses, failures = crossings.render([spec], results, ROWS, 2, None, "ngspice-45")
+
+    lines = text.splitlines()
+    assert lines[0] == crossings.FIRST_LINE
+    assert "schematic in every bench" in text
+    assert [figure for _, figure, _, _ in misses] == ["nf_hg_db"]
+    assert "| rf | nf_hg_db | 4.6 | at most 4.5 dB | **MISS** |" in text
+    assert "| rf | gain_step_db | 12 | 8 to 14 dB | met |" in text
+    assert "| iip3 | iip3_lg_dbm | failed | at least -8 dBm | **FAILED** |" in text
+    assert "| supply | settle_us | failed | at most 5 us | **FAILED** |" in text
+    assert [cause for _, _, cause in failures] == ["settle_us was not printed", "SpiceError: timestep too small"]
+    assert sum(line.startswith("| ss, low passives") for line in lines) == 15
+
+
+def test_document_names_an_extracted_core():
+    text, misses, failures = crossings.render([AT_LOW], results_for(AT_LOW), ROWS, 2, kit.EXTRACTED_CORE,
+                                              "ngspice-45")
+    assert "EXTRACTED=1" in text and "build/extracted/notalo_core.spice" in text
+    assert not misses and not failures and "No figure misses a limit." in text
+
+
+def test_extracted_run_without_a_core_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "EXTRACTED_CORE", tmp_path / "notalo_core.spice")
+    with pytest.raises(SystemExit, match="no extracted core"):
+        crossings.main(["--extracted"])

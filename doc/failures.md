@@ -10,9 +10,21 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
 - **L1 of 3.3 nH could not resonate OUT1.** OUT1 carried only 0.45 pF. C_T1 of 0.84 pF from OUT1 to MID was added.
 - **Stage 1 IIP3 of -3.7 dBm at ss_cold with the CASG tap at 0.4.** M1 had only 0.13 V of saturation margin at MID = 0.78 V. The tap moved to 0.5, which gave -1.9 dBm, at the cost of M2's margin at a point (MID 0.75 V with VDD 1.98 V) that the self-bias never reaches.
 - **`.noise` printed no per-device breakdown.** ngspice 45 prints the contributions only when .noise is given its points-per-summary argument.
+- **Supply current sigma of 8.8 % over 10 mismatch seeds at tt.** MB was one 2.5 um finger. It is now four fingers at 400 uA, fed by a current gain stage from IREF (MA and MA2 at L 1 um, MP1 and MP2 at L 0.5 um), which costs 0.5 mA of reference current. MT went from 44 to 42 fingers to keep the total at 9.23 mA at tt.
+- **PB at 0.15 V with the gain stage's pfets at L 2 um and W/L 2.** MP1 needed 1.65 V of VSG for 50 uA. At L 0.5 um and W/L 96 it needs under 1.2 V at ss_cold.
+- **Supply current sigma still 4.6 % with MA2 at half of MA.** MA2 is now equal to MA, and MB's fingers are split between M1's and MT's arrays.
 
 ## Gain stage, trim and range
 
+- **NF 4.34 dB at ss_hot and low-gain IIP3 -7.84 dBm at ss_cold in the first circuit.** Stage 1's gain of 1.6 left R1 and M3 as large as M1 in the noise, and M3's gate swing made most of the third-order product in low gain, so more gain ahead of M3 helped NF and hurt IIP3. The range switch now also shunts OUT1 in low gain (about 100 ohm through C_R1 and MR1), which lets R1 rise for high gain alone. The attempts, each from `signoff sim signoff/notalo.toml rf` and `iip3` on the schematic:
+  - R1 59 ohm with the OUT1 shunt and the old five-segment OUT2 shunt: NF 3.96 dB at ss_hot and IIP3 -6.09 dBm at ss_cold, but a step of 16.7 dB at ss_hot.
+  - Three OUT2 segments: step 13.9 to 14.5 dB, IIP3 at ss_cold unchanged at -6.1 dBm.
+  - One OUT2 segment: step 8.3 to 9.6 dB, and IIP3 fell to -8.1 dBm at ss_cold and -9.5 dBm at ff_hot. A low-gain S21 near 10 dB loads M3's drain and the follower with swing, so most of the step has to stay at OUT2.
+  - Two OUT2 segments and two OUT1 segments: step 10.9 to 12.7 dB and IIP3 -6.3 dBm at ss_cold, but ff_hot became the worst corner at -7.4 dBm, with M3 only 0.12 V above VSDsat at 1.98 V (below).
+  - With the constant-shift tap, R1 of 80 ohm gave -7.6 dBm at ss_cold and 70 ohm gave -7.0 dBm with NF 3.71 dB at ss_hot. R1 is 70 ohm.
+- **M3 0.12 V above VSDsat at ff_hot, 1.98 V.** The divider tap at 0.75 MID moved MID by 1.33 V per volt of supply (1.6 V at ff_hot, 1.98 V). The tap is now a constant 0.24 V below MID, set by 12.5 uA from the reference through R_SH, so MID follows VDD one for one (1.46 V at ff_hot, 1.98 V, M3 0.27 V above VSDsat) and low-gain IIP3 at ff_hot rose from -7.4 to -1.6 dBm.
+- **The trim was centred low and each code moved the in-band S21 by under 0.5 dB.** With L2 at 3.3 nH, M3's output resistance loaded the tank to a Q of about 2.5. L2 went to 2.2 nH with C_T at 0.92 pF, and the bank's unit to an 8.6 um MIM square over a 48 um switch. A 7.6 um unit left ff_cold and ff_hot on code 7, the end of the range, and a 9.0 um unit stepped the low codes by up to 99 MHz. The 8.6 um unit picks codes 2 to 6 over the corners, with code 4 at 2.45 GHz at tt.
+- **The trim picker refused every corner after the bank grew.** Its designed step was the old 34 MHz, and the new bank moves the LNA's peak by 49 to 89 MHz a code. The designed step is now 60 MHz.
 - **MID at 0.58 V at ss_cold, 1.62 V, with k = 0.8 and a 300 um M3 (gm/ID 6).** The pfet threshold is 0.92 V there. M3 went to 700 um and k to 0.75.
 - **M3 34 mV above VSDsat at ff_hot, 1.98 V, with k = 0.70, and A2 down to 2.4.** MID rises by 1/k per volt of VDD and eats M3's VSD. k = 0.75 balances this against MID at ss_cold.
 - **The bank could not reach ff_cold with a 5.1 um unit and a 20 um switch.** The off capacitance was 17 fF, not 10 fF, so the LSB was 42 fF. A 5.6 um unit with a 24 um switch gives 50.6 fF, and C_T moved towards code 3.
