@@ -10,7 +10,7 @@ TRIM ?= 4
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv tables sim trim test check layout model clean
+.PHONY: all venv tables sim trim test check layout layout-png model clean
 
 all: check
 
@@ -46,10 +46,35 @@ check: test
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# CROSSINGS, OUTSIDE CI
+JOBS ?= 2
+EXTRACTED ?=
+
+.PHONY: crossings
+crossings: venv
+	$(PYTHON) -m notalo.crossings --jobs $(JOBS) $(if $(EXTRACTED),--extracted)
+
+# DRAWN CORE
+# DRC is Magic's full deck in batch; LVS and the capacitance-only extraction are signoff's
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: venv
+	@mkdir -p build/layout
+	$(PYTHON) layout/notalo_core.py > build/layout/draw.log
+	$(MAGIC) layout/drc.tcl < /dev/null > build/layout/drc.log 2>&1
+	signoff extract signoff/notalo_core.toml notalo_core > build/layout/lvs.log 2>&1; echo $$? > build/layout/lvs.status
+	@drc=$$(sed -n 's/^DRC errors: //p' build/layout/drc.log); \
+	echo "DRC errors, Magic full rules: $${drc:-not counted (build/layout/drc.log)}"; \
+	echo "LVS: $$(tail -n 1 build/layout/lvs.log)"; \
+	echo "area: $$(sed -n 's/^notalo_core: [0-9]* devices, //p' build/layout/draw.log)"; \
+	test "$$drc" = 0 && test "$$(cat build/layout/lvs.status)" = 0
+
+layout-png: layout
+	klayout -zz -r layout/notalo_core_png.py -rd gds=build/layout/notalo_core.gds -rd png=doc/notalo_core.png
+
 # NOT BUILT YET
-layout:
-	@echo "make layout: the drawn core (gdstk script, Magic DRC, netgen LVS, extraction) is not built yet" >&2
-	@exit 1
 
 model:
 	@echo "make model: the Verilog-A model and its fit are not built yet" >&2
