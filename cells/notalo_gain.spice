@@ -22,7 +22,7 @@ XCC4 OUT1 G2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * R_SH carries the bias block's 25 uA, so the tap sits about 0.25 V below MID and MID follows VDD one for one.
 * A divider tap (k MID) moved MID by 1.33 V a volt and left M3 without headroom at ff, 1.98 V.
 XRSH MID TAP VSS sky130_fd_pr__res_high_po_0p35 l=9.1
-* R_FB 40 kohm, large against the few hundred ohm that G2 sees through C_C2, so the divider adds no noise
+* R_FB 40 kohm, large against the few hundred ohm that G2 sees through C_C2, so the tap adds no noise
 XRFB TAP G2 VSS sky130_fd_pr__res_high_po_0p35 l=39
 
 * TANK
