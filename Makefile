@@ -38,7 +38,7 @@ trim: venv
 test: venv
 	$(PYTHON) -m pytest tests -q
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -67,7 +67,8 @@ layout: venv
 	signoff extract signoff/notalo_core.toml notalo_core > build/layout/lvs.log 2>&1; echo $$? > build/layout/lvs.status
 	@drc=$$(sed -n 's/^DRC errors: //p' build/layout/drc.log); \
 	echo "DRC errors, Magic full rules: $${drc:-not counted (build/layout/drc.log)}"; \
-	echo "LVS: $$(tail -n 1 build/layout/lvs.log)"; \
+	if [ "$$(cat build/layout/lvs.status)" = 0 ]; then echo "LVS: match, extracted netlist in build/extracted/notalo_core.spice"; \
+	else echo "LVS: $$(tail -n 1 build/layout/lvs.log)"; fi; \
 	echo "area: $$(sed -n 's/^notalo_core: [0-9]* devices, //p' build/layout/draw.log)"; \
 	test "$$drc" = 0 && test "$$(cat build/layout/lvs.status)" = 0
 

@@ -1,6 +1,7 @@
 Notalo tone bench: 2.44 GHz at -40 dBm through both ranges
 .include cells/notalo_core.spice
 .include cells/notalo.spice
+.include cells/inductor_q10.spice
 .include benches/harness.sp
 
 .param gmode=1 gmode_after=0 t_gmode=20n trim=4 ramp=0 t_ramp=1n port2_ac=0

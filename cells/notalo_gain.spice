@@ -26,9 +26,10 @@ XRSH MID TAP VSS sky130_fd_pr__res_high_po_0p35 l=9.1
 XRFB TAP G2 VSS sky130_fd_pr__res_high_po_0p35 l=39
 
 * TANK
-* C_T 0.92 pF puts the LNA's peak at code 4 on 2.45 GHz at tt. L2 is 2.2 nH, not 3.3 nH, so that M3's
+* C_T 0.29 pF puts the extracted LNA's peak at code 4 on 2.44 GHz at tt, beside about 0.4 pF of drawn
+* OUT2 wiring and bottom plates. L2 is 2.2 nH, not 3.3 nH, so that M3's
 * output resistance loads the tank less and each code moves the peak further.
-XCT OUT2 VSS sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+XCT OUT2 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * R_T2 9.5 kohm is light damping beside L2's loss (340 ohm) and M3's output (170 ohm at tt), and gives OUT2
 * a DC path inside the block
 XRT2 OUT2 MID VSS sky130_fd_pr__res_high_po_0p69 l=19

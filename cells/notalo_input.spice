@@ -15,9 +15,10 @@ xcin4 RFIN LGA sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xm1 X1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=145 l=0.15 nf=58
 + ad=21.025 as=21.75 pd=161.82 ps=167.4
 
-* C_EX 0.35 pF brings C_gs + C_EX to 0.50 pF, which Lg 8.5 nH + Ls 0.67 nH tune with C_IN
-* at 2.44 GHz. Smaller than 0.6 pF because M1 and R1 noise both scale with (C_gs + C_EX)^2.
-xcex GATE SRC sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
+* C_EX 0.27 pF. The drawn GATE net adds about 55 fF to VSS and SRC, so C_EX is that much below the
+* 0.35 pF of the schematic-only design, and Lg 8.7 nH + Ls 0.67 nH tune the sum with C_IN at 2.44 GHz.
+* M1 and R1 noise both scale with (C_gs + C_EX)^2, while a smaller sum raises the input Q and costs IIP3.
+xcex GATE SRC sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 
 * CASCODE
 * Same 40 uA/um as M1, lvt for VGS 0.84 V (tables ss -40, L 0.15), so CASG fits under MID + 0.5 (VDD - MID)
@@ -30,7 +31,8 @@ xm2 OUT1 CASG X1 VSS sky130_fd_pr__nfet_01v8_lvt w=145 l=0.15 nf=58
 xr1a OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=2.2
 xr1b OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=2.2
 xr1c OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=2.2
-* C_T1 0.49 pF tops OUT1 up to 1.29 pF with the gain stage input (0.70 pF), so L1 = 3.3 nH resonates at 2.44 GHz
-xct1 OUT1 MID sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* C_T1 0.29 pF with the gain stage input (0.70 pF) and the drawn OUT1 net (about 0.3 pF with the range
+* block's bottom plate) resonates with L1 = 2.5 nH at 2.44 GHz
+xct1 OUT1 MID sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 .ends notalo_input

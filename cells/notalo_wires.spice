@@ -1,10 +1,17 @@
-* Estimated wire loads of the schematic
+* Wire loads of the schematic, from the extracted core
 .subckt notalo_wires GATE SRC OUT1 G2 OUT2 FG RFOUT VSS
-cgate GATE VSS 20f
-csrc SRC VSS 20f
-cout1 OUT1 VSS 20f
-cg2 G2 VSS 20f
-cout2 OUT2 VSS 20f
-cfg FG VSS 20f
-crfout RFOUT VSS 20f
+
+* Capacitance that Magic's extraction of the drawn core puts on the RF nets, wiring and MIM bottom
+* plates, summed to the nearest AC ground. A bottom plate behind a coupling capacitor (C_R1 at N3,
+* C_R at N1) is counted on the node it couples to. Caps in parallel with a MIM capacitor are left out.
+cgate GATE VSS 25f
+cgs GATE SRC 30f
+cgd GATE OUT1 6f
+csrc SRC VSS 40f
+cout1 OUT1 VSS 260f
+cg2 G2 VSS 127f
+cmiller G2 OUT2 30f
+cout2 OUT2 VSS 427f
+cfg FG VSS 56f
+crfout RFOUT VSS 75f
 .ends notalo_wires
