@@ -1,6 +1,7 @@
 Notalo supply bench: start-up from 0 V, idle current and mid node
 .include cells/notalo_core.spice
 .include cells/notalo.spice
+.include cells/inductor_q10.spice
 .include benches/harness.sp
 
 .param gmode=1 gmode_after=1 t_gmode=1 trim=4 ramp=1 t_ramp=1u port2_ac=0

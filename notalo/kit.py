@@ -12,6 +12,7 @@ PROCESS_PASSIVES = {"tt": None, "ss": "high", "ff": "low"}
 LEAVES = ["inductor_q10", "notalo_input", "notalo_bias", "notalo_gain", "notalo_range", "notalo_follower"]
 WIRES = "notalo_wires"  # schematic wire estimates, placed by the iip3 bench alone
 CORE = "notalo_core"
+INDUCTOR = "inductor_q10"  # lumped model outside the core, never a block of the IP
 TOP = "notalo"
 PARENTS = [CORE, TOP]
 

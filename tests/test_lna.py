@@ -53,8 +53,10 @@ def test_extracted_core_stands_in_for_the_schematic(tmp_path):
 
 
 def test_parents_added_only_where_missing():
-    assert lna.parents("* cells\n") == "".join(f".include {kit.cell_file(name)}\n" for name in kit.PARENTS)
-    assert lna.parents(".SUBCKT notalo_core A B\n.ends\n") == f".include {kit.cell_file(kit.TOP)}\n"
+    everything = [kit.INDUCTOR, *kit.PARENTS]
+    assert lna.parents("* cells\n") == "".join(f".include {kit.cell_file(name)}\n" for name in everything)
+    assert lna.parents(".SUBCKT notalo_core A B\n.ends\n.subckt inductor_q10 A B\n.ends\n") \
+        == f".include {kit.cell_file(kit.TOP)}\n"
 
 
 # SATURATION MARGIN
