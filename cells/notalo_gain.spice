@@ -36,7 +36,8 @@ XRT2 OUT2 MID VSS sky130_fd_pr__res_high_po_0p69 l=19
 
 * TRIM BANK
 * Unit cap 8.6 um square (about 150 fF) over a 72 um switch (about 35 fF off) steps the LNA's peak by
-* 49 to 82 MHz a code at tt, so ss_hot picks code 2 and ff_cold code 6. Each unit switch is 11 ohm at tt and 15 ohm at ss_hot, so a branch keeps Q near 25 when on.
+* 44 to 77 MHz a code at tt on the extracted core, so ss_hot picks code 2 and ff_cold code 6. Each unit
+* switch is 11 ohm at tt and 15 ohm at ss_hot, so a branch keeps Q near 25 when on.
 * The 100 kohm pull-ups hold off drains at VDD, so the junctions stay reverse-biased under swing.
 XCB0 OUT2 B0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 XMB0 B0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06

@@ -1,7 +1,9 @@
 Design review
 =============
 
-The Notalo architecture was reviewed before any design work, and a second reading of it and of the specification followed. Each finding below holds a failing case of that architecture, its severity, the fix that went into the design, and the test or run that covers it. Figures come from ``signoff run signoff/notalo.toml`` on the schematic with estimated wire loads, unless the entry says otherwise.
+The Notalo architecture was reviewed before any design work, and a second reading of it and of the specification followed. The first circuit was then read against runs of its own benches (R10 to R15), and the changes that came out of that reading were reviewed once more, by a reviewer who had only the specification and the changed plan (R16 to R19). Each finding below holds a failing case, its severity, the fix that went into the design, and the test or run that covers it.
+
+Figures in R1 to R9 come from the first circuit's ``signoff run signoff/notalo.toml`` on the schematic with estimated wire loads. Figures in R10 to R19 come from the present ``signoff run signoff/notalo.toml``, in which the rf, supply and tone benches simulate the extracted core and the iip3 and headroom benches the schematic, or from the run that the entry names.
 
 .. list-table::
    :header-rows: 1
@@ -56,4 +58,54 @@ The Notalo architecture was reviewed before any design work, and a second readin
      - Once the core is drawn and the estimated wire capacitance leaves the schematic, the iip3 bench, which stays on the schematic, would pick its code and measure IIP3 with no wire load at OUT1, G2, OUT2 or the follower.
      - Could release an IIP3 figure measured on neither the drawn nor the required circuit.
      - The wire estimates are a cell of their own, ``notalo_wires`` (20 fF on GATE, SRC, OUT1, G2, OUT2, FG and RFOUT), placed by the top level ``notalo`` on ports of the core and never inside the core's LVS schematic. G2 and FG are core ports for that reason.
-     - Every bench, iip3 included, simulates ``notalo_wires``. Its values are to be updated from the extracted core, which is not drawn yet.
+     - Superseded by R13: only the iip3 bench, which stays on the schematic, simulates ``notalo_wires``, now with values from the extracted core.
+   * - R10
+     - NF at ss_hot was 4.34 dB, 0.16 dB inside the limit before extraction. A ``.noise`` breakdown gave the source 42 % of the output noise and M1, M3, R1 and Lg's loss 11 to 15 % each, because stage 1's gain of 1.6 left R1 and stage 2 as large as M1.
+     - Blocks nf_hg at ss_hot once the core is drawn.
+     - R1 rose from 44 to 70 ohm, and the range switch takes that gain back at OUT1 in low gain (R11). Extraction then added about 55 fF at GATE and cost 0.45 dB at ss_hot, so C_EX fell from 0.35 to 0.27 pF with Lg at 8.7 nH. The attempts are in the design failure notes.
+     - nf_hg at every corner on the extracted core: worst 3.70 dB at ss_hot. ``make crossings EXTRACTED=1``: worst 3.85 dB (ss, low passives, 85 C, 1.62 V).
+   * - R11
+     - Low-gain IIP3 at ss_cold was -7.84 dBm, 0.16 dB inside the limit. M3, near weak inversion when cold, made most of the third-order product, and more gain ahead of it for NF would have made it worse.
+     - Blocks iip3_lg at ss_cold, and any NF repair through stage 1's gain.
+     - The range switch now also shunts OUT1 in low gain (C_R1, two 129 ohm segments and MR1 of 100 um), so M3's gate swing falls in low gain alone. The OUT2 shunt keeps most of the step, because a high low-gain S21 loads M3's drain and the follower. M3's gate tap became a constant 0.25 V below MID (R_SH with 25 uA from the reference), which keeps M3 in saturation at ff, 1.98 V. Reviewed as a change of architecture (R16 to R19).
+     - iip3_lg at every corner on the schematic with the extracted wire loads: worst -6.82 dBm at ss_cold. ``make crossings EXTRACTED=1``: worst -6.57 dBm (ff, high passives, 85 C, 1.98 V).
+   * - R12
+     - Code 4 peaked at 2.369 GHz at tt and both ss corners picked code 0. M3's output resistance loaded the second tank to a Q of about 2.5, so one code moved the in-band S21 by under 0.5 dB.
+     - Degrades s21_hg at the slow corners, and leaves no trim range there.
+     - L2 fell from 3.3 to 2.2 nH, so M3 loads the tank less. The bank's unit is an 8.6 um MIM over a 72 um switch, which moves the LNA's peak 38 to 86 MHz a code over the corners on the extracted core, and C_T was set on the extracted core for code 4 at 2.45 GHz. The picker's designed step is 60 MHz.
+     - The rf bench prints the in-band minimum at code 4 (``s21_untrimmed_min_db``) beside the trimmed one. Extracted: tt code 4 (19.07 dB), ss_cold code 3 (19.91 to 20.90 dB), ss_hot code 2 (17.58 to 18.76 dB), ff_cold code 6 (17.51 to 17.89 dB), ff_hot code 6 (15.89 to 16.24 dB). The crossings pick codes 2 to 6.
+   * - R13
+     - ``notalo_wires`` was placed by the top cell for every bench, so an extracted core would carry its wiring twice.
+     - Could hide a missed row behind double-counted or missing wiring.
+     - ``notalo`` is the core and its four inductors alone. The iip3 bench adds ``notalo_wires`` on the core's ports, with values summed from the extracted core (GATE, SRC, OUT1, G2, OUT2, FG, RFOUT), so that the schematic's trim sweep at tt lies within 20 MHz of the extracted one.
+     - The run folders of rf, supply and tone hold the extracted core and no ``notalo_wires``, and only the iip3 netlists hold it. ``tests/test_lna.py`` checks that each wire-load net exists in the top cell.
+   * - R14
+     - MB was one 2.5 um finger. Over 10 mismatch seeds at tt the supply current spread 7.9 to 10.3 mA (sigma 8.8 %), and three sigma reached 11.7 mA.
+     - Degrades supply_current towards its limit over mismatch.
+     - MB is four fingers at 400 uA, in two halves placed inside M1's array and MT's, fed from IREF by a current gain stage (MA and MA2 at L 1 um, MP1 and MP2 at L 0.5 um). MT went to 41 fingers, so the total stays at 9.18 mA at tt.
+     - The project's rows supply_current_mismatch and mid_node_mismatch (10 samples at tt, extracted core): 8.32 to 9.54 mA, and MID at 1.62 V 0.970 to 0.982 V.
+   * - R15
+     - The supply deck read ``@m.xdut...[vds]`` probes, which an extracted netlist does not have, because extraction renumbers devices.
+     - Could stop the supply bench on the extracted core.
+     - The supply deck reads only ``i(vsupply)`` and ``v(xdut.mid)``. The saturation margins of M1, M2, M3 and MT moved to the schematic-only headroom bench.
+     - supply on the extracted core at every corner, and the project's rows m1_saturation to mt_saturation (at least 0.1 V): worst 0.23 V (M1, ss_cold) and 0.27 V (M3, ff_hot).
+   * - R16
+     - The MID tap's shift is I_SH times R_SH, and R_SH moves with the resistor corner while I_SH does not. At ss with low passives MID came within 30 mV of 0.7 V by the reviewer's estimate, and a narrow MSH at low VDS gave 10.5 uA instead of 12.5 uA.
+     - Degrades mid_node at a crossing.
+     - MSH is one of MA's own fingers (25 uA) and R_SH was sized so that the shift balances MID at ss with low passives against M3's headroom at ff with high passives.
+     - ``make crossings EXTRACTED=1``: MID 0.767 V at ss, low passives, -40 C, 1.62 V, and M3 0.20 V above VSDsat at ff, high passives, 85 C, 1.98 V.
+   * - R17
+     - The bank's 48 um switch was 22 ohm at ss_hot, so an on unit's branch Q was 16.9 against the plan's 20.
+     - Minor, about 0.3 dB of S21 and NF at ss_hot.
+     - The unit switch is 72 um (about 15 ohm at ss_hot).
+     - nf_hg and s21_hg at ss_hot on the extracted core.
+   * - R18
+     - The reference gain stage's output moves with process: MB carries 359 uA at ss_cold and 408 uA at ff_hot, because MA2 and MP2 sit at other VDS than MA and MP1.
+     - Minor, the stack loses about 10 % at ss_cold.
+     - None. The corner runs carry the lower current at ss_cold, and every row there holds with its margin (iip3_lg -6.82 dBm, nf_hg 2.50 dB).
+     - iip3_lg and nf_hg at ss_cold.
+   * - R19
+     - The reviewer read MR's drain as floating in high gain, with its junction at 0 V and 90 to 110 fF off.
+     - None found in the netlist.
+     - None needed. XRBL (100 kohm from OUT2 to N1) holds N1, and through R_R MR's drain, at OUT2's DC level. The changed plan had not named it.
+     - The extracted core's LVS match holds XRBL, and the rf bench's k_min and gain_step at every corner.

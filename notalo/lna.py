@@ -11,8 +11,8 @@ from notalo import iip3, kit, noise, sparams, spice, trim
 BAND = (2.4e9, 2.5e9)
 CENTER = 2.44e9
 UNTRIMMED = 4
-# The LNA's peak moves 49 to 82 MHz a code at tt, more at the low codes, where the bank is a
-# larger share of the tank; the designed step sits near the middle.
+# The LNA's peak moves 44 to 77 MHz a code at tt on the extracted core, most at the low codes,
+# where the bank is a larger share of the tank. The designed step sits near the middle.
 TRIM_STEP_HZ = 60e6
 SWEEP = (2.0e9, 2.9e9, 91)  # trim search, 10 MHz steps
 WIDE = (0.1e9, 10e9, 100)  # points a decade, stability

@@ -1,45 +1,52 @@
 # Notalo
 
-Notalo is a 2.4 GHz low-noise amplifier for the radio of a wireless microcontroller, built from SKY130 devices at 1.8 V. Two gain stages are stacked between VDD and VSS and share one bias current. An inductively degenerated NMOS cascode takes the 50 ohm input, a PMOS common-source stage with an LC tank gives most of the gain, and a source follower drives the 50 ohm output. The GMODE pin selects high or low gain by switching a resistor across the second tank, and a 3-bit code on TRIM[2:0] centres that tank on the band for each die.
+Notalo is a 2.4 GHz low-noise amplifier for the radio of a wireless microcontroller, built from SKY130 devices at 1.8 V. Two gain stages are stacked between VDD and VSS and share one bias current. An inductively degenerated NMOS cascode takes the 50 ohm input, a PMOS common-source stage with an LC tank gives most of the gain, and a source follower drives the 50 ohm output. The GMODE pin selects high or low gain. In low gain the range switch shunts the second tank through a resistor, and a second shunt across stage 1's load lowers the swing at M3's gate. A 3-bit code on TRIM[2:0] centres the second tank on the band for each die.
 
 ```
  RFIN - C_IN - Lg - GATE - M1 - M2 - OUT1 - C_C2 - G2 - M3 - OUT2 - C_F - MF - C_OUT - RFOUT
-                     |      |    |    |               |          |                |
-                   R_ISO   SRC  CASG  L1 || R1 || C_T1   k*MID  L2 || C_T || bank  MT tail
-                     |      |         |                  tap     || range switch   |
- IREF -- MB -- VB ---+     Ls        MID                          |               VSS
-            `-- VB -- MT                                         MID
+                     |      |    |    |    |          |          |    |           |
+                   R_ISO   SRC  CASG  |  range    TAP = MID     |  range        MT tail
+                     |      |         |  shunt    - 0.25 V      |  shunt         |
+ IREF - MA - MP2 - VB       Ls   L1 || R1 || C_T1   (R_SH)   L2 || C_T || bank  VSS
+                 `- MB (VB) -- MT                                 |
+                                     MID                          MID
 
- VDD - M3 - OUT2 - L2 - MID - L1 - OUT1 - M2 - M1 - SRC - Ls - VSS    stack, 4.9 mA at tt
- VDD - MF - MT - VSS                                                 follower, 4.2 mA at tt
+ VDD - M3 - OUT2 - L2 - MID - L1 - OUT1 - M2 - M1 - SRC - Ls - VSS    stack, 4.7 mA at tt
+ VDD - MF - MT - VSS                                                 follower, 3.8 mA at tt
 ```
 
-MID is an AC ground for both stages, bypassed by C_MID to VSS and C_VM to VDD. M3's gate is fed through R_FB from a tap at 0.75 of MID, so M3 acts as a level-shifted diode and sets MID. The cascode gate CASG sits halfway between MID and VDD. The core (`cells/notalo_core.spice`) holds every transistor, resistor and capacitor; the four inductors are lumped models with a Q of 10, outside it, in `cells/notalo.spice`.
+MID is an AC ground for both stages, bypassed by C_MID to VSS and C_VM to VDD. M3's gate is fed through R_FB from a tap held 0.25 V below MID by 25 uA from the reference through R_SH, so M3 acts as a level-shifted diode and MID follows VDD one for one. The cascode gate CASG sits halfway between MID and VDD. IREF enters through a long-channel mirror (MA, MA2, MP1, MP2) that returns four times its current into MB, whose four fingers set M1's and MT's currents. The core (`cells/notalo_core.spice`) holds every transistor, resistor and capacitor and is drawn (`layout/notalo_core.py`). The four inductors are lumped models with a Q of 10, outside it, in `cells/notalo.spice`.
 
-## Results at tt
+## Results
 
-Every figure below comes from the schematic with estimated wire loads, at tt, 1.8 V and 27 C, from the run `signoff run signoff/notalo.toml`. The rf and iip3 figures are taken after the trim search, which chose code 2.
+The run is `signoff run signoff/notalo.toml`. The rf, supply and tone benches simulate the extracted core with its four lumped inductors. The iip3 bench stays on the schematic, as its row requires, with the wire loads summed from the extraction (`cells/notalo_wires.spice`), and so does the headroom bench. The rf and iip3 figures are taken after the trim search.
 
-| Figure | Value | Limit | Bench |
-|---|---|---|---|
-| High-gain S21, lowest over 2.4 to 2.5 GHz | 17.3 dB | at least 10 dB | rf |
-| Noise figure at 2.44 GHz, high gain | 3.42 dB | at most 4.5 dB (stretch 3.5 dB) | rf |
-| S11, highest over the band in both ranges | -19.3 dB | at most -7 dB (stretch -10 dB) | rf |
-| Gain step at 2.44 GHz | 12.0 dB | 8 to 14 dB | rf |
-| Rollett K, lowest from 0.1 to 10 GHz, both ranges | 257 (mu 1.05) | above 1 | rf |
-| Re Zin at 2.44 GHz | 53.1 ohm | | rf |
-| Untrimmed peak, code 4 | 17.3 dB at 2.369 GHz | | rf |
-| Low-gain IIP3 | -4.55 dBm | at least -8 dBm | iip3 |
-| Supply current, follower and IREF included | 9.26 mA | at most 12 mA | supply |
-| MID at 1.8 V | 1.185 V | | supply |
-| MID at 1.62 V | 0.967 V | 0.7 to 1.3 V | supply |
-| Start-up settling | 0.87 us | at most 5 us | supply |
-| M1 VDS less VDSAT, M3 margin | 0.51 V, 0.40 V | | supply |
-| Tone gain at code 4, high then low gain | 17.2 dB, 5.1 dB | at least 10 dB in high gain | tone |
+| Figure | tt | Worst corner | Limit | Bench, netlist |
+|---|---|---|---|---|
+| High-gain S21, lowest over 2.4 to 2.5 GHz | 19.07 dB | 16.24 dB, ff_hot | at least 10 dB | rf, extracted |
+| Noise figure at 2.44 GHz, high gain | 2.86 dB | 3.70 dB, ss_hot | at most 4.5 dB (stretch 3.5 dB) | rf, extracted |
+| S11, highest over the band in both ranges | -19.1 dB | -13.6 dB, ss_hot | at most -7 dB (stretch -10 dB) | rf, extracted |
+| Gain step at 2.44 GHz | 11.3 dB | 10.4 dB, ff_cold; 11.7 dB, ss_cold | 8 to 14 dB | rf, extracted |
+| Rollett K, lowest from 0.1 to 10 GHz, both ranges | 55 | 44, ss_cold | above 1 | rf, extracted |
+| Chosen trim code | 4 | 2 (ss_hot) to 6 (ff_cold, ff_hot) | | rf, extracted |
+| In-band minimum at the untrimmed code 4 | 19.07 dB | 15.89 dB, ff_hot | | rf, extracted |
+| Low-gain IIP3 | -3.16 dBm | -6.82 dBm, ss_cold | at least -8 dBm | iip3, schematic |
+| Supply current, follower and IREF included | 9.18 mA | | at most 12 mA at tt | supply, extracted |
+| Supply current over 10 mismatch seeds at tt | 8.32 to 9.54 mA | | at most 12 mA (own row) | supply, extracted |
+| MID at 1.62 V | 0.98 V | 0.825 V, ss_cold | 0.7 to 1.3 V | supply, extracted |
+| Start-up settling | 1.12 us | 1.59 us, ss_cold | at most 5 us | supply, extracted |
+| Tone gain at code 4, high gain | 19.18 dB | 16.14 dB, ff_hot | at least 10 dB | tone, extracted |
+| Saturation margin, M1 / M2 / M3 / MT | 0.50 / 0.33 / 0.45 / 0.68 V | 0.23 V (M1, ss_cold), 0.27 V (M3, ff_hot) | at least 0.1 V (own rows) | headroom, schematic |
 
-The supply current is 9.26 mA against the 12 mA limit and the 9.2 mA budget of the Notalo architecture (section Budgets), well above the specification's aim of about 6 mA. An operating point of the same schematic at tt (`.op` through the `notalo` runner) puts 4.9 mA in the stack and 4.2 mA in the follower.
+Every row is met at every corner. The tightest are NF at ss_hot (0.8 dB inside its limit), low-gain IIP3 at ss_cold (1.2 dB) and MID at ss_cold (0.125 V). The NF stretch row of 3.5 dB is missed at ss_hot alone. The supply current of 9.18 mA is below the first circuit's 9.26 mA but well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA.
 
-The same run meets every row at the other four corners on the schematic. The tightest are NF at ss_hot (4.34 dB), low-gain IIP3 at ss_cold (-7.84 dBm) and MID at ss_cold with 1.62 V (0.747 V). The drawn core and the Verilog-A model are not built yet, so `signoff run` ends SIGNOFF OPEN, and `signoff/pending` lists what is missing.
+The crossings of process with the other passive corner and with either supply end are run outside CI by `make crossings EXTRACTED=1`, and `doc/crossings.md` holds every figure. None misses a limit. The tightest are NF 3.85 dB (ss, low passives, 85 C, 1.62 V), IIP3 -6.57 dBm (ff, high passives, 85 C, 1.98 V) and MID 0.767 V (ss, low passives, -40 C, 1.62 V).
+
+## Layout
+
+![Notalo core](doc/notalo_core.png)
+
+The core measures 390.9 x 473.4 um (0.185 mm2), with Magic's full rule deck clean and an LVS match, from `make layout`. The inductors stay outside and are not part of that area. Device bodies come from the kit's own generators in a batch Magic session, and `layout/notalo_core.py` places and wires them from one device table. MB's two halves sit in the middle of M1's and MT's arrays, the CASG divider is interleaved, the trim bank is one array of unit capacitors and switches in the order B2 B1 B2 B0 B2 B1 B2 with a dummy at each end, and the large MIM capacitors sit in rows of their own. `signoff run signoff/notalo_core.toml` checks DRC, LVS and the core alone (core_function: 16.1 dB at ff_hot to 20.8 dB at ss_cold, extracted).
 
 ## Use
 
@@ -48,19 +55,25 @@ make sim CORNER=ss VDD=1.62 TEMP=-40 GMODE=1 TRIM=5
 make check
 ```
 
-`make sim` prints S11, S21, NF and Rollett K from 0.1 to 10 GHz at one condition. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make check` runs the pytest suite, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make layout` and `make model` stop with a message, since the drawn core and the model are not built yet.
+`make sim` prints S11, S21, NF and Rollett K from 0.1 to 10 GHz at one condition, on the schematic. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with extraction (capacitance only, into `build/extracted/`), and prints the DRC count, the LVS result and the area. `make layout-png` redraws `doc/notalo_core.png`. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs the pytest suite and `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model` stops with a message, since the model is not built yet.
 
-Every make target installs what it needs: a virtual environment under `build/venv` with the pinned packages of `requirements.txt` (numpy, scipy, scikit-rf, pytest), made with the system's `/usr/bin/python3`. No package had to be substituted.
+Every make target installs what it needs: a virtual environment under `build/venv` with the pinned packages of `requirements.txt` (numpy, scipy, scikit-rf, pytest, gdstk), made with the system's `/usr/bin/python3`. No package had to be substituted.
 
 ## Sign-off
 
-`signoff` is a required tool of this project, and only a SIGNOFF PASS from `signoff run` is signed off. The configuration `signoff/notalo.toml` includes the locked rows in `signoff/notalo.limits.toml` and lists the benches and the planted fault. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+`signoff` is a required tool of this project, and only a SIGNOFF PASS from `signoff run` is signed off. `signoff/notalo.toml` includes the locked rows in `signoff/notalo.limits.toml`, gives the drawn core its layout, and lists the benches, the project's own rows (saturation margins and the mismatch spread of supply current and MID) and the planted fault. `signoff/notalo_core.toml` includes `signoff/notalo_core.limits.toml` and judges the drawn core alone: DRC, LVS, extraction, core_function and the planted layout fault. What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
-| Bench | Kind | File |
+| Bench | Kind | File | Netlist |
+|---|---|---|---|
+| rf | command | `benches/rf.py` | extracted core |
+| iip3 | command | `benches/iip3.py` | schematic with `notalo_wires` |
+| headroom | command | `benches/headroom.py` | schematic |
+| supply | deck | `benches/supply.sp` | extracted core |
+| tone | deck | `benches/tone.sp` | extracted core (both configurations) |
+
+Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50 ohm load at RFOUT, VDD through a 1 nH, 0.1 ohm bond wire, IREF of 100 uA from VDD, and GMODE and TRIM through 1 kohm. The S-parameter, noise figure and IIP3 extraction, the trim picker and the crossings run are in the `notalo` package.
+
+| Planted fault | Patch | Caught by |
 |---|---|---|
-| rf | command | `benches/rf.py` |
-| iip3 | command | `benches/iip3.py` |
-| supply | deck | `benches/supply.sp` |
-| tone | deck | `benches/tone.sp` |
-
-Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50 ohm load at RFOUT, VDD through a 1 nH, 0.1 ohm bond wire, IREF of 100 uA from VDD, and GMODE and TRIM through 1 kohm. The S-parameter, noise figure and IIP3 extraction and the trim picker are in the `notalo` package.
+| R_FB fed from MID instead of the shifted tap, in schematic and layout alike | `tests/faults/rfb_to_mid.patch` | mid_node (0.59 V at ss_cold) |
+| Bank bit 0's switch drawn on bit 1's drain net | `tests/faults/bank_bit0_drain.patch` | LVS |

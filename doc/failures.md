@@ -40,7 +40,24 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
 - **The command benches ran in ngspice's default mode and the plain decks in the kit's HSPICE compatibility mode.** In that mode a multi-finger device is binned by its finger width, so the same deck gave 9.33 mA in one mode and 8.27 mA in the other, and NF and the step moved by up to 0.6 dB. The runner now writes `set ngbehavior=hsa` beside every deck.
 - **M1 carried 4.27 mA and MT 3.86 mA at tt in that mode, against 5.0 and 4.0 mA planned.** M1 and MT sit at a lower VDS than MB. M1 went from 50 to 58 fingers (4.9 mA at tt) and MT from 40 to 44 fingers (4.2 mA), both from a .op of the whole schematic. The step then rose to 14.5 dB at ss_hot, so the range shunt went from seven to five segments.
 
+- **The extracted core peaked at 2.14 GHz at code 4 against 2.45 GHz on the schematic.** The drawn OUT1 and OUT2 nets carry about 0.3 and 0.4 pF of wiring, device metal and MIM bottom plates (C_C2's at G2, C_R1's at N3, C_R's at N1), against the 20 fF a net of the first estimate. C_T went from 0.92 to 0.29 pF and C_T1 from 0.49 to 0.29 pF with L1 at 2.5 nH. C_T1 alone could not bring OUT1 back with L1 at 3.3 nH.
+- **NF of 4.15 dB at ss_hot on the extracted core, against 3.70 dB on the schematic.** Runs on copies of the extracted netlist with one group of parasitics removed at a time put 0.45 dB on the GATE net (25 fF to VSS and 30 fF to SRC) and 0.2 dB on SRC. C_EX fell from 0.35 to 0.27 pF and Lg rose to 8.7 nH, which gave 3.70 dB. C_EX of 0.17 pF with Lg at 9.6 nH gave 3.25 dB but low-gain IIP3 of -7.8 dBm at ss_cold and S11 of -11.2 dB at ff_cold.
+
+## Layout
+
+- **The first batch `gencell` of a Magic session could not name its instance** ("Box tool must be present"). The script sets `box 0 0 0 0` in the edit cell before the first call.
+- **A dummy finger's gate stub was dropped.** 3.9/1.3 truncated to two slots. The slot and via counts now carry a small epsilon.
+- **An n-tap without its own n-well** gave "Can't overlap those layers" and nwell.4 errors. The tap cell paints its own n-well.
+- **LU.2 and LU.3 failed on M3, the decaps and the bank**, with diffusion more than 15 um from a tap. Tap strips now run between the parts of each array.
+- **capm.11 at the top-plate via.** The via3 landing sat 1.2 um from capm against 1.34 um. It moved 1.4 um below the bottom plate.
+- **R_REF at l = 0.5 um broke poly.1a**, because the generator's body is then 0.34 um long. R_REF is 0.51 um in the cell and the layout, since LVS compares resistor length within 1 %.
+- **The first extracted tone gain was 9.97 dB at tt.** Long shared tracks detuned both tanks. One stub per signal terminal per device part, signal tracks nearest the rows, trunks split between a west and an east spine, hairpin resistors and the signal end of each resistor on its lower pad brought it to 14.3 dB before the tanks were retuned.
+
 ## Benches
 
 - **`sum()` is not an ngspice control-language function.** The tone and supply decks failed with "no function as sum with that arity". They now use `mean()` over the same windows.
 - **`setplot noise1` names only the first noise run of a session.** The rf run reads the spectrum with `setplot previous` right after its one `noise` command, where the current plot is the integrated noise.
+- **The headroom bench could not find its vectors.** ngspice writes a saved device quantity as `v(@m...[vds])`, so the lookup accepts either form.
+- **`SIGNOFF ERROR: notalo_wires is not in library.cells`** once the wire loads left the library. A `[[cell]]` entry names it, which also keeps it out of the decks.
+- **The planted R_FB fault stopped failing mid_node once the core was drawn.** The supply bench simulates the extracted core, which a patch to the schematic alone does not reach. The patch now changes the layout's device table too, so LVS still matches, and its build line redraws the GDS.
+- **Every row on the extracted core read "met on the schematic".** inductor_q10 was listed as a block, and it has no layout. It is a model outside the core, so the benches include it themselves and it is no longer listed.
