@@ -9,11 +9,11 @@ EXTRACTED_CORE = ROOT / "build" / "extracted" / "notalo_core.spice"
 RESCAP = {"high": "high", "low": "low", None: "typical"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PROCESS_PASSIVES = {"tt": None, "ss": "high", "ff": "low"}
-LEAVES = ["inductor_q10", "notalo_input", "notalo_bias", "notalo_gain", "notalo_range", "notalo_follower"]
 WIRES = "notalo_wires"  # schematic wire estimates, placed by the iip3 bench alone
 CORE = "notalo_core"
 INDUCTOR = "inductor_q10"  # lumped model outside the core, never a block of the IP
 TOP = "notalo"
+LEAVES = [INDUCTOR, "notalo_input", "notalo_bias", "notalo_gain", "notalo_range", "notalo_follower"]
 PARENTS = [CORE, TOP]
 
 
@@ -60,7 +60,7 @@ def netlist(wires=False, core=None, cells=None):
         core = Path(core)
         if not core.is_file():
             raise FileNotFoundError(f"no extracted core at {core}")
-        files = [cell_file("inductor_q10", cells), core, cell_file(TOP, cells)]
+        files = [cell_file(INDUCTOR, cells), core, cell_file(TOP, cells)]
     return "".join(f".include {path}\n" for path in files)
 
 
