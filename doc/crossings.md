@@ -8,7 +8,7 @@ The named corners of the Notalo specification pair slow transistors with high pa
 
 - Command: `make crossings JOBS=6 EXTRACTED=1`, with at most 6 ngspice runs at a time, each on one thread (ngspice-45, the kit's HSPICE compatibility mode).
 - Models: the kit's sky130A corners of the condition, seed 1, no mismatch sample.
-- Cells: a copy of `cells/` taken as the run started, from commit b40f7fd as committed (cells digest 69188f167fc4).
+- Cells: a copy of `cells/` taken as the run started, from commit c6cbe2a as committed (cells digest d746e0570c36).
 - Core: the extracted core `build/extracted/notalo_core.spice` in the supply and rf benches. The headroom and iip3 benches use the schematic core.
 - Only the iip3 bench carries the schematic's estimated wire loads (`notalo_wires`).
 - Each condition runs in its own folder under `build/crossings/`.
