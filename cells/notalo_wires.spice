@@ -4,6 +4,8 @@
 * Capacitance that Magic's extraction of the drawn core puts on the RF nets, wiring and MIM bottom
 * plates, summed to the nearest AC ground. A bottom plate behind a coupling capacitor (C_R1 at N3,
 * C_R at N1) is counted on the node it couples to. Caps in parallel with a MIM capacitor are left out.
+* OUT1 and OUT2 carry 60 and 120 fF more than that sum, so that the schematic's trim sweep at tt lies
+* within about 20 MHz of the extracted core's, whose device metal the sum does not hold.
 cgate GATE VSS 25f
 cgs GATE SRC 30f
 cgd GATE OUT1 6f

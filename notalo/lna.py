@@ -61,11 +61,9 @@ class Setup:
 
 def parents(cells):
     """Include lines for the inductor model and the levels above the leaves that the netlist lacks."""
-    lines = ""
-    for name in [kit.INDUCTOR, *kit.PARENTS]:
-        if not re.search(rf"^\s*\.subckt\s+{name}\s", cells, re.IGNORECASE | re.MULTILINE):
-            lines += f".include {kit.cell_file(name)}\n"
-    return lines
+    defined = spice.subcircuits(cells)
+    return "".join(f".include {kit.cell_file(name)}\n" for name in [kit.INDUCTOR, *kit.PARENTS]
+                   if name not in defined)
 
 
 def deck(setup, title, params, source, control):
