@@ -36,6 +36,7 @@ class Setup:
     temp: float
     folder: Path
     wires: bool = False  # the schematic's estimated wire loads, for the iip3 bench only
+    init: tuple = ()  # extra .spiceinit lines, such as the model's OSDI library
 
     @classmethod
     def from_environment(cls, corner="tt", vdd=None, temp=None, folder=None, wires=False):
@@ -110,7 +111,8 @@ def trim_sweep(setup, gmode=1):
     for code in range(8):
         control += alter(trim=code)
         control += [ac_lin(*SWEEP), f"write trim_{code}.raw v(rfout)"]
-    spice.run(deck(setup, "trim sweep", base_params(gmode), AC_SOURCE, control), setup.folder, "trim")
+    spice.run(deck(setup, "trim sweep", base_params(gmode), AC_SOURCE, control), setup.folder, "trim",
+              init=setup.init)
     curves = []
     for code in range(8):
         vectors = spice.read_raw(setup.folder / f"trim_{code}.raw")
@@ -171,7 +173,8 @@ def noise_figure(setup, tag, network):
 def rf_figures(setup, code):
     sweeps = spans()
     control = two_port_runs(code, 1, sweeps, "band") + two_port_runs(code, 0, sweeps)
-    spice.run(deck(setup, "two-port and noise", base_params(1, code), AC_SOURCE, control), setup.folder, "rf")
+    spice.run(deck(setup, "two-port and noise", base_params(1, code), AC_SOURCE, control), setup.folder, "rf",
+              init=setup.init)
     high, low = networks(setup, "g1", sweeps), networks(setup, "g0", sweeps)
 
     band = high["band"].f
@@ -201,8 +204,8 @@ def rf_figures(setup, code):
 
 # TWO TONES
 
-def two_tone(setup, code, emf):
-    """Low-gain two-tone transient at one EMF amplitude per tone; returns the iip3 dict."""
+def two_tone(setup, code, emf, gmode=0):
+    """Two-tone transient at one EMF amplitude per tone, low gain unless gmode is 1; returns the iip3 dict."""
     f1, f2 = TONES
     # two sources in series make the port EMF
     source = (f"vport1 PORT1A 0 dc 0 sin(0 {emf:.6g} {f1:.6g})\n"
@@ -211,8 +214,8 @@ def two_tone(setup, code, emf):
     start = stop - ANALYSED_NS * 1e-9
     name = f"tones_{emf:.4g}"
     control = ["option reltol=1e-5", "save v(rfout)", f"tran 2p {stop:.6g} 0 2p", f"write {name}.raw v(rfout)"]
-    params = base_params(0, code)
-    spice.run(deck(setup, "two tones", params, source, control), setup.folder, name)
+    params = base_params(gmode, code)
+    spice.run(deck(setup, "two tones", params, source, control), setup.folder, name, init=setup.init)
     vectors = spice.read_raw(setup.folder / f"{name}.raw")
     return iip3.iip3_two_tone(np.real(vectors["time"]), np.real(vectors["v(rfout)"]),
                               emf, f1, f2, start, stop)
@@ -298,7 +301,8 @@ def headroom_bench(setup):
     saved = " ".join(probe for pair in probes.values() for probe in pair)
     params = base_params(1, UNTRIMMED) | {"ramp": 1, "t_ramp": f"{RAMP_US}u"}
     control = [f"save {saved}", f"tran 5n {SETTLED_US[1]}u 0 10n", f"write headroom.raw {saved}"]
-    spice.run(deck(setup, "headroom", params, AC_SOURCE, control), setup.folder, "headroom")
+    spice.run(deck(setup, "headroom", params, AC_SOURCE, control), setup.folder, "headroom",
+              init=setup.init)
 
     vectors = spice.read_raw(setup.folder / "headroom.raw")
     window = (SETTLED_US[0] * 1e-6, SETTLED_US[1] * 1e-6)
@@ -329,7 +333,7 @@ def run_deck(setup, path):
                 raise spice.SpiceError(f"{path}: included file {target} does not exist")
             line = f".include {target}"
         lines.append(line)
-    log = spice.run("\n".join(lines) + "\n", setup.folder, path.stem)
+    log = spice.run("\n".join(lines) + "\n", setup.folder, path.stem, init=setup.init)
     figures = spice.read_figures(log)
     if not figures:
         raise spice.SpiceError(f"{path}: the run printed no figures")

@@ -43,14 +43,17 @@ def _tail(text, lines=15):
     return "\n".join(text.strip().splitlines()[-lines:])
 
 
-def run(deck, folder, name="run"):
-    """Write deck to folder/name.sp, run ngspice on it, return the log text."""
+def run(deck, folder, name="run", init=()):
+    """Write deck to folder/name.sp, run ngspice on it, return the log text.
+
+    init holds extra .spiceinit lines, such as `osdi model.osdi`, which must come before the deck is read.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     # The kit's models expect HSPICE compatibility, where a multi-finger device is binned by its
     # finger width; sign-off runs plain decks the same way.
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in ["set ngbehavior=hsa", "set num_threads=1", *init]))
     log = folder / f"{name}.log"
     log.unlink(missing_ok=True)  # a stale log must never pass for this run
     try:
