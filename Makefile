@@ -75,11 +75,32 @@ layout: venv
 layout-png: layout
 	klayout -zz -r layout/notalo_core_png.py -rd gds=build/layout/notalo_core.gds -rd png=doc/notalo_core.png
 
-# NOT BUILT YET
+# MODEL
+# Block runs on the extracted core at CORNER, the fit, and the model against the transistors
+model: venv layout
+	$(PYTHON) -m notalo.model --corner $(CORNER)
 
-model:
-	@echo "make model: the Verilog-A model and its fit are not built yet" >&2
-	@exit 1
+# RECORDS
+# Linearity and trim search of the model at each corner, kept in doc/records because they are too long for CI
+CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+.PHONY: records
+records: venv layout
+	$(PYTHON) -m notalo.records --corners $(CORNERS) --jobs $(JOBS) --out doc/records
+
+# DATASHEET
+# The default run is made here when it is missing. Another RUN must already hold its values.
+RUN ?= build/signoff/notalo
+RECORDS ?= doc/records
+
+.PHONY: datasheet
+datasheet: venv layout
+	@if [ ! -f $(RUN)/spec/values.csv ]; then \
+		if [ "$(RUN)" = build/signoff/notalo ]; then signoff run signoff/notalo.toml || exit 1; \
+		else echo "make datasheet: no $(RUN)/spec/values.csv" >&2; exit 1; fi; \
+	fi
+	$(PYTHON) -m notalo.datasheet --run $(RUN) --records $(RECORDS) \
+		--layout build/layout/notalo_core.gds --out doc/datasheet.md
 
 clean:
 	rm -rf build/sim build/signoff build/tables

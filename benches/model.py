@@ -6,6 +6,7 @@ from notalo import lna, model  # noqa: E402
 
 if __name__ == "__main__":
     setup = lna.Setup.from_environment()
-    figures, table, _ = model.model_bench(setup)
+    figures, table, result = model.model_bench(setup)
     model.write_table(table, setup.folder / "model_s21.csv")
+    model.write_params(result.params, setup.folder / "model_params.txt")
     lna.report(figures)

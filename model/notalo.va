@@ -3,8 +3,9 @@
 
 // g + jwc between two nodes
 `define admittance(a, b, g, c) I(a, b) <+ g*V(a, b) + c*ddt(V(a, b));
-// the same, switched between its on and off values by a control level from 0 to 1
-`define switched(a, b, level, g_on, c_on, g_off, c_off) I(a, b) <+ (level)*(g_on*V(a, b) + c_on*ddt(V(a, b))) + (1 - (level))*(g_off*V(a, b) + c_off*ddt(V(a, b)));
+// the same, switched between its on and off values by a control level from 0 to 1, the charge
+// inside ddt() because a product of ddt() with a level makes OpenVAF add an equation that stalls transients
+`define switched(a, b, level, g_on, c_on, g_off, c_off) I(a, b) <+ ((level)*g_on + (1 - (level))*g_off)*V(a, b) + ddt(((level)*c_on + (1 - (level))*c_off)*V(a, b));
 // transconductance, its delay a negative capacitance, and its cubic term
 `define transconductance(a, b, control, gm, cm, k3) I(a, b) <+ gm*V(control) + cm*ddt(V(control)) + k3*V(control)*V(control)*V(control);
 

@@ -672,6 +672,10 @@ def model_bench(setup, library=None):
     return figures, table, result
 
 
+def write_params(params, path):
+    Path(path).write_text("".join(f"{name} = {value:.9g}\n" for name, value in sorted(params.items())))
+
+
 def write_table(table, path):
     lines = ["gmode,code,model_db,transistors_db,centre_err_db,band_err_db"]
     lines += [f"{gmode},{code},{row['model_db']:.4f},{row['transistors_db']:.4f},{row['centre_err_db']:.4f},"
@@ -687,6 +691,7 @@ def main():
     folder = kit.ROOT / "build" / "model" / args.corner
     setup = lna.Setup.at(spec, folder, core=kit.EXTRACTED_CORE)
     figures, table, result = model_bench(setup)
+    write_params(result.params, folder / "model_params.txt")
     print(f"corner {args.corner}, extracted core, runs in {folder}")
     print(f"{'range':>5} {'code':>4} {'model dB':>9} {'transistors dB':>15} {'error dB':>9} {'band worst dB':>14}")
     for (gmode, code), row in table.items():
