@@ -61,3 +61,16 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
 - **`SIGNOFF ERROR: notalo_wires is not in library.cells`** once the wire loads left the library. A `[[cell]]` entry names it, which also keeps it out of the decks.
 - **The planted R_FB fault stopped failing mid_node once the core was drawn.** The supply bench simulates the extracted core, which a patch to the schematic alone does not reach. The patch now changes the layout's device table too, so LVS still matches, and its build line redraws the GDS.
 - **Every row on the extracted core read "met on the schematic".** inductor_q10 was listed as a block, and it has no layout. It is a model outside the core, so the benches include it themselves and it is no longer listed.
+
+## Model
+
+- **The first fit was 0.74 dB off at codes 0 and 7, with no coupling between the bank's switch nodes.** The units of the three bits are interleaved in one array, and the probes showed bit 0's node swinging less when bit 1 was on. Elements between each pair of bank nodes brought the worst state to 0.39 dB.
+- **The linear fit alone left 0.39 dB, with the model high in every state.** Weighting each node's current balance by its own size pinned the cascode gate's elements at zero, since CASG barely moves, and small errors at inner nodes grew at the ports. A second fit now moves the values to the least error in the port admittances of every block run, which gave 0.09 dB at tt and 0.11 dB at ss_cold.
+- **The compiled model put M3's delay in with the wrong effect.** `cm_m3*ddt(V(supply, g2))` on the branch from supply to out2 gave S21 0.14 dB away from the same network built from native ngspice elements, while a small test module of the same form was right, so the trigger was not found. Each control voltage now sits on a node of its own (`V(vsg3) <+ V(supply, g2)`), and the model agrees with the native netlist within 0.01 dB.
+- **ngspice's B source gives zero for ddt() in AC analysis.** The native cross-check and the known network of the model's tests build each transcapacitance from an E source, a capacitor, a 0 V source and an F source.
+- **M1's cubic term read 11 % low from the SRC current alone** in the tests' known network. The cascode node moves with the DC sweep and M1's output conductance carries part of the swept current, so the fit now subtracts that part with the probed cascode node.
+- **Every transient of the model stopped at about 0.2 ps with "Timestep too small" on `implicit_equation_0`.** The switched branches multiplied `ddt(V)` by a level computed from the TRIM and GMODE pins, and OpenVAF made an extra equation for it. The charge now sits inside `ddt()` as the level times the capacitance times the voltage, and the two-tone runs complete. The AC figures did not change.
+- **The model's low-gain IIP3 at tt is -1.7 dBm, against -3.2 dBm from the iip3 bench on the schematic.** The model carries a cubic term in each transconductor alone, so the even-order mixing and the nonlinear junction capacitances that add to IM3 in the transistors are missing. The linearity records are therefore marked as the model's and are not used for the IIP3 row.
+- **ngspice could not load the OSDI library from a relative path**, because every run starts inside its own folder. The records code builds each path from the project root.
+- **The model stops converging 2 to 4 dB above P1dB in high gain and near -10 dBm a tone in low gain.** Its cubic transconductances fold over where a transistor would clip. The records take no figure above the stop and list each stop with its level.
+- **At ss_cold in low gain, IM3 lay under the numerical floor at -45 and -42.5 dBm a tone** (about -90 dBc at reltol 1e-5). The records leave out points below the first resolved IM3 and list them.
