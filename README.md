@@ -15,7 +15,11 @@ Notalo is a 2.4 GHz low-noise amplifier for the radio of a wireless microcontrol
  VDD - MF - MT - VSS                                                 follower, 3.8 mA at tt
 ```
 
-MID is an AC ground for both stages, bypassed by C_MID to VSS and C_VM to VDD. M3's gate is fed through R_FB from a tap held 0.25 V below MID by 25 uA from the reference through R_SH, so M3 acts as a level-shifted diode and MID follows VDD one for one. The cascode gate CASG sits halfway between MID and VDD. IREF enters through a long-channel mirror (MA, MA2, MP1, MP2) that returns four times its current into MB, whose four fingers set M1's and MT's currents. The core (`cells/notalo_core.spice`) holds every transistor, resistor and capacitor and is drawn (`layout/notalo_core.py`). The four inductors are lumped models with a Q of 10, outside it, in `cells/notalo.spice`.
+MID is an AC ground for both stages, bypassed by C_MID to VSS and C_VM to VDD. M3's gate is fed through R_FB from a tap held 0.25 V below MID by 25 uA from the reference through R_SH, so M3 acts as a level-shifted diode and MID follows VDD one for one. The cascode gate CASG sits halfway between MID and VDD. IREF enters through a long-channel mirror (MA, MA2, MP1, MP2) that returns four times its current into MB, whose four fingers set M1's and MT's currents. The core (`cells/notalo_core.spice`) holds every transistor, resistor and capacitor and is drawn (`layout/notalo_core.py`). The four inductors are lumped models with a Q of 10, outside it, in `cells/notalo.spice`. A Verilog-A model of the whole IP (`model/notalo.va`) is fitted at each corner from block runs of the drawn core.
+
+The datasheet is [doc/datasheet.md](doc/datasheet.md), generated from a whole `signoff run signoff/notalo.toml` (see below).
+
+Notalo has no logic. GMODE and TRIM[2:0] are pins driven from the microcontroller's registers, and the start-up calibration that would pick the trim code from an on-chip peak detector is later work.
 
 ## Results
 
@@ -37,8 +41,11 @@ The run is `signoff run signoff/notalo.toml`. The rf, supply and tone benches si
 | Start-up settling | 1.12 us | 1.59 us, ss_cold | at most 5 us | supply, extracted |
 | Tone gain at code 4, high gain | 19.18 dB | 16.14 dB, ff_hot | at least 10 dB | tone, extracted |
 | Saturation margin, M1 / M2 / M3 / MT | 0.50 / 0.33 / 0.45 / 0.68 V | 0.23 V (M1, ss_cold), 0.27 V (M3, ff_hot) | at least 0.1 V (own rows) | headroom, schematic |
+| Model against transistors, largest S21 difference at 2.44 GHz over both ranges and eight codes | 0.085 dB | 0.110 dB, ss_cold | at most 1 dB | model, fitted from the extracted core |
+| The same over 2.4 to 2.5 GHz | 0.103 dB | 0.127 dB, ss_cold | | model |
+| Bank bits 1 and 2 over bit 0, fitted | 1.89 and 3.76 | 1.89 and 3.74 (ff_hot) | 1.6 to 2.4 and 3.2 to 4.8 (own rows) | model |
 
-Every row is met at every corner. The tightest are NF at ss_hot (0.8 dB inside its limit), low-gain IIP3 at ss_cold (1.2 dB) and MID at ss_cold (0.125 V). The NF stretch row of 3.5 dB is missed at ss_hot alone. The supply current of 9.18 mA is below the first circuit's 9.26 mA but well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA.
+Every row is met at every corner, and the run ends SIGNOFF PASS. The tightest are NF at ss_hot (0.8 dB inside its limit), low-gain IIP3 at ss_cold (1.2 dB) and MID at ss_cold (0.125 V). The NF stretch row of 3.5 dB is missed at ss_hot alone. The supply current of 9.18 mA is below the first circuit's 9.26 mA but well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA.
 
 The crossings of process with the other passive corner and with either supply end are run outside CI by `make crossings EXTRACTED=1`, and `doc/crossings.md` holds every figure. None misses a limit. The tightest are NF 3.85 dB (ss, low passives, 85 C, 1.62 V), IIP3 -6.57 dBm (ff, high passives, 85 C, 1.98 V) and MID 0.767 V (ss, low passives, -40 C, 1.62 V).
 
@@ -48,6 +55,33 @@ The crossings of process with the other passive corner and with either supply en
 
 The core measures 390.9 x 473.4 um (0.185 mm2), with Magic's full rule deck clean and an LVS match, from `make layout`. The inductors stay outside and are not part of that area. Device bodies come from the kit's own generators in a batch Magic session, and `layout/notalo_core.py` places and wires them from one device table. MB's two halves sit in the middle of M1's and MT's arrays, the CASG divider is interleaved, the trim bank is one array of unit capacitors and switches in the order B2 B1 B2 B0 B2 B1 B2 with a dummy at each end, and the large MIM capacitors sit in rows of their own. `signoff run signoff/notalo_core.toml` checks DRC, LVS and the core alone (core_function: 16.1 dB at ff_hot to 20.8 dB at ss_cold, extracted).
 
+## Model
+
+`model/notalo.va` is the IP as a small-signal network of its blocks, with a cubic term in each of the three transconductors (M1, M3 and the follower MF), compiled by OpenVAF. It has one section a block: the input network (C_IN, Lg and Ls with their Q = 10 losses, C_gs with C_EX, M1 into the cascode node and M2 out of it), stage 1's load at OUT1, the gain stage (C_C2, M3's transconductance and output conductance, R_T2 and the tank capacitance), the trim bank (each bit's unit capacitors over its switch, on or off), the two range shunts (C_R, R_R and the switch, on or off), the follower into 50 ohm, and the MID and supply bypass. Each branch is a conductance with a capacitance, and each transconductance carries its delay as a negative capacitance.
+
+The model bench (`benches/model.py`, code in `notalo/model.py`) fits every value at the corner of its run:
+
+- An operating point of the whole circuit (extracted core, inductors and harness) gives the voltage of every net where the inductors join the core.
+- Block runs hold those nets at their operating voltages and drive one at a time from 2.2 to 2.7 GHz, at the reset state and again at OUT1 and OUT2 in every range and code. The held nets' currents and the probed inner nets (cascode node, CASG, follower source, bank and range switch nodes) give one equation a node that is linear in the element values, and a least-squares solve returns them. A second fit then moves them to the least error in the port admittances.
+- DC sweeps of M1's and M3's gates in the held circuit, and of a copy of MF at its operating point, give the cubic terms. Each inductor's own AC run gives its inductance and loss.
+- The transistors and the model then run the same harness in all sixteen states.
+
+Nothing comes from the IP's own S-parameters or from an earlier run. In the sign-off run the model's S21 at 2.44 GHz stays within 0.11 dB of the extracted core's (ss_cold) and within 0.13 dB over the band. The tests fit a known network built from native ngspice elements, and a missing or garbled block run fails.
+
+## Records
+
+`make records` fits the model at each corner and runs on it what is too long for CI: the model's own trim search, and two-tone and single-tone sweeps in both ranges at the chosen code. `doc/records/` keeps the results with the command, date and commit that made them, and its README says how each figure was taken and where each sweep stopped.
+
+| Corner | Model's code | High gain: P1dB, IIP3 (dBm) | Low gain: P1dB, IIP3 (dBm) |
+|---|---|---|---|
+| tt | 4 | -20.4, -9.7 | -11.4, -1.7 |
+| ss_cold | 3 | -23.8, -13.2 | -13.8, -4.2 |
+| ss_hot | 3 | -21.3, -10.7 | -11.5, -1.8 |
+| ff_cold | 6 | -18.9, -8.4 | -11.8, -2.2 |
+| ff_hot | 6 | -17.0, -6.5 | -10.0, -0.3 |
+
+These are the model's figures. It carries a cubic term in each transconductor and nothing else that is nonlinear, so its low-gain IIP3 at tt (-1.7 dBm) is 1.5 dB above the iip3 bench's on the schematic (-3.2 dBm), and the iip3_lg row is judged on the schematic alone. The model picks code 3 at ss_hot where the rf bench picks code 2, since the two codes' lowest in-band gains lie within 0.1 dB of each other there.
+
 ## Use
 
 ```
@@ -55,13 +89,13 @@ make sim CORNER=ss VDD=1.62 TEMP=-40 GMODE=1 TRIM=5
 make check
 ```
 
-`make sim` prints S11, S21, NF and Rollett K from 0.1 to 10 GHz at one condition, on the schematic. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with extraction (capacitance only, into `build/extracted/`), and prints the DRC count, the LVS result and the area. `make layout-png` redraws `doc/notalo_core.png`. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs the pytest suite and `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model` stops with a message, since the model is not built yet.
+`make sim` prints S11, S21, NF and Rollett K from 0.1 to 10 GHz at one condition, on the schematic. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with extraction (capacitance only, into `build/extracted/`), and prints the DRC count, the LVS result and the area. `make layout-png` redraws `doc/notalo_core.png`. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs the pytest suite and `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model CORNER=ss_hot` fits the model at one corner from block runs of the extracted core and prints its S21 at 2.44 GHz against the transistors' for both ranges and all eight codes, with the worst difference over the band. `make records` makes the linearity and trim search records with the model at the five corners (`JOBS=N` for parallel corners) and rewrites `doc/records/`. `make datasheet` writes `doc/datasheet.md` and its plots from the run in `build/signoff/notalo` (`RUN=` for another), which it makes first when the folder holds none, and from `doc/records/`.
 
-Every make target installs what it needs: a virtual environment under `build/venv` with the pinned packages of `requirements.txt` (numpy, scipy, scikit-rf, pytest, gdstk), made with the system's `/usr/bin/python3`. No package had to be substituted.
+Every make target installs what it needs: a virtual environment under `build/venv` with the pinned packages of `requirements.txt` (numpy, scipy, scikit-rf, pytest, gdstk, matplotlib), made with the system's `/usr/bin/python3`. No package had to be substituted.
 
 ## Sign-off
 
-`signoff` is a required tool of this project, and only a SIGNOFF PASS from `signoff run` is signed off. `signoff/notalo.toml` includes the locked rows in `signoff/notalo.limits.toml`, gives the drawn core its layout, and lists the benches, the project's own rows (saturation margins and the mismatch spread of supply current and MID) and the planted fault. `signoff/notalo_core.toml` includes `signoff/notalo_core.limits.toml` and judges the drawn core alone: DRC, LVS, extraction, core_function and the planted layout fault. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+`signoff` is a required tool of this project, and only a SIGNOFF PASS from `signoff run` is signed off. `signoff/notalo.toml` includes the locked rows in `signoff/notalo.limits.toml`, gives the drawn core its layout, and lists the benches, the project's own rows (saturation margins, the mismatch spread of supply current and MID, and the bank's binary weights from the model) and the two planted circuit faults. `signoff/notalo_core.toml` includes `signoff/notalo_core.limits.toml` and judges the drawn core alone: DRC, LVS, extraction, core_function and the planted layout fault. What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 | Bench | Kind | File | Netlist |
 |---|---|---|---|
@@ -70,6 +104,7 @@ Every make target installs what it needs: a virtual environment under `build/ven
 | headroom | command | `benches/headroom.py` | schematic |
 | supply | deck | `benches/supply.sp` | extracted core |
 | tone | deck | `benches/tone.sp` | extracted core (both configurations) |
+| model | command | `benches/model.py` | block runs of the extracted core, the model, and the extracted core for comparison |
 
 Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50 ohm load at RFOUT, VDD through a 1 nH, 0.1 ohm bond wire, IREF of 100 uA from VDD, and GMODE and TRIM through 1 kohm. The S-parameter, noise figure and IIP3 extraction, the trim picker and the crossings run are in the `notalo` package.
 
@@ -77,3 +112,4 @@ Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50
 |---|---|---|
 | R_FB fed from MID instead of the shifted tap, in schematic and layout alike | `tests/faults/rfb_to_mid.patch` | mid_node (0.59 V at ss_cold) |
 | Bank bit 0's switch drawn on bit 1's drain net | `tests/faults/bank_bit0_drain.patch` | LVS |
+| One of bank bit 2's unit capacitors returned to bit 1's switch node, in schematic and layout alike | `tests/faults/bank_bit2_unit_on_bit1.patch` | trim_bank_bit2 (2.83 units at tt, from the model) |
