@@ -238,15 +238,10 @@ def shown(path):
 def commit():
     """The checkout's commit, and whether the cells differ from it."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT,
-                              capture_output=True, text=True)
-        dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "cells"], cwd=kit.ROOT)
-    except FileNotFoundError:
+        head, changed = kit.checkout("cells")
+    except (OSError, subprocess.CalledProcessError):
         return "a checkout that git could not read"
-    if head.returncode != 0:
-        return "a checkout that git could not read"
-    state = "with uncommitted changes to the cells" if dirty.returncode else "as committed"
-    return f"commit {head.stdout.strip()} {state}"
+    return f"commit {head} " + ("with uncommitted changes to the cells" if changed else "as committed")
 
 
 def ngspice_version():

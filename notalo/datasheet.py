@@ -336,13 +336,10 @@ def run_stamp(run, report):
             f"date or commit), with the project at {project_commit()}")
 
 
-def project_commit(root=kit.ROOT):
+def project_commit():
     """HEAD of the project's checkout, and whether sources outside doc/ differ from it."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc"], cwd=root,
-                                 capture_output=True, text=True, check=True).stdout.strip()
+        head, changed = kit.checkout(".", ":(exclude)doc")
     except (OSError, subprocess.CalledProcessError) as exc:
         raise DatasheetError(f"cannot read the project's commit: {exc}") from None
     return f"commit {head}" + (" with uncommitted changes" if changed else "")
@@ -386,18 +383,10 @@ def check_printed(curves, figures, where, tolerance_db=0.01):
 
 def trim_curves(folder):
     """(frequency, high-gain S21 in dB of each code) from the trim search's raw files."""
-    freq, curves = None, []
-    for code in CODES:
-        try:
-            vectors = spice.read_raw(Path(folder) / f"trim_{code}.raw")
-        except spice.SpiceError as exc:
-            raise DatasheetError(str(exc)) from None
-        grid = np.real(vectors["frequency"])
-        if freq is not None and not np.allclose(grid, freq):
-            raise DatasheetError(f"{folder}: trim_{code}.raw has another frequency grid")
-        freq = grid
-        curves.append(sparams.db20(2 * vectors["v(rfout)"]))
-    return freq, np.array(curves)
+    try:
+        return lna.read_trim_curves(folder)
+    except spice.SpiceError as exc:
+        raise DatasheetError(str(exc)) from None
 
 
 # RECORDS

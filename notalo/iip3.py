@@ -53,6 +53,11 @@ def available_power_dbm(emf_amplitude, r_source=50.0):
     return 10 * np.log10(emf_amplitude ** 2 / (8 * r_source) / 1e-3)
 
 
+def emf_amplitude(power_dbm, r_source=50.0):
+    """EMF amplitude (peak) behind R whose available power is power_dbm."""
+    return float(np.sqrt(8 * r_source * 1e-3 * 10 ** (power_dbm / 10)))
+
+
 def iip3_two_tone(time, wave, emf_amplitude, f1, f2, t_start, t_stop, r_source=50.0):
     """IIP3 in dBm (available power per tone) from a two-tone transient."""
     if not (0 < f1 < f2 < 2 * f1 and emf_amplitude > 0):

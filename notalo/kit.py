@@ -1,4 +1,5 @@
 import os
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -15,6 +16,16 @@ INDUCTOR = "inductor_q10"  # lumped model outside the core, never a block of the
 TOP = "notalo"
 LEAVES = [INDUCTOR, "notalo_input", "notalo_bias", "notalo_gain", "notalo_range", "notalo_follower"]
 PARENTS = [CORE, TOP]
+
+
+def checkout(*paths):
+    """Short commit of the project's checkout, and whether the given paths (all when none) differ from it.
+    Raises OSError or CalledProcessError where git cannot read the checkout."""
+    git = ["git", "-C", str(ROOT)]
+    head = subprocess.run([*git, "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+    state = subprocess.run([*git, "status", "--porcelain", "--", *(paths or ["."])], capture_output=True,
+                           text=True, check=True)
+    return head.stdout.strip(), bool(state.stdout.strip())
 
 
 def cell_file(name, folder=None):

@@ -60,6 +60,11 @@ class Setup:
                    float(temp), folder, wires)
 
 
+def simulate(setup, text, name):
+    """Run a deck in the setup's folder with its .spiceinit lines; returns the log."""
+    return spice.run(text, setup.folder, name, init=setup.init)
+
+
 def parents(cells):
     """Include lines for the inductor model and the levels above the leaves that the netlist lacks."""
     defined = spice.subcircuits(cells)
@@ -95,6 +100,24 @@ def base_params(gmode=1, trim_code=UNTRIMMED):
 AC_SOURCE = "vport1 PORT1 0 dc 0 ac {port1_ac}"
 
 
+SECTION = re.compile(r"\* [A-Z0-9 ]+")
+
+
+def harness_sections(*titles):
+    """Lines of the named sections of the shared harness, for decks that hold the core in another way."""
+    lines, keep, found = [], False, set()
+    for line in HARNESS.read_text().splitlines():
+        if SECTION.fullmatch(line):
+            keep = line[2:] in titles
+            found |= {line[2:]} if keep else set()
+        if keep:
+            lines.append(line)
+    missing = set(titles) - found
+    if missing:
+        raise spice.SpiceError(f"{HARNESS}: no section {', '.join(sorted(missing))}")
+    return "\n".join(lines)
+
+
 def alter(**params):
     return [f"alterparam {name} = {value}" for name, value in params.items()] + ["reset"]
 
@@ -111,12 +134,19 @@ def trim_sweep(setup, gmode=1):
     for code in range(8):
         control += alter(trim=code)
         control += [ac_lin(*SWEEP), f"write trim_{code}.raw v(rfout)"]
-    spice.run(deck(setup, "trim sweep", base_params(gmode), AC_SOURCE, control), setup.folder, "trim",
-              init=setup.init)
-    curves = []
+    simulate(setup, deck(setup, "trim sweep", base_params(gmode), AC_SOURCE, control), "trim")
+    return read_trim_curves(setup.folder)
+
+
+def read_trim_curves(folder):
+    """(frequency, high-gain S21 in dB at each code) from a trim sweep's raw files."""
+    freq, curves = None, []
     for code in range(8):
-        vectors = spice.read_raw(setup.folder / f"trim_{code}.raw")
-        freq = np.real(vectors["frequency"])
+        vectors = spice.read_raw(Path(folder) / f"trim_{code}.raw")
+        grid = np.real(vectors["frequency"])
+        if freq is not None and not np.allclose(grid, freq):
+            raise spice.SpiceError(f"{folder}: trim_{code}.raw has another frequency grid")
+        freq = grid
         curves.append(sparams.db20(2 * vectors["v(rfout)"]))
     return freq, np.array(curves)
 
@@ -173,8 +203,7 @@ def noise_figure(setup, tag, network):
 def rf_figures(setup, code):
     sweeps = spans()
     control = two_port_runs(code, 1, sweeps, "band") + two_port_runs(code, 0, sweeps)
-    spice.run(deck(setup, "two-port and noise", base_params(1, code), AC_SOURCE, control), setup.folder, "rf",
-              init=setup.init)
+    simulate(setup, deck(setup, "two-port and noise", base_params(1, code), AC_SOURCE, control), "rf")
     high, low = networks(setup, "g1", sweeps), networks(setup, "g0", sweeps)
 
     band = high["band"].f
@@ -204,21 +233,24 @@ def rf_figures(setup, code):
 
 # TWO TONES
 
+def tones(setup, code, gmode, emf, freqs, name):
+    """RFOUT over TWO_TONE_NS with a tone of EMF amplitude emf at each frequency; returns time, wave
+    and the analysed window."""
+    # sources in series make the port EMF
+    nodes = ["0"] + [f"PORT1_{number}" for number in range(1, len(freqs))] + ["PORT1"]
+    source = "\n".join(f"{'vport1' if number == 0 else f'vtone{number + 1}'} {nodes[number + 1]} {nodes[number]} "
+                       f"dc 0 sin(0 {emf:.6g} {freq:.6g})" for number, freq in enumerate(freqs))
+    stop = TWO_TONE_NS * 1e-9
+    control = ["option reltol=1e-5", "save v(rfout)", f"tran 2p {stop:.6g} 0 2p", f"write {name}.raw v(rfout)"]
+    simulate(setup, deck(setup, "tones", base_params(gmode, code), source, control), name)
+    vectors = spice.read_raw(setup.folder / f"{name}.raw")
+    return np.real(vectors["time"]), np.real(vectors["v(rfout)"]), (stop - ANALYSED_NS * 1e-9, stop)
+
+
 def two_tone(setup, code, emf, gmode=0):
     """Two-tone transient at one EMF amplitude per tone, low gain unless gmode is 1; returns the iip3 dict."""
-    f1, f2 = TONES
-    # two sources in series make the port EMF
-    source = (f"vport1 PORT1A 0 dc 0 sin(0 {emf:.6g} {f1:.6g})\n"
-              f"vtone2 PORT1 PORT1A dc 0 sin(0 {emf:.6g} {f2:.6g})")
-    stop = TWO_TONE_NS * 1e-9
-    start = stop - ANALYSED_NS * 1e-9
-    name = f"tones_{emf:.4g}"
-    control = ["option reltol=1e-5", "save v(rfout)", f"tran 2p {stop:.6g} 0 2p", f"write {name}.raw v(rfout)"]
-    params = base_params(gmode, code)
-    spice.run(deck(setup, "two tones", params, source, control), setup.folder, name, init=setup.init)
-    vectors = spice.read_raw(setup.folder / f"{name}.raw")
-    return iip3.iip3_two_tone(np.real(vectors["time"]), np.real(vectors["v(rfout)"]),
-                              emf, f1, f2, start, stop)
+    time, wave, (start, stop) = tones(setup, code, gmode, emf, TONES, f"tones_{emf:.4g}")
+    return iip3.iip3_two_tone(time, wave, emf, *TONES, start, stop)
 
 
 # BENCHES
@@ -257,7 +289,7 @@ def iip3_bench(setup):
     code, _, _, _ = pick(setup)
     figures, results = {}, []
     for level in LEVELS_DBM:
-        emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        emf = iip3.emf_amplitude(level)
         results.append(two_tone(setup, code, emf))
         figures[f"iip3_at_{abs(level)}dbm_dbm"] = results[-1]["iip3_dbm"]
     rise = 20 * math.log10(results[1]["amp_2f1_f2"] / results[0]["amp_2f1_f2"])
@@ -301,8 +333,7 @@ def headroom_bench(setup):
     saved = " ".join(probe for pair in probes.values() for probe in pair)
     params = base_params(1, UNTRIMMED) | {"ramp": 1, "t_ramp": f"{RAMP_US}u"}
     control = [f"save {saved}", f"tran 5n {SETTLED_US[1]}u 0 10n", f"write headroom.raw {saved}"]
-    spice.run(deck(setup, "headroom", params, AC_SOURCE, control), setup.folder, "headroom",
-              init=setup.init)
+    simulate(setup, deck(setup, "headroom", params, AC_SOURCE, control), "headroom")
 
     vectors = spice.read_raw(setup.folder / "headroom.raw")
     window = (SETTLED_US[0] * 1e-6, SETTLED_US[1] * 1e-6)
@@ -333,7 +364,7 @@ def run_deck(setup, path):
                 raise spice.SpiceError(f"{path}: included file {target} does not exist")
             line = f".include {target}"
         lines.append(line)
-    log = spice.run("\n".join(lines) + "\n", setup.folder, path.stem, init=setup.init)
+    log = simulate(setup, "\n".join(lines) + "\n", path.stem)
     figures = spice.read_figures(log)
     if not figures:
         raise spice.SpiceError(f"{path}: the run printed no figures")

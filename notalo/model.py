@@ -183,8 +183,8 @@ def operating_point(setup):
     probes.update(RFIN="v(rfin)", RFOUT="v(rfout)", VDD="v(vdd)", IREF="v(iref)",
                   FS=f"v(xdut.{inner_paths(setup.netlist)['FS']})")
     control = ["op", "write op.raw " + " ".join(probes.values()) + " i(vsupply)"]
-    spice.run(lna.deck(setup, "operating point", lna.base_params(*BASE_STATE), lna.AC_SOURCE, control),
-              setup.folder, "op", init=setup.init)
+    lna.simulate(setup, lna.deck(setup, "operating point", lna.base_params(*BASE_STATE), lna.AC_SOURCE, control),
+                 "op")
     vectors = spice.read_raw(setup.folder / "op.raw")
     values = {}
     for node, probe in probes.items():
@@ -242,18 +242,11 @@ def block_deck(setup, op):
         "Notalo block runs",
         setup.header,
         setup.netlist,
-        ".param gmode=1 trim=4 " + " ".join(f"a_{port.lower()}=0" for port in PORTS),
+        ".param " + " ".join(f"{name}={value}" for name, value in lna.base_params(*BASE_STATE).items()),
+        ".param " + " ".join(f"a_{port.lower()}=0" for port in PORTS),
         "xcore RFIN RFOUT IREF GMODE TRIM0 TRIM1 TRIM2 VDD 0 LGA GATE SRC OUT1 G2 OUT2 FG MID notalo_core",
         *(f"vh_{port.lower()} {port} 0 dc {op[port]:.9g} ac {{a_{port.lower()}}}" for port in PORTS),
-        "iref VDD IREF dc 100u",
-        "vgmode GMODE_DRIVE 0 dc {gmode*vdd}",
-        "rgmode GMODE_DRIVE GMODE 1k",
-        "vtrim0 TRIM0_DRIVE 0 dc {vdd*(trim-2*floor(trim/2))}",
-        "vtrim1 TRIM1_DRIVE 0 dc {vdd*(floor(trim/2)-2*floor(trim/4))}",
-        "vtrim2 TRIM2_DRIVE 0 dc {vdd*floor(trim/4)}",
-        "rtrim0 TRIM0_DRIVE TRIM0 1k",
-        "rtrim1 TRIM1_DRIVE TRIM1 1k",
-        "rtrim2 TRIM2_DRIVE TRIM2 1k",
+        lna.harness_sections("REFERENCE CURRENT FROM VDD", "CONTROL PINS THROUGH 1 KOHM"),
         "* INDUCTORS ALONE",
         *(f"xind_{name} IND_{name.upper()} 0 {kit.INDUCTOR} l={value}\nvind_{name} IND_{name.upper()} 0 dc 0 ac 1"
           for name, value in inductors.items()),
@@ -268,12 +261,13 @@ def block_deck(setup, op):
     ]
     for state, drive in run_tags():
         gmode, code = state
-        lines += [f"alterparam gmode={gmode}", f"alterparam trim={code}"]
+        lines += [f"alterparam gmode={gmode}", f"alterparam gmode_after={gmode}", f"alterparam trim={code}"]
         lines += [f"alterparam a_{port.lower()}={1 if port == drive else 0}" for port in PORTS]
         lines += ["reset", f"ac lin {GRID[2]} {GRID[0]:.6g} {GRID[1]:.6g}",
                   f"write {tag_name(state, drive)}.raw {currents} {probes}"]
     lines += [f"write inductors.raw " + " ".join(f"i(vind_{name})" for name in inductors)]
-    lines += [f"alterparam gmode={BASE_STATE[0]}", f"alterparam trim={BASE_STATE[1]}"]
+    lines += [f"alterparam gmode={BASE_STATE[0]}", f"alterparam gmode_after={BASE_STATE[0]}",
+              f"alterparam trim={BASE_STATE[1]}"]
     lines += [f"alterparam a_{port.lower()}=0" for port in PORTS] + ["reset"]
     cascode = inner_paths(setup.netlist)["X1"]
     for name, (source, held, *_) in SWEEPS.items():
@@ -601,7 +595,7 @@ def s21_states(setup, name):
     for gmode, code in STATES:
         control += lna.alter(trim=code, gmode=gmode, gmode_after=gmode)
         control += [lna.ac_lin(*lna.BAND, lna.BAND_POINTS), f"write {name}_g{gmode}_t{code}.raw v(rfout)"]
-    spice.run(lna.deck(setup, name, lna.base_params(), lna.AC_SOURCE, control), setup.folder, name, init=setup.init)
+    lna.simulate(setup, lna.deck(setup, name, lna.base_params(), lna.AC_SOURCE, control), name)
     curves = {}
     for gmode, code in STATES:
         vectors = spice.read_raw(setup.folder / f"{name}_g{gmode}_t{code}.raw")
@@ -640,7 +634,7 @@ class Fit:
 def fit(setup):
     """Operating point, block runs and fit at the setup's corner."""
     op = operating_point(setup)
-    spice.run(block_deck(setup, op), setup.folder, "blocks", init=setup.init)
+    lna.simulate(setup, block_deck(setup, op), "blocks")
     runs = read_runs(setup.folder, setup.netlist)
     params, spread = fit_elements(runs)
     params, port_error = refine(params, runs)

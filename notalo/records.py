@@ -45,11 +45,6 @@ def output_dbm(amplitude, load_ohm=LOAD_OHM):
         return 10 * np.log10(amplitude ** 2 / (2 * load_ohm) / 1e-3)
 
 
-def emf_of(pin_dbm, source_ohm=50):
-    """Peak EMF behind the source resistance whose available power is pin_dbm."""
-    return float(np.sqrt(8 * source_ohm * 1e-3 * 10 ** (pin_dbm / 10)))
-
-
 def sorted_sweep(pin_dbm, *curves):
     arrays = [np.asarray(values, float) for values in (pin_dbm, *curves)]
     if any(array.ndim != 1 or array.shape != arrays[0].shape for array in arrays):
@@ -133,16 +128,8 @@ def reason(exc):
 def single_tone(setup, code, emf, gmode):
     """Output amplitude (peak) at 2.44 GHz for one tone of the given EMF."""
     frequency = lna.TONES[0]
-    stop = lna.TWO_TONE_NS * 1e-9
-    start = stop - lna.ANALYSED_NS * 1e-9
-    name = f"tone_{emf:.4g}"
-    source = f"vport1 PORT1 0 dc 0 sin(0 {emf:.6g} {frequency:.6g})"
-    control = ["option reltol=1e-5", "save v(rfout)", f"tran 2p {stop:.6g} 0 2p", f"write {name}.raw v(rfout)"]
-    spice.run(lna.deck(setup, "single tone", lna.base_params(gmode, code), source, control), setup.folder, name,
-              init=setup.init)
-    vectors = spice.read_raw(setup.folder / f"{name}.raw")
-    phasor = iip3.tone_phasors(np.real(vectors["time"]), np.real(vectors["v(rfout)"]), [frequency], start, stop)
-    return float(np.abs(phasor[0]))
+    time, wave, (start, stop) = lna.tones(setup, code, gmode, emf, [frequency], f"tone_{emf:.4g}")
+    return float(np.abs(iip3.tone_phasors(time, wave, [frequency], start, stop)[0]))
 
 
 @dataclass
@@ -187,7 +174,7 @@ def two_tone_sweep(setup, code, gmode, entry):
     results, unresolved, stop = [], [], None
     for level in TWO_TONE_DBM:
         try:
-            result = lna.two_tone(setup, code, emf_of(level), gmode=gmode)
+            result = lna.two_tone(setup, code, iip3.emf_amplitude(level), gmode=gmode)
         except (spice.SpiceError, ValueError, KeyError) as exc:
             if not results and FLOOR_MESSAGE in str(exc):
                 unresolved.append(level)
@@ -206,7 +193,7 @@ def single_tone_sweep(setup, code, gmode, entry):
     points, stop = [], None
     for level in SINGLE_TONE_DBM:
         try:
-            amplitude = single_tone(setup, code, emf_of(level), gmode)
+            amplitude = single_tone(setup, code, iip3.emf_amplitude(level), gmode)
         except (spice.SpiceError, ValueError, KeyError) as exc:
             stop = f"single-tone sweep stopped at {level:.1f} dBm ({reason(exc)})"
             entry.notes.append(stop)
@@ -358,13 +345,10 @@ def provenance(command, corners, records, started, revision):
 
 def commit():
     try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=kit.ROOT, capture_output=True, text=True, check=True)
-        state = subprocess.run(["git", "status", "--porcelain"], cwd=kit.ROOT, capture_output=True, text=True,
-                               check=True)
+        head, changed = kit.checkout()
     except (OSError, subprocess.CalledProcessError) as exc:
         return f"unknown, git failed ({reason(exc)})"
-    changes = "with uncommitted changes in the tree" if state.stdout.strip() else "clean tree"
-    return f"{head.stdout.strip()}, {changes}"
+    return f"{head}, " + ("with uncommitted changes in the tree" if changed else "clean tree")
 
 
 def write_table(path, header, rows):

@@ -53,7 +53,8 @@ def run(deck, folder, name="run", init=()):
     (folder / f"{name}.sp").write_text(deck)
     # The kit's models expect HSPICE compatibility, where a multi-finger device is binned by its
     # finger width; sign-off runs plain decks the same way.
-    (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in ["set ngbehavior=hsa", "set num_threads=1", *init]))
+    lines = ["set ngbehavior=hsa", "set num_threads=1", *init]
+    (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in lines))
     log = folder / f"{name}.log"
     log.unlink(missing_ok=True)  # a stale log must never pass for this run
     try:

@@ -129,3 +129,12 @@ def test_plain_deck_with_a_missing_include_fails(tmp_path):
     deck.write_text("Broken deck\n.include benches/no_such_harness.sp\n.end\n")
     with pytest.raises(SpiceError, match="does not exist"):
         lna.run_deck(lna.Setup("", "", 27.0, tmp_path / "run"), deck)
+
+
+def test_harness_sections_are_read_whole_and_a_missing_one_fails():
+    text = lna.harness_sections("CONTROL PINS THROUGH 1 KOHM")
+    assert text.splitlines()[0] == "* CONTROL PINS THROUGH 1 KOHM"
+    assert sum(line.startswith(("vtrim", "rtrim")) for line in text.splitlines()) == 6
+    assert "vsupply" not in text and "rport1" not in text
+    with pytest.raises(spice.SpiceError, match="NO SUCH PART"):
+        lna.harness_sections("CONTROL PINS THROUGH 1 KOHM", "NO SUCH PART")

@@ -15,7 +15,7 @@ SPAN = 100e-9  # every tone and product on a bin
 SAMPLES = 4096
 A1 = 5.0  # 20 dB of available gain into 50 ohm
 IIP3_DBM = -10.0
-A3 = -4 / 3 * A1 / records.emf_of(IIP3_DBM) ** 2
+A3 = -4 / 3 * A1 / iip3.emf_amplitude(IIP3_DBM) ** 2
 P1DB_DBM = IIP3_DBM + 10 * np.log10(1 - 10 ** (-1 / 20))
 TWO_TONE = np.arange(-45, -4.9, 2.5)
 SINGLE_TONE = np.arange(-45, -4.9, 1.0)
@@ -24,7 +24,7 @@ SINGLE_TONE = np.arange(-45, -4.9, 1.0)
 def cubic_spectrum(a3, pin_dbm, freqs, measured):
     """Peak amplitudes at the measured frequencies of the cubic driven by tones at freqs, each of pin_dbm."""
     time = np.arange(SAMPLES) / SAMPLES * SPAN
-    emf = records.emf_of(pin_dbm) * sum(np.cos(2 * np.pi * frequency * time) for frequency in freqs)
+    emf = iip3.emf_amplitude(pin_dbm) * sum(np.cos(2 * np.pi * frequency * time) for frequency in freqs)
     amplitude = 2 * np.abs(np.fft.rfft(A1 * emf + a3 * emf ** 3)) / SAMPLES
     return [amplitude[int(round(frequency * SPAN))] for frequency in measured]
 
@@ -41,8 +41,8 @@ def single_tone_sweep(a3=A3, levels=SINGLE_TONE):
 
 
 def test_power_conversions():
-    assert iip3.available_power_dbm(records.emf_of(-17.5)) == pytest.approx(-17.5, abs=1e-12)
-    assert records.emf_of(0) == pytest.approx(np.sqrt(0.4), rel=1e-12)
+    assert iip3.available_power_dbm(iip3.emf_amplitude(-17.5)) == pytest.approx(-17.5, abs=1e-12)
+    assert iip3.emf_amplitude(0) == pytest.approx(np.sqrt(0.4), rel=1e-12)
     assert records.output_dbm(np.sqrt(0.1)) == pytest.approx(0, abs=1e-12)
 
 
