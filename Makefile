@@ -7,6 +7,7 @@ VDD ?=
 TEMP ?=
 GMODE ?= 1
 TRIM ?= 4
+EXTRACTED ?=
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -28,11 +29,11 @@ tables: venv
 
 sim: venv
 	$(PYTHON) -m notalo.sim --corner $(CORNER) --gmode $(GMODE) --trim $(TRIM) \
-		$(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
+		$(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(if $(EXTRACTED),--extracted)
 
 trim: venv
 	$(PYTHON) -m notalo.sim --corner $(CORNER) --search \
-		$(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
+		$(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(if $(EXTRACTED),--extracted)
 
 # CHECKS
 test: venv
@@ -48,7 +49,6 @@ check: test layout
 
 # CROSSINGS, OUTSIDE CI
 JOBS ?= 2
-EXTRACTED ?=
 
 .PHONY: crossings
 crossings: venv

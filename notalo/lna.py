@@ -35,7 +35,7 @@ class Setup:
     netlist: str
     temp: float
     folder: Path
-    wires: bool = False  # the schematic's estimated wire loads, for the iip3 bench only
+    wires: bool = False  # the schematic's estimated wire loads, for the iip3 bench and make sim
     init: tuple = ()  # extra .spiceinit lines, such as the model's OSDI library
 
     @classmethod

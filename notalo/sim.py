@@ -1,24 +1,48 @@
 import argparse
+import dataclasses
 
-import numpy as np
-
-from notalo import lna, sparams, spice
+from notalo import kit, lna, sparams
 
 POINTS_PER_DECADE = 10
+BAND_POINTS = 11  # 10 MHz steps over 2.4 to 2.5 GHz
+
+
+def setup(corner, vdd=None, temp=None, extracted=False, folder=None):
+    """The schematic with its estimated wire loads, or the RC-extracted core without them."""
+    spec = kit.corner(corner)
+    folder = folder or kit.ROOT / "build" / "sim" / (f"{corner}_extracted" if extracted else corner)
+    if not extracted:
+        return lna.Setup.at(spec, folder, vdd=vdd, temp=temp, wires=True)
+    if not kit.EXTRACTED_CORE.is_file():
+        raise SystemExit(f"make sim: no extracted core at {kit.EXTRACTED_CORE}; run `make layout` first")
+    return lna.Setup.at(spec, folder, vdd=vdd, temp=temp, core=kit.EXTRACTED_CORE)
+
+
+def span_sweeps():
+    wide = lna.spans(POINTS_PER_DECADE)["wide"]
+    band = f"lin {BAND_POINTS} {lna.BAND[0]:.6g} {lna.BAND[1]:.6g}"
+    return {"wide": wide, "band": band}
+
+
+def figures(setup, code, gmode, span, sweep):
+    """Network, NF and K over one span. Each span has its own folder, since .noise writes one file a run."""
+    run = dataclasses.replace(setup, folder=setup.folder / span)
+    control = lna.two_port_runs(code, gmode, {span: sweep}, span)
+    lna.simulate(run, lna.deck(run, f"{span} sweep", lna.base_params(gmode, code), lna.AC_SOURCE, control), "sim")
+    network = lna.networks(run, f"g{gmode}", [span])[span]
+    nf = lna.noise_figure(run, f"g{gmode}", network)
+    return network, nf, sparams.stability(network)["k"]
 
 
 def sweep(setup, code, gmode):
-    sweeps = {"wide": lna.spans(POINTS_PER_DECADE)["wide"]}
-    control = lna.two_port_runs(code, gmode, sweeps, "wide")
-    spice.run(lna.deck(setup, "sweep", lna.base_params(gmode, code), lna.AC_SOURCE, control),
-              setup.folder, "sim")
-    network = lna.networks(setup, f"g{gmode}", sweeps)["wide"]
-    nf = lna.noise_figure(setup, f"g{gmode}", network)
-    k = sparams.stability(network)["k"]
-    print(f"{'f (GHz)':>8} {'S11 (dB)':>9} {'S21 (dB)':>9} {'NF (dB)':>8} {'K':>9}")
-    for index, freq in enumerate(network.f):
-        print(f"{freq / 1e9:8.3f} {sparams.db20(network.s[index, 0, 0]):9.2f} "
-              f"{sparams.db20(network.s[index, 1, 0]):9.2f} {nf[index]:8.2f} {k[index]:9.3g}")
+    titles = {"wide": "0.1 to 10 GHz", "band": "2.4 to 2.5 GHz"}
+    for span, text in span_sweeps().items():
+        network, nf, k = figures(setup, code, gmode, span, text)
+        print(f"\n{titles[span]}")
+        print(f"{'f (GHz)':>8} {'S11 (dB)':>9} {'S21 (dB)':>9} {'NF (dB)':>8} {'K':>9}")
+        for index, freq in enumerate(network.f):
+            print(f"{freq / 1e9:8.3f} {sparams.db20(network.s[index, 0, 0]):9.2f} "
+                  f"{sparams.db20(network.s[index, 1, 0]):9.2f} {nf[index]:8.2f} {k[index]:9.3g}")
 
 
 def search(setup):
@@ -31,7 +55,7 @@ def search(setup):
           f"lowest in band {after['min_in_band_db']:.2f} dB")
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(prog="make sim")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float)
@@ -39,14 +63,17 @@ def main():
     parser.add_argument("--gmode", type=int, choices=(0, 1), default=1)
     parser.add_argument("--trim", type=int, choices=range(8), default=lna.UNTRIMMED)
     parser.add_argument("--search", action="store_true")
-    args = parser.parse_args()
-    setup = lna.Setup.from_environment(args.corner, args.vdd, args.temp)
-    print(f"corner {args.corner}: {setup.header.splitlines()[-2]} {setup.header.splitlines()[-1]}, "
-          f"runs in {setup.folder}")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the RC-extracted core instead of the schematic with its wire loads")
+    args = parser.parse_args(argv)
+    chosen = setup(args.corner, args.vdd, args.temp, args.extracted)
+    netlist = f"extracted core {kit.EXTRACTED_CORE}" if args.extracted else "schematic with notalo_wires"
+    print(f"corner {args.corner}: {chosen.header.splitlines()[-2]} {chosen.header.splitlines()[-1]}, "
+          f"{netlist}, runs in {chosen.folder}")
     if args.search:
-        search(setup)
+        search(chosen)
     else:
-        sweep(setup, args.trim, args.gmode)
+        sweep(chosen, args.trim, args.gmode)
 
 
 if __name__ == "__main__":
