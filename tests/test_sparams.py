@@ -41,6 +41,32 @@ def test_rlc_matches_closed_form(simulate):
     assert abs(sparams.db20(net.s[at, 1, 0]) - sparams.db20(2 / (2 + 0.1 + 0.25 + 0.025))) < 0.01
 
 
+R_IN, GM, R_OUT, C_OUT, R_FB = 100.0, 20e-3, 200.0, 0.5e-12, 2e3  # gm_two_port.sp
+
+
+def gm_closed_form(freq):
+    """Normalized Y of the transconductance two-port, then S for equal real port impedances."""
+    w = 2 * np.pi * np.asarray(freq)
+    y11, y12, y21 = Z0 * (1 / R_IN + 1 / R_FB), -Z0 / R_FB, Z0 * (GM - 1 / R_FB)
+    y22 = Z0 * (1 / R_OUT + 1 / R_FB + 1j * w * C_OUT)
+    delta = (1 + y11) * (1 + y22) - y12 * y21
+    return {"s11": ((1 - y11) * (1 + y22) + y12 * y21) / delta, "s12": -2 * y12 / delta,
+            "s21": -2 * y21 / delta, "s22": ((1 + y11) * (1 - y22) + y12 * y21) / delta}
+
+
+def test_transconductance_two_port_matches_closed_form(simulate):
+    folder = simulate("gm_two_port.sp")
+    one = spice.read_raw(folder / "g1_p1_band.raw")
+    two = spice.read_raw(folder / "g1_p2_band.raw")
+    freq = one["frequency"].real
+    net = sparams.two_port(freq, one["v(rfin)"], one["v(rfout)"], two["v(rfin)"], two["v(rfout)"])
+    want = gm_closed_form(freq)
+    for name, (row, column) in {"s11": (0, 0), "s21": (1, 0), "s12": (0, 1), "s22": (1, 1)}.items():
+        assert np.allclose(net.s[:, row, column], want[name], rtol=1e-6, atol=1e-9), name
+    # forward and reverse differ by some 30 dB, so a swap cannot pass
+    assert np.all(sparams.db20(want["s21"]) - sparams.db20(want["s12"]) > 25)
+
+
 def test_passive_lossy_network_is_stable(simulate):
     figures = sparams.stability(rlc_network(simulate))
     assert np.all(figures["k"] > 1)
