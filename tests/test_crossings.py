@@ -95,3 +95,94 @@ def test_extracted_run_without_a_core_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(kit, "EXTRACTED_CORE", tmp_path / "notalo_core.spice")
     with pytest.raises(SystemExit, match="no extracted core"):
         crossings.main(["--extracted"])
+
+
+# NAMED CORNERS
+
+@pytest.mark.parametrize("figure, corner, limit", [
+    ("supply.idd_ma", "tt", (-math.inf, 12, "mA")),   # the typical corner's own row
+    ("supply.idd_ma", "ff_cold", None),
+    ("supply.vmid_v", "ss_hot", (0.7, 1.3, "V")),     # 1.62 V
+    ("supply.vmid_v", "tt", None),
+    ("rf.s21_hg_min_db", "tt", (10, math.inf, "dB")),  # the mismatch row still gates nothing
+    ("rf.nf_hg_db", "ss_hot", (-math.inf, 4.5, "dB")),
+])
+def test_bounds_at_a_named_corner(figure, corner, limit):
+    assert crossings.bounds(ROWS, figure, kit.corner(corner)) == limit
+
+
+def test_a_corner_row_needs_the_corner_itself():
+    moved = dict(kit.corner("tt"), vdd=1.62)
+    assert crossings.bounds(ROWS, "supply.idd_ma", moved) is None
+    assert crossings.describe(moved) == "tt, typical passives, 27 C, 1.62 V"
+    assert crossings.describe(kit.corner("ss_hot")) == "ss_hot (ss, high passives, 85 C, 1.62 V)"
+
+
+# LIGHTER MIM CAPACITORS
+
+def test_every_mim_scaled_and_nothing_else(cases):
+    before = (cases / "mim_core.spice").read_text()
+    after, count = crossings.lighter_mims(before)
+    assert count == 3
+    scale = math.sqrt(0.955)
+    changed = {number for number, (old, new) in enumerate(zip(before.splitlines(), after.splitlines()))
+               if old != new}
+    assert len(after.splitlines()) == len(before.splitlines()) and changed == {3, 4, 6, 7}
+    lines = after.splitlines()
+    assert lines[3] == f"X1 MID__t4 VSS sky130_fd_pr__cap_mim_m3_1 l={30 * scale:.8g} w={30 * scale:.8g}"
+    assert lines[4] == f"X2 RFIN__t5 LGA__t6 SKY130_FD_PR__CAP_MIM_M3_1 W={27.2 * scale:.8g} L={27.2 * scale:.8g}"
+    assert lines[6:8] == [f"+ sky130_fd_pr__cap_mim_m3_1 l={25 * scale:.8g}", f"+ w={12.5 * scale:.8g}"]
+    assert (25 * scale) * (12.5 * scale) / (25 * 12.5) == pytest.approx(0.955)
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("mim_none.spice", "no sky130_fd_pr__cap_mim_m3_1"),
+    ("mim_garbled.spice", "X2 has a garbled w"),
+])
+def test_lighter_mims_refuse(cases, name, reason):
+    with pytest.raises(ValueError, match=reason):
+        crossings.lighter_mims((cases / name).read_text())
+
+
+def test_a_mim_without_its_length_is_refused():
+    with pytest.raises(ValueError, match="one w and one l"):
+        crossings.lighter_mims("X1 A B sky130_fd_pr__cap_mim_m3_1 w=30\n")
+
+
+def test_failed_copy_fails_every_mim_run(cases, tmp_path):
+    specs = crossings.mim_conditions()
+    results, lighter, count = crossings.run_mims(specs, 1, cases / "mim_none.spice", folder=tmp_path)
+    assert lighter is None and count == 0 and (tmp_path / "error.txt").is_file()
+    assert sorted(results) == sorted((spec["name"], bench) for spec in specs for bench in ("rf", "supply"))
+    assert all(found is None and "no sky130_fd_pr__cap_mim_m3_1" in error for found, error in results.values())
+
+
+def test_document_judges_the_lighter_mims(tmp_path):
+    specs = crossings.mim_conditions()
+    results = {}
+    for spec in specs:
+        full = results_for(spec)
+        results.update({key: value for key, value in full.items() if key[1] in ("rf", "supply")})
+    results[("ff_cold", "rf")][0]["trim_code"] = 7
+    results[("tt", "supply")] = (None, "SpiceError: no convergence")
+    lighter = tmp_path / "notalo_core.spice"
+    text, misses, failures = crossings.render([AT_LOW], results_for(AT_LOW), ROWS, 2, kit.EXTRACTED_CORE,
+                                              "ngspice-45", mims=(specs, results, lighter, 66))
+
+    section = text.split("## Lighter MIM capacitors", 1)[1]
+    assert f"`{lighter}`, with 66 MIM instances scaled" in section
+    assert "| tt (tt, typical passives, 27 C, 1.80 V) | supply | idd_ma | failed | at most 12 mA | **FAILED** |" \
+        in section
+    assert "| ss_hot (ss, high passives, 85 C, 1.62 V) | supply | vmid_v | 0.9 | 0.7 to 1.3 V | met |" in section
+    assert "| ff_cold (ff, low passives, -40 C, 1.98 V) | supply | vmid_v | 0.9 |  |  |" in section
+    assert "| ff_cold (ff, low passives, -40 C, 1.98 V) | rf | trim_code | 7 | 1 to 6 | **MISS** |" in section
+    assert "| ss_hot (ss, high passives, 85 C, 1.62 V) | rf | trim_code | 3 | 1 to 6 | met |" in section
+    assert sum(line.startswith("| ") and "| rf |" in line for line in section.splitlines()) == 3 * 7
+    assert [(spec["name"], figure) for spec, figure, _, _ in misses] == [("ff_cold", "trim_code")]
+    assert [(spec["name"], bench) for spec, bench, _ in failures] == [("tt", "supply")]
+    assert "| rf | trim_code | 3 |  |  |" in text.split("## Lighter", 1)[0]  # crossings keep no code limit
+
+
+def test_schematic_run_leaves_the_lighter_mims_out():
+    text, _, _ = crossings.render([AT_LOW], results_for(AT_LOW), ROWS, 2, None, "ngspice-45")
+    assert "so this run left them out" in text.split("## Lighter MIM capacitors", 1)[1]

@@ -47,7 +47,7 @@ The run is `signoff run signoff/notalo.toml`. The rf, supply and tone benches si
 
 Every row is met at every corner, and the run ends SIGNOFF PASS. The tightest are NF at ss_hot (0.8 dB inside its limit), low-gain IIP3 at ss_cold (1.2 dB) and MID at ss_cold (0.125 V). The NF stretch row of 3.5 dB is missed at ss_hot alone. The supply current of 9.18 mA is below the first circuit's 9.26 mA but well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA.
 
-The crossings of process with the other passive corner and with either supply end are run outside CI by `make crossings EXTRACTED=1`, and `doc/crossings.md` holds every figure. None misses a limit. The tightest are NF 3.85 dB (ss, low passives, 85 C, 1.62 V), IIP3 -6.57 dBm (ff, high passives, 85 C, 1.98 V) and MID 0.767 V (ss, low passives, -40 C, 1.62 V).
+The crossings of process with the other passive corner and with either supply end are run outside CI by `make crossings EXTRACTED=1`, and `doc/crossings.md` holds every figure. None misses a limit. The tightest are NF 3.85 dB (ss, low passives, 85 C, 1.62 V), IIP3 -6.57 dBm (ff, high passives, 85 C, 1.98 V) and MID 0.767 V (ss, low passives, -40 C, 1.62 V). On the extracted core the same target also runs the rf and supply benches at tt, ss_hot and ff_cold with every MIM capacitor 4.5 % smaller in area, because Magic adds metal3-to-metal4 overlap capacitance above each MIM that its top plate screens in silicon. Those rows have a section of their own in `doc/crossings.md`, where the chosen trim code must also lie within 1 to 6.
 
 ## Layout
 
