@@ -1,5 +1,17 @@
 * Wire loads of the schematic, from the extracted core
-.subckt notalo_wires GATE SRC OUT1 G2 OUT2 FG RFOUT VSS
+.subckt notalo_wires RFIN RFIN_CORE LGA LGA_CORE GATE GATE_CORE SRC SRC_CORE OUT1 OUT1_CORE OUT2 OUT2_CORE RFOUT RFOUT_CORE MID MID_CORE
++ G2 FG X1 FS N1 N3 B0 B1 B2 VSS
+
+* SERIES RESISTANCE
+* None yet: each port is joined to the core's by a zero-volt source
+vrfin RFIN RFIN_CORE 0
+vlga LGA LGA_CORE 0
+vgate GATE GATE_CORE 0
+vsrc SRC SRC_CORE 0
+vout1 OUT1 OUT1_CORE 0
+vout2 OUT2 OUT2_CORE 0
+vrfout RFOUT RFOUT_CORE 0
+vmid MID MID_CORE 0
 
 * Capacitance that Magic's extraction of the drawn core puts on the RF nets, wiring and MIM bottom
 * plates, summed to the nearest AC ground. A bottom plate behind a coupling capacitor (C_R1 at N3,

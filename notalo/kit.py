@@ -10,12 +10,22 @@ EXTRACTED_CORE = ROOT / "build" / "extracted" / "notalo_core.spice"
 RESCAP = {"high": "high", "low": "low", None: "typical"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PROCESS_PASSIVES = {"tt": None, "ss": "high", "ff": "low"}
-WIRES = "notalo_wires"  # schematic wire estimates, for the iip3 bench and make sim
+WIRES = "notalo_wires"  # schematic wire loads, for the iip3 bench and make sim
 CORE = "notalo_core"
 INDUCTOR = "inductor_q10"  # lumped model outside the core, never a block of the IP
 TOP = "notalo"
+WIRED = "notalo_wired"  # top cell of the schematic with its wire loads between the core and the inductors
 LEAVES = [INDUCTOR, "notalo_input", "notalo_bias", "notalo_gain", "notalo_range", "notalo_follower"]
 PARENTS = [CORE, TOP]
+WIRED_PARENTS = [CORE, WIRED]
+
+
+def parents(wires=False):
+    return WIRED_PARENTS if wires else PARENTS
+
+
+def top(wires=False):
+    return WIRED if wires else TOP
 
 
 def checkout(*paths):
@@ -63,7 +73,7 @@ def corner(name):
 def netlist(wires=False, core=None, cells=None):
     """Include lines for every cell, leaves first, with the schematic core or an extracted one."""
     if core is None:
-        names = LEAVES + ([WIRES] if wires else []) + PARENTS
+        names = LEAVES + ([WIRES] if wires else []) + parents(wires)
         files = [cell_file(name, cells) for name in names]
     else:
         if wires:

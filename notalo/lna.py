@@ -23,12 +23,6 @@ ANALYSED_NS = 100
 HARNESS = kit.ROOT / "benches" / "harness.sp"
 
 
-# ngspice flattens xdut before it joins nets by name, so these nodes are the top cell's own GATE,
-# SRC and the rest, reached without a port. A misspelt net would float silently, which the tests
-# guard against by reading the top cell.
-WIRE_LOADS = "xwires xdut.GATE xdut.SRC xdut.OUT1 xdut.G2 xdut.OUT2 xdut.FG RFOUT 0 notalo_wires"
-
-
 @dataclass
 class Setup:
     header: str
@@ -44,7 +38,7 @@ class Setup:
         if "SIGNOFF_HEADER" in os.environ:
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-            return cls(header, cells + parents(cells), float(os.environ["SIGNOFF_TEMP"]),
+            return cls(header, cells + parents(cells, wires), float(os.environ["SIGNOFF_TEMP"]),
                        Path(os.environ["SIGNOFF_DIR"]), wires)
         spec = kit.corner(corner)
         folder = folder or kit.ROOT / "build" / "sim" / corner
@@ -65,11 +59,24 @@ def simulate(setup, text, name):
     return spice.run(text, setup.folder, name, init=setup.init)
 
 
-def parents(cells):
+def parents(cells, wires=False):
     """Include lines for the inductor model and the levels above the leaves that the netlist lacks."""
     defined = spice.subcircuits(cells)
-    return "".join(f".include {kit.cell_file(name)}\n" for name in [kit.INDUCTOR, *kit.PARENTS]
+    return "".join(f".include {kit.cell_file(name)}\n" for name in [kit.INDUCTOR, *kit.parents(wires)]
                    if name not in defined)
+
+
+def harness(wires=False):
+    """The shared harness as an include line, or its text with the DUT on the wired top cell."""
+    if not wires:
+        return f".include {HARNESS}"
+    lines = HARNESS.read_text().splitlines()
+    duts = [number for number, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == "xdut"]
+    if len(duts) != 1 or lines[duts[0]].split()[-1].lower() != kit.TOP:
+        raise spice.SpiceError(f"{HARNESS}: expected one xdut line on {kit.TOP}")
+    words = lines[duts[0]].split()
+    lines[duts[0]] = " ".join(words[:-1] + [kit.WIRED])
+    return "\n".join(lines)
 
 
 def deck(setup, title, params, source, control):
@@ -79,8 +86,7 @@ def deck(setup, title, params, source, control):
         setup.header,
         setup.netlist,
         f".param {values}",
-        f".include {HARNESS}",
-        *([WIRE_LOADS] if setup.wires else []),
+        harness(setup.wires),
         source,
         ".control",
         "set num_threads=1",
@@ -301,7 +307,7 @@ def iip3_bench(setup):
 
 def device_probe(setup, path, quantity):
     """Vector of a kit device inside the DUT, which exists on the schematic only."""
-    model = spice.device_model(spice.subcircuits(setup.netlist), kit.TOP, path)
+    model = spice.device_model(spice.subcircuits(setup.netlist), kit.top(setup.wires), path)
     return f"@m.xdut.{path}.m{model}[{quantity}]"
 
 
@@ -349,7 +355,7 @@ def probed(vectors, probe):
     raise spice.SpiceError(f"no vector {probe} in the raw file")
 
 
-def run_deck(setup, path):
+def plain_deck(setup, path):
     """A plain deck of benches/, its own cell includes replaced by the setup's models and netlist."""
     path = Path(path)
     title, *body = path.read_text().splitlines()
@@ -362,9 +368,14 @@ def run_deck(setup, path):
                 continue
             if not target.is_file():
                 raise spice.SpiceError(f"{path}: included file {target} does not exist")
-            line = f".include {target}"
+            line = harness(setup.wires) if target == HARNESS.resolve() else f".include {target}"
         lines.append(line)
-    log = simulate(setup, "\n".join(lines) + "\n", path.stem)
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(setup, path):
+    path = Path(path)
+    log = simulate(setup, plain_deck(setup, path), path.stem)
     figures = spice.read_figures(log)
     if not figures:
         raise spice.SpiceError(f"{path}: the run printed no figures")

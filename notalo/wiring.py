@@ -101,6 +101,7 @@ class Extraction:
     nets: dict
     devices: dict
     where: str = "netlist"
+    capacitors: list = field(default_factory=list)  # (element, node, node, farads)
 
     def net(self, name):
         if name.lower() not in self.nets:
@@ -134,7 +135,7 @@ def parse(text, cell=kit.CORE, where="netlist"):
     """Nets of a flat Magic extraction with wire resistance. Every line is read or refused."""
     cell = cell.lower()
     ports, nets, devices, names = None, {}, {}, set()
-    resistors, state = [], "before"
+    resistors, capacitors, state = [], [], "before"
 
     def net(node):
         return nets.setdefault(base(node), Net(base(node)))
@@ -178,7 +179,8 @@ def parse(text, cell=kit.CORE, where="netlist"):
         elif keyword.startswith("c"):
             if len(words) != 4:
                 raise WiringError(f"{where}: capacitor line {line!r} needs two nodes and a value")
-            spice._number(words[3], f"{where}: {line!r}")
+            farads = spice._number(words[3], f"{where}: {line!r}")
+            capacitors.append((words[0], words[1].lower(), words[2].lower(), farads))
         elif keyword.startswith("x"):
             positional = [word for word in words[1:] if "=" not in word]
             if words[1:len(positional) + 1] != positional:
@@ -213,7 +215,7 @@ def parse(text, cell=kit.CORE, where="netlist"):
     for name in ports:
         if name in nets:
             nets[name].port = name
-    return Extraction(cell, ports, nets, devices, where)
+    return Extraction(cell, ports, nets, devices, where, capacitors)
 
 
 def read(path, cell=kit.CORE):
@@ -227,13 +229,18 @@ def read(path, cell=kit.CORE):
 
 def resistance(net, first, second):
     """Resistance of a net's wires between two sets of nodes, each set shorted together."""
+    return potentials(net, first, second)[0]
+
+
+def potentials(net, first, second):
+    """Resistance between two sets of nodes, each shorted, and {node: potential} of every node that the
+    wires reach, 0 at the first set and 1 at the second. Where the sets touch, the resistance is 0 and every
+    node is put at 1."""
     first, second = set(first), set(second)
     if not first or not second:
         raise WiringError(f"net {net.name}: an empty set of nodes")
     if not net.resistors:
         raise WiringError(f"net {net.name}: no wire resistance extracted")
-    if first & second:
-        return 0.0
 
     # connectivity before the sets are shorted
     nodes = sorted({node for _, a, b, _ in net.resistors for node in (a, b)} | first | second)
@@ -253,6 +260,8 @@ def resistance(net, first, second):
     if unreached:
         raise WiringError(f"net {net.name}: {len(unreached)} of the nodes are not reached from "
                           f"{min(first)}, such as {unreached[0]}")
+    if first & second:
+        return 0.0, {node: 1.0 for node in nodes if root(index[node]) == start}
 
     # Laplacian with first as ground and second as one node
     merged = {node: 0 for node in first} | {node: 1 for node in second}
@@ -274,19 +283,32 @@ def resistance(net, first, second):
         voltage = np.linalg.solve(laplacian[1:, 1:], current)
     except np.linalg.LinAlgError as exc:
         raise WiringError(f"net {net.name}: resistor network cannot be solved ({exc})") from None
-    if not np.isfinite(voltage[0]) or voltage[0] < 0:
+    if not np.isfinite(voltage[0]) or voltage[0] <= 0:
         raise WiringError(f"net {net.name}: resistance comes out as {voltage[0]}")
-    return float(voltage[0])
+    voltage = np.concatenate([[0.0], voltage])
+    return float(voltage[1]), {node: float(np.clip(voltage[number] / voltage[1], 0, 1))
+                               for node, number in merged.items()}
 
 
-def port_resistance(extraction, name, label=None):
-    """Port node to the terminals on the net that carry wire current, all shorted, of one group or of all."""
+def port_terminals(extraction, name, label=None):
+    """Nodes of a port's resistance: the terminals on the net that carry wire current, of one group or of
+    all, or the group's gates where the net is its gate net."""
     net = extraction.net(name)
     if net.port is None:
         raise WiringError(f"{extraction.where}: net {name} has no port")
-    terminals = net.carrying(None if label is None else extraction.group(label))
+    if label is not None and GROUPS[label][1] == net.name:
+        terminals = {extraction.devices[device].node("gate") for device in extraction.group(label)}
+    else:
+        terminals = net.carrying(None if label is None else extraction.group(label))
     if not terminals:
         raise WiringError(f"{extraction.where}: net {name} has no device terminal" + (f" of {label}" if label else ""))
+    return terminals
+
+
+def port_resistance(extraction, name, label=None):
+    """Port node to the terminals of port_terminals, all shorted."""
+    net = extraction.net(name)
+    terminals = port_terminals(extraction, name, label)
     return resistance(net, {net.port}, terminals), len(terminals)
 
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from notalo import crossings, kit
+from notalo import crossings, kit, lna
 
 NAMED = kit.corners()
 
@@ -186,3 +186,20 @@ def test_document_judges_the_lighter_mims(tmp_path):
 def test_schematic_run_leaves_the_lighter_mims_out():
     text, _, _ = crossings.render([AT_LOW], results_for(AT_LOW), ROWS, 2, None, "ngspice-45")
     assert "so this run left them out" in text.split("## Lighter MIM capacitors", 1)[1]
+
+
+def test_only_the_iip3_runs_carry_the_wire_loads(monkeypatch, tmp_path):
+    core = tmp_path / "notalo_core.spice"
+    core.write_text(".subckt notalo_core A\n.ends\n")
+    taken = {}
+    for bench in ("iip3_bench", "rf_bench", "headroom_bench"):
+        monkeypatch.setattr(lna, bench, lambda setup, bench=bench: taken.setdefault(bench[:-6], setup))
+    monkeypatch.setattr(lna, "run_deck", lambda setup, path: taken.setdefault("supply", setup))
+    for bench in ("iip3", "rf", "headroom", "supply"):
+        extracted = core if bench in crossings.ON_EXTRACTED else None
+        crossings.run_bench(bench, kit.corner("tt"), tmp_path / bench, extracted, None)
+    assert {bench: setup.wires for bench, setup in taken.items()} == \
+        {"iip3": True, "rf": False, "headroom": False, "supply": False}
+    assert str(kit.cell_file(kit.WIRED)) in taken["iip3"].netlist
+    assert all("notalo_wire" not in taken[bench].netlist and str(core) in taken[bench].netlist
+               for bench in crossings.ON_EXTRACTED)

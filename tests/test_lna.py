@@ -1,43 +1,136 @@
+import ast
+
 import numpy as np
 import pytest
 
-from notalo import kit, lna, spice
+from notalo import kit, lna, spice, wires
 from notalo.spice import SpiceError
 
 
 # WIRE LOADS
 
-def top_nets():
-    cells = spice.subcircuits(kit.cell_file(kit.TOP).read_text())
-    nets = set()
-    for line in cells[kit.TOP]:
-        words = [word for word in line.split()[1:] if "=" not in word]
-        nets.update(word.lower() for word in words[:-1])
-    return nets
+def cell_lines(name):
+    return spice.subcircuits(kit.cell_file(name).read_text())[name]
 
 
-def test_wire_loads_land_on_nets_of_the_top_cell():
-    # a misspelt net would float without an error, so every one is looked up
-    name, *nodes, cell = lna.WIRE_LOADS.split()
-    lines = spice.logical_lines(kit.cell_file(kit.WIRES).read_text())
-    ports = next(line for line in lines if line.lower().startswith(".subckt")).split()[2:]
-    assert cell == kit.WIRES and len(nodes) == len(ports)
-    inner = [node.split(".", 1)[1].lower() for node in nodes if node.lower().startswith("xdut.")]
-    assert len(inner) == 6 and set(inner) <= top_nets()
+def cell_ports(name):
+    lines = spice.logical_lines(kit.cell_file(name).read_text())
+    return next(line for line in lines if line.lower().startswith(".subckt")).split()[2:]
+
+
+def positional(line):
+    return [word for word in line.split() if "=" not in word]
+
+
+def instance(lines, cell):
+    """Nodes of the one instance of cell among a subcircuit's lines."""
+    (line,) = [line for line in lines if positional(line)[-1].lower() == cell]
+    return positional(line)[1:-1]
+
+
+def nets(lines):
+    return {word.lower() for line in lines for word in positional(line)[1:-1]}
+
+
+def test_wired_top_cell_matches_the_plain_one():
+    plain, wired = cell_lines(kit.TOP), cell_lines(kit.WIRED)
+    assert cell_ports(kit.WIRED) == cell_ports(kit.TOP)
+    assert [line for line in wired if kit.INDUCTOR in line] == [line for line in plain if kit.INDUCTOR in line]
+    expected = [f"{node}_CORE" if node.lower() in wires.SERIES else node for node in instance(plain, kit.CORE)]
+    assert instance(wired, kit.CORE) == expected
+
+
+def test_wire_loads_sit_between_the_core_and_the_inductors():
+    nodes = dict(zip(wires.ports(), instance(cell_lines(kit.WIRED), kit.WIRES), strict=True))
+    for name in wires.SERIES:
+        assert nodes[name.upper()] == name.upper() and nodes[f"{name.upper()}_CORE"] == f"{name.upper()}_CORE"
+    assert all(nodes[name.upper()] == name.upper() for name in wires.PORTED) and nodes["VSS"] == "VSS"
+
+
+def test_inner_nodes_of_the_wire_loads_exist():
+    # a misspelt hierarchical node would float without an error, so every one is looked up
+    nodes = dict(zip(wires.ports(), instance(cell_lines(kit.WIRED), kit.WIRES), strict=True))
+    core = spice.subcircuits(kit.netlist())[kit.CORE]
+    cells = spice.subcircuits(kit.netlist())
+    for extracted, port in wires.INSIDE.items():
+        top, block, net = nodes[port].split(".")
+        assert top == "xcore" and net.upper() == port
+        (line,) = [line for line in core if line.split()[0].lower() == block.lower()]
+        assert net.lower() in nets(cells[positional(line)[-1].lower()])
+        assert extracted in (net.lower(), f"{block}_{net}".lower())  # x1/n becomes x1_n in the extraction
+
+
+def test_wired_harness_differs_in_the_dut_alone():
+    assert lna.harness() == f".include {lna.HARNESS}"
+    plain, wired = lna.HARNESS.read_text().splitlines(), lna.harness(wires=True).splitlines()
+    changed = [(old, new) for old, new in zip(plain, wired, strict=True) if old != new]
+    assert len(changed) == 1
+    (old, new), = changed
+    assert old.split()[0] == "xdut" and new.split() == old.split()[:-1] + [kit.WIRED]
 
 
 def test_top_cell_holds_no_wire_loads():
     assert kit.WIRES not in kit.cell_file(kit.TOP).read_text()
-    assert kit.WIRES not in kit.netlist()
-    assert str(kit.cell_file(kit.WIRES)) in kit.netlist(wires=True)
+    assert "notalo_wire" not in kit.netlist()
+    lines = kit.netlist(wires=True).splitlines()
+    assert f".include {kit.cell_file(kit.WIRES)}" in lines and f".include {kit.cell_file(kit.WIRED)}" in lines
+    assert f".include {kit.cell_file(kit.TOP)}" not in lines
+
+
+def dut(text):
+    (line,) = [line for line in text.splitlines() if line.split()[:1] == ["xdut"]]
+    return line.split()[-1]
 
 
 def test_wire_loads_only_in_a_wired_deck(tmp_path):
     plain = lna.Setup("* header\n", kit.netlist(), 27.0, tmp_path)
     wired = lna.Setup("* header\n", kit.netlist(wires=True), 27.0, tmp_path, wires=True)
     params = lna.base_params()
-    assert "notalo_wires" not in lna.deck(plain, "t", params, lna.AC_SOURCE, [])
-    assert lna.WIRE_LOADS in lna.deck(wired, "t", params, lna.AC_SOURCE, []).splitlines()
+    assert "notalo_wire" not in lna.deck(plain, "t", params, lna.AC_SOURCE, [])
+    assert dut(lna.deck(wired, "t", params, lna.AC_SOURCE, [])) == kit.WIRED
+    assert dut(lna.plain_deck(wired, kit.ROOT / "benches" / "supply.sp")) == kit.WIRED
+
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    """Sign-off's variables for a bench whose netlist holds the given text."""
+    def make(text):
+        (tmp_path / "header.spice").write_text("* header\n")
+        (tmp_path / "netlist.spice").write_text(text)
+        monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+        monkeypatch.setenv("SIGNOFF_TEMP", "27")
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    return make
+
+
+def test_signoff_iip3_bench_carries_the_wire_loads(signoff_env):
+    blocks = [name for name in kit.LEAVES if name != kit.INDUCTOR] + [kit.WIRES]
+    signoff_env("".join(f".include {kit.cell_file(name)}\n" for name in blocks))
+    setup = lna.Setup.from_environment(wires=True)
+    text = lna.deck(setup, "t", lna.base_params(), lna.AC_SOURCE, [])
+    assert dut(text) == kit.WIRED and f".include {kit.cell_file(kit.WIRED)}" in text.splitlines()
+    assert f".include {kit.cell_file(kit.TOP)}" not in text.splitlines()
+
+
+def test_signoff_benches_on_the_extracted_core_carry_no_wire_loads(signoff_env):
+    signoff_env(".subckt notalo_core RFIN RFOUT IREF GMODE TRIM0 TRIM1 TRIM2 VDD VSS LGA GATE SRC OUT1 G2 OUT2 "
+                "FG MID\n.ends notalo_core\n")
+    setup = lna.Setup.from_environment()
+    decks = [lna.deck(setup, "t", lna.base_params(), lna.AC_SOURCE, [])]
+    decks += [lna.plain_deck(setup, kit.ROOT / "benches" / name) for name in ("supply.sp", "tone.sp")]
+    for text in decks:
+        assert "notalo_wire" not in text and lna.harness() in text.splitlines()
+
+
+def test_only_the_iip3_bench_asks_for_wire_loads():
+    asked = {}
+    for path in sorted((kit.ROOT / "benches").glob("*.py")):
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Call) and getattr(node.func, "attr", None) == "from_environment":
+                wired = [keyword.value for keyword in node.keywords if keyword.arg == "wires"]
+                asked[path.stem] = bool(wired) and ast.literal_eval(wired[0])
+    assert asked == {"headroom": False, "iip3": True, "model": False, "rf": False}
 
 
 def test_extracted_core_stands_in_for_the_schematic(tmp_path):
@@ -55,6 +148,7 @@ def test_extracted_core_stands_in_for_the_schematic(tmp_path):
 def test_parents_added_only_where_missing():
     everything = [kit.INDUCTOR, *kit.PARENTS]
     assert lna.parents("* cells\n") == "".join(f".include {kit.cell_file(name)}\n" for name in everything)
+    assert lna.parents("* cells\n", wires=True).splitlines()[-1] == f".include {kit.cell_file(kit.WIRED)}"
     assert lna.parents(".SUBCKT notalo_core A B\n.ends\n.subckt inductor_q10 A B\n.ends\n") \
         == f".include {kit.cell_file(kit.TOP)}\n"
 

@@ -10,7 +10,8 @@ def control_deck(setup):
 def test_schematic_carries_the_wire_loads(tmp_path):
     setup = sim.setup("tt", folder=tmp_path)
     assert setup.wires and str(kit.cell_file(kit.WIRES)) in setup.netlist
-    assert lna.WIRE_LOADS in control_deck(setup).splitlines()
+    dut = next(line for line in control_deck(setup).splitlines() if line.startswith("xdut "))
+    assert dut.split()[-1] == kit.WIRED
     assert str(kit.cell_file(kit.CORE)) in setup.netlist
 
 
@@ -19,7 +20,7 @@ def test_extracted_core_carries_no_wire_loads(tmp_path, monkeypatch):
     core.write_text(".subckt notalo_core A\n.ends\n")
     monkeypatch.setattr(kit, "EXTRACTED_CORE", core)
     setup = sim.setup("ss_hot", extracted=True, folder=tmp_path / "run")
-    assert not setup.wires and kit.WIRES not in control_deck(setup)
+    assert not setup.wires and "notalo_wire" not in control_deck(setup)
     assert f".include {core}" in setup.netlist.splitlines()
     assert str(kit.cell_file(kit.CORE)) not in setup.netlist
 

@@ -75,6 +75,18 @@ def test_ladder_resistances(ladder):
     assert wiring.between(ladder, "x1") == pytest.approx(2.0)
 
 
+def test_ladder_potentials(ladder):
+    net = ladder.net("gate")
+    gates = wiring.port_terminals(ladder, "gate", "M1")
+    assert gates == {"gate__g1", "gate__g2"}
+    ohms, potentials = wiring.potentials(net, {"gate"}, gates)
+    assert ohms == pytest.approx(5.0)
+    assert potentials["gate__a"] == pytest.approx(0.6) and potentials["gate__g1"] == pytest.approx(1.0)
+    assert potentials["gate__r"] == 0.0 and potentials["gate"] == 0.0  # a stub sits where it leaves the wire
+    assert wiring.port_resistance(ladder, "gate", "M1") == (pytest.approx(5.0), 2)
+    assert wiring.potentials(net, {"gate", "gate__a"}, {"gate__a"}) == (0.0, {node: 1.0 for node in potentials})
+
+
 def test_unreached_terminal_refused(tmp_path, ladder_text):
     for line, net in (("Rw15 OUT1 OUT1__d2 4\n", "out1"), ("Rw13 xinput_x1__m xinput_x1__s2 3\n", "x1")):
         path = tmp_path / "open.spice"

@@ -1,0 +1,208 @@
+import argparse
+import sys
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from notalo import kit, wiring
+from notalo.spice import SpiceError
+
+COMMAND = "python -m notalo.wires"
+GROUNDS = ("vss", "vdd", "mid")  # AC grounds of the core
+
+# Nets that join the outside, with the transistor group that the series resistance runs to (None for every
+# terminal). Each gives notalo_wires an outer port and an inner one, NAME_CORE, on the core's port.
+SERIES = {"rfin": None, "lga": None, "gate": "M1", "src": "M1", "out1": "M2", "out2": "M3", "rfout": None,
+          "mid": None}
+PORTED = ("g2", "fg")  # RF ports of the core that join nothing outside
+
+# Nets inside the core, placed by their hierarchical names in notalo_wired: the inner RF nets of
+# wiring.INNER, and the nets behind the range shunts' and the trim bank's MIMs. Magic's overlap capacitance
+# beside those MIMs couples them to OUT1 and OUT2, and would detune both tanks if it were taken to ground.
+INSIDE = {"x1": "X1", "fs": "FS", "xrange_n1": "N1", "xrange_n3": "N3", "xgain_b0": "B0", "xgain_b1": "B1",
+          "xgain_b2": "B2"}
+
+COUPLING_FLOOR = 1e-15  # smaller couplings go to ground at both ends
+GROUND_PORT = "VSS"
+
+
+def ports():
+    pairs = [port for name in SERIES for port in (name.upper(), f"{name.upper()}_CORE")]
+    return pairs + [name.upper() for name in PORTED] + list(INSIDE.values()) + [GROUND_PORT]
+
+
+@dataclass
+class Series:
+    net: str
+    ohms: float
+    terminals: str  # what the resistance runs to, such as "58 gates of M1"
+    potentials: dict  # node: 0 at the port, 1 at the terminals
+
+
+@dataclass
+class Loads:
+    series: list = field(default_factory=list)
+    ground: dict = field(default_factory=lambda: defaultdict(float))  # port: farads
+    quiet: dict = field(default_factory=lambda: defaultdict(float))  # port: farads from unplaced nets
+    coupling: dict = field(default_factory=lambda: defaultdict(float))  # (port, port): farads
+    folded: float = 0.0  # couplings under the floor, counted once
+
+
+def plural(count, noun):
+    return f"{count} {noun}" + ("" if count == 1 else "s")
+
+
+def series_resistance(extraction, name, label):
+    net = extraction.net(name)
+    terminals = wiring.port_terminals(extraction, name, label)
+    ohms, potentials = wiring.potentials(net, {net.port}, terminals)
+    count = len(terminals)
+    if label is None:
+        what = plural(count, "terminal")
+    elif wiring.GROUPS[label][1] == net.name:
+        what = f"{plural(count, 'gate')} of {label}"
+    else:
+        what = f"{plural(count, 'terminal')} of {label}"
+    return Series(net.name, ohms, what, potentials)
+
+
+def placed_nets(extraction):
+    """{extraction net: Series, or the notalo_wires port of a net without one}."""
+    placed = {}
+    for name, label in SERIES.items():
+        placed[extraction.net(name).name] = series_resistance(extraction, name, label)
+    for name in PORTED:
+        placed[extraction.net(name).name] = name.upper()
+    for name, port in INSIDE.items():
+        found = wiring.inner_net(extraction, name) if name in wiring.INNER else extraction.net(name).name
+        if found in placed:
+            raise wiring.WiringError(f"{extraction.where}: net {found} placed twice")
+        placed[found] = port
+    return placed
+
+
+def split(placed, node, element, where):
+    """{port: share} of a capacitor plate on a placed net; a series net's share goes by the plate's potential."""
+    place = placed[wiring.base(node)]
+    if isinstance(place, str):
+        return {place: 1.0}
+    if node not in place.potentials:
+        raise wiring.WiringError(f"{where}: {element} sits on {node}, which the wires of {place.net} do not reach")
+    inner = place.potentials[node]
+    return {place.net.upper(): 1.0 - inner, f"{place.net.upper()}_CORE": inner}
+
+
+def loads(extraction, floor=COUPLING_FLOOR):
+    where = extraction.where
+    if not extraction.capacitors:
+        raise wiring.WiringError(f"{where}: no capacitors extracted")
+    placed = placed_nets(extraction)
+    found = Loads(series=[place for place in placed.values() if isinstance(place, Series)])
+    grounds = set(GROUNDS)
+
+    for element, first, second, farads in extraction.capacitors:
+        if farads < 0:
+            raise wiring.WiringError(f"{where}: {element} has a negative value")
+        nets = [wiring.base(first), wiring.base(second)]
+        on = [net in placed and net not in grounds for net in nets]
+        if nets[0] == nets[1] or not any(on):
+            continue
+        if all(on):
+            for port_a, share_a in split(placed, first, element, where).items():
+                for port_b, share_b in split(placed, second, element, where).items():
+                    found.coupling[tuple(sorted((port_a, port_b)))] += farads * share_a * share_b
+            continue
+        node, other = (first, nets[1]) if on[0] else (second, nets[0])
+        for port, share in split(placed, node, element, where).items():
+            found.ground[port] += farads * share
+            if other not in grounds:
+                found.quiet[port] += farads * share
+
+    # small couplings
+    for pair, farads in list(found.coupling.items()):
+        if farads < floor:
+            del found.coupling[pair]
+            found.folded += farads
+            for port in pair:
+                found.ground[port] += farads
+    return found
+
+
+# OUTPUT
+
+def femto(farads):
+    return f"{farads * 1e15:.4g}f"
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(kit.ROOT)) if path.is_relative_to(kit.ROOT) else str(path)
+
+
+def subcircuit(found, netlist):
+    names = ports()
+    lines = [
+        f"* Generated by `{COMMAND} --netlist {shown(netlist)}` from the RC extraction of the drawn core",
+        f".subckt {kit.WIRES} {' '.join(names[:16])}",
+        f"+ {' '.join(names[16:])}",
+        "",
+        "* SERIES RESISTANCE",
+        "* Port node to the device terminals named, from the net's resistor network with the terminals shorted.",
+        "* A port node on a terminal gives a zero-volt source.",
+    ]
+    for series in found.series:
+        outer, inner = series.net.upper(), f"{series.net.upper()}_CORE"
+        if series.ohms > 0:
+            lines.append(f"r{series.net} {outer} {inner} {series.ohms:.4g}  $ to {series.terminals}")
+        else:
+            lines.append(f"v{series.net} {outer} {inner} 0  $ port node among {series.terminals}")
+
+    lines += [
+        "",
+        "* CAPACITANCE TO GROUND",
+        "* Every extracted capacitor of the net to VSS, VDD, MID and to the nets not placed here (bias, control",
+        "* and supply decoupling), with couplings between placed nets under "
+        f"{femto(COUPLING_FLOOR)} ({femto(found.folded)} in all).",
+        "* Devices, MIMs among them, are in the cells. Magic's metal3-to-metal4 overlap beside each MIM is an",
+        "* extracted capacitor and is kept. On a net with a series resistor, each capacitor is shared between",
+        "* the port and the core side by its node's place along the wire.",
+    ]
+    for port in names:
+        if found.ground.get(port, 0.0) > 0:
+            note = f"  $ {femto(found.quiet[port])} of it to unplaced nets" if found.quiet.get(port) else ""
+            lines.append(f"c{port.lower()} {port} {GROUND_PORT} {femto(found.ground[port])}{note}")
+
+    lines += ["", "* COUPLING"]
+    order = {port: number for number, port in enumerate(names)}
+    for pair in sorted(found.coupling, key=lambda pair: (order[pair[0]], order[pair[1]])):
+        first, second = sorted(pair, key=order.get)
+        lines.append(f"c{first.lower()}_{second.lower()} {first} {second} {femto(found.coupling[pair])}")
+    lines += [f".ends {kit.WIRES}", ""]
+    return "\n".join(lines)
+
+
+def summary(found):
+    rows = [f"{series.net}: {series.ohms:.3g} ohm to {series.terminals}" for series in found.series]
+    rows += [f"{port}: {found.ground[port] * 1e15:.1f} fF to ground" for port in ports() if found.ground.get(port)]
+    rows += [f"{first}-{second}: {farads * 1e15:.1f} fF" for (first, second), farads in
+             sorted(found.coupling.items(), key=lambda item: -item[1])]
+    return "\n".join(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("--netlist", type=Path, default=kit.EXTRACTED_CORE)
+    parser.add_argument("--out", type=Path, default=kit.cell_file(kit.WIRES))
+    args = parser.parse_args(argv)
+    try:
+        found = loads(wiring.read(args.netlist))
+    except SpiceError as exc:
+        raise SystemExit(f"wires: {exc}") from None
+    args.out.write_text(subcircuit(found, args.netlist))
+    print(summary(found))
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

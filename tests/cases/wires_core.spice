@@ -1,0 +1,39 @@
+* notalo_core, a made-up RC extraction with every net that the wire loads place
+.subckt notalo_core RFIN RFOUT IREF GMODE TRIM0 TRIM1 TRIM2 VDD VSS LGA GATE SRC OUT1 G2 OUT2 FG MID
+X0 xinput_x1__d GATE__g SRC__s VSS sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
+X1 OUT1__d casg xinput_x1__d VSS sky130_fd_pr__nfet_01v8_lvt ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
+X2 OUT2__d G2 VDD VDD sky130_fd_pr__pfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X3 VDD FG xfollower_fs VSS sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
+X4 xfollower_fs vb VSS VSS sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
+X5 RFIN__t LGA__t sky130_fd_pr__cap_mim_m3_1 l=27.2 w=27.2
+X6 xfollower_fs RFOUT__t sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X7 OUT2__c xrange_n1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X8 OUT1__c xrange_n3 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X9 OUT2__b xgain_b0 sky130_fd_pr__cap_mim_m3_1 l=8.6 w=8.6
+X10 OUT2__b xgain_b1 sky130_fd_pr__cap_mim_m3_1 l=8.6 w=8.6
+X11 OUT2__b xgain_b2 sky130_fd_pr__cap_mim_m3_1 l=8.6 w=8.6
+X12 MID__t VSS sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+Rw0 RFIN RFIN__t 2
+Rw1 LGA LGA__t 1
+Rw2 GATE GATE__m 2
+Rw3 GATE__m GATE__g 2
+Rw4 SRC SRC__s 3
+Rw5 OUT1 OUT1__d 5
+Rw6 OUT1 OUT1__c 1
+Rw7 OUT2 OUT2__d 6
+Rw8 OUT2 OUT2__c 1
+Rw9 OUT2__c OUT2__b 1
+Rw10 RFOUT RFOUT__t 2
+Rw11 MID MID__t 0.5
+Cw0 GATE__m VSS 10e-15
+Cw1 GATE__g VDD 2e-15
+Cw2 GATE__m SRC__s 4e-15
+Cw3 OUT1__c vb 3e-15
+Cw4 OUT1__c MID 1e-15
+Cw5 xinput_x1__d VSS 6e-15
+Cw6 OUT2__b xgain_b2 20e-15
+Cw7 G2 FG 0.5e-15
+Cw8 RFIN__t LGA__t 30e-15
+Cw9 MID__t VSS 50e-15
+Cw10 xrange_n1 VSS 8e-15
+.ends notalo_core

@@ -23,7 +23,7 @@ Notalo has no logic. GMODE and TRIM[2:0] are pins driven from the microcontrolle
 
 ## Results
 
-The run is `signoff run signoff/notalo.toml`. The rf, supply and tone benches simulate the extracted core with its four lumped inductors. The iip3 bench stays on the schematic, as its row requires, with the wire loads summed from the extraction (`cells/notalo_wires.spice`), and so does the headroom bench. The rf and iip3 figures are taken after the trim search.
+The run is `signoff run signoff/notalo.toml`. The rf, supply and tone benches simulate the extracted core with its four lumped inductors. The iip3 bench stays on the schematic, as its row requires, with the wire loads of the drawn core (`cells/notalo_wires.spice`, see Wire loads), and so does the headroom bench. The rf and iip3 figures are taken after the trim search.
 
 | Figure | tt | Worst corner | Limit | Bench, netlist |
 |---|---|---|---|---|
@@ -54,6 +54,29 @@ The crossings of process with the other passive corner and with either supply en
 ![Notalo core](doc/notalo_core.png)
 
 The core measures 390.9 x 473.4 um (0.185 mm2), with Magic's full rule deck clean and an LVS match, from `make layout`. The inductors stay outside and are not part of that area. Device bodies come from the kit's own generators in a batch Magic session, and `layout/notalo_core.py` places and wires them from one device table. MB's two halves sit in the middle of M1's and MT's arrays, the CASG divider is interleaved, the trim bank is one array of unit capacitors and switches in the order B2 B1 B2 B0 B2 B1 B2 with a dummy at each end, and the large MIM capacitors sit in rows of their own. `signoff run signoff/notalo_core.toml` checks DRC, LVS and the core alone (core_function: 16.1 dB at ff_hot to 20.8 dB at ss_cold, extracted).
+
+## Wire loads
+
+The schematic's own runs (the iip3 bench, `make sim` and the crossings' iip3 runs) use the top cell `notalo_wired`, which places `notalo_wires` between the core and the inductors and harness ports. The harness's DUT line is pointed at it in those decks alone. Every bench on the extracted core keeps `notalo` and carries no wire load, and the schematic core `notalo_core` is the same in both views.
+
+| Ports of `notalo_wires` | Use |
+|---|---|
+| RFIN, LGA, GATE, SRC, OUT1, OUT2, RFOUT, MID, each with NAME_CORE | outer node and core-side node of a net that joins the outside, with its series resistance between them |
+| G2, FG | core ports that join nothing outside |
+| X1, FS, N1, N3, B0, B1, B2 | inner nets of the core, which `notalo_wired` reaches by hierarchical name (such as `xcore.xrange.N1`) |
+| VSS | ground of every load |
+
+`python -m notalo.wires --netlist build/extracted/notalo_core.spice` writes the cell from the RC extraction of the drawn core, and it reads the netlist through `notalo/wiring.py`:
+
+- The series resistance runs from the port node to M1's gates on GATE, to the channel terminals of M1, M2 and M3 on SRC, OUT1 and OUT2, and to every current-carrying terminal on the other nets.
+- Every extracted capacitor of a placed net is counted, including the metal3-to-metal4 overlap that Magic adds beside each MIM. The devices themselves, MIMs among them, stay in the cells.
+- VSS, VDD and MID are AC grounds, and so are the bias, control and decoupling nets that are not placed.
+- Couplings between placed nets of 1 fF or more are kept as capacitors between them. Smaller ones go to ground at both ends.
+- On a net with a series resistor, each capacitor is shared between the two ends by its node's potential along the wire from the port to the terminals.
+
+N1, N3 and B0 to B2 are placed because the overlap beside the range shunts' and the bank's MIMs couples them to OUT1 and OUT2, and taking it to ground would detune both tanks. Note that the schematic holds every device of a net on the core side, so a MIM that the layout puts at the port is seen behind the series resistance. A port node that is itself a terminal gives a zero-volt source instead of a resistor.
+
+The committed cell still holds the hand-set estimates, with zero-volt sources in place of the resistors, until the redrawn core is extracted.
 
 ## Model
 
@@ -89,7 +112,7 @@ make sim CORNER=ss VDD=1.62 TEMP=-40 GMODE=1 TRIM=5
 make check
 ```
 
-`make sim` prints S11, S21, NF and Rollett K at one condition, from 0.1 to 10 GHz at 10 points a decade and then over 2.4 to 2.5 GHz at 10 MHz steps. It simulates the schematic as the specification defines it, with junction areas and the estimated wire loads (`notalo_wires`), or the RC-extracted core in `build/extracted/` with `EXTRACTED=1`. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search on the same netlist and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with extraction (capacitance only, into `build/extracted/`), and prints the DRC count, the LVS result and the area. `make layout-png` redraws `doc/notalo_core.png`. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs the pytest suite and `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model CORNER=ss_hot` fits the model at one corner from block runs of the extracted core and prints its S21 at 2.44 GHz against the transistors' for both ranges and all eight codes, with the worst difference over the band. `make records` makes the linearity and trim search records with the model at the five corners (`JOBS=N` for parallel corners) and rewrites `doc/records/`. `make datasheet` writes `doc/datasheet.md` and its plots from the run in `build/signoff/notalo` (`RUN=` for another), which it makes first when the folder holds none, and from `doc/records/`.
+`make sim` prints S11, S21, NF and Rollett K at one condition, from 0.1 to 10 GHz at 10 points a decade and then over 2.4 to 2.5 GHz at 10 MHz steps. It simulates the schematic as the specification defines it, with junction areas and the wire loads (`notalo_wires` in `notalo_wired`), or the RC-extracted core in `build/extracted/` with `EXTRACTED=1`. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search on the same netlist and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with extraction (capacitance only, into `build/extracted/`), and prints the DRC count, the LVS result and the area. `make layout-png` redraws `doc/notalo_core.png`. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs the pytest suite and `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model CORNER=ss_hot` fits the model at one corner from block runs of the extracted core and prints its S21 at 2.44 GHz against the transistors' for both ranges and all eight codes, with the worst difference over the band. `make records` makes the linearity and trim search records with the model at the five corners (`JOBS=N` for parallel corners) and rewrites `doc/records/`. `make datasheet` writes `doc/datasheet.md` and its plots from the run in `build/signoff/notalo` (`RUN=` for another), which it makes first when the folder holds none, and from `doc/records/`.
 
 Every make target installs what it needs: a virtual environment under `build/venv` with the pinned packages of `requirements.txt` (numpy, scipy, scikit-rf, pytest, gdstk, matplotlib), made with the system's `/usr/bin/python3`. No package had to be substituted.
 
@@ -100,7 +123,7 @@ Every make target installs what it needs: a virtual environment under `build/ven
 | Bench | Kind | File | Netlist |
 |---|---|---|---|
 | rf | command | `benches/rf.py` | extracted core |
-| iip3 | command | `benches/iip3.py` | schematic with `notalo_wires` |
+| iip3 | command | `benches/iip3.py` | schematic, `notalo_wired` with `notalo_wires` |
 | headroom | command | `benches/headroom.py` | schematic |
 | supply | deck | `benches/supply.sp` | extracted core |
 | tone | deck | `benches/tone.sp` | extracted core (both configurations) |
