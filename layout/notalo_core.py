@@ -117,6 +117,7 @@ GENERATORS = {
 MOS = ("nfet", "nlvt", "pfet")
 GRID = 0.005
 MIM_GAP = 1.6  # clear of capm.11 between plates of different nets
+DC_NETS = {"VDD", "VSS", "SRC", "X1", "OUT1", "OUT2", "MID", "FS"}  # the stack and follower paths
 TIE = 0.5  # met1 joining a gate's top and bottom rails at each end
 
 
@@ -161,7 +162,7 @@ class Canvas:
         """A metal box that carries the given share of its net's DC current."""
         self.box(layer, x0, y0, x1, y1)
         width = min(abs(x1 - x0), abs(y1 - y0))
-        self.wires.append((net, layer, round(width, 3), 0, share, where))
+        self.wires.append((net, "met" + layer[1:], round(width, 3), "", share, where))
 
     def via(self, net, low, high, x0, y0, x1, y1, share=1.0, where=""):
         """Metal on every level from low to high over the box, with cut arrays between them."""
@@ -170,7 +171,7 @@ class Canvas:
             self.box(layer, x0, y0, x1, y1)
         for layer in levels[1:]:
             count = self.cuts(VIA_BELOW[layer], x0, y0, x1, y1)
-            self.wires.append((net, VIA_BELOW[layer], 0, count, share, where))
+            self.wires.append((net, VIA_BELOW[layer], "", count, share, where))
 
     def label(self, net, layer, x, y):
         number, texttype = LABELS[layer]
@@ -695,7 +696,7 @@ def floorplan(canvas, kit):
         bit = TABLE[name][2][1]
         switch = place_mos(canvas, kit, "MB" + name[2:], (unit.x0 + unit.x1) / 2, bank_y + 15.0)
         switch.columns(bit, unit.y1 + 0.4)
-        switch.columns("VSS", 97.0)
+        switch.columns("VSS", 98.6)
         canvas.box("m3", unit.x0 + 1.0, unit.y1 - 0.5, unit.x1 - 1.0, unit.y1 + 1.2)
         canvas.via(bit, "m2", "m3", unit.x0 + 1.0, unit.y1 + 0.4, unit.x1 - 1.0, unit.y1 + 1.1, 1.0, "bank unit")
         canvas.box("m3", unit.x1 - 3.0, unit.y1 + 0.4, unit.x1 - 1.5, bit_y[bit] + 1.0)
@@ -872,8 +873,16 @@ def floorplan(canvas, kit):
     canvas.box("m3", cvb.x0, cvb.y1, cvb.x1, cmid.y0)  # C_VB and C_MID share their VSS plates
 
     # VSS: MID BYPASS PLATES DOWN TO THE BANK AND THE FOLLOWER TAIL, WEST LINE TO THE CASCODE RING
-    canvas.strap("VSS", "m3", cmid.x1 - 1.7, 97.0, cmid.x1, cmid.y0 + 1.0, 1.0, "VSS drop")
-    canvas.strap("VSS", "m2", units[0].x0 + 0.5, 96.3, cmid.x1, 97.0, 1.0, "bank VSS bar")
+    canvas.strap("VSS", "m3", cmid.x1 - 1.7, 96.3, cmid.x1, cmid.y0 + 1.0, 1.0, "VSS drop")
+    canvas.strap("VSS", "m2", units[0].x0 + 0.5, 96.3, cmid.x1, 98.6, 1.0, "bank VSS bar")
+
+    # the bank returns to C_MID's plate through a met3 plane above its lines, one drop between the
+    # gate and bit risers of every unit
+    canvas.strap("VSS", "m3", units[0].x0, 111.0, cmid.x1, cmid.y0 + 1.0, 1.0, "bank VSS plane")
+    for unit in units[1:-1]:
+        xc = (unit.x0 + unit.x1) / 2
+        canvas.via("VSS", "m2", "m3", xc - 2.5, 96.3, xc + 1.5, 98.6, 1 / 7, "bank VSS drop")
+        canvas.strap("VSS", "m3", xc - 2.5, 96.3, xc + 1.5, 111.0, 1 / 7, "bank VSS drop")
     canvas.cuts("via2", cmid.x1 - 1.7, 96.3, cmid.x1, 97.0)
     canvas.box("m3", units[0].x0 + 0.5, units[0].y1 - 1.0, units[0].x1 - 0.5, 97.0)
     canvas.cuts("via2", units[0].x0 + 0.5, 96.3, units[0].x1 - 0.5, 97.0)
@@ -990,7 +999,7 @@ def main():
     with open(BUILD / "wires.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["net", "layer", "width_um", "cuts", "share", "where"])
-        writer.writerows(canvas.wires)
+        writer.writerows(wire for wire in canvas.wires if wire[0] in DC_NETS)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"notalo_core: {len(DEVICES)} devices, {x1 - x0:.1f} x {y1 - y0:.1f} um, "
           f"{(x1 - x0) * (y1 - y0):.0f} um2")
