@@ -109,3 +109,23 @@ Figures in R1 to R9 come from the first circuit's ``signoff run signoff/notalo.t
      - None found in the netlist.
      - None needed. XRBL (100 kohm from OUT2 to N1) holds N1, and through R_R MR's drain, at OUT2's DC level. The changed plan had not named it.
      - The extracted core's LVS match holds XRBL, and the rf bench's k_min and gain_step at every corner.
+   * - R20
+     - The core was drawn with 0.5 um met2 tracks of up to 180 um and extracted with capacitance alone. On its RC extraction S21 at 2.44 GHz is -18.9 dB at tt and the trim search refuses.
+     - Blocks every row on the drawn core once its wiring is counted.
+     - The core is redrawn as an RF floorplan by signal flow (M2 over M1 as one array, both-end gate rails, wide buses, guard rings). That drawing passes Magic's DRC and LVS and gives 15.2 dB at 2.42 GHz at code 4 on its RC extraction at tt. It is not yet tuned, so it is kept in the project's history and the sign-off stays on the capacitance-only extraction of the first drawing.
+     - signoff/pending row rc_signoff. ``python -m notalo.wiring`` prints the wiring figures of any RC extraction.
+   * - R21
+     - Magic adds metal3-to-metal4 overlap capacitance on top of every MIM, about 4.5 % of each.
+     - Biases every MIM on the extracted core.
+     - The extraction is kept. ``make crossings EXTRACTED=1`` adds rf and supply runs at tt, ss_hot and ff_cold with every MIM 4.5 % lighter.
+     - signoff/pending row mim_overlap (a 'tool:' row). The crossing has not yet been run on an RC extraction.
+   * - R22
+     - ``make sim`` ran the schematic without its wire loads and printed no point inside the band.
+     - Misleads the first run.
+     - ``make sim`` runs the schematic with ``notalo_wires`` by default and the extracted core with ``EXTRACTED=1``, and prints the band at 10 MHz steps.
+     - tests/test_sim.py. ``make sim CORNER=tt`` gave 18.1 to 18.3 dB in band and NF 2.89 dB at 2.44 GHz, within 1 dB of the rf bench.
+   * - R23
+     - The S-parameter tests passed with S21 and S12 swapped, because the known RLC network is reciprocal.
+     - A test that cannot catch a swapped S21.
+     - A transconductance two-port with input, output and feedback resistors is a known answer in which S21 and S12 differ by about 30 dB. The noise figure is checked against its closed form on the same network.
+     - tests/test_sparams.py and tests/test_noise.py. Both fail with S21 and S12 swapped in notalo/sparams.py, and the noise test fails with S12 used for the gain.
