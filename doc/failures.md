@@ -78,6 +78,6 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
 ## Wire resistance
 
 - **The drawn core failed on its RC extraction** (`signoff sim signoff/notalo.toml rf --corner tt` with `parasitics = "rc"`). The trim search refused, code 4's peak sat at the 2.0 GHz edge, S21 at 2.44 GHz was -18.9 dB, NF 24 dB and the supply current 7.1 mA. With every extracted resistor at 1 milliohm S21 came back to +19.2 dB, so the loss was the wiring. `python -m notalo.wiring` on that netlist gives 15.9 ohm from RFIN to C_IN, 14.1 ohm from SRC to M1, 24.0 ohm from OUT1 to M2, 37.2 ohm from OUT2 to M3, 48 ohm from G2 to M3's gates and 161 mV of DC drop on OUT2 at tt. The stack's 4.7 mA ran on 0.5 um met2 tracks through two via2 cuts at a time. The core is being redrawn as an RF floorplan, and until that drawing is tuned the sign-off stays on the capacitance-only extraction.
-- **The first RF floorplan lost 5 dB to its wiring.** On its RC extraction at tt, code 4 peaked at 13.2 dB at 2.32 GHz, against 18.0 dB at 2.38 GHz with every wire resistor scaled to a thousandth. Scaling one net at a time showed VSS alone worth 2.7 dB: the bank switches returned to C_MID's plate through a 0.7 um met2 bar about 100 um long. A met3 plane from the bank's lines up to C_MID's plate, with one drop in every unit, brought the peak to 15.2 dB at 2.42 GHz. What remains is mostly the kit's contact resistance (185 ohm a diffusion contact and 152 ohm a poly contact in Magic's rules), which puts 1.5 ohm between SRC and M1 and 2.1 ohm between OUT1 and M2 however wide the metal is.
+- **The first RF floorplan lost 5 dB to its wiring.** In single AC runs at code 4 on its RC extraction at tt (outside CI, with `lna.deck` and the harness), code 4 peaked at 13.2 dB at 2.32 GHz, against 18.0 dB at 2.38 GHz with every wire resistor scaled to a thousandth. Scaling one net at a time showed VSS alone worth 2.7 dB: the bank switches returned to C_MID's plate through a 0.7 um met2 bar about 100 um long. A met3 plane from the bank's lines up to C_MID's plate, with one drop in every unit, brought the peak to 15.2 dB at 2.42 GHz. What remains is mostly the kit's contact resistance (185 ohm a diffusion contact and 152 ohm a poly contact in Magic's rules), which puts 1.5 ohm between SRC and M1 and 2.1 ohm between OUT1 and M2 however wide the metal is.
 - **Gate rails that stopped short of the bar they fed.** MB2's and MP1's diode connections met their met2 bars only in the drawing's intent: the tie's via stack and the bar were 0.4 um apart in height, so LVS reported the drain strips as a net of their own. Each tie now runs on met2 into its bar.
 - **Shorts that DRC cannot see.** The first full drawing shorted VDD to FG (the follower's gate strap ran into MF's VDD bus), VDD to VB (MP2's supply stack landed on its drain riser), X1 to CASG (the cascode bar touched M2's tie stack) and a decap's gate to VSS across its tap ring. LVS found each one.
