@@ -11,10 +11,10 @@ xmp1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.
 xmp2 VB PB VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9  $ four MP1, 400 uA into MB
 
 * MIRROR
-* Four 2.5 um fingers of M1 at 400 uA, ID/W 40 uA/um (tables tt, L 0.15, gm/ID 8.4), as two halves so that
-* one sits in M1's array and one in MT's
-xmb1 VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-xmb2 VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+* Eight 1.25 um fingers of M1 at 400 uA, ID/W 40 uA/um (tables tt, L 0.15, gm/ID 8.4), as two halves so
+* that one sits at the end of M1's row and one at the end of MT's
+xmb1 VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
+xmb2 VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
 * C_VB 4 x 1.50 pF, 11 ohm at 2.44 GHz, so VB is an AC ground for MT and R_ISO
 xcvb1 VB VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcvb2 VB VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2

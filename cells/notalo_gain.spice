@@ -8,8 +8,9 @@
 * INPUT DEVICE
 * W from gm/ID = 8.8 at L = 0.15, tables tt (ID/W 7.1 uA/um at the 5.0 mA budget, 4.9 mA in the circuit).
 * 700 um keeps VSG low enough for MID >= 0.75 V at ss_cold, 1.62 V; wider only adds Miller capacitance.
-XM3 OUT2 G2 VDD VDD sky130_fd_pr__pfet_01v8 w=700 l=0.15 nf=140
-+ ad=101.5 as=102.95 pd=740.6 ps=751.18
+* Fingers of 2.5 um, contacted at both ends, keep the extracted gate resistance near 1 ohm.
+XM3 OUT2 G2 VDD VDD sky130_fd_pr__pfet_01v8 w=700 l=0.15 nf=280
++ ad=101.5 as=102.225 pd=781.2 ps=786.78
 
 * COUPLING
 * C_C2 5.1 pF, eight times the Miller-loaded gate (0.7 pF), so G2 gets 0.86 of OUT1

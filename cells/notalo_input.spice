@@ -8,12 +8,13 @@ xcin3 RFIN LGA sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcin4 RFIN LGA sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
 * INPUT DEVICE
-* ID/W 40 uA/um for gm/ID 8.4 and fT 69 GHz (tables tt, L 0.15), in fingers of 2.5 um like MB.
-* 58 fingers, not 50, because M1 sits at a lower VDS than MB and loses 14 % to output conductance.
+* ID/W 40 uA/um for gm/ID 8.4 and fT 69 GHz (tables tt, L 0.15), 145 um because M1 sits at a lower
+* VDS than MB and loses 14 % to output conductance. Fingers of 1.25 um, contacted at both ends, keep
+* the extracted gate resistance under 3 ohm; MB uses the same finger.
 * Junctions: int((nf+1)/2) drain and int((nf+2)/2) source strips, each wf = w/nf wide and
-* 0.29 um long, so ad = 29 x 2.5 x 0.29 and pd = 29 x 2 x (2.5 + 0.29)
-xm1 X1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=145 l=0.15 nf=58
-+ ad=21.025 as=21.75 pd=161.82 ps=167.4
+* 0.29 um long, so ad = 58 x 1.25 x 0.29 and pd = 58 x 2 x (1.25 + 0.29)
+xm1 X1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=145 l=0.15 nf=116
++ ad=21.025 as=21.3875 pd=178.64 ps=181.72
 
 * C_EX 0.27 pF. The drawn GATE net adds about 55 fF to VSS and SRC, so C_EX is that much below the
 * 0.35 pF of the schematic-only design, and Lg 8.7 nH + Ls 0.67 nH tune the sum with C_IN at 2.44 GHz.
@@ -22,8 +23,8 @@ xcex GATE SRC sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 
 * CASCODE
 * Same 40 uA/um as M1, lvt for VGS 0.84 V (tables ss -40, L 0.15), so CASG fits under MID + 0.5 (VDD - MID)
-xm2 OUT1 CASG X1 VSS sky130_fd_pr__nfet_01v8_lvt w=145 l=0.15 nf=58
-+ ad=21.025 as=21.75 pd=161.82 ps=167.4
+xm2 OUT1 CASG X1 VSS sky130_fd_pr__nfet_01v8_lvt w=145 l=0.15 nf=116
++ ad=21.025 as=21.3875 pd=178.64 ps=181.72
 
 * LOAD
 * R1 3 x 210 ohm = 70 ohm. The gain ahead of M3 sets NF at ss_hot, and the range block's OUT1 shunt

@@ -1,3 +1,4 @@
+import csv
 import os
 import subprocess
 import sys
@@ -12,8 +13,7 @@ MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 
 
 # DEVICE TABLE
-# Nets in the cells' order: MOS d g s b, resistor a b body, MIM top bottom.
-# MOS w is the total width, as in the cells; shorted dummies carry a D in their name.
+# Nets in the cells' order: MOS d g s b, resistor a b body, MIM top bottom. MOS w is the total width.
 def repeat(prefix, names, kind, sizes, nets):
     return [(f"{prefix}{name}", kind, sizes, nets.format(name=name)) for name in names]
 
@@ -21,10 +21,9 @@ def repeat(prefix, names, kind, sizes, nets):
 DEVICES = [
     # input
     *repeat("CIN", "1234", "mim", dict(w=27.2, l=27.2), "RFIN LGA"),
-    ("M1", "nfet", dict(w=145, l=0.15, nf=58), "X1 GATE SRC VSS"),
-    ("M1D", "nfet", dict(w=10, l=0.15, nf=4), "VSS VSS VSS VSS"),
+    ("M1", "nfet", dict(w=145, l=0.15, nf=116), "X1 GATE SRC VSS"),
     ("CEX", "mim", dict(w=11.5, l=11.5), "GATE SRC"),
-    ("M2", "nlvt", dict(w=145, l=0.15, nf=58), "OUT1 CASG X1 VSS"),
+    ("M2", "nlvt", dict(w=145, l=0.15, nf=116), "OUT1 CASG X1 VSS"),
     *repeat("R1", "ABC", "res573", dict(l=2.2), "OUT1 MID VSS"),
     ("CT1", "mim", dict(w=12, l=12), "OUT1 MID"),
 
@@ -35,8 +34,8 @@ DEVICES = [
     ("MSH", "nfet", dict(w=3, l=1, nf=1), "TAP RA VSS VSS"),
     ("MP1", "pfet", dict(w=48, l=0.5, nf=8), "PB PB VDD VDD"),
     ("MP2", "pfet", dict(w=192, l=0.5, nf=32), "VB PB VDD VDD"),
-    ("MB1", "nfet", dict(w=5, l=0.15, nf=2), "VB VB VSS VSS"),
-    ("MB2", "nfet", dict(w=5, l=0.15, nf=2), "VB VB VSS VSS"),
+    ("MB1", "nfet", dict(w=5, l=0.15, nf=4), "VB VB VSS VSS"),
+    ("MB2", "nfet", dict(w=5, l=0.15, nf=4), "VB VB VSS VSS"),
     *repeat("CVB", "1234", "mim", dict(w=27.2, l=27.2), "VB VSS"),
     ("RISO", "res035", dict(l=39.3), "VB GATE VSS"),
     ("RTOP1", "res035", dict(l=9.13), "VDD CTA VSS"),
@@ -46,7 +45,7 @@ DEVICES = [
     *repeat("CCG", "1234", "mim", dict(w=27.2, l=27.2), "CASG VSS"),
 
     # gain
-    ("M3", "pfet", dict(w=700, l=0.15, nf=140), "OUT2 G2 VDD VDD"),
+    ("M3", "pfet", dict(w=700, l=0.15, nf=280), "OUT2 G2 VDD VDD"),
     *repeat("CC", "1234", "mim", dict(w=25, l=25), "OUT1 G2"),
     ("RSH", "res035", dict(l=9.1), "MID TAP VSS"),
     ("RFB", "res035", dict(l=39), "TAP G2 VSS"),
@@ -61,7 +60,6 @@ DEVICES = [
     ("MB0", "nfet", dict(w=72, l=0.15, nf=12), "B0 TRIM0 VSS VSS"),
     *repeat("MB1", "AB", "nfet", dict(w=72, l=0.15, nf=12), "B1 TRIM1 VSS VSS"),
     *repeat("MB2", "ABCD", "nfet", dict(w=72, l=0.15, nf=12), "B2 TRIM2 VSS VSS"),
-    *repeat("MBD", "LR", "nfet", dict(w=12, l=0.15, nf=2), "VSS VSS VSS VSS"),
     ("RB0", "res035", dict(l=100), "VDD B0 VSS"),
     ("RB1", "res035", dict(l=100), "VDD B1 VSS"),
     ("RB2", "res035", dict(l=100), "VDD B2 VSS"),
@@ -80,8 +78,7 @@ DEVICES = [
     *repeat("CF", "12", "mim", dict(w=20, l=20), "OUT2 FG"),
     ("RFG", "res035", dict(l=50), "VDD FG VSS"),
     ("MF", "nfet", dict(w=100, l=0.15, nf=40), "VDD FG FS VSS"),
-    ("MT", "nfet", dict(w=102.5, l=0.15, nf=41), "FS VB VSS VSS"),
-    ("MTD", "nfet", dict(w=10, l=0.15, nf=4), "VSS VSS VSS VSS"),
+    ("MT", "nfet", dict(w=102.5, l=0.15, nf=82), "FS VB VSS VSS"),
     *repeat("CO", "1234", "mim", dict(w=30, l=30), "FS RFOUT"),
 
     # MID bypass and supply decoupling
@@ -90,56 +87,24 @@ DEVICES = [
     *repeat("RDD", range(13), "res573", dict(l=1.4), "VDD DD{name} VSS"),
     *repeat("MDD", range(13), "nfet", dict(w=20, l=10, nf=1), "VSS DD{name} VSS VSS"),
 ]
-
+TABLE = {name: (kind, sizes, nets.split()) for name, kind, sizes, nets in DEVICES}
 PORTS = "RFIN RFOUT IREF GMODE TRIM0 TRIM1 TRIM2 VDD VSS LGA GATE SRC OUT1 G2 OUT2 FG MID".split()
-
-# Nets that carry the signal. Each gets one stub for each device part, the track nearest its row
-# and the trunk nearest the rows, because every femtofarad on them detunes a tank.
-RF = "RFIN LGA GATE SRC X1 OUT1 G2 OUT2 FG FS RFOUT N1 N2 N3 N4 B0 B1 B2".split()
-
-# The second stage and the follower have their trunks on the east side, the rest on the west,
-# which keeps most signal tracks short.
-EAST = "G2 OUT2 N1 N2 B0 B1 B2 TRIM0 TRIM1 TRIM2 FG FS RFOUT".split()
-
-
-# FLOORPLAN
-# Rows from the bottom up, each above its own channel of met2 tracks; items after "|" are aligned
-# to the east edge. "M1/1" is the first part of M1 (the parts share its fingers, and a resistor in
-# two parts is a hairpin), and ("nwell", [...]) is one VDD well. Tap strips stand at most 15 um
-# from any diffusion (LU.2, LU.3), so long arrays are split by them.
-BANK = [item for unit in ("2A", "1A", "2B", "0", "2C", "1B", "2D")
-        for item in ("PTAP", f"MB{unit}", f"CB{unit}")]
-
-ROWS = [
-    ["PTAP", *[item for k in range(13) for item in (f"RDD{k}", f"MDD{k}", "PTAP")]],
-    [f"CMID{k}" for k in range(8)],
-    [*[f"CMID{k}" for k in range(8, 12)], *[f"CVM{k}" for k in range(4)]],
-    [f"CVM{k}" for k in range(4, 12)],
-    [*[f"CIN{k}" for k in "1234"], *[f"CVB{k}" for k in "1234"]],
-    [*[f"CCG{k}" for k in "1234"], "|", *[f"CO{k}" for k in "1234"]],
-    ["CT1", "CEX", *[f"CS{k}" for k in "1234"], "|", *[f"CC{k}" for k in "1234"]],
-    ["PTAP", "M1D/1", "M1/1", "PTAP", "MB1", "PTAP", "M1/2", "M1D/2", "PTAP", "M2/1", "PTAP", "M2/2",
-     "PTAP", "MA2/1", "MA", "MA2/2", "MSH", "PTAP", "|",
-     "PTAP", "MTD/1", "MT/1", "PTAP", "MB2", "PTAP", "MT/2", "MTD/2", "PTAP", "MF", "PTAP"],
-    [*[f"R1{k}" for k in "ABC"], "RISO", "RSH", "RREF", "RTOP1", "RBOT1", "RTOP2", "RBOT2",
-     ("nwell", ["NTAP", "MR1", "NTAP", "RS1", "RS2", "RBL1/1", "RBL1/2",
-                "NTAP", "MP2/1", "NTAP", "MP1", "NTAP", "MP2/2", "NTAP",
-                "M3/1", "NTAP", "M3/2", "NTAP", "M3/3", "NTAP", "M3/4", "NTAP",
-                "MR", "NTAP", "RR1", "RR2", "RBL/1", "RBL/2"]),
-     "RT2", "RFB", "RFG/1", "RFG/2", "RB0/1", "RB0/2", "RB1/1", "RB1/2", "RB2/1", "RB2/2"],
-    ["|", "PTAP", "MBDL", "CBDL", *BANK, "PTAP", "MBDR", "CBDR"],
-    ["|", "CT", *[f"CF{k}" for k in "12"], *[f"CR{k}" for k in "1234"]],
-]
 
 
 # KIT LAYERS AND RULES
 LAYER = {
-    "nwell": (64, 20), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
-    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "boundary": (235, 4),
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44),
+    "m5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
-LABEL = (70, 5)  # ports sit on met3 trunks
-CUTS = {"via1": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}  # size, spacing
-LEVELS = ["m1", "via1", "m2", "via2", "m3", "via3", "m4"]
+LABELS = {"m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
+CUTS = {  # size, spacing, enclosure by the metal boxes drawn around them
+    "licon": (0.17, 0.19, 0.06), "mcon": (0.17, 0.19, 0.06), "via1": (0.15, 0.17, 0.09),
+    "via2": (0.2, 0.2, 0.09), "via3": (0.2, 0.2, 0.09), "via4": (0.8, 0.8, 0.32),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+VIA_BELOW = {"m2": "via1", "m3": "via2", "m4": "via3", "m5": "via4"}
 GENERATORS = {
     "nfet": "sky130_fd_pr__nfet_01v8",
     "nlvt": "sky130_fd_pr__nfet_01v8_lvt",
@@ -149,22 +114,11 @@ GENERATORS = {
     "res573": "sky130_fd_pr__res_high_po_5p73",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
 }
+MOS = ("nfet", "nlvt", "pfet")
 GRID = 0.005
-
-# wiring plan, um
-PITCH = 1.3          # port stubs
-STUB = 0.6
-GAP = 0.8            # between slots
-WELL_GAP = 3.0       # around an n-well group
-WELL_MARGIN = 1.0
-TRACK = {"VDD": 2.0, "VSS": 2.0, **{net: 0.5 for net in RF}}
-TRACK_WIDTH = 0.8
-TRACK_SPACE = 0.6
-TRUNK = {"VDD": 4.0, "VSS": 4.0}
-TRUNK_WIDTH = 1.0
-TRUNK_SPACE = 1.2
-ROW_SPACE = 2.0
-MIM_DROP = 2.4       # top-plate tab below the bottom plate, clear of capm.11
+MIM_GAP = 1.6  # clear of capm.11 between plates of different nets
+DC_NETS = {"VDD", "VSS", "SRC", "X1", "OUT1", "OUT2", "MID", "FS"}  # the stack and follower paths
+TIE = 0.5  # met1 joining a gate's top and bottom rails at each end
 
 
 def snap(value):
@@ -173,8 +127,11 @@ def snap(value):
 
 # DRAWING
 class Canvas:
+    """The top cell, with a record of every conductor that carries DC current."""
+
     def __init__(self, cell):
         self.cell = cell
+        self.wires = []
 
     def box(self, layer, x0, y0, x1, y1):
         number, datatype = LAYER[layer]
@@ -182,31 +139,43 @@ class Canvas:
                                       (snap(max(x0, x1)), snap(max(y0, y1))),
                                       layer=number, datatype=datatype))
 
-    def cuts(self, via, x0, y0, x1, y1, ex=0.1, ey=0.1):
-        size, space = CUTS[via]
+    def cuts(self, via, x0, y0, x1, y1, margins=None):
+        size, space, margin = CUTS[via]
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
         counts = []
-        for low, high, enclosure in ((x0, x1, ex), (y0, y1, ey)):
-            span = high - low - 2 * enclosure
-            count = int((span - size + 1e-6) // (size + space)) + 1
+        for low, high, margin in zip((x0, y0), (x1, y1), margins or (margin, margin)):
+            count = int((high - low - 2 * margin - size + 1e-6) // (size + space)) + 1
             if count < 1:
-                raise ValueError(f"{via} does not fit in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
+                raise SystemExit(f"{via} does not fit in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
             counts.append(count)
         nx, ny = counts
         left = snap((x0 + x1) / 2 - (nx * size + (nx - 1) * space) / 2)
         bottom = snap((y0 + y1) / 2 - (ny * size + (ny - 1) * space) / 2)
         for i in range(nx):
             for j in range(ny):
-                x = left + i * (size + space)
-                y = bottom + j * (size + space)
+                x, y = left + i * (size + space), bottom + j * (size + space)
                 self.box(via, x, y, x + size, y + size)
+        return nx * ny
 
-    def stack(self, low, high, x0, y0, x1, y1):
-        levels = LEVELS[LEVELS.index(low):LEVELS.index(high) + 1]
+    def strap(self, net, layer, x0, y0, x1, y1, share=1.0, where=""):
+        """A metal box that carries the given share of its net's DC current."""
+        self.box(layer, x0, y0, x1, y1)
+        width = min(abs(x1 - x0), abs(y1 - y0))
+        self.wires.append((net, "met" + layer[1:], round(width, 3), "", share, where))
+
+    def via(self, net, low, high, x0, y0, x1, y1, share=1.0, where=""):
+        """Metal on every level from low to high over the box, with cut arrays between them."""
+        levels = METALS[METALS.index(low):METALS.index(high) + 1]
         for layer in levels:
-            if layer.startswith("via"):
-                self.cuts(layer, x0, y0, x1, y1)
-            else:
-                self.box(layer, x0, y0, x1, y1)
+            self.box(layer, x0, y0, x1, y1)
+        for layer in levels[1:]:
+            count = self.cuts(VIA_BELOW[layer], x0, y0, x1, y1)
+            self.wires.append((net, VIA_BELOW[layer], "", count, share, where))
+
+    def label(self, net, layer, x, y):
+        number, texttype = LABELS[layer]
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=texttype))
 
 
 # DEVICE BODIES FROM THE KIT'S GENERATORS
@@ -217,17 +186,9 @@ def run_magic(script, log):
                        stdin=subprocess.DEVNULL)
 
 
-def body_key(kind, sizes, nf_part, parts):
-    if kind in ("nfet", "nlvt", "pfet"):
-        return (kind, snap(sizes["w"] / sizes["nf"]), sizes["l"], nf_part)
-    if kind == "mim":
-        return (kind, sizes["w"], sizes["l"])
-    return (kind, snap(sizes["l"] / parts))
-
-
 def body_params(key):
     kind = key[0]
-    if kind in ("nfet", "nlvt", "pfet"):
+    if kind in MOS:
         return f"w {key[1]} l {key[2]} nf {key[3]} guard 0"
     if kind == "mim":
         return f"w {key[1]} l {key[2]}"
@@ -252,45 +213,6 @@ def generate_bodies(keys):
     return {key: cells[celldefs[name]] for key, name in names.items()}
 
 
-def generate_taps(heights):
-    # The kit has no tap generator, so Magic paints the strips and writes their contacts itself.
-    script = BUILD / "taps.tcl"
-    lines = [
-        "proc strip {name diff contact height} {",
-        "  cellname create $name",
-        "  load $name",
-        "  box 0 0 0.7um ${height}um",
-        "  paint $diff",
-        "  paint li",
-        "  paint m1",
-        "  box 0.12um 0.12um 0.58um [expr {$height - 0.12}]um",
-        "  paint $contact",
-        "  paint mcon",
-        "  if {$diff eq \"nsubdiff\"} {",
-        "    box -0.4um -0.4um 1.1um [expr {$height + 0.4}]um",
-        "    paint nwell",
-        "  }",
-        "  gds write $name.gds",
-        "}",
-    ]
-    for kind, height in sorted(heights):
-        diff, contact = ("psubdiff", "psc") if kind == "PTAP" else ("nsubdiff", "nsc")
-        lines.append(f"strip {tap_name(kind, height)} {diff} {contact} {height}")
-    lines.append("quit -noprompt")
-    script.write_text("\n".join(lines) + "\n")
-    run_magic(script, BUILD / "taps.log")
-    taps = {}
-    for kind, height in heights:
-        name = tap_name(kind, height)
-        (cell,) = [c for c in gdstk.read_gds(str(BUILD / f"{name}.gds")).cells if c.name == name]
-        taps[(kind, height)] = cell
-    return taps
-
-
-def tap_name(kind, height):
-    return f"notalo_{kind.lower()}_{round(height * 1000)}"
-
-
 def shapes(cell, layer):
     number, datatype = LAYER[layer]
     boxes = []
@@ -302,371 +224,782 @@ def shapes(cell, layer):
 
 
 def extent(cell):
-    boxes = [polygon.bounding_box() for polygon in cell.get_polygons()
-             if (polygon.layer, polygon.datatype) != LAYER["boundary"]]
+    boxes = [polygon.bounding_box() for polygon in cell.get_polygons() if polygon.layer != 235]
     return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
             max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
 
 
-# PLACEMENT
-MOS = ("nfet", "nlvt", "pfet")
-TABLE = {name: (kind, sizes, nets.split()) for name, kind, sizes, nets in DEVICES}
+def body_key(name, nf=None, segments=1):
+    kind, sizes, _ = TABLE[name]
+    if kind in MOS:
+        nf = nf or sizes["nf"]
+        return (kind, snap(sizes["w"] / sizes["nf"]), sizes["l"], nf)
+    if kind == "mim":
+        return (kind, sizes["w"], sizes["l"])
+    return (kind, snap(sizes["l"] / segments))
 
 
-class Row(list):
-    split = 0  # items from here on are aligned to the east edge
+class Kit:
+    """Bodies for every key the floorplan asks for, made in one Magic session."""
+
+    def __init__(self, keys):
+        self.cells = generate_bodies(keys)
+
+    def __getitem__(self, key):
+        return self.cells[key]
 
 
-class Item:
-    def __init__(self, label, well):
-        self.label = label
-        self.well = well
-        if label in ("PTAP", "NTAP"):
-            self.kind = "tap"
-            self.nets = ["VSS" if label == "PTAP" else "VDD"]
-            return
-        self.device, _, part = label.partition("/")
-        self.kind, self.sizes, self.nets = TABLE[self.device]
-        self.part = int(part) if part else 1
+# TRANSISTOR ARRAYS
+class Mos:
+    """One generated body with gate rails poly-contacted at both ends of every finger, so each finger's
+    gate is fed from both sides, and its source and drain strips taken up to met2 columns."""
 
-    def nets_used(self):
-        return self.nets[:3] if self.kind in MOS else self.nets[:2]
-
-
-def read_rows():
-    rows = []
-    for row in ROWS:
-        items = Row()
-        items.split = len(row)
-        for entry in row:
-            if entry == "|":
-                items.split = len(items)
-            elif isinstance(entry, tuple):
-                items += [Item(label, True) for label in entry[1]]
-            else:
-                items.append(Item(entry, False))
-        rows.append(items)
-
-    # every device drawn once, on the body its well gives it
-    parts = {}
-    for items in rows:
-        for item in items:
-            if item.kind == "tap":
+    def __init__(self, canvas, kit, name, x, y, nf=None, rail=0.6):
+        self.name = name
+        self.kind, self.sizes, nets = TABLE[name]
+        self.drain, self.gate, self.source, self.body = nets
+        self.key = body_key(name, nf)
+        self.nf = self.key[3]
+        cell = kit[self.key]
+        canvas.cell.add(gdstk.Reference(cell, (snap(x), snap(y))))
+        dx, dy = snap(x), snap(y)
+        moved = lambda boxes: [(a + dx, b + dy, c + dx, d + dy) for a, b, c, d in boxes]
+        wf = self.key[1]
+        (self.diff,) = moved(shapes(cell, "diff"))
+        fingers = sorted((p for p in moved(shapes(cell, "poly")) if p[3] - p[1] > wf), key=lambda p: p[0])
+        pads = [p for p in moved(shapes(cell, "poly")) if p[3] - p[1] <= wf]
+        self.fingers = [(p[0] + p[2]) / 2 for p in fingers]
+        strips = sorted((m for m in moved(shapes(cell, "m1")) if m[3] - m[1] > 0.9 * wf), key=lambda m: m[0])
+        self.strips = [((m[0] + m[2]) / 2, m[1], m[3]) for m in strips]
+        metal = moved(shapes(cell, "m1"))
+        self.box = extent(cell)
+        self.box = (self.box[0] + dx, self.box[1] + dy, self.box[2] + dx, self.box[3] + dy)
+        # met1 rails run on past the outer strips to the ties at both ends
+        self.left = self.strips[0][0] - 0.135 - 0.3 - TIE
+        self.right = self.strips[-1][0] + 0.135 + 0.3 + TIE
+        self.rails = {}
+        for side in ("top", "bottom"):
+            beyond = (lambda box: box[1] > self.diff[3]) if side == "top" else (lambda box: box[3] < self.diff[1])
+            group = [p for p in pads if beyond(p)]
+            contacts = [m for m in metal if beyond(m)]
+            if not contacts:
                 continue
-            parts.setdefault(item.device, []).append(item)
-            body = item.nets[3] if item.kind in MOS else item.nets[2] if item.kind != "mim" else None
-            if body and body != ("VDD" if item.well else "VSS"):
-                where = "in" if item.well else "outside"
-                raise SystemExit(f"{item.label}: body on {body}, drawn {where} the n-well")
-    missing = set(TABLE) - set(parts)
-    if missing:
-        raise SystemExit(f"not placed: {' '.join(sorted(missing))}")
+            if group:
+                # short gates carry their contact pads on alternate ends: a poly rail joins them all
+                half = (group[0][2] - group[0][0]) / 2
+                left, right = self.fingers[0] - half, self.fingers[-1] + half
+                _, p0, _, p1 = group[0]
+                canvas.box("poly", left, p0, right, p1)
+                canvas.box("npc", left - 0.02, p0 - 0.02, right + 0.02, p1 + 0.02)
+                middle = (p0 + p1) / 2
+                for xc in self.fingers:
+                    canvas.box("licon", xc - 0.085, middle - 0.085, xc + 0.085, middle + 0.085)
+                    canvas.box("mcon", xc - 0.085, middle - 0.085, xc + 0.085, middle + 0.085)
+                canvas.box("li", left, middle - 0.085, right, middle + 0.085)
+                low, high = middle - 0.115, middle + 0.115
+            else:
+                low, high = min(m[1] for m in contacts), max(m[3] for m in contacts)
+            if side == "top":
+                high += rail
+            else:
+                low -= rail
+            canvas.box("m1", self.left, low, self.right, high)
+            self.rails[side] = (low, high)
+        if len(self.rails) == 1:
+            (only,) = self.rails.values()
+            self.rails = {"top": only, "bottom": only}
+        low, high = self.rails["bottom"][0], self.rails["top"][1]
+        self.tie = {"left": (self.left, low, self.left + TIE, high),
+                    "right": (self.right - TIE, low, self.right, high)}
+        for box in self.tie.values():
+            canvas.box("m1", *box)
+        self.low, self.high = low, high
 
-    # split each MOS over its parts
-    for device, items in parts.items():
-        numbers = sorted(item.part for item in items)
-        if numbers != list(range(1, len(items) + 1)):
-            raise SystemExit(f"{device}: parts {numbers}")
-        for item in items:
-            if item.kind in MOS:
-                fingers, extra = divmod(item.sizes["nf"], len(items))
-                item.nf = fingers + (1 if item.part <= extra else 0)
-                if item.nf < 1:
-                    raise SystemExit(f"{device}: more parts than fingers")
-            elif item.kind != "mim" and len(items) > 1:
-                # a resistor in two halves is a hairpin, its tops joined, so both ends come down
-                if len(items) != 2:
-                    raise SystemExit(f"{device}: a resistor is drawn whole or in two halves")
-                item.hairpin = True
-            item.key = body_key(item.kind, item.sizes, getattr(item, "nf", 1), len(items))
-    return rows
+        # source and drain strips widened for via1 along their length
+        for index, (xc, y0, y1) in enumerate(self.strips):
+            canvas.box("m1", xc - 0.135, y0, xc + 0.135, y1)
+            canvas.cuts("via1", xc - 0.135, y0, xc + 0.135, y1, margins=(0.06, 0.09))
+            canvas.box("m2", xc - 0.135, y0, xc + 0.135, y1)
 
+    def terminal(self, index):
+        # drain on the odd strips, as the kit's generator draws them
+        return self.drain if index % 2 else self.source
 
-def slot_width(item):
-    x0, _, x1, _ = item.box
-    width = x1 - x0
-    if item.kind in MOS:
-        return max(width + 1.2, 3 * PITCH)
-    if item.kind == "mim":
-        return width + 0.8
-    if item.kind == "tap":
-        return 1.3
-    if getattr(item, "hairpin", False):
-        return width + 1.2
-    return width + 1.2 + resistor_stub(item)
+    def columns(self, net, y_end, share=None):
+        """met2 from each strip of the net to y_end."""
+        picked = [(xc, y0, y1) for index, (xc, y0, y1) in enumerate(self.strips) if self.terminal(index) == net]
+        share = share if share is not None else 1 / max(1, len(picked))
+        for xc, y0, y1 in picked:
+            self.canvas.strap(net, "m2", xc - 0.135, min(y0, y_end), xc + 0.135, max(y1, y_end), share,
+                              f"{self.name} column")
+        return picked
 
-
-def resistor_stub(item):
-    return 1.0 if item.key[0] == "res573" else STUB
-
-
-def reach(item):
-    if item.kind == "mim":
-        return MIM_DROP + 0.2
-    return 0.6 if item.kind in MOS else 0.2
-
-
-# DEVICE WIRING
-# Each routine draws a body's local wiring and returns its ports as (net, x, top, width):
-# a met3 stub of that width runs from top down to the net's track in the channel below.
-def wire_mos(canvas, item, x0, x1, dx, dy):
-    wf = item.key[1]
-    metal = [(a + dx, b + dy, c + dx, d + dy) for a, b, c, d in shapes(item.cell, "m1")]
-    strips = sorted((m for m in metal if m[3] - m[1] > 0.9 * wf), key=lambda m: m[0])
-    pads = [m for m in metal if m[3] - m[1] <= 0.9 * wf]
-    top = [m[1] - dy for m in pads if m[1] > dy]
-    bottom = [dy - m[3] for m in pads if m[3] < dy]
-    pad = min(top + bottom)
-    rail = max(0.32, min(1.0, wf / 2 - 0.5))
-    source_y, drain_y = dy - wf / 4, dy + wf / 4
-    drain, gate, source = item.nets[:3]
-
-    # source and drain strips up to met2 rails
-    for index, (a, _, c, _) in enumerate(strips):
-        y = source_y if index % 2 == 0 else drain_y
-        xc = (a + c) / 2
-        canvas.box("m1", xc - 0.135, y - rail / 2, xc + 0.135, y + rail / 2)
-        canvas.cuts("via1", xc - 0.135, y - rail / 2, xc + 0.135, y + rail / 2, ex=0.06, ey=0.085)
-    for y in (source_y, drain_y):
-        canvas.box("m2", x0 + 0.2, y - rail / 2, x1 - 0.2, y + rail / 2)
-
-    # gate rails above and below, tied at both ends
-    low, high = dy - pad - 0.5, dy + pad + 0.5
-    canvas.box("m1", x0 + 0.1, dy + pad, x1 - 0.1, high)
-    canvas.box("m1", x0 + 0.1, low, x1 - 0.1, dy - pad)
-    canvas.box("m1", x0 + 0.1, low, x0 + 0.5, high)
-    canvas.box("m1", x1 - 0.5, low, x1 - 0.1, high)
-
-    count = int((x1 - x0) / PITCH + 1e-6)
-    start = (x0 + x1) / 2 - (count - 1) * PITCH / 2
-    slots = [("s", "d", "g")[k % 3] for k in range(count)]
-    for terminal, net in (("s", source), ("d", drain), ("g", gate)):
-        if net in RF:
-            keep = min((k for k in range(count) if slots[k] == terminal),
-                       key=lambda k: abs(k - (count - 1) / 2))
-            slots = [t if t != terminal or k == keep else None for k, t in enumerate(slots)]
-    ports = []
-    for k, terminal in enumerate(slots):
-        x = start + k * PITCH
-        if terminal == "g":
-            canvas.stack("m1", "m3", x - STUB / 2, low, x + STUB / 2, low + 0.5)
-            ports.append((gate, x, low + 0.5))
-        elif terminal:
-            y = source_y if terminal == "s" else drain_y
-            canvas.cuts("via2", x - STUB / 2, y - rail / 2, x + STUB / 2, y + rail / 2, ey=0.06)
-            canvas.box("m3", x - STUB / 2, y - rail / 2, x + STUB / 2, y + rail / 2 + 0.1)
-            ports.append((source if terminal == "s" else drain, x, y + rail / 2 + 0.1))
-    return [(net, x, top, STUB) for net, x, top in ports]
+def place_mos(canvas, kit, name, x, y, nf=None, rail=0.6):
+    nf = nf or TABLE[name][1]["nf"] // SPLIT.get(name, 1)
+    device = Mos(canvas, kit, name, x, y, nf, rail)
+    device.canvas = canvas
+    return device
 
 
-def wire_res(canvas, item, x0, x1, dx, dy):
-    metal = sorted(((a + dx, b + dy, c + dx, d + dy) for a, b, c, d in shapes(item.cell, "m1")),
-                   key=lambda m: m[1])
-    lower, upper = metal[0], metal[-1]
-    first, second = item.nets[:2]
-    xc = (lower[0] + lower[2]) / 2
-    half = max(0.25, (lower[2] - lower[0]) / 2)
-    if getattr(item, "hairpin", False):
-        canvas.stack("m1", "m3", xc - half, lower[1], xc + half, lower[3])
-        canvas.stack("m1", "m2", xc - half, upper[1], xc + half, upper[3])
-        item.joint = (xc, upper[1], upper[3])
-        return [(first if item.part == 1 else second, xc, lower[3], 2 * half)]
-    if first in RF and second not in RF:
-        first, second = second, first  # the long stub beside the body goes to the quiet net
-    stub = resistor_stub(item)
+# MIM ARRAYS
+class MimArray:
+    """Plates in a grid: the bottom plates share one met3 sheet, the top plates join on met4 down each
+    column and along one bar beyond the sheet."""
 
-    # lower terminal straight down
-    canvas.stack("m1", "m3", xc - half, lower[1], xc + half, lower[3])
-    ports = [(second, xc, lower[3], 2 * half)]
+    def __init__(self, canvas, kit, names, columns, x, y, bar="north", bar_width=4.0, gap=1.4):
+        self.names = names
+        kind, sizes, nets = TABLE[names[0]]
+        self.top, self.bottom = nets
+        cell = kit[body_key(names[0])]
+        box = extent(cell)
+        plate = shapes(cell, "m3")[0]
+        tops = sorted(shapes(cell, "m4"), key=lambda m: (m[2] - m[0]) * (m[3] - m[1]))
+        upper = tops[-1]
+        width, height = box[2] - box[0], box[3] - box[1]
+        rows = -(-len(names) // columns)
+        self.plates = []
+        for index, name in enumerate(names):
+            column, row = index % columns, index // columns
+            dx = snap(x - box[0] + column * (width + gap))
+            dy = snap(y - box[1] + row * (height + gap))
+            canvas.cell.add(gdstk.Reference(cell, (dx, dy)))
+            self.plates.append((upper[0] + dx, upper[1] + dy, upper[2] + dx, upper[3] + dy))
+        self.x0, self.y0 = x, y
+        self.x1 = x + columns * width + (columns - 1) * gap
+        self.y1 = y + rows * height + (rows - 1) * gap
+        canvas.box("m3", self.x0, self.y0, self.x1, self.y1)
 
-    # upper terminal on met2 to a stub beside the body
-    side = x1 - stub / 2
-    canvas.stack("m1", "m2", xc - half, upper[1], xc + half, upper[3])
-    canvas.box("m2", xc, upper[1], side + stub / 2, upper[1] + 0.6)
-    canvas.stack("m2", "m3", side - stub / 2, upper[1], side + stub / 2, upper[1] + 0.6)
-    ports.append((first, side, upper[1] + 0.6, stub))
-    return ports
-
-
-def wire_mim(canvas, item, x0, x1, dx, dy):
-    (plate,) = [(a + dx, b + dy, c + dx, d + dy) for a, b, c, d in shapes(item.cell, "m3")]
-    upper = max(((a + dx, b + dy, c + dx, d + dy) for a, b, c, d in shapes(item.cell, "m4")),
-                key=lambda m: (m[2] - m[0]) * (m[3] - m[1]))
-    top, bottom = item.nets[:2]
-    wide = 2.0 if item.sizes["w"] >= 15 else STUB
-    low_stub = STUB if bottom in RF else wide
-    high_stub = STUB if top in RF else wide
-
-    # bottom plate: its own met3 runs down
-    left = plate[0] + 1.0 + low_stub / 2
-    ports = [(bottom, left, plate[1] + 0.5, low_stub)]
-
-    # top plate: a met4 tab below the bottom plate, then met3
-    right = upper[2] - 1.0 - high_stub / 2
-    if right - left < (low_stub + high_stub) / 2 + 0.6:
-        raise SystemExit(f"{item.label}: plate too small for its two stubs")
-    drop = plate[1] - MIM_DROP
-    canvas.box("m4", right - high_stub / 2, drop, right + high_stub / 2, upper[1] + 0.5)
-    canvas.stack("m3", "m4", right - high_stub / 2, drop, right + high_stub / 2, drop + 1.0)
-    ports.append((top, right, drop + 1.0, high_stub))
-    return ports
+        # top plates, down each column and along the bar
+        self.columns = []
+        for column in range(columns):
+            group = self.plates[column::columns]
+            a, c = group[0][0], group[0][2]
+            low, high = min(p[1] for p in group), max(p[3] for p in group)
+            if bar == "north":
+                high = self.y1 + 0.5 + bar_width
+            else:
+                low = self.y0 - 0.5 - bar_width
+            canvas.strap(self.top, "m4", a, low, c, high, 1.0 / columns, f"{names[0]} column")
+            self.columns.append((a, c))
+        if bar == "north":
+            self.bar = (self.columns[0][0], self.y1 + 0.5, self.columns[-1][1], self.y1 + 0.5 + bar_width)
+        else:
+            self.bar = (self.columns[0][0], self.y0 - 0.5 - bar_width, self.columns[-1][1], self.y0 - 0.5)
+        canvas.strap(self.top, "m4", *self.bar, 1.0, f"{names[0]} bar")
 
 
-def wire_tap(canvas, item, x0, x1, dx, dy):
-    xc = dx + 0.35
-    canvas.stack("m1", "m3", xc - STUB / 2, dy + 0.2, xc + STUB / 2, dy + 0.8)
-    return [(item.nets[0], xc, dy + 0.8, STUB)]
+# RESISTORS
+class Res:
+    """A generated body, upright, its two ends on met1 pads below and above."""
+
+    def __init__(self, canvas, kit, name, x, y, segments=1, index=0):
+        self.name = name
+        kind, sizes, nets = TABLE[name]
+        self.key = body_key(name, segments=segments)
+        cell = kit[self.key]
+        dx, dy = snap(x), snap(y)
+        canvas.cell.add(gdstk.Reference(cell, (dx, dy)))
+        metal = sorted(((a + dx, b + dy, c + dx, d + dy) for a, b, c, d in shapes(cell, "m1")),
+                       key=lambda m: m[1])
+        self.lower, self.upper = metal[0], metal[-1]
+        box = extent(cell)
+        self.box = (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
 
 
-WIRING = {"nfet": wire_mos, "nlvt": wire_mos, "pfet": wire_mos, "res035": wire_res,
-          "res069": wire_res, "res573": wire_res, "mim": wire_mim, "tap": wire_tap}
+# TAP RINGS
+def ring(canvas, kind, x0, y0, x1, y1, width=0.5):
+    """A tap ring (p+ to VSS or n+ to VDD) whose inner edge is the given box."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    outer = (x0 - width, y0 - width, x1 + width, y1 + width)
+    sides = [
+        (outer[0], outer[1], outer[2], y0),  # south
+        (outer[0], y1, outer[2], outer[3]),  # north
+        (outer[0], y0, x0, y1),  # west
+        (x1, y0, outer[2], y1),  # east
+    ]
+    for layer in ("tap", "li", "m1"):
+        for side in sides:
+            canvas.box(layer, *side)
+    canvas.box(implant, outer[0] - 0.13, outer[1] - 0.13, outer[2] + 0.13, y0 + 0.13)
+    canvas.box(implant, outer[0] - 0.13, y1 - 0.13, outer[2] + 0.13, outer[3] + 0.13)
+    canvas.box(implant, outer[0] - 0.13, y0, x0 + 0.13, y1)
+    canvas.box(implant, x1 - 0.13, y0, outer[2] + 0.13, y1)
+    for index, side in enumerate(sides):
+        a, b, c, d = side
+        if index >= 2:  # corners belong to the south and north sides
+            b, d = b + 0.1, d - 0.1
+        else:
+            a, c = a + 0.1, c - 0.1
+        canvas.cuts("licon", a, b, c, d)
+        canvas.cuts("mcon", a, b, c, d)
+    return outer
 
 
-# ROWS, CHANNELS AND SPINE
+# FLOORPLAN
+# Signal flow runs west to east along the south edge, where the inductor ports sit: RFIN on the west
+# edge, then LGA, GATE, SRC, OUT1, MID, OUT2 on the south edge and RFOUT on the east edge. Bias and
+# bypass capacitors fill the band to the north.
+SPLIT = {"M3": 2}  # MOS drawn in equal parts
+SEGMENTS = {"RB0": 4, "RB1": 4, "RB2": 4, "RBL": 5, "RBL1": 5, "RFG": 2, "RISO": 3, "RFB": 2}
+
+
+def needed_keys():
+    keys = set()
+    for name, (kind, sizes, _) in TABLE.items():
+        if kind in MOS:
+            keys.add(body_key(name, sizes["nf"] // SPLIT.get(name, 1)))
+        else:
+            keys.add(body_key(name, segments=SEGMENTS.get(name, 1)))
+    return keys
+
+
+def resistor(canvas, kit, name, x, y, pitch=2.0):
+    """A resistor drawn in SEGMENTS upright pieces from x eastwards, joined in series by met1;
+    returns the pads of its two ends (first net, second net)."""
+    segments = SEGMENTS.get(name, 1)
+    pieces = [Res(canvas, kit, name, x + index * pitch, y, segments) for index in range(segments)]
+    for index, (here, there) in enumerate(zip(pieces, pieces[1:])):
+        pad, other = (here.upper, there.upper) if index % 2 == 0 else (here.lower, there.lower)
+        canvas.box("m1", pad[0], pad[1], other[2], pad[3])
+    first = pieces[0].lower
+    last = pieces[-1].upper if segments % 2 == 1 else pieces[-1].lower
+    return first, last
+
+
+def pad_stack(canvas, net, pad, high="m3", share=1.0, width=None):
+    """Metal from a device's met1 pad up to the given level, over the pad's full length."""
+    x0, y0, x1, y1 = pad
+    xc = (x0 + x1) / 2
+    half = max(0.25, (x1 - x0) / 2) if width is None else width / 2
+    canvas.via(net, "m1", high, xc - half, y0, xc + half, y1, share, "pad")
+    return (xc - half, y0, xc + half, y1)
+
+
+def mim_side(array, side, width=2.0, gap=1.6):
+    """A box just beyond the array's met3 sheet on one side, clear of capm.11 for the other net."""
+    if side == "east":
+        return (array.x1 + gap, array.y0, array.x1 + gap + width, array.y1)
+    if side == "west":
+        return (array.x0 - gap - width, array.y0, array.x0 - gap, array.y1)
+    if side == "south":
+        return (array.x0, array.y0 - gap - width, array.x1, array.y0 - gap)
+    return (array.x0, array.y1 + gap, array.x1, array.y1 + gap + width)
+
+
+def range_switch(canvas, kit, resistors, switch, bleed, x, y):
+    """Shunt resistors, PMOS switch and bleed resistor in one n-well with its VDD ring, from (x, y).
+    Returns the pads left for the caller: the shunt node's (N) pads, the bleed's far end (also N),
+    the bleed's near end (the coupled net), the switch's VDD bar and its gate tie."""
+    n_net, n2_net, _ = TABLE[resistors[0]][2]
+    n_pads = []
+    for index, name in enumerate(resistors):
+        low, high = resistor(canvas, kit, name, x + 4.0, y + 4.0 + 7.0 * index)
+        xc = (low[0] + low[2]) / 2
+        n_pads.append(pad_stack(canvas, n_net, (low[0], low[1], xc - 0.4, low[3]), share=0.5))
+        canvas.via(n2_net, "m1", "m2", xc + 0.4, high[1], high[2], high[3], 0.5, "shunt to switch")
+        top = high
+    mr = place_mos(canvas, kit, switch, x + 12.0, y + 23.0)
+    mr.columns(n2_net, y + 17.2)
+    mr.columns("VDD", y + 28.6)
+    riser = (top[0] + top[2]) / 2 + 0.4
+    canvas.box("m2", min(riser, mr.strips[1][0] - 0.135), y + 16.5, mr.strips[-2][0] + 0.135, y + 17.2)
+    canvas.strap(n2_net, "m2", riser, y + 4.0, top[2], y + 17.2, 1.0, "shunt to switch")
+    canvas.strap("VDD", "m2", mr.strips[0][0] - 0.135, y + 28.6, mr.strips[-1][0] + 0.135, y + 29.6, 1.0,
+                 "switch VDD bar")
+    first, last = resistor(canvas, kit, bleed, x + 1.0, y + 47.0)
+    inner = (x - 0.2, y - 0.2, x + 24.0, y + 63.0)
+    outer = ring(canvas, "n", *inner)
+    canvas.box("nwell", outer[0] - 0.4, outer[1] - 0.4, outer[2] + 0.4, outer[3] + 0.4)
+    return n_pads, last, first, (mr.strips[0][0] - 0.135, y + 28.6, mr.strips[-1][0] + 0.135, y + 29.6), \
+        mr.tie["left"], outer
+
+
+def floorplan(canvas, kit):
+    # INPUT: C_IN BETWEEN RFIN AND LGA
+    cin = MimArray(canvas, kit, ["CIN1", "CIN2", "CIN3", "CIN4"], 2, 1.0, 24.0, bar="north", bar_width=5.0)
+    canvas.strap("RFIN", "m4", 0.0, cin.y0, cin.columns[0][1], cin.y1, 1.0, "RFIN port")
+    canvas.label("RFIN", "m4", 0.5, (cin.y0 + cin.y1) / 2)
+    canvas.strap("LGA", "m3", 4.0, 0.0, 24.0, cin.y0 + 1.0, 1.0, "LGA port")
+    canvas.label("LGA", "m3", 14.0, 0.5)
+
+    # C_EX FROM GATE TO SRC
+    cex = MimArray(canvas, kit, ["CEX"], 1, 36.0, 2.0, bar="north", bar_width=2.0)
+    canvas.box("m4", cex.bar[0], cex.bar[1], 62.0, cex.bar[3])
+    canvas.via("GATE", "m3", "m4", 56.0, cex.bar[1], 62.0, cex.bar[3])
+    canvas.strap("GATE", "m3", 56.0, 0.0, 62.0, cex.bar[3], 1.0, "GATE port")
+    canvas.label("GATE", "m3", 59.0, 0.5)
+    canvas.via("SRC", "m2", "m3", cex.x1 - 1.4, 3.0, cex.x1 - 0.1, 5.5)
+    canvas.box("m2", cex.x1 - 1.4, 3.0, 70.0, 5.5)
+
+    # CASCODE ARRAY
+    # M2's fingers stand straight above M1's, shifted one strip, so each M1 drain meets an M2 source
+    # on a met2 column 2 um long and the cascode node has no track.
+    m1 = place_mos(canvas, kit, "M1", 97.0, 11.0)
+    pitch = m1.strips[1][0] - m1.strips[0][0]
+    m2 = place_mos(canvas, kit, "M2", 97.0 + pitch, 14.83)
+    m1.columns("SRC", 5.0)
+    m1.columns("X1", 13.25)
+    m2.columns("X1", 12.55)
+    m2.columns("OUT1", 21.0)
+    canvas.strap("X1", "m2", m2.strips[0][0] - 0.135, 12.55, m2.strips[-1][0], 13.25, 1.0, "cascode bar")
+    canvas.via("SRC", "m2", "m3", m1.strips[0][0] - 0.135, 5.0, m1.strips[-1][0] + 0.135, 8.3, 1.0, "SRC bus")
+    canvas.box("m2", 68.0, 3.0, m1.strips[0][0], 5.5)
+    canvas.strap("SRC", "m3", 82.0, 0.0, 112.0, 5.0, 1.0, "SRC port")
+    canvas.label("SRC", "m3", 97.0, 0.5)
+    canvas.via("GATE", "m1", "m3", *m1.tie["left"])
+    canvas.box("m3", 56.0, 9.0, m1.tie["left"][2], 12.5)
+
+    # mirror reference at the east end of M1's row
+    mb1 = place_mos(canvas, kit, "MB1", m1.right + 2.2, 11.0)
+    mb1.columns("VSS", 8.6)
+    mb1.columns("VB", 13.25)
+    canvas.box("m2", mb1.strips[1][0] - 0.135, 12.55, mb1.right, 13.25)
+    canvas.via("VB", "m1", "m2", *mb1.tie["right"])
+    canvas.box("m2", mb1.tie["right"][0], mb1.tie["right"][1], mb1.tie["right"][2], 13.25)
+    vb_stack = (mb1.strips[1][0] - 0.2, 12.55, mb1.right, 13.25)
+
+    # p+ ring around the cascode, VSS
+    inner = (min(m1.left, m2.left) - 0.4, m1.low - 0.35, mb1.right + 0.4, m2.high + 0.35)
+    guard = ring(canvas, "p", *inner)
+    for xc, y0, y1 in mb1.columns("VSS", guard[1] + 0.1):
+        canvas.cuts("via1", xc - 0.135, guard[1], xc + 0.135, inner[1], margins=(0.06, 0.09))
+
+    canvas.via("OUT1", "m2", "m3", m2.strips[0][0] - 0.135, 17.6, m2.strips[-1][0] + 0.135, 21.0, 1.0, "OUT1 bus")
+
+    # OUT1 BUS, PORT AND THE STAGE 1 RANGE SHUNT ABOVE THE CASCODE
+    canvas.strap("OUT1", "m3", m2.strips[-1][0], 17.6, 203.0, 21.0, 1.0, "OUT1 bus")
+    canvas.strap("OUT1", "m3", 136.0, 0.0, 146.0, 21.0, 1.0, "OUT1 port")
+    canvas.label("OUT1", "m3", 141.0, 0.5)
+    cs = MimArray(canvas, kit, ["CS1", "CS2", "CS3", "CS4"], 2, 72.0, 27.0, bar="south", bar_width=2.5)
+    canvas.box("m4", cs.bar[0], 17.6, cs.bar[2], cs.bar[3])
+    canvas.cuts("via3", cs.bar[0], 17.6, cs.bar[2], 21.0)
+
+    # COUPLING TO THE GAIN STAGE, OUT1 ON BOTH SIDES OF IT
+    cc = MimArray(canvas, kit, ["CC1", "CC2", "CC3", "CC4"], 2, 150.0, 24.0, bar="north", bar_width=3.0)
+    for a, c in cc.columns:
+        canvas.strap("OUT1", "m4", a, 17.6, c, cc.plates[0][1] + 1.0, 0.5, "CC to OUT1 bus")
+        canvas.cuts("via3", a, 17.6, c, 21.0)
+
+    # STAGE 1 LOAD, BESIDE THE MID PORT
+    r1 = [resistor(canvas, kit, name, 151.0 + 7.2 * index, 86.0) for index, name in enumerate(["R1A", "R1B", "R1C"])]
+    for low, high in r1:
+        canvas.via("OUT1", "m1", "m4", *low, 1 / 3, "R1 end")
+        canvas.box("m4", low[0] - 0.25, cc.bar[1], low[2] + 0.25, low[3])
+        canvas.via("MID", "m1", "m3", *high, 1 / 3, "R1 end")
+    canvas.strap("MID", "m3", r1[0][1][0] - 0.25, r1[0][1][1], 180.0, r1[0][1][1] + 2.0, 1.0, "R1 MID bar")
+    ct1 = MimArray(canvas, kit, ["CT1"], 1, 178.0, 84.5, bar="south", bar_width=1.0)
+    canvas.box("m4", ct1.bar[0], cc.bar[1], ct1.bar[2], ct1.bar[3])
+    canvas.strap("MID", "m4", ct1.x1 - 0.45, 90.0, 209.0, 92.0, 1.0, "C_T1 to MID")
+
+    # MID PORT
+    canvas.strap("MID", "m4", 207.0, 0.0, 211.0, ct1.y1, 1.0, "MID port")
+    canvas.cuts("via3", 207.0, 95.0, 211.0, ct1.y1)
+    canvas.label("MID", "m4", 209.0, 0.5)
+
+    # GAIN STAGE: M3 IN TWO HALVES AROUND THE OUT2 BUS, INSIDE ITS N-WELL RING
+    m3a = place_mos(canvas, kit, "M3", 248.0, 9.6)
+    m3b = place_mos(canvas, kit, "M3", 248.0, 18.1)
+    m3a.columns("VDD", 2.5)
+    m3a.columns("OUT2", 15.2)
+    m3b.columns("OUT2", 12.2)
+    m3b.columns("VDD", 25.2)
+    x_first, x_last = m3a.strips[0][0] - 0.135, m3a.strips[-1][0] + 0.135
+    canvas.via("OUT2", "m2", "m3", m3a.strips[1][0] - 0.135, 12.2, x_last, 15.2, 1.0, "OUT2 bus")
+    canvas.via("VDD", "m2", "m3", x_first, 2.5, x_last, 5.8, 0.5, "M3 VDD bus")
+    canvas.via("VDD", "m2", "m3", x_first, 21.9, x_last, 25.2, 0.5, "M3 VDD bus")
+    inner = (m3a.left - 0.4, m3a.low - 0.35, m3a.right + 0.4, m3b.high + 0.35)
+    well = ring(canvas, "n", *inner)
+    canvas.box("nwell", well[0] - 0.4, well[1] - 0.4, well[2] + 0.4, well[3] + 0.4)
+    for device in (m3a, m3b):
+        canvas.via("G2", "m1", "m3", *device.tie["left"])
+    canvas.box("m3", cc.x1 - 1.0, m3a.tie["left"][1], m3a.tie["left"][2], cc.y0 + 6.0)
+
+    # OUT2 PORT, AND ITS RISER TO THE SPINE THAT FEEDS THE TANK, BANK, SHUNT AND FOLLOWER
+    canvas.strap("OUT2", "m3", x_last, 12.2, 296.0, 15.2, 1.0, "OUT2 bus")
+    canvas.strap("OUT2", "m3", 288.0, 0.0, 296.0, 15.2, 1.0, "OUT2 port")
+    canvas.label("OUT2", "m3", 292.0, 0.5)
+    canvas.via("OUT2", "m3", "m4", 288.0, 12.2, 296.0, 15.2)
+    canvas.strap("OUT2", "m4", 288.0, 12.2, 296.0, 30.0, 1.0, "OUT2 riser")
+    canvas.strap("OUT2", "m4", 212.4, 26.0, 354.0, 30.0, 1.0, "OUT2 spine")
+
+    # FOLLOWER: VDD BUS, MF, FS BUS, MT WITH THE SECOND MIRROR HALF, VSS BUS
+    mt = place_mos(canvas, kit, "MT", 330.0, 8.6)
+    mf = place_mos(canvas, kit, "MF", 330.0, 16.3)
+    mb2 = place_mos(canvas, kit, "MB2", mt.right + 2.2, 8.6)
+    mt.columns("VSS", 2.0)
+    mt.columns("FS", 13.6)
+    mf.columns("FS", 10.6)
+    mf.columns("VDD", 22.3)
+    mb2.columns("VSS", 2.0)
+    mb2.columns("VB", 11.3)
+    canvas.via("VSS", "m2", "m3", mt.strips[0][0] - 0.135, 2.0, mb2.strips[-1][0] + 0.135, 5.5, 1.0, "MT VSS bus")
+    canvas.via("FS", "m2", "m3", mt.strips[1][0] - 0.135, 10.6, mt.strips[-1][0] + 0.135, 13.6, 1.0, "FS bus")
+    canvas.via("VDD", "m2", "m3", mf.strips[1][0] - 0.135, 19.0, mf.strips[-1][0] + 0.135, 22.3, 1.0, "MF VDD bus")
+    canvas.box("m1", mt.tie["right"][0], mt.tie["right"][1], mb2.tie["left"][2], mt.tie["right"][3])
+    canvas.box("m2", mb2.strips[1][0] - 0.135, 10.6, mb2.right, 11.3)
+    canvas.via("VB", "m1", "m2", *mb2.tie["right"])
+    canvas.box("m2", mb2.tie["right"][0], mb2.tie["right"][1], mb2.tie["right"][2], 11.3)
+    inner = (min(mt.left, mf.left) - 0.4, mt.low - 0.35, mb2.right + 0.4, mf.high + 0.35)
+    tail_ring = ring(canvas, "p", *inner)
+
+    # OUTPUT BLOCK TO RFOUT ON THE EAST EDGE
+    co = MimArray(canvas, kit, ["CO1", "CO2", "CO3", "CO4"], 2, mb2.right + 4.0, 6.0, bar="south", bar_width=3.5)
+    canvas.via("FS", "m3", "m4", mt.strips[-1][0] - 4.0, 10.6, mt.strips[-1][0] + 0.135, 13.6)
+    canvas.strap("FS", "m4", mt.strips[-1][0] - 4.0, co.bar[1], mt.strips[-1][0] + 0.135, 13.6, 1.0, "FS to C_OUT")
+    canvas.box("m4", mt.strips[-1][0] - 4.0, co.bar[1], co.bar[2], co.bar[3])
+
+    # FOLLOWER GATE: C_F FROM THE OUT2 SPINE, R_FG FROM VDD
+    cf = MimArray(canvas, kit, ["CF1", "CF2"], 2, mf.left - 10.0, 32.0, bar="south", bar_width=1.5)
+    canvas.box("m4", cf.bar[0], 26.0, cf.bar[2], cf.bar[3])
+    canvas.via("FG", "m1", "m3", *mf.tie["left"])
+    canvas.box("m3", mf.tie["left"][0], mf.tie["left"][1], mf.tie["left"][2], cf.y0 + 4.0)
+
+    # GAIN RANGE: SHUNTS ON OUT2 AND OUT1
+    cr = MimArray(canvas, kit, ["CR1", "CR2", "CR3", "CR4"], 2, 216.0, 31.0, bar="south", bar_width=4.5)
+    n_pads, far, near, vdd_bar, gmode2, well2 = range_switch(canvas, kit, ["RR1", "RR2"], "MR", "RBL", 275.0, 33.0)
+    for pad in n_pads:
+        canvas.box("m3", cr.x1 - 0.5, pad[1], pad[0] + 0.2, pad[3])
+    stack = pad_stack(canvas, "N1", far)
+    canvas.box("m3", cr.x1 - 2.0, stack[1], stack[2], stack[3])
+    canvas.box("m3", cr.x1 - 2.0, cr.y1 - 1.0, cr.x1 - 0.5, stack[3])
+    stack = pad_stack(canvas, "OUT2", near, high="m4")
+    canvas.box("m4", stack[0], 26.0, stack[2], stack[3])
+
+    # TANK DAMPING AND CAPACITOR
+    low, high = resistor(canvas, kit, "RT2", 213.4, 44.0)
+    stack = pad_stack(canvas, "OUT2", low, high="m4")
+    canvas.box("m4", stack[0], 26.0, stack[2], stack[3])
+    stack = pad_stack(canvas, "MID", high)
+    canvas.box("m3", 207.0, stack[1], stack[2], stack[3])
+    canvas.cuts("via3", 207.0, stack[1], 211.0, stack[3])
+    ct = MimArray(canvas, kit, ["CT"], 1, cf.x0, cf.y1 + 3.0, bar="south", bar_width=1.0)
+    canvas.box("m4", ct.bar[0], cf.plates[0][3] - 1.0, ct.bar[2], ct.bar[3])
+
+    # TRIM BANK
+    # One row in the order B2 B1 B2 B0 B2 B1 B2 between two dummies, each unit over its own switch. The
+    # bank's top plates share a met4 bar from the OUT2 spine; switch gates and bit nodes leave on met4 lines.
+    order = ["CBDL", "CB2A", "CB1A", "CB2B", "CB0", "CB2C", "CB1B", "CB2D", "CBDR"]
+    bank_y, pitch_x = 76.0, 12.1
+    trim_y = {"TRIM2": 99.0, "TRIM1": 101.0, "TRIM0": 103.0}
+    bit_y = {"B2": 105.0, "B1": 107.0, "B0": 109.0}
+    bank_x = 306.5
+    units = []
+    for index, name in enumerate(order):
+        x = bank_x + index * pitch_x
+        dummy = name.startswith("CBD")
+        unit = MimArray(canvas, kit, [name], 1, x, bank_y, bar="north" if dummy else "south", bar_width=1.0)
+        units.append(unit)
+        if dummy:
+            canvas.box("m3", unit.x0, unit.y1 - 1.0, unit.x1, unit.bar[3])
+            canvas.cuts("via3", unit.bar[0], unit.bar[1], unit.bar[2], unit.bar[3])
+            continue
+        bit = TABLE[name][2][1]
+        switch = place_mos(canvas, kit, "MB" + name[2:], (unit.x0 + unit.x1) / 2, bank_y + 15.0)
+        switch.columns(bit, unit.y1 + 0.4)
+        switch.columns("VSS", 98.6)
+        canvas.box("m3", unit.x0 + 1.0, unit.y1 - 0.5, unit.x1 - 1.0, unit.y1 + 1.2)
+        canvas.via(bit, "m2", "m3", unit.x0 + 1.0, unit.y1 + 0.4, unit.x1 - 1.0, unit.y1 + 1.1, 1.0, "bank unit")
+        canvas.box("m3", unit.x1 - 3.0, unit.y1 + 0.4, unit.x1 - 1.5, bit_y[bit] + 1.0)
+        canvas.cuts("via3", unit.x1 - 3.0, bit_y[bit], unit.x1 - 1.5, bit_y[bit] + 1.0)
+        trim = TABLE[switch.name][2][1]
+        canvas.via(trim, "m1", "m3", *switch.tie["left"])
+        canvas.box("m3", switch.tie["left"][0], switch.tie["left"][1], switch.tie["left"][2] + 0.3, trim_y[trim] + 1.0)
+        canvas.cuts("via3", switch.tie["left"][0], trim_y[trim], switch.tie["left"][2] + 0.3, trim_y[trim] + 1.0)
+    # the bank's bar meets the OUT2 spine through C_T's and C_F's top plates
+    canvas.strap("OUT2", "m4", ct.columns[0][0], units[1].bar[1], units[-2].bar[2], units[1].bar[3], 1.0, "bank bar")
+    canvas.strap("OUT2", "m4", ct.columns[0][0], ct.y1 - 1.0, ct.columns[0][1], units[1].bar[3], 1.0, "bank riser")
+    canvas.strap("VSS", "m2", units[1].x0, 96.3, units[-2].x1, 97.0, 1.0, "bank VSS bar")
+    for trim, y in trim_y.items():
+        canvas.box("m4", units[1].x0 - 2.0, y, units[-2].x1, y + 1.0)
+        canvas.label(trim, "m4", units[1].x0 - 1.5, y + 0.5)
+
+    # pull-ups, each dropping to its own bit line
+    pullups = {}
+    for index, name in enumerate(["RB2", "RB1", "RB0"]):
+        x = units[-1].x1 + 5.0 + 10.0 * index
+        vdd, node = resistor(canvas, kit, name, x, 92.0)
+        bit = TABLE[name][2][1]
+        stack = pad_stack(canvas, bit, node, high="m4")
+        canvas.box("m4", units[1].x0, bit_y[bit], stack[2], bit_y[bit] + 1.0)
+        canvas.box("m4", stack[0], stack[1], stack[2], bit_y[bit] + 1.0)
+        pullups[name] = pad_stack(canvas, "VDD", vdd)
+
+    cs_range = range_switch(canvas, kit, ["RS1", "RS2"], "MR1", "RBL1", 73.0, 82.5)
+    n_pads, far, near, vdd_bar1, gmode1, well1 = cs_range
+    for pad in n_pads:
+        canvas.box("m3", pad[0], cs.y1 - 1.0, pad[2], pad[3])
+    stack = pad_stack(canvas, "N3", far)
+    canvas.box("m3", stack[0], stack[1], 101.0, stack[3])
+    canvas.box("m3", 99.0, cs.y1 - 1.0, 101.0, stack[3])
+    stack = pad_stack(canvas, "OUT1", near, high="m4")
+    canvas.box("m4", stack[0], cs.plates[-2][3] - 1.0, stack[2], stack[3])
+
+    # PORT LABELS ON INNER NETS
+    canvas.label("G2", "m3", cc.x1 + 0.5, 28.0)
+    canvas.label("FG", "m3", mf.tie["left"][0] + 0.5, cf.y0 + 2.0)
+    canvas.label("RFOUT", "m3", co.x1 - 0.5, (co.y0 + co.y1) / 2)
+
+    # M1'S GATE FEED, R_ISO FROM VB BESIDE THE GATE PORT
+    vb_pad, gate_pad = resistor(canvas, kit, "RISO", 27.0, 12.0)
+    stack = pad_stack(canvas, "GATE", gate_pad)
+    canvas.box("m3", stack[0], stack[1], 62.0, stack[3])
+    canvas.box("m3", 56.0, 0.0, 62.0, stack[3])
+    stack = pad_stack(canvas, "VB", vb_pad, high="m4")
+    canvas.box("m4", stack[0], 0.3, stack[2], stack[3])
+
+    # VB: SOUTH LINE, WEST RISER, C_VB BAR, EAST RISER TO THE FOLLOWER TAIL
+    canvas.box("m4", 26.5, 0.3, 134.5, 1.3)
+    canvas.via("VB", "m2", "m4", *vb_stack)
+    canvas.box("m4", vb_stack[0], vb_stack[1], 134.5, vb_stack[3])
+    cvb = MimArray(canvas, kit, ["CVB1", "CVB2", "CVB3", "CVB4"], 2, 213.0, 97.0, bar="north", bar_width=3.0)
+    canvas.box("m4", 133.0, cvb.bar[1], 301.5, cvb.bar[3])
+    canvas.box("m4", 133.0, 0.3, 134.5, cvb.bar[3])
+    canvas.box("m4", 300.0, 39.5, 301.5, cvb.bar[3])
+    canvas.via("VB", "m3", "m4", 300.0, 39.5, 301.5, 41.0)
+    canvas.box("m3", 300.0, 7.0, 301.5, 41.0)
+    canvas.via("VB", "m1", "m3", *mt.tie["left"])
+    canvas.box("m3", 300.0, 7.0, mt.tie["left"][2], 9.0)
+
+    # CASCODE GATE: RISER FROM M2 AND C_CG
+    ccg = MimArray(canvas, kit, ["CCG1", "CCG2", "CCG3", "CCG4"], 2, 1.0, 92.0, bar="south", bar_width=3.0)
+    canvas.via("CASG", "m1", "m4", *m2.tie["left"])
+    canvas.box("m4", m2.tie["left"][0], m2.tie["left"][1], m2.tie["left"][0] + 1.0, 148.0)
+    canvas.box("m4", ccg.bar[0], ccg.bar[1], m2.tie["left"][0] + 1.0, ccg.bar[3])
+    canvas.via("CASG", "m3", "m4", m2.tie["left"][0], 146.9, m2.tie["left"][0] + 1.0, 148.0)
+    canvas.box("m3", m2.tie["left"][0], 146.9, 196.0, 148.0)
+
+    # BIAS: MIRROR REFERENCE, ITS PMOS GAIN STAGE AND THE TAP SINK
+    ma = place_mos(canvas, kit, "MA", 152.0, 104.0)
+    ma2 = place_mos(canvas, kit, "MA2", ma.right + 3.3, 104.0)
+    msh = place_mos(canvas, kit, "MSH", ma2.right + 1.8, 104.0)
+    for device in (ma, ma2, msh):
+        device.columns("VSS", 100.2)
+        device.columns(device.drain, 108.6)
+    canvas.box("m1", ma.tie["right"][0], ma.tie["right"][1], ma2.tie["left"][2], ma.tie["right"][3])
+    canvas.box("m1", ma2.tie["right"][0], ma2.tie["right"][1], msh.tie["left"][2], ma2.tie["right"][3])
+    bias_ring = ring(canvas, "p", ma.left - 4.0, ma.low - 1.2, msh.right + 0.4, ma.high + 1.6)
+    for device in (ma, ma2, msh):
+        for xc, y0, y1 in device.columns("VSS", bias_ring[1] + 0.1):
+            canvas.cuts("via1", xc - 0.135, bias_ring[1], xc + 0.135, bias_ring[1] + 0.5, margins=(0.06, 0.09))
+    drains = {}
+    for device in (ma, ma2, msh):
+        strips = [s for index, s in enumerate(device.strips) if index % 2]
+        box = (strips[0][0] - 0.135, 108.6, strips[-1][0] + 0.135, 109.3)
+        canvas.box("m2", *box)
+        drains[device.name] = box
+    # reference node: MA's drain bar, its gate tie and R_REF on one met2 line below the bar
+    canvas.via("RA", "m1", "m2", *ma.tie["left"])
+    canvas.box("m2", ma.tie["left"][0], ma.tie["left"][1], ma.tie["left"][2], 107.6)
+    ref_low, ref_high = resistor(canvas, kit, "RREF", ma.left - 2.0, 104.0)
+    canvas.via("IREF", "m1", "m3", ref_low[0] - 0.3, ref_low[1], ref_low[2] + 0.3, ref_low[3])
+    canvas.label("IREF", "m3", (ref_low[0] + ref_low[2]) / 2, ref_low[1] + 0.3)
+    canvas.via("RA", "m1", "m2", ref_high[0] - 0.1, ref_high[1], ref_high[2] + 0.1, ref_high[3])
+    canvas.box("m2", ref_high[0] - 0.1, ref_high[1], ref_high[2] + 0.1, 107.6)
+    canvas.box("m2", ref_high[0] - 0.1, 107.0, drains["MA"][2], 107.6)
+
+    mp2 = place_mos(canvas, kit, "MP2", 160.0, 126.0)
+    mp1 = place_mos(canvas, kit, "MP1", mp2.right + 5.0, 126.0)
+    mp2.columns("VDD", 133.2)
+    mp1.columns("VDD", 133.2)
+    mp2.columns("VB", 119.3)
+    mp1.columns("PB", 119.3)
+    canvas.box("m1", mp2.tie["right"][0], mp2.tie["right"][1], mp1.tie["left"][2], mp2.tie["right"][3])
+    canvas.strap("VDD", "m2", mp2.strips[0][0] - 0.135, 133.2, mp1.strips[-1][0] + 0.135, 134.2, 1.0, "bias VDD bar")
+    vb_bar = (mp2.strips[1][0] - 0.135, 118.6, mp2.strips[-2][0] + 0.135, 119.3)
+    pb_bar = (mp1.strips[1][0] - 0.135, 118.6, mp1.right, 119.3)
+    canvas.box("m2", *vb_bar)
+    canvas.box("m2", *pb_bar)
+    canvas.via("PB", "m1", "m2", *mp1.tie["right"])
+    canvas.box("m2", mp1.tie["right"][0], pb_bar[1], mp1.tie["right"][2], mp1.tie["right"][3])
+    canvas.via("VB", "m2", "m4", vb_bar[0], vb_bar[1], vb_bar[0] + 1.0, vb_bar[3])
+    canvas.box("m4", vb_bar[0], vb_bar[1], vb_bar[0] + 1.0, cvb.bar[3])
+    canvas.via("PB", "m2", "m3", drains["MA2"][0], drains["MA2"][1], drains["MA2"][0] + 0.6, drains["MA2"][3])
+    canvas.box("m3", drains["MA2"][0], drains["MA2"][1], drains["MA2"][0] + 0.6, 116.0)
+    canvas.box("m3", drains["MA2"][0], 115.4, pb_bar[2], 116.0)
+    canvas.via("PB", "m2", "m3", pb_bar[2] - 0.6, 115.4, pb_bar[2], pb_bar[3])
+    pwell = ring(canvas, "n", mp2.left - 0.4, mp2.low - 0.35, mp1.right + 0.4, mp1.high + 0.35)
+    canvas.box("nwell", pwell[0] - 0.4, pwell[1] - 0.4, pwell[2] + 0.4, pwell[3] + 0.4)
+    canvas.box("m2", mp2.strips[0][0] - 0.135, 133.2, mp2.strips[0][0] + 0.135, pwell[3])
+    canvas.cuts("via1", mp2.strips[0][0] - 0.135, pwell[3] - 0.5, mp2.strips[0][0] + 0.135, pwell[3],
+                margins=(0.06, 0.09))
+
+    # tap feed: R_SH from MID and R_FB to G2, with MSH sinking the current
+    tap_low, g2_pad = resistor(canvas, kit, "RFB", 196.5, 92.0)
+    stack = pad_stack(canvas, "G2", g2_pad)
+    canvas.box("m3", stack[0], cc.y1 - 1.0, stack[2], stack[3])
+    mid_pad, tap_high = resistor(canvas, kit, "RSH", 202.5, 88.0)
+    stack = pad_stack(canvas, "MID", mid_pad)
+    canvas.box("m3", stack[0], stack[1], 209.0, stack[3])
+    canvas.cuts("via3", 207.0, stack[1], 209.0, stack[3])
+    tap = pad_stack(canvas, "TAP", tap_low)
+    canvas.box("m3", tap[0], tap[1], tap[2], 95.5)
+    top = pad_stack(canvas, "TAP", tap_high)
+    canvas.box("m3", tap[0], 95.0, top[2], 95.5)
+    canvas.box("m3", top[0], top[1], top[2], 95.5)
+    canvas.via("TAP", "m2", "m3", drains["MSH"][0] - 0.1, drains["MSH"][1], drains["MSH"][2] + 0.1, drains["MSH"][3])
+    canvas.box("m3", drains["MSH"][0], drains["MSH"][1], tap[2], drains["MSH"][3])
+    canvas.box("m3", tap[0], 95.0, tap[2], drains["MSH"][3])
+
+    # CASG divider, two columns: MID, CBA, CASG up the first and CASG, CTA, VDD down the second
+    column = {}
+    for name, x, y in (("RBOT2", 191.0, 119.0), ("RBOT1", 191.0, 133.3), ("RTOP2", 193.5, 133.3),
+                       ("RTOP1", 193.5, 119.0)):
+        column[name] = resistor(canvas, kit, name, x, y)
+    for lower, upper in (("RBOT2", "RBOT1"), ("RTOP1", "RTOP2")):
+        canvas.box("m1", column[lower][1][0], column[lower][1][1], column[lower][1][2], column[upper][0][3])
+    canvas.box("m1", column["RBOT1"][1][0], column["RBOT1"][1][1], column["RTOP2"][1][2], column["RBOT1"][1][3])
+    stack = pad_stack(canvas, "CASG", column["RBOT1"][1])
+    canvas.box("m3", stack[0], stack[1], stack[2], 148.0)
+    stack = pad_stack(canvas, "MID", column["RBOT2"][0])
+    canvas.box("m3", stack[0], 109.7, stack[2], stack[3])
+    canvas.box("m3", stack[0], 109.7, 211.0, 110.2)
+    vdd_divider = pad_stack(canvas, "VDD", column["RTOP1"][0], high="m4")
+    canvas.box("m4", vdd_divider[0], vdd_divider[1], vdd_divider[2], 139.0)
+
+    # bias VSS to C_VB's plate
+    canvas.box("m3", 211.5, cvb.y0, cvb.x0 + 0.1, cvb.y1)
+    canvas.box("m2", bias_ring[2] - 0.5, 102.0, 213.0, 103.0)
+    canvas.cuts("via1", bias_ring[2] - 0.5, 102.0, bias_ring[2], 103.0, margins=(0.06, 0.09))
+    canvas.cuts("via2", 211.6, 102.0, 212.9, 103.0)
+
+    # MID BYPASS: C_MID BELOW C_VM, MID ON THE BAR BETWEEN THEM
+    cmid = MimArray(canvas, kit, [f"CMID{k}" for k in range(12)], 6, 213.0, 161.0, bar="north", bar_width=1.5)
+    cvm = MimArray(canvas, kit, [f"CVM{k}" for k in range(12)], 6, 213.0, cmid.y1 + 4.3, bar="north", bar_width=3.0)
+    canvas.box("m3", cvm.x0, cmid.y1 + 1.5, cvm.x1, cvm.y0)
+    canvas.cuts("via3", cmid.bar[0], cmid.y1 + 1.5, cmid.bar[2], cmid.bar[3])
+    canvas.strap("MID", "m3", 207.0, 95.0, 211.0, cmid.bar[3], 1.0, "MID trunk")
+    canvas.box("m4", 207.0, cmid.bar[1], cmid.bar[2], cmid.bar[3])
+    canvas.cuts("via3", 207.0, cmid.bar[1], 211.0, cmid.bar[3])
+    canvas.box("m3", cvb.x0, cvb.y1, cvb.x1, cmid.y0)  # C_VB and C_MID share their VSS plates
+
+    # VSS: MID BYPASS PLATES DOWN TO THE BANK AND THE FOLLOWER TAIL, WEST LINE TO THE CASCODE RING
+    canvas.strap("VSS", "m3", cmid.x1 - 1.7, 96.3, cmid.x1, cmid.y0 + 1.0, 1.0, "VSS drop")
+    canvas.strap("VSS", "m2", units[0].x0 + 0.5, 96.3, cmid.x1, 98.6, 1.0, "bank VSS bar")
+
+    # the bank returns to C_MID's plate through a met3 plane above its lines, one drop between the
+    # gate and bit risers of every unit
+    canvas.strap("VSS", "m3", units[0].x0, 111.0, cmid.x1, cmid.y0 + 1.0, 1.0, "bank VSS plane")
+    for unit in units[1:-1]:
+        xc = (unit.x0 + unit.x1) / 2
+        canvas.via("VSS", "m2", "m3", xc - 2.5, 96.3, xc + 1.5, 98.6, 1 / 7, "bank VSS drop")
+        canvas.strap("VSS", "m3", xc - 2.5, 96.3, xc + 1.5, 111.0, 1 / 7, "bank VSS drop")
+    canvas.cuts("via2", cmid.x1 - 1.7, 96.3, cmid.x1, 97.0)
+    canvas.box("m3", units[0].x0 + 0.5, units[0].y1 - 1.0, units[0].x1 - 0.5, 97.0)
+    canvas.cuts("via2", units[0].x0 + 0.5, 96.3, units[0].x1 - 0.5, 97.0)
+    canvas.box("m3", units[0].x0 + 0.5, 68.5, units[0].x1 - 0.5, units[0].y0 + 1.0)
+    canvas.strap("VSS", "m3", ct.x0, 68.5, 357.4, 70.0, 1.0, "VSS to the tail")
+    canvas.box("m3", ct.x0, ct.y1 - 1.0, ct.x0 + 3.0, 70.0)
+    canvas.strap("VSS", "m3", 355.2, 2.0, 357.4, 70.0, 1.0, "VSS to the tail")
+    canvas.box("m3", mb2.strips[-1][0], 2.0, 357.4, 5.5)
+    canvas.box("m2", mt.strips[0][0] - 0.135, 5.0, mt.strips[0][0] + 0.135, tail_ring[1] + 0.5)
+    canvas.cuts("via1", mt.strips[0][0] - 0.135, tail_ring[1], mt.strips[0][0] + 0.135, tail_ring[1] + 0.5,
+                margins=(0.06, 0.09))
+    canvas.label("VSS", "m3", 356.3, 3.0)
+
+    canvas.box("m3", ccg.x0, ccg.y1 - 1.0, ccg.x1, 161.0)
+    canvas.via("VSS", "m3", "m5", ccg.x0 + 2.0, 158.6, ccg.x0 + 8.0, 161.0)
+    canvas.box("m3", cmid.x0, cmid.y0 - 3.0, cmid.x1, cmid.y0 + 0.5)
+    canvas.via("VSS", "m3", "m5", cmid.x0 + 2.0, 158.4, cmid.x0 + 8.0, 160.6)
+    canvas.via("VSS", "m3", "m5", 280.0, 158.4, 286.0, 160.6)
+    canvas.strap("VSS", "m5", 0.0, 158.4, 298.0, 161.0, 1.0, "west VSS line")
+    canvas.strap("VSS", "m5", 63.0, 14.0, 65.0, 161.0, 1.0, "cascode ring VSS")
+    canvas.strap("VSS", "m5", 63.0, 14.0, guard[0] + 0.5, 16.0, 1.0, "cascode ring VSS")
+    canvas.via("VSS", "m1", "m5", guard[0] - 1.2, 14.0, guard[0] + 0.5, 16.0)
+
+    # VDD: GAIN STAGE AND FOLLOWER ON MET5, A TRUNK NORTH TO C_VM, BRANCHES WEST AND EAST
+    canvas.strap("VDD", "m5", x_first, 2.0, 342.0, 26.0, 1.0, "south VDD sheet")
+    for y0, y1 in ((2.5, 5.8), (21.9, 25.2)):
+        for x in range(218, 280, 12):
+            canvas.via("VDD", "m3", "m5", x, y0, x + 4.0, y1, 0.1, "M3 VDD bus")
+    canvas.via("VDD", "m3", "m5", mf.strips[1][0], 19.0, mf.strips[-1][0], 22.3, 1.0, "MF VDD bus")
+    canvas.strap("VDD", "m5", 302.5, 16.0, 308.5, cvm.bar[3], 1.0, "VDD trunk")
+    canvas.strap("VDD", "m5", cvm.x0, cvm.bar[1], 308.5, cvm.bar[3], 1.0, "C_VM bar")
+    for x in range(int(cvm.x0) + 2, int(cvm.x1) - 4, 24):
+        canvas.cuts("via4", x, cvm.bar[1], x + 4.0, cvm.bar[3])
+    canvas.box("m5", cvm.x0, cvm.bar[1], cvm.x1, cvm.bar[3])
+    canvas.label("VDD", "m5", 305.5, cvm.bar[3] - 1.0)
+    canvas.strap("VDD", "m5", 80.0, 138.5, 308.5, 140.5, 1.0, "west VDD line")
+    canvas.via("VDD", "m2", "m5", mp2.strips[-3][0] - 6.0, 133.2, mp2.strips[-3][0], 140.5)
+    canvas.via("VDD", "m4", "m5", vdd_divider[0] - 0.6, 137.0, vdd_divider[2] + 0.6, 140.5)
+    canvas.strap("VDD", "m5", 84.5, 110.6, 89.5, 140.5, 1.0, "range switch VDD")
+    canvas.via("VDD", "m2", "m5", 84.5, 110.6, 89.5, 112.6)
+    canvas.box("m2", vdd_bar1[2], vdd_bar1[1], well1[2], vdd_bar1[3])
+    canvas.cuts("via1", well1[2] - 0.5, vdd_bar1[1], well1[2], vdd_bar1[3], margins=(0.09, 0.06))
+    canvas.strap("VDD", "m5", 288.0, 60.6, 308.5, 63.0, 1.0, "range switch VDD")
+    canvas.via("VDD", "m2", "m5", 288.0, 60.6, 296.0, 63.0)
+    canvas.box("m2", vdd_bar[2], vdd_bar[1], well2[2], vdd_bar[3])
+    canvas.cuts("via1", well2[2] - 0.5, vdd_bar[1], well2[2], vdd_bar[3], margins=(0.09, 0.06))
+    canvas.box("m2", x_first, 5.8, x_first + 0.6, well[1] + 0.5)
+    canvas.cuts("via1", x_first, well[1], x_first + 0.6, well[1] + 0.5, margins=(0.09, 0.06))
+    canvas.strap("VDD", "m5", 308.5, 76.5, pullups["RB0"][2] + 1.0, 79.6, 1.0, "pull-up VDD")
+    for name, pad in pullups.items():
+        canvas.via("VDD", "m3", "m5", pad[0] - 0.55, 76.5, pad[2] + 0.55, 79.6)
+
+    # follower gate bias, R_FG from the trunk
+    vdd_pad, fg_pad = resistor(canvas, kit, "RFG", 304.5, 45.0)
+    canvas.via("VDD", "m1", "m5", vdd_pad[0] - 0.675, vdd_pad[1], vdd_pad[2] + 0.675, vdd_pad[1] + 1.7)
+    stack = pad_stack(canvas, "FG", fg_pad)
+    canvas.box("m3", stack[0], stack[1], cf.x0 + 1.0, stack[3])
+
+    # bank switches in their own p+ ring, tied to the bank's VSS bar
+    switches = [TABLE[name][2] for name in order]
+    bank_ring = ring(canvas, "p", units[1].x0 - 0.5, 85.9, units[-2].x1 + 0.5, 95.6)
+    for unit in (units[0], units[-1]):
+        xc = (unit.x0 + unit.x1) / 2
+        canvas.box("m2", xc - 1.0, bank_ring[3] - 0.5, xc + 1.0, 97.0)
+        canvas.cuts("via1", xc - 1.0, bank_ring[3] - 0.5, xc + 1.0, bank_ring[3], margins=(0.09, 0.06))
+
+    # SUPPLY DECOUPLING, NORTH OF C_CG: MOS CAPACITORS, EACH BEHIND ITS DAMPING RESISTOR
+    decaps = []
+    for index in range(13):
+        x = 8.0 + 13.2 * index
+        mdd = place_mos(canvas, kit, f"MDD{index}", x, 178.0)
+        mdd.columns("VSS", 162.0)
+        dd, vdd = resistor(canvas, kit, f"RDD{index}", x, 195.0)
+        # the gate link crosses the tap ring on met2
+        canvas.via(f"DD{index}", "m1", "m2", x - 0.6, mdd.rails["top"][0], x + 0.6, mdd.rails["top"][1])
+        canvas.via(f"DD{index}", "m1", "m2", x - 0.6, dd[1], x + 0.6, dd[3])
+        canvas.box("m2", x - 0.6, mdd.rails["top"][0], x + 0.6, dd[3])
+        canvas.via("VDD", "m1", "m5", vdd[0], vdd[1], vdd[2], vdd[3], 1 / 13, "decap resistor")
+        decaps.append(mdd)
+    canvas.box("m2", decaps[0].strips[0][0] - 0.135, 159.0, decaps[-1].strips[-1][0] + 0.135, 162.0)
+    canvas.via("VSS", "m2", "m5", decaps[0].strips[0][0] - 0.135, 159.0, decaps[0].strips[0][0] + 6.0, 161.0)
+    canvas.via("VSS", "m2", "m5", decaps[-1].strips[-1][0] - 6.0, 159.0, decaps[-1].strips[-1][0] + 0.135, 161.0)
+    decap_ring = ring(canvas, "p", decaps[0].left - 0.4, decaps[0].low - 0.35, decaps[-1].right + 0.4,
+                      decaps[0].high + 0.35)
+    for xc, y0, y1 in decaps[0].columns("VSS", decap_ring[1] + 0.1):
+        canvas.cuts("via1", xc - 0.135, decap_ring[1], xc + 0.135, decap_ring[1] + 0.5, margins=(0.06, 0.09))
+    canvas.strap("VDD", "m5", 2.0, 196.0, decaps[-1].right + 2.0, 200.5, 1.0, "decap VDD line")
+    canvas.strap("VDD", "m5", decaps[-1].right, 196.0, decaps[-1].right + 2.0, cvm.bar[3], 1.0, "decap VDD line")
+    canvas.box("m5", decaps[-1].right, cvm.bar[1], cvm.x0, cvm.bar[3])
+
+    # GAIN RANGE PIN: BOTH SWITCH GATES
+    canvas.via("GMODE", "m1", "m4", *gmode2)
+    canvas.box("m4", gmode2[0], gmode2[1], gmode2[2], 145.1)
+    canvas.via("GMODE", "m4", "m5", gmode2[2] - 1.6, 143.5, gmode2[2], 145.1)
+    canvas.box("m5", 78.0, 143.5, gmode2[2], 145.1)
+    canvas.box("m5", 78.0, 104.0, 79.6, 145.1)
+    canvas.via("GMODE", "m3", "m5", 78.0, 104.0, 79.6, 105.6)
+    canvas.via("GMODE", "m1", "m3", *gmode1)
+    canvas.box("m3", 78.0, 104.0, gmode1[2], 105.6)
+    canvas.label("GMODE", "m5", 78.8, 144.3)
+    return locals()
+
+
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
-    rows = read_rows()
-
-    bodies = generate_bodies({item.key for items in rows for item in items if item.kind != "tap"})
-    heights = set()
-    for items in rows:
-        for item in items:
-            if item.kind != "tap":
-                item.cell = bodies[item.key]
-                item.box = extent(item.cell)
-        tallest = max(item.box[3] - item.box[1] for item in items if item.kind != "tap")
-        for item in items:
-            if item.kind == "tap":
-                item.key = (item.label, round(tallest + 0.005, 2))
-                heights.add(item.key)
-    taps = generate_taps(heights)
-    for items in rows:
-        for item in items:
-            if item.kind == "tap":
-                item.cell = taps[item.key]
-                item.box = (0.0, 0.0, 0.7, item.key[1])
-
-    # slots and widths, so that the east part of a row can be aligned
-    for items in rows:
-        items.widths, inside = [0.0, 0.0], False
-        for index, item in enumerate(items):
-            side = int(index >= items.split)
-            if item.well != inside:
-                items.widths[side] += WELL_GAP
-                inside = item.well
-            item.slot = slot_width(item)
-            items.widths[side] += item.slot + GAP
-
-    # nets that leave their row, and every port, get a trunk in a spine, signal trunks nearest the rows
-    row_nets = []
-    for items in rows:
-        nets = []
-        for item in items:
-            nets += [net for net in item.nets_used() if net not in nets]
-        row_nets.append(nets)
-    order = PORTS + [net for nets in row_nets for net in nets if net not in PORTS]
-    order = sorted(dict.fromkeys(order), key=lambda net: net in RF)
-    shared = [net for net in order if net in PORTS or sum(net in nets for nets in row_nets) > 1]
-    trunks, x = {}, 0.0
-    for net in shared:
-        if net not in EAST:
-            width = TRUNK.get(net, TRUNK_WIDTH)
-            trunks[net] = (x, x + width)
-            x += width + TRUNK_SPACE
-    row_left = snap(x + 3.0)
-    row_right = snap(row_left + max(sum(items.widths) for items in rows))
-    x = row_right + 3.0
-    for net in reversed(shared):
-        if net in EAST:
-            width = TRUNK.get(net, TRUNK_WIDTH)
-            trunks[net] = (x, x + width)
-            x += width + TRUNK_SPACE
-
+    kit = Kit(needed_keys())
     library = gdstk.Library("notalo_core")
     top = library.new_cell("notalo_core")
     canvas = Canvas(top)
-    spans = {net: [] for net in trunks}
-    placement = []
-    y = 0.0
-    for items, nets in zip(rows, row_nets):
-        nets.sort(key=lambda net: (net in RF, -order.index(net) if net in RF else order.index(net)))
-        tracks = {}
-        for net in nets:
-            width = TRACK.get(net, TRACK_WIDTH)
-            tracks[net] = (snap(y), snap(y + width))
-            y += width + TRACK_SPACE
-        base = snap(y + 1.0 + max(reach(item) for item in items))
-
-        # bodies left to right, each in a slot as wide as its body or its ports need
-        x, inside, ports, wells, row_top = row_left, False, [], [], base
-        for index, item in enumerate(items):
-            if index == items.split:
-                x = row_right - items.widths[1]
-            if item.well != inside:
-                x += WELL_GAP
-                inside = item.well
-            width = item.slot
-            bx0, by0, bx1, by1 = item.box
-            if item.kind in ("res035", "res069", "res573"):
-                dx = x + 0.6 - bx0
-            else:
-                dx = x + (width - (bx1 - bx0)) / 2 - bx0
-            dx, dy = snap(dx), snap(base - by0)
-            top.add(gdstk.Reference(item.cell, (dx, dy)))
-            placement.append(f"{item.label} {item.cell.name} {dx:.3f} {dy:.3f}")
-            ports += WIRING[item.kind](canvas, item, snap(x), snap(x + width), dx, dy)
-            if item.well:
-                if index == 0 or not items[index - 1].well:
-                    wells.append([])
-                wells[-1].append((dx + bx0, dy + by0, dx + bx1, dy + by1))
-            row_top = max(row_top, dy + by1)
-            x += width + GAP
-        for item in items:
-            if getattr(item, "hairpin", False) and item.part == 1:
-                (other,) = [i for i in items if i is not item and getattr(i, "device", None) == item.device]
-                canvas.box("m2", item.joint[0], item.joint[1], other.joint[0], item.joint[2])
-        for well in wells:
-            canvas.box("nwell", min(w[0] for w in well) - WELL_MARGIN,
-                       min(w[1] for w in well) - WELL_MARGIN,
-                       max(w[2] for w in well) + WELL_MARGIN,
-                       max(w[3] for w in well) + WELL_MARGIN)
-            row_top = max(row_top, max(w[3] for w in well) + WELL_MARGIN)
-
-        # stubs down to the tracks, tracks out to the trunks
-        ports.sort(key=lambda port: port[1])
-        for (net, px, _, width), (other, qx, _, other_width) in zip(ports, ports[1:]):
-            if net != other and qx - px < (width + other_width) / 2 + 0.3:
-                raise SystemExit(f"stubs of {net} and {other} collide at x = {px:.2f}")
-        ends = {net: [] for net in nets}
-        for net, px, ptop, width in ports:
-            low, high = tracks[net]
-            canvas.box("m3", px - width / 2, low, px + width / 2, ptop)
-            canvas.cuts("via2", px - width / 2, low, px + width / 2, high)
-            ends[net] += [px - width / 2, px + width / 2]
-        for net in nets:
-            low, high = tracks[net]
-            left, right = min(ends[net]), max(ends[net])
-            if net in trunks:
-                left, right = min(left, trunks[net][0]), max(right, trunks[net][1])
-            canvas.box("m2", left, low, right, high)
-            placement.append(f"track {net} {left:.1f} {right:.1f} {low:.1f}")
-            if net in trunks:
-                canvas.cuts("via2", trunks[net][0], low, trunks[net][1], high)
-                spans[net].append((low, high))
-        y = row_top + 0.6 + ROW_SPACE
-
-    for net, (left, right) in trunks.items():
-        low = min(span[0] for span in spans[net])
-        high = max(span[1] for span in spans[net])
-        canvas.box("m3", left, low, right, high)
-        if net in PORTS:
-            top.add(gdstk.Label(net, (snap((left + right) / 2), snap((low + high) / 2)),
-                                layer=LABEL[0], texttype=LABEL[1]))
-
+    floorplan(canvas, kit)
     for cell in top.dependencies(True):
         library.add(cell)
     library.write_gds(str(BUILD / "notalo_core.gds"))
-    (BUILD / "placement.txt").write_text("\n".join(placement) + "\n")
+    with open(BUILD / "wires.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["net", "layer", "width_um", "cuts", "share", "where"])
+        writer.writerows(wire for wire in canvas.wires if wire[0] in DC_NETS)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"notalo_core: {len(DEVICES)} devices, {x1 - x0:.1f} x {y1 - y0:.1f} um, "
           f"{(x1 - x0) * (y1 - y0):.0f} um2")
