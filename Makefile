@@ -55,7 +55,8 @@ crossings: venv
 	$(PYTHON) -m notalo.crossings --jobs $(JOBS) $(if $(EXTRACTED),--extracted)
 
 # DRAWN CORE
-# DRC is Magic's full deck in batch; LVS and the capacitance-only extraction are signoff's
+# DRC is Magic's full deck in batch; LVS and the RC extraction are signoff's. The wiring table is printed,
+# and a budget it misses never fails the target
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -70,6 +71,8 @@ layout: venv
 	if [ "$$(cat build/layout/lvs.status)" = 0 ]; then echo "LVS: match, extracted netlist in build/extracted/notalo_core.spice"; \
 	else echo "LVS: $$(tail -n 1 build/layout/lvs.log)"; fi; \
 	echo "area: $$(sed -n 's/^notalo_core: [0-9]* devices, //p' build/layout/draw.log)"; \
+	echo "== wiring table, RC extraction against the budgets"; \
+	$(PYTHON) -m notalo.wiring --gds build/layout/notalo_core.gds || echo "wiring: the table is incomplete"; \
 	test "$$drc" = 0 && test "$$(cat build/layout/lvs.status)" = 0
 
 layout-png: layout

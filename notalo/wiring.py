@@ -2,10 +2,13 @@ import argparse
 import csv
 import re
 import sys
+import warnings
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy import sparse
+from scipy.sparse import linalg as sparse_linalg
 
 from notalo import datasheet, kit, lna, spice
 from notalo.spice import SpiceError
@@ -51,6 +54,17 @@ BUDGETS = {
 METAL_LIMITS = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8, "met5": 10.2}  # mA per um of width
 VIA_LIMITS = {"mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48, "via4": 2.49}  # mA a cut
 WIRE_COLUMNS = ["net", "layer", "width_um", "cuts", "share", "where"]
+
+# Magic's contact resistance a cut, from its sky130A technology file. signoff reduces Magic's network before
+# it writes the RC netlist, which folds each cut into the wires around it, so the contacts are taken from
+# Magic's own netlist of the same extraction, which keeps one resistor a cut at exactly these values.
+CONTACTS = {185.0: "licon n+", 585.0: "licon p+", 152.0: "licon poly", 9.3: "mcon", 4.5: "via1",
+            3.41: "via2/3", 0.38: "via4"}
+CONTACT_SLACK = 1e-3  # ohm
+CURRENT_FLOOR = 1e-6  # share of a path's current under which a cut is not on the path
+AGREEMENT = 1e-3  # relative difference allowed between the unreduced network and the RC netlist
+UNREDUCED = (kit.ROOT / "build" / "signoff" / f"{kit.CORE}.extract.{kit.CORE}" / "cells" / kit.CORE / "rc"
+             / "flat.spice")
 
 FOLDER = kit.ROOT / "build" / "wiring"
 WIRES = kit.ROOT / "build" / "layout" / "wires.csv"
@@ -270,19 +284,23 @@ def potentials(net, first, second):
         if node not in merged and root(index[node]) == start:
             merged[node] = size
             size += 1
-    laplacian = np.zeros((size, size))
+    rows, cols, values = [], [], []
     for _, a, b, ohms in net.resistors:
         if a not in merged:
             continue
         i, j = merged[a], merged[b]
-        laplacian[[i, j], [i, j]] += 1 / ohms
-        laplacian[[i, j], [j, i]] -= 1 / ohms
+        rows += [i, j, i, j]
+        cols += [i, j, j, i]
+        values += [1 / ohms, 1 / ohms, -1 / ohms, -1 / ohms]
+    laplacian = sparse.csc_matrix((values, (rows, cols)), shape=(size, size))
     current = np.zeros(size - 1)
     current[0] = 1.0
-    try:
-        voltage = np.linalg.solve(laplacian[1:, 1:], current)
-    except np.linalg.LinAlgError as exc:
-        raise WiringError(f"net {net.name}: resistor network cannot be solved ({exc})") from None
+    with warnings.catch_warnings():
+        warnings.simplefilter("error", sparse_linalg.MatrixRankWarning)
+        try:
+            voltage = np.atleast_1d(sparse_linalg.spsolve(laplacian[1:, 1:], current))
+        except (RuntimeError, sparse_linalg.MatrixRankWarning) as exc:
+            raise WiringError(f"net {net.name}: resistor network cannot be solved ({exc})") from None
     if not np.isfinite(voltage[0]) or voltage[0] <= 0:
         raise WiringError(f"net {net.name}: resistance comes out as {voltage[0]}")
     voltage = np.concatenate([[0.0], voltage])
@@ -344,6 +362,151 @@ def net_name(extraction, label):
     return inner_net(extraction, label) if label in INNER else extraction.net(label).name
 
 
+# CONTACTS
+
+@dataclass
+class Unreduced:
+    nets: dict  # net of the RC netlist: Net with Magic's unreduced resistors, nodes named as in the RC netlist
+    where: str
+
+    def net(self, name):
+        if name not in self.nets:
+            raise WiringError(f"{self.where}: no resistors on net {name}")
+        return self.nets[name]
+
+
+@dataclass
+class ContactPart:
+    ohms: float
+    cuts: dict  # kind: count of Magic's contact resistors that carry the path's current
+
+    def count(self):
+        return sum(self.cuts.values())
+
+    def note(self):
+        return ", ".join(f"{count} {kind}" for kind, count in sorted(self.cuts.items(), key=lambda item: -item[1]))
+
+
+def contact_kind(ohms):
+    # Magic adds half a milliohm of metal to each via and mcon cut
+    for value, kind in CONTACTS.items():
+        if abs(ohms - value) <= CONTACT_SLACK:
+            return kind
+    return None
+
+
+def parse_unreduced(text, extraction, where="unreduced netlist"):
+    """Magic's netlist of the extraction before signoff reduces it, renamed onto the RC netlist's nodes.
+
+    Magic names a net's nodes PREFIX.SUFFIX and the RC netlist NET__PREFIXSUFFIX, with the port node bare.
+    The devices, in the same order in both, give each prefix its net, and every device terminal must then
+    carry the RC netlist's own node name."""
+    resistors, devices = [], []
+    for line in spice.logical_lines(text, where):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword in (".subckt", ".ends", ".end") or keyword.startswith("c"):
+            continue
+        if keyword.startswith("r"):
+            if len(words) != 4:
+                raise WiringError(f"{where}: resistor line {line!r} needs two nodes and a value")
+            ohms = spice._number(words[3], f"{where}: {line!r}")
+            if ohms <= 0:
+                raise WiringError(f"{where}: {line!r} is not a positive resistance")
+            resistors.append((words[0], words[1].lower(), words[2].lower(), ohms))
+        elif keyword.startswith("x"):
+            devices.append((keyword, [word.lower() for word in words[1:] if "=" not in word][:-1]))
+        else:
+            raise WiringError(f"{where}: unexpected element line {line!r}")
+    if not resistors:
+        raise WiringError(f"{where}: no resistors")
+    if sorted(name for name, _ in devices) != sorted(extraction.devices):
+        raise WiringError(f"{where}: its {len(devices)} devices are not those of {extraction.where}")
+
+    prefixes = {}
+    for name, nodes in devices:
+        for node in nodes:
+            prefix = node.split(".", 1)[0]
+            net = base(extraction.devices[name].nodes[nodes.index(node)])
+            if prefixes.setdefault(prefix, net) != net:
+                raise WiringError(f"{where}: {prefix} lies on nets {prefixes[prefix]} and {net}")
+
+    # signoff may give a net without a port one of its terminals as its bare name, so terminals are renamed
+    # from the devices themselves
+    terminals = {}
+    for name, nodes in devices:
+        for node, final in zip(nodes, extraction.devices[name].nodes):
+            terminals[node] = final
+
+    def rename(node):
+        if node in terminals:
+            return terminals[node]
+        prefix, dot, suffix = node.partition(".")
+        if prefix not in prefixes:
+            return None
+        return f"{prefixes[prefix]}__{prefix}{suffix}" if dot else prefixes[prefix]
+
+    nets, names = {}, {}
+    for element, a, b, ohms in resistors:
+        first, second = rename(a), rename(b)
+        if first is None and second is None:
+            continue  # a net without devices
+        if first is None or second is None or base(first) != base(second):
+            raise WiringError(f"{where}: {element} joins {a} and {b}, which lie on different nets")
+        for node, renamed in ((a, first), (b, second)):
+            if names.setdefault(renamed, node) != node:
+                raise WiringError(f"{where}: nodes {names[renamed]} and {node} both stand for {renamed}")
+        net = nets.setdefault(base(first), Net(base(first), extraction.nets[base(first)].port))
+        net.resistors.append((element, first, second, ohms))
+    return Unreduced(nets, where)
+
+
+def read_unreduced(path, extraction):
+    path = Path(path)
+    if not path.is_file():
+        raise WiringError(f"{path}: no unreduced network, so the contacts' part cannot be taken")
+    return parse_unreduced(path.read_text(errors="replace"), extraction, str(path))
+
+
+def contact_part(unreduced, name, first, second, ohms):
+    """Contacts' part of a path: its resistance less the same with every contact resistor shorted, and the
+    contact resistors that carry its current. The unreduced network must give the RC netlist's resistance.
+
+    Magic's own reduction already folds some contacts into star points with the wires around them, which
+    then count as wire, so the part is a lower bound."""
+    net = unreduced.net(name)
+    total, potential = potentials(net, first, second)
+    if abs(total - ohms) > AGREEMENT * max(ohms, 1.0):
+        raise WiringError(f"{unreduced.where}: net {name} gives {total:.4g} ohm where the RC netlist gives "
+                          f"{ohms:.4g} ohm")
+    if total == 0:
+        return ContactPart(0.0, {})
+
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    cuts, wires = {}, []
+    for element, a, b, value in net.resistors:
+        kind = contact_kind(value)
+        if kind is None:
+            wires.append((element, a, b, value))
+            continue
+        parent[root(a)] = root(b)
+        if a in potential and b in potential and abs(potential[a] - potential[b]) * total / value > CURRENT_FLOOR:
+            cuts[kind] = cuts.get(kind, 0) + 1
+    shorted = Net(name, net.port, [(element, root(a), root(b), value) for element, a, b, value in wires
+                                   if root(a) != root(b)])
+    ends = {root(node) for node in first}, {root(node) for node in second}
+    rest = 0.0 if ends[0] & ends[1] else resistance(shorted, *ends)
+    return ContactPart(total - rest, cuts)
+
+
 # OPERATING POINT
 
 def instance_nodes(path, cell):
@@ -387,8 +550,8 @@ def operating_point(netlist, corner, folder=FOLDER):
     raw = setup.folder / "op.raw"
     raw.unlink(missing_ok=True)
     control = ["op", "write op.raw"]
-    log = lna.simulate(setup, lna.deck(setup, "wiring operating point", lna.base_params(), lna.AC_SOURCE, control),
-                       "op")
+    log = lna.simulate(setup, lna.deck(setup, "wiring operating point", lna.base_params(),
+                                       f"{lna.AC_SOURCE}\n.option klu", control), "op")
     check_op(log, setup.folder / "op.sp")
     return spice.read_raw(raw)
 
@@ -528,6 +691,8 @@ class Row:
     budget: float | None = None
     note: str = ""
     error: str = ""
+    contacts: ContactPart | None = None
+    contacts_error: str = ""
 
     def verdict(self):
         if self.error:
@@ -547,33 +712,63 @@ def measure(rows, name, budget, compute):
     rows.append(Row(name, value, budget, note))
 
 
-def resistance_rows(extraction):
-    rows = []
+def resistance_paths(extraction):
+    """(row name, budget, path) of every resistance row; path() gives (net, first nodes, second nodes, note)."""
+    paths = []
 
     def port(name, label=None):
-        ohms, count = port_resistance(extraction, name, label)
-        return ohms, f"to {count} terminals" + (f" of {label}" if label else "")
+        net = extraction.net(name)
+        terminals = port_terminals(extraction, name, label)
+        return net, {net.port}, terminals, f"to {len(terminals)} terminals" + (f" of {label}" if label else "")
 
     def groups(label):
         first, second = INNER[label]
-        return between(extraction, label), f"{first} to {second} on {inner_net(extraction, label)}"
+        net = extraction.net(inner_net(extraction, label))
+        return (net, net.carrying(extraction.group(first)), net.carrying(extraction.group(second)),
+                f"{first} to {second} on {net.name}")
 
     def gates(label):
-        ohms, count = gate_resistance(extraction, label)
-        return ohms, f"to {count} gates"
+        net = extraction.net(GROUPS[label][1])
+        if net.port is None:
+            raise WiringError(f"{extraction.where}: gate net {net.name} of {label} has no port")
+        found = {extraction.devices[name].node("gate") for name in extraction.group(label)}
+        return net, {net.port}, found, f"to {len(found)} gates"
 
     for names, budget in ((TIGHT_PORTS, BUDGETS["tight_port_ohm"]), (LOOSE_PORTS, BUDGETS["loose_port_ohm"])):
         for name in names:
-            measure(rows, f"{name}_port_ohm", budget, lambda name=name: port(name))
+            paths.append((f"{name}_port_ohm", budget, lambda name=name: port(name)))
             if name in PORT_GROUPS:
                 label = PORT_GROUPS[name]
-                measure(rows, f"{name}_port_{label.lower()}_ohm", budget,
-                        lambda name=name, label=label: port(name, label))
+                paths.append((f"{name}_port_{label.lower()}_ohm", budget,
+                               lambda name=name, label=label: port(name, label)))
     for label, (first, second) in INNER.items():
-        measure(rows, f"{label}_{first.lower()}_{second.lower()}_ohm", BUDGETS["loose_port_ohm"],
-                lambda label=label: groups(label))
+        paths.append((f"{label}_{first.lower()}_{second.lower()}_ohm", BUDGETS["loose_port_ohm"],
+                      lambda label=label: groups(label)))
     for label, budget in GATES.items():
-        measure(rows, f"{label.lower()}_gate_ohm", budget, lambda label=label: gates(label))
+        paths.append((f"{label.lower()}_gate_ohm", budget, lambda label=label: gates(label)))
+    return paths
+
+
+def resistance_rows(extraction, unreduced=None):
+    """Each path's resistance on the RC netlist, with its contacts' part where an unreduced network (or the
+    error that stopped its reading) is given."""
+    rows = []
+    for name, budget, path in resistance_paths(extraction):
+        try:
+            net, first, second, note = path()
+            ohms = resistance(net, first, second)
+        except (SpiceError, OSError) as exc:
+            rows.append(Row(name, budget=budget, error=str(exc).splitlines()[0]))
+            continue
+        row = Row(name, ohms, budget, note)
+        if unreduced is not None:
+            try:
+                if isinstance(unreduced, Exception):
+                    raise unreduced
+                row.contacts = contact_part(unreduced, net.name, first, second, ohms)
+            except (SpiceError, OSError) as exc:
+                row.contacts_error = str(exc).splitlines()[0]
+        rows.append(row)
     return rows
 
 
@@ -630,17 +825,27 @@ def area_rows(gds):
 
 def table(rows):
     width = max(len(row.name) for row in rows)
-    lines = [f"{'figure':<{width + 2}} {'value':>10}  {'budget':<8}  {'result':<9}  note"]
+    lines = [f"{'figure':<{width + 2}} {'value':>10}  {'budget':<8}  {'result':<9}  {'contacts':>8}  {'count':>5}  note"]
     for row in rows:
         value = "-" if row.value is None else f"{row.value:.4g}"
         budget = "-" if row.budget is None else f"<= {row.budget:g}"
-        line = f"{row.name:<{width}} = {value:>10}  {budget:<8}  {row.verdict():<9}  {row.error or row.note}"
+        contacts, cuts, note = "", "", row.error or row.note
+        if row.contacts is not None:
+            contacts, cuts = f"{row.contacts.ohms:.4f}", str(row.contacts.count())
+            note += f"; {row.contacts.note()}" if row.contacts.cuts else ""
+        elif row.contacts_error:
+            contacts, cuts, note = "failed", "-", f"{note}; contacts: {row.contacts_error}"
+        line = f"{row.name:<{width}} = {value:>10}  {budget:<8}  {row.verdict():<9}  {contacts:>8}  {cuts:>5}  {note}"
         lines.append(line.rstrip())
     return "\n".join(lines)
 
 
-def figures(extraction, netlist, wires, gds=None, folder=FOLDER):
-    rows = resistance_rows(extraction)
+def figures(extraction, netlist, wires, gds=None, folder=FOLDER, unreduced=UNREDUCED):
+    try:
+        magic = read_unreduced(unreduced, extraction)
+    except (SpiceError, OSError) as exc:
+        magic = exc
+    rows = resistance_rows(extraction, magic)
     voltages = {}
     for corner in CORNERS:
         try:
@@ -660,14 +865,15 @@ def main(argv=None):
     parser.add_argument("--wires", type=Path, default=WIRES)
     parser.add_argument("--gds", type=Path)
     parser.add_argument("--folder", type=Path, default=FOLDER)
+    parser.add_argument("--unreduced", type=Path, default=UNREDUCED)
     args = parser.parse_args(argv)
     try:
         extraction = read(args.netlist)
     except SpiceError as exc:
         raise SystemExit(f"wiring: {exc}") from None
-    rows = figures(extraction, args.netlist.resolve(), args.wires, args.gds, args.folder)
+    rows = figures(extraction, args.netlist.resolve(), args.wires, args.gds, args.folder, args.unreduced)
     print(table(rows))
-    failed = [row.name for row in rows if row.error]
+    failed = [row.name for row in rows if row.error or row.contacts_error]
     if failed:
         print(f"wiring: {len(failed)} figures could not be made", file=sys.stderr)
     return 1 if failed else 0

@@ -204,7 +204,7 @@ def test_verdicts_and_table():
     assert [row.verdict() for row in rows] == ["ok", "over", "no budget", "failed"]
     lines = wiring.table(rows).splitlines()
     assert lines[2].split() == ["b_ohm", "=", "0.6", "<=", "0.5", "over"]
-    assert lines[4].split()[:3] == ["d_ohm", "=", "-"] and lines[4].endswith("failed     no net d")
+    assert lines[4].split()[:3] == ["d_ohm", "=", "-"] and lines[4].split()[-4:] == ["failed", "no", "net", "d"]
 
 
 def test_core_area(tmp_path):
@@ -215,3 +215,57 @@ def test_core_area(tmp_path):
     assert row.value == pytest.approx(0.05) and row.verdict() == "ok"
     (row,) = wiring.area_rows(tmp_path / "absent.gds")
     assert row.verdict() == "failed"
+
+
+# CONTACTS
+
+@pytest.fixture
+def contacts(cases):
+    return wiring.read(cases / "wiring_contacts.spice")
+
+
+def test_contact_part_of_a_known_ladder(cases, contacts):
+    magic = wiring.read_unreduced(cases / "wiring_contacts_magic.spice", contacts)
+    (src,) = [row for row in wiring.resistance_rows(contacts, magic) if row.name == "src_port_ohm"]
+    # 1 ohm of strap in series with two mcons and two terminal licons, each pair in parallel
+    assert src.value == pytest.approx(98.15)
+    assert src.contacts.ohms == pytest.approx(9.3005 / 2 + 185 / 2)
+    assert src.contacts.cuts == {"mcon": 2, "licon n+": 2}  # the dead end's licon carries nothing
+    (gate,) = [row for row in wiring.resistance_rows(contacts, magic) if row.name == "m1_gate_ohm"]
+    assert gate.value == pytest.approx(0.5) and gate.contacts.ohms == pytest.approx(0) and not gate.contacts.cuts
+    line = next(line for line in wiring.table([src]).splitlines() if line.startswith("src_port_ohm"))
+    assert line.split()[6:8] == ["97.1503", "4"] and line.endswith("2 mcon, 2 licon n+")
+
+
+def test_contact_kinds():
+    assert [wiring.contact_kind(ohms) for ohms in (185, 585, 152, 9.3005, 4.5005, 3.4105, 0.3805, 9.2165)] == \
+        ["licon n+", "licon p+", "licon poly", "mcon", "via1", "via2/3", "via4", None]
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("R3 label1x.n1 label1x.t1 185", "R3 label1x.n1 label1x.t1 18S", "cannot parse"),
+    ("R3 label1x.n1 label1x.t1 185", "R3 label1x.n1 label1x.t1", "two nodes and a value"),
+    ("R3 label1x.n1 label1x.t1 185", "R3 label1x.n1 label0x.t1 185", "different nets"),
+    ("R0 label1x label1x.n0 1", "R0 label1x label1x.n0 3", "gives 100.2 ohm where the RC netlist gives 98.15"),
+    ("X1 label1x.t2", "X2 label1x.t2", "devices are not those"),
+    ("X1 label1x.t2 label0x.t1 a_1_1.t2", "X1 label1x.t2 label2x.t1 a_1_1.t2", "lies on nets"),
+    ("R8 label2x label2x.t1 0.1", "L8 label2x label2x.t1 1n", "unexpected element"),
+])
+def test_garbled_unreduced_network_fails_the_contacts(cases, contacts, tmp_path, old, new, reason):
+    text = (cases / "wiring_contacts_magic.spice").read_text()
+    assert old in text
+    path = tmp_path / "magic.spice"
+    path.write_text(text.replace(old, new, 1))
+    try:
+        magic = wiring.read_unreduced(path, contacts)
+    except SpiceError as exc:
+        magic = exc
+    (src,) = [row for row in wiring.resistance_rows(contacts, magic) if row.name == "src_port_ohm"]
+    assert src.value == pytest.approx(98.15) and src.contacts is None
+    assert reason in src.contacts_error
+    assert "failed" in wiring.table([src]).splitlines()[1]
+
+
+def test_missing_unreduced_network_fails_the_contacts(contacts, tmp_path):
+    with pytest.raises(SpiceError, match="no unreduced network"):
+        wiring.read_unreduced(tmp_path / "flat.spice", contacts)

@@ -55,6 +55,22 @@ The crossings of process with the other passive corner and with either supply en
 
 The core measures 390.9 x 473.4 um (0.185 mm2), with Magic's full rule deck clean and an LVS match, from `make layout`. The inductors stay outside and are not part of that area. Device bodies come from the kit's own generators in a batch Magic session, and `layout/notalo_core.py` places and wires them from one device table. MB's two halves sit in the middle of M1's and MT's arrays, the CASG divider is interleaved, the trim bank is one array of unit capacitors and switches in the order B2 B1 B2 B0 B2 B1 B2 with a dummy at each end, and the large MIM capacitors sit in rows of their own. `signoff run signoff/notalo_core.toml` checks DRC, LVS and the core alone (core_function: 16.1 dB at ff_hot to 20.8 dB at ss_cold, extracted).
 
+## Wiring table
+
+Each resistance path of the wiring table carries its contacts' part in ohms and the count of contacts on it. signoff reduces Magic's resistor network before it writes the RC netlist, and the reduction folds every contact into the wires around it. Magic's own netlist of the same extraction, which `signoff extract` leaves beside it, keeps most contacts as resistors at the values of Magic's rules (185 ohm a licon on n+ diffusion or n-tap, 585 ohm on p+ or p-tap, 152 ohm on poly, 9.3 ohm an mcon, 4.5 ohm a via, 3.41 ohm a via2 or via3 and 0.38 ohm a via4). The command reads that netlist onto the RC netlist's nodes, checks that it gives the RC netlist's resistance for each path within 0.1 %, and takes the contacts' part as the path's resistance less the same with every contact resistor shorted. The count is the contact resistors that carry the path's current. Magic already folds some contacts into star points of its own, so the part is a lower bound, and Magic keeps one resistor for a column of cuts on a transistor strip where it keeps one at all.
+
+From `make layout` on the present drawing (RC extraction):
+
+| Path | Resistance | Budget | Contacts' part | Contacts |
+|---|---|---|---|---|
+| SRC to M1 | 1.467 ohm | 0.5 ohm | 1.025 ohm | 59 licon n+, 59 mcon, 59 via1 |
+| OUT1 to M2 | 2.100 ohm | 1 ohm | 1.042 ohm | 58 licon n+, 58 mcon, 58 via1 |
+| OUT2 to M3 | 1.593 ohm | 1 ohm | 0.686 ohm | 700 licon p+, 700 mcon, 840 via1 |
+| Cascode node, M1 to M2 | 2.575 ohm | 1 ohm | 2.037 ohm | 117 licon n+, 117 mcon, 117 via1 |
+| FS, MF to MT | 3.495 ohm | 1 ohm | 2.805 ohm | 146 licon n+, 146 mcon, 167 via1 |
+| M1's gate | 4.037 ohm | 3 ohm | 1.619 ohm | 232 licon poly, 232 mcon, 4 via1, 2 via2/3 |
+| M3's gate | 3.124 ohm | 3 ohm | 0.648 ohm | 552 licon poly, 556 mcon, 20 via1, 17 via2/3 |
+
 ## Wire loads
 
 The schematic's own runs (the iip3 bench, `make sim` and the crossings' iip3 runs) use the top cell `notalo_wired`, which places `notalo_wires` between the core and the inductors and harness ports. The harness's DUT line is pointed at it in those decks alone. Every bench on the extracted core keeps `notalo` and carries no wire load, and the schematic core `notalo_core` is the same in both views.
@@ -112,7 +128,7 @@ make sim CORNER=ss VDD=1.62 TEMP=-40 GMODE=1 TRIM=5
 make check
 ```
 
-`make sim` prints S11, S21, NF and Rollett K at one condition, from 0.1 to 10 GHz at 10 points a decade and then over 2.4 to 2.5 GHz at 10 MHz steps. It simulates the schematic as the specification defines it, with junction areas and the wire loads (`notalo_wires` in `notalo_wired`), or the RC-extracted core in `build/extracted/` with `EXTRACTED=1`. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search on the same netlist and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with extraction (capacitance only, into `build/extracted/`), and prints the DRC count, the LVS result and the area. `make layout-png` redraws `doc/notalo_core.png`. `python -m notalo.wiring --netlist NETLIST --wires TABLE --gds GDS` prints the wiring figures of a core extracted with wire resistance (port-to-terminal and gate resistance, DC drop at tt and ff_hot, current density and area) against the project's budgets. TABLE lists the layout's current-carrying conductors (net, layer, width, cuts, share of the net's current), which the present layout script does not write yet. The command refuses a capacitance-only extraction. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs the pytest suite and `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model CORNER=ss_hot` fits the model at one corner from block runs of the extracted core and prints its S21 at 2.44 GHz against the transistors' for both ranges and all eight codes, with the worst difference over the band. `make records` makes the linearity and trim search records with the model at the five corners (`JOBS=N` for parallel corners) and rewrites `doc/records/`. `make datasheet` writes `doc/datasheet.md` and its plots from the run in `build/signoff/notalo` (`RUN=` for another), which it makes first when the folder holds none, and from `doc/records/`.
+`make sim` prints S11, S21, NF and Rollett K at one condition, from 0.1 to 10 GHz at 10 points a decade and then over 2.4 to 2.5 GHz at 10 MHz steps. It simulates the schematic as the specification defines it, with junction areas and the wire loads (`notalo_wires` in `notalo_wired`), or the RC-extracted core in `build/extracted/` with `EXTRACTED=1`. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search on the same netlist and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with the RC extraction (into `build/extracted/`), and prints the DRC count, the LVS result, the area and the wiring table. It fails on DRC or LVS alone, and a missed wiring budget is printed, never a failure. `make layout-png` redraws `doc/notalo_core.png`. `python -m notalo.wiring --netlist NETLIST --wires TABLE --gds GDS` prints the wiring table of a core extracted with wire resistance (port-to-terminal and gate resistance, DC drop at tt and ff_hot, current density and area) against the project's budgets. TABLE lists the layout's current-carrying conductors (net, layer, width, cuts, share of the net's current), which the layout script writes to `build/layout/wires.csv`. The command refuses a capacitance-only extraction. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs the pytest suite and `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model CORNER=ss_hot` fits the model at one corner from block runs of the extracted core and prints its S21 at 2.44 GHz against the transistors' for both ranges and all eight codes, with the worst difference over the band. `make records` makes the linearity and trim search records with the model at the five corners (`JOBS=N` for parallel corners) and rewrites `doc/records/`. `make datasheet` writes `doc/datasheet.md` and its plots from the run in `build/signoff/notalo` (`RUN=` for another), which it makes first when the folder holds none, and from `doc/records/`.
 
 Every make target installs what it needs: a virtual environment under `build/venv` with the pinned packages of `requirements.txt` (numpy, scipy, scikit-rf, pytest, gdstk, matplotlib), made with the system's `/usr/bin/python3`. No package had to be substituted.
 
