@@ -36,10 +36,11 @@ trim: venv
 		$(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(if $(EXTRACTED),--extracted)
 
 # CHECKS
-test: venv
+# The tests compare the committed wire loads with the extraction that make layout has just written
+test: venv layout
 	$(PYTHON) -m pytest tests -q
 
-check: test layout
+check: test
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -73,6 +74,12 @@ layout: venv
 	echo "area: $$(sed -n 's/^notalo_core: [0-9]* devices, //p' build/layout/draw.log)"; \
 	echo "== wiring table, RC extraction against the budgets"; \
 	$(PYTHON) -m notalo.wiring --gds build/layout/notalo_core.gds || echo "wiring: the table is incomplete"; \
+	echo "== wire loads regenerated from the RC extraction"; \
+	$(PYTHON) -m notalo.wires --out build/layout/notalo_wires.spice > build/layout/wires.log \
+		&& { cmp -s build/layout/notalo_wires.spice cells/notalo_wires.spice \
+			&& echo "notalo_wires: as committed" \
+			|| echo "notalo_wires: differs from cells/notalo_wires.spice, which the tests fail"; } \
+		|| echo "notalo_wires: not regenerated (build/layout/wires.log)"; \
 	test "$$drc" = 0 && test "$$(cat build/layout/lvs.status)" = 0
 
 layout-png: layout

@@ -15,6 +15,7 @@ CORE = "notalo_core"
 INDUCTOR = "inductor_q10"  # lumped model outside the core, never a block of the IP
 TOP = "notalo"
 WIRED = "notalo_wired"  # top cell of the schematic with its wire loads between the core and the inductors
+SPLIT_CORE = "notalo_split_core"  # the core in notalo_wired, its supply loops on nodes of their own
 LEAVES = [INDUCTOR, "notalo_input", "notalo_bias", "notalo_gain", "notalo_range", "notalo_follower"]
 PARENTS = [CORE, TOP]
 WIRED_PARENTS = [CORE, WIRED]

@@ -12,8 +12,7 @@ GROUNDS = ("vss", "vdd", "mid")  # AC grounds of the core
 
 # Nets that join the outside, with the transistor group that the series resistance runs to (None for every
 # terminal). Each gives notalo_wires an outer port and an inner one, NAME_CORE, on the core's port.
-SERIES = {"rfin": None, "lga": None, "gate": "M1", "src": "M1", "out1": "M2", "out2": "M3", "rfout": None,
-          "mid": None}
+SERIES = {"rfin": None, "lga": None, "gate": "M1", "src": "M1", "out1": "M2", "out2": "M3", "rfout": None}
 PORTED = ("g2", "fg")  # RF ports of the core that join nothing outside
 
 # Nets inside the core, placed by their hierarchical names in notalo_wired: the inner RF nets of
@@ -22,13 +21,29 @@ PORTED = ("g2", "fg")  # RF ports of the core that join nothing outside
 INSIDE = {"x1": "X1", "fs": "FS", "xrange_n1": "N1", "xrange_n3": "N3", "xgain_b0": "B0", "xgain_b1": "B1",
           "xgain_b2": "B2"}
 
+# Supply loops that M3, the bank and stage 1 close through. Each group of terminals is a node of the split
+# core in notalo_wired, picked by the device kind and its gate net (MOS) or the net at its other end; the
+# net's other terminals stay on its port node.
+LOOPS = {
+    "vdd": {"VDD_GAIN": [("mos", ("g2",))], "VDD_CVM": [("mim", ("mid",))]},
+    "vss": {"VSS_GAIN": [("mos", ("trim0", "trim1", "trim2")), ("mim", ("out2",))],
+            "VSS_CMID": [("mim", ("mid",))]},
+    "mid": {"MID_INPUT": [("resistor", ("out1",)), ("mim", ("out1",))], "MID_GAIN": [("resistor", ("out2", "tap"))],
+            "MID_CMID": [("mim", ("vss",))], "MID_CVM": [("mim", ("vdd",))]},
+}
+LOOP_CEILING = 1e6  # ohm, a loop branch above it is left open
+
 COUPLING_FLOOR = 1e-15  # smaller couplings go to ground at both ends
 GROUND_PORT = "VSS"
 
 
+def loop_ports():
+    return [port for net, groups in LOOPS.items() for port in [net.upper(), *groups] if port != GROUND_PORT]
+
+
 def ports():
     pairs = [port for name in SERIES for port in (name.upper(), f"{name.upper()}_CORE")]
-    return pairs + [name.upper() for name in PORTED] + list(INSIDE.values()) + [GROUND_PORT]
+    return pairs + [name.upper() for name in PORTED] + list(INSIDE.values()) + loop_ports() + [GROUND_PORT]
 
 
 @dataclass
@@ -40,8 +55,16 @@ class Series:
 
 
 @dataclass
+class Loop:
+    net: str
+    groups: dict  # node of the split core: number of terminals
+    branches: list  # (node, node, ohms)
+
+
+@dataclass
 class Loads:
     series: list = field(default_factory=list)
+    loops: list = field(default_factory=list)
     ground: dict = field(default_factory=lambda: defaultdict(float))  # port: farads
     quiet: dict = field(default_factory=lambda: defaultdict(float))  # port: farads from unplaced nets
     coupling: dict = field(default_factory=lambda: defaultdict(float))  # (port, port): farads
@@ -64,6 +87,50 @@ def series_resistance(extraction, name, label):
     else:
         what = f"{plural(count, 'terminal')} of {label}"
     return Series(net.name, ohms, what, potentials)
+
+
+def loop_terminals(extraction, name, selectors):
+    """Current-carrying terminals on a net of the devices that the selectors pick."""
+    found = set()
+    for device, role, node in extraction.net(name).terminals:
+        part = extraction.devices[device]
+        if role not in wiring.CARRYING:
+            continue
+        for kind, nets in selectors:
+            if part.kind != kind:
+                continue
+            if kind == "mos":
+                ends = {wiring.base(part.node("gate"))}
+            else:
+                ends = {wiring.base(other) for other_role, other in part.terminals()
+                        if other_role in wiring.CARRYING and wiring.base(other) != name}
+            if ends & set(nets):
+                found.add(node)
+    return found
+
+
+def supply_loop(extraction, name):
+    """The resistive network between a supply net's port and its groups of LOOPS, reduced to one branch
+    between each pair."""
+    net = extraction.net(name)
+    if net.port is None:
+        raise wiring.WiringError(f"{extraction.where}: net {name} has no port")
+    groups = {net.port.upper(): {net.port}}
+    for group, selectors in LOOPS[name].items():
+        found = loop_terminals(extraction, name, selectors)
+        if not found:
+            raise wiring.WiringError(f"{extraction.where}: no terminal on {name} for {group}")
+        if net.port in found:
+            raise wiring.WiringError(f"{extraction.where}: the port node of {name} is a terminal of {group}")
+        groups[group] = found
+    matrix = wiring.reduced(net, list(groups.values()))
+    names = list(groups)
+    branches = []
+    for i in range(len(names)):
+        for j in range(i + 1, len(names)):
+            if -matrix[i, j] > 1 / LOOP_CEILING:
+                branches.append((names[i], names[j], float(-1 / matrix[i, j])))
+    return Loop(name, {group: len(nodes) for group, nodes in groups.items()}, branches)
 
 
 def placed_nets(extraction):
@@ -97,7 +164,8 @@ def loads(extraction, floor=COUPLING_FLOOR):
     if not extraction.capacitors:
         raise wiring.WiringError(f"{where}: no capacitors extracted")
     placed = placed_nets(extraction)
-    found = Loads(series=[place for place in placed.values() if isinstance(place, Series)])
+    found = Loads(series=[place for place in placed.values() if isinstance(place, Series)],
+                  loops=[supply_loop(extraction, name) for name in LOOPS])
     grounds = set(GROUNDS)
 
     for element, first, second, farads in extraction.capacitors:
@@ -143,8 +211,8 @@ def subcircuit(found, netlist):
     names = ports()
     lines = [
         f"* Generated by `{COMMAND} --netlist {shown(netlist)}` from the RC extraction of the drawn core",
-        f".subckt {kit.WIRES} {' '.join(names[:16])}",
-        f"+ {' '.join(names[16:])}",
+        f".subckt {kit.WIRES} {' '.join(names[:14])}",
+        *(f"+ {' '.join(names[start:start + 14])}" for start in range(14, len(names), 14)),
         "",
         "* SERIES RESISTANCE",
         "* Port node to the device terminals named, from the net's resistor network with the terminals shorted.",
@@ -156,6 +224,18 @@ def subcircuit(found, netlist):
             lines.append(f"r{series.net} {outer} {inner} {series.ohms:.4g}  $ to {series.terminals}")
         else:
             lines.append(f"v{series.net} {outer} {inner} 0  $ port node among {series.terminals}")
+
+    lines += [
+        "",
+        "* SUPPLY LOOPS",
+        "* The wires of VDD, VSS and MID between the port and each group of terminals that the split core",
+        "* gives a node of its own, every other node eliminated, as one resistor a pair.",
+    ]
+    for loop in found.loops:
+        groups = ", ".join(f"{group} {plural(count, 'terminal')}" for group, count in loop.groups.items())
+        lines.append(f"* {loop.net.upper()}: {groups}")
+        for first, second, ohms in loop.branches:
+            lines.append(f"r{first.lower()}_{second.lower()} {first} {second} {ohms:.4g}")
 
     lines += [
         "",
@@ -183,6 +263,7 @@ def subcircuit(found, netlist):
 
 def summary(found):
     rows = [f"{series.net}: {series.ohms:.3g} ohm to {series.terminals}" for series in found.series]
+    rows += [f"{first}-{second}: {ohms:.3g} ohm" for loop in found.loops for first, second, ohms in loop.branches]
     rows += [f"{port}: {found.ground[port] * 1e15:.1f} fF to ground" for port in ports() if found.ground.get(port)]
     rows += [f"{first}-{second}: {farads * 1e15:.1f} fF" for (first, second), farads in
              sorted(found.coupling.items(), key=lambda item: -item[1])]

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy import sparse
+from scipy.sparse import csgraph
 from scipy.sparse import linalg as sparse_linalg
 
 from notalo import datasheet, kit, lna, spice
@@ -306,6 +307,58 @@ def potentials(net, first, second):
     voltage = np.concatenate([[0.0], voltage])
     return float(voltage[1]), {node: float(np.clip(voltage[number] / voltage[1], 0, 1))
                                for node, number in merged.items()}
+
+
+def reduced(net, groups):
+    """Conductance matrix between groups of a net's nodes, each group shorted and every other node
+    eliminated: the exact resistive network that the groups see of each other."""
+    nodes = sorted({node for _, a, b, _ in net.resistors for node in (a, b)})
+    if not net.resistors:
+        raise WiringError(f"net {net.name}: no wire resistance extracted")
+    owner = {}
+    for number, group in enumerate(groups):
+        if not group:
+            raise WiringError(f"net {net.name}: group {number} holds no node")
+        for node in group:
+            if node in owner:
+                raise WiringError(f"net {net.name}: node {node} lies in two groups")
+            owner[node] = number
+    count = len(groups)
+    position, size = {}, count
+    for node in nodes:
+        if node in owner:
+            position[node] = owner[node]
+        else:
+            position[node] = size
+            size += 1
+    missing = sorted(set(owner) - set(position))
+    if missing:
+        raise WiringError(f"net {net.name}: node {missing[0]} is on none of its wires")
+    rows, cols, values = [], [], []
+    for _, a, b, ohms in net.resistors:
+        i, j = position[a], position[b]
+        if i != j:
+            rows += [i, j, i, j]
+            cols += [i, j, j, i]
+            values += [1 / ohms, 1 / ohms, -1 / ohms, -1 / ohms]
+    laplacian = sparse.csr_matrix((values, (rows, cols)), shape=(size, size))
+
+    # the groups' own piece of the net
+    _, labels = csgraph.connected_components(laplacian, directed=False)
+    if len(set(labels[:count])) != 1:
+        raise WiringError(f"net {net.name}: its wires do not join every group")
+    keep = np.flatnonzero(labels == labels[0])
+    laplacian = laplacian[keep][:, keep].tocsc()
+    boundary, inner = laplacian[:count, :count].toarray(), laplacian[count:, count:]
+    if inner.shape[0] == 0:
+        return boundary
+    with warnings.catch_warnings():
+        warnings.simplefilter("error", sparse_linalg.MatrixRankWarning)
+        try:
+            solved = sparse_linalg.splu(inner).solve(laplacian[count:, :count].toarray())
+        except (RuntimeError, sparse_linalg.MatrixRankWarning) as exc:
+            raise WiringError(f"net {net.name}: resistor network cannot be solved ({exc})") from None
+    return boundary - laplacian[:count, count:] @ solved
 
 
 def port_terminals(extraction, name, label=None):

@@ -15,7 +15,7 @@ def cell_lines(name):
 
 def cell_ports(name):
     lines = spice.logical_lines(kit.cell_file(name).read_text())
-    return next(line for line in lines if line.lower().startswith(".subckt")).split()[2:]
+    return next(line for line in lines if line.lower().startswith(f".subckt {name}")).split()[2:]
 
 
 def positional(line):
@@ -37,7 +37,20 @@ def test_wired_top_cell_matches_the_plain_one():
     assert cell_ports(kit.WIRED) == cell_ports(kit.TOP)
     assert [line for line in wired if kit.INDUCTOR in line] == [line for line in plain if kit.INDUCTOR in line]
     expected = [f"{node}_CORE" if node.lower() in wires.SERIES else node for node in instance(plain, kit.CORE)]
-    assert instance(wired, kit.CORE) == expected
+    loops = [group for groups in wires.LOOPS.values() for group in groups]
+    assert instance(wired, kit.SPLIT_CORE) == expected + loops
+
+
+def test_split_core_joined_is_the_core():
+    cells = spice.subcircuits(kit.cell_file(kit.WIRED).read_text())
+    split, core = cells[kit.SPLIT_CORE], cell_lines(kit.CORE)
+    join = {group.lower(): net.lower() for net, groups in wires.LOOPS.items() for group in groups}
+    joined = [" ".join(join.get(word.lower(), word.lower()) for word in line.split()) for line in split]
+    assert joined == [line.lower() for line in core]
+    assert {word.lower() for line in split for word in line.split()} >= set(join)  # every group is used
+    lines = spice.logical_lines(kit.cell_file(kit.WIRED).read_text())
+    ports = next(line for line in lines if line.lower().startswith(f".subckt {kit.SPLIT_CORE}")).split()[2:]
+    assert ports == cell_ports(kit.CORE) + [group for groups in wires.LOOPS.values() for group in groups]
 
 
 def test_wire_loads_sit_between_the_core_and_the_inductors():
@@ -45,13 +58,14 @@ def test_wire_loads_sit_between_the_core_and_the_inductors():
     for name in wires.SERIES:
         assert nodes[name.upper()] == name.upper() and nodes[f"{name.upper()}_CORE"] == f"{name.upper()}_CORE"
     assert all(nodes[name.upper()] == name.upper() for name in wires.PORTED) and nodes["VSS"] == "VSS"
+    assert all(nodes[port] == port for port in wires.loop_ports())
 
 
 def test_inner_nodes_of_the_wire_loads_exist():
     # a misspelt hierarchical node would float without an error, so every one is looked up
     nodes = dict(zip(wires.ports(), instance(cell_lines(kit.WIRED), kit.WIRES), strict=True))
-    core = spice.subcircuits(kit.netlist())[kit.CORE]
-    cells = spice.subcircuits(kit.netlist())
+    cells = spice.subcircuits(kit.netlist(wires=True))
+    core = cells[kit.SPLIT_CORE]
     for extracted, port in wires.INSIDE.items():
         top, block, net = nodes[port].split(".")
         assert top == "xcore" and net.upper() == port

@@ -36,9 +36,20 @@ def subckt_ports(path):
 def test_series_resistance_of_each_outside_net(cases):
     found = wires.loads(wiring.read(cases / "wires_core.spice"))
     ohms = {series.net: series.ohms for series in found.series}
-    assert ohms == pytest.approx({"rfin": 2, "lga": 1, "gate": 4, "src": 3, "out1": 5, "out2": 6, "rfout": 2,
-                                  "mid": 0.5})
+    assert ohms == pytest.approx({"rfin": 2, "lga": 1, "gate": 4, "src": 3, "out1": 5, "out2": 6, "rfout": 2})
     assert {series.net: series.terminals for series in found.series}["gate"] == "1 gate of M1"
+
+
+def test_supply_loops(cases):
+    found = wires.loads(wiring.read(cases / "wires_core.spice"))
+    loops = {(first, second): ohms for loop in found.loops for first, second, ohms in loop.branches}
+    # VDD's port, M3's sources and C_VM's plate meet at one star point: 1, 2 and 3 ohm make 11/3, 11/2 and 11
+    assert loops == pytest.approx({("VDD", "VDD_GAIN"): 11 / 3, ("VDD", "VDD_CVM"): 11 / 2, ("VDD_GAIN", "VDD_CVM"): 11,
+                                   ("VSS", "VSS_GAIN"): 0.2, ("VSS", "VSS_CMID"): 0.4,
+                                   ("MID", "MID_INPUT"): 1, ("MID", "MID_GAIN"): 2, ("MID", "MID_CMID"): 0.5,
+                                   ("MID", "MID_CVM"): 4})
+    assert {loop.net: loop.groups for loop in found.loops}["mid"] == \
+        {"MID": 1, "MID_INPUT": 1, "MID_GAIN": 1, "MID_CMID": 1, "MID_CVM": 1}
 
 
 def test_capacitance_sums_and_couplings(cases):
@@ -59,7 +70,8 @@ def test_generated_cell(generated):
     assert subckt_ports(generated) == wires.ports()
     found = elements(generated)
     assert found["rgate"] == (["GATE", "GATE_CORE"], "4")
-    assert found["rmid"] == (["MID", "MID_CORE"], "0.5")
+    assert found["rmid_mid_cvm"] == (["MID", "MID_CVM"], "4")
+    assert found["rvdd_gain_vdd_cvm"] == (["VDD_GAIN", "VDD_CVM"], "11")
     assert found["cgate_core"] == (["GATE_CORE", "VSS"], "7f")
     assert found["cout2_b2"] == (["OUT2", "B2"], "20f")
     assert found["crfin_core_lga_core"] == (["RFIN_CORE", "LGA_CORE"], "30f")
@@ -73,14 +85,37 @@ def test_generated_cell_runs_in_ngspice(generated, tmp_path):
            "i1 0 n0 1m\n.control\nop\nprint v(n0)\n.endc\n.end\n"
     log = spice.run(deck, tmp_path / "run", "wires")
     assert "v(n0) = 1.002000e+00" in log  # RFIN's 2 ohm in series with 1 kohm at RFIN_CORE
+    vss = wires.ports().index("VSS_CMID")
+    deck = deck.replace("i1 0 n0 1m", f"i1 0 n{vss} 1m").replace("print v(n0)", f"print v(n{vss})")
+    log = spice.run(deck, tmp_path / "loop", "wires")
+    assert f"v(n{vss}) = 3.998401e-04" in log  # C_MID's 0.4 ohm to VSS across 1 kohm
 
 
 def test_port_on_a_terminal_gives_a_short(core_text, tmp_path):
     path = tmp_path / "core.spice"
-    path.write_text(core_text.replace("X12 MID__t VSS", "X12 MID VSS"))
+    path.write_text(core_text.replace("X6 xfollower_fs RFOUT__t", "X6 xfollower_fs RFOUT"))
     found = wires.loads(wiring.read(path))
-    assert {series.net: series.ohms for series in found.series}["mid"] == 0
-    assert "vmid MID MID_CORE 0" in wires.subcircuit(found, path).splitlines()[14]
+    assert {series.net: series.ohms for series in found.series}["rfout"] == 0
+    assert "vrfout RFOUT RFOUT_CORE 0  $ port node among 1 terminal" in wires.subcircuit(found, path).splitlines()
+
+
+def test_missing_loop_group_or_port_terminal_refused(core_text, tmp_path):
+    path = tmp_path / "core.spice"
+    for old, new, reason in (("X15 VDD__c MID__v", "X15 VDD__c OUT1__c", "no terminal on vdd for VDD_CVM"),
+                             ("X12 MID__t VSS__m", "X12 MID VSS__m", "port node of mid is a terminal of MID_CMID"),
+                             ("Rw19 VSS VSS__m 0.4\n", "", "none of its wires")):
+        path.write_text(core_text.replace(old, new, 1))
+        with pytest.raises(SpiceError, match=reason):
+            wires.loads(wiring.read(path))
+
+
+def test_committed_cell_is_regenerated_from_the_present_extraction(tmp_path):
+    # make layout writes the extraction; without it the committed cell is unchecked, which fails here
+    assert kit.EXTRACTED_CORE.is_file(), f"no extraction at {kit.EXTRACTED_CORE}: run make layout"
+    out = tmp_path / "notalo_wires.spice"
+    assert wires.main(["--netlist", str(kit.EXTRACTED_CORE), "--out", str(out)]) == 0
+    assert out.read_text() == kit.cell_file(kit.WIRES).read_text(), \
+        f"cells/{kit.WIRES}.spice differs from the extraction: run {wires.COMMAND} and commit it"
 
 
 def test_ports_match_the_committed_cell_and_the_wired_top():

@@ -57,7 +57,7 @@ The core measures 390.9 x 473.4 um (0.185 mm2), with Magic's full rule deck clea
 
 ## Wiring table
 
-Each resistance path of the wiring table carries its contacts' part in ohms and the count of contacts on it. signoff reduces Magic's resistor network before it writes the RC netlist, and the reduction folds every contact into the wires around it. Magic's own netlist of the same extraction, which `signoff extract` leaves beside it, keeps most contacts as resistors at the values of Magic's rules (185 ohm a licon on n+ diffusion or n-tap, 585 ohm on p+ or p-tap, 152 ohm on poly, 9.3 ohm an mcon, 4.5 ohm a via, 3.41 ohm a via2 or via3 and 0.38 ohm a via4). The command reads that netlist onto the RC netlist's nodes, checks that it gives the RC netlist's resistance for each path within 0.1 %, and takes the contacts' part as the path's resistance less the same with every contact resistor shorted. The count is the contact resistors that carry the path's current. Magic already folds some contacts into star points of its own, so the part is a lower bound, and Magic keeps one resistor for a column of cuts on a transistor strip where it keeps one at all.
+Each resistance path of the wiring table carries its contacts' part in ohms and the count of contacts on it. signoff reduces Magic's resistor network before it writes the RC netlist, and the reduction folds every contact into the wires around it. Magic's own netlist of the same extraction, which `signoff extract` leaves beside it, keeps most contacts as resistors at the values of Magic's rules (185 ohm a licon on n+ diffusion or n-tap, 585 ohm on p+ or p-tap, 152 ohm on poly, 9.3 ohm an mcon, 4.5 ohm a via, 3.41 ohm a via2 or via3 and 0.38 ohm a via4). The command reads that netlist onto the RC netlist's nodes, checks that it gives the RC netlist's resistance for each path within 0.1 %, and takes the contacts' part as the path's resistance less the same with every contact resistor shorted. The count is the contact resistors that carry the path's current. Magic already folds some contacts into star points of its own, which then count as wire, so the part is a lower bound. On the transistor strips Magic keeps one such resistor at each level of a strip, so the count there is of strips rather than of cuts.
 
 From `make layout` on the present drawing (RC extraction):
 
@@ -73,26 +73,47 @@ From `make layout` on the present drawing (RC extraction):
 
 ## Wire loads
 
-The schematic's own runs (the iip3 bench, `make sim` and the crossings' iip3 runs) use the top cell `notalo_wired`, which places `notalo_wires` between the core and the inductors and harness ports. The harness's DUT line is pointed at it in those decks alone. Every bench on the extracted core keeps `notalo` and carries no wire load, and the schematic core `notalo_core` is the same in both views.
+The schematic's own runs (the iip3 bench, `make sim` and the crossings' iip3 runs) use the top cell `notalo_wired`, which places `notalo_wires` between the core and the inductors and harness ports. The harness's DUT line is pointed at it in those decks alone. Every bench on the extracted core keeps `notalo` and carries no wire load.
+
+The schematic core `notalo_core` holds VDD, VSS and MID as one net each, so it cannot carry the wires that M3, the bank and stage 1 close their loops through. `notalo_wired` therefore holds the core as `notalo_split_core`, which is `notalo_core` with eight of its connections on nodes of their own, and a test checks that joining them again gives `notalo_core` line for line:
+
+| Split node | Terminals |
+|---|---|
+| VDD_GAIN, VSS_GAIN, MID_GAIN | the supply, ground and MID pins of the gain block: M3's sources, the bank's switches and C_T, R_T2 and R_SH |
+| MID_INPUT | the input block's MID pin: R1 and C_T1 |
+| VDD_CVM, MID_CVM | C_VM's two plates |
+| MID_CMID, VSS_CMID | C_MID's two plates |
+
+Everything else on VDD, VSS and MID (the bias, the range shunts, the follower, the decoupling and the bodies) stays on the port node where the bond wire, Ls, L1 and L2 join.
 
 | Ports of `notalo_wires` | Use |
 |---|---|
-| RFIN, LGA, GATE, SRC, OUT1, OUT2, RFOUT, MID, each with NAME_CORE | outer node and core-side node of a net that joins the outside, with its series resistance between them |
+| RFIN, LGA, GATE, SRC, OUT1, OUT2, RFOUT, each with NAME_CORE | outer node and core-side node of a net that joins the outside, with its series resistance between them |
 | G2, FG | core ports that join nothing outside |
 | X1, FS, N1, N3, B0, B1, B2 | inner nets of the core, which `notalo_wired` reaches by hierarchical name (such as `xcore.xrange.N1`) |
-| VSS | ground of every load |
+| VDD, MID and the split nodes | the supply loops |
+| VSS | ground of every load, and the port node of the VSS loop |
 
 `python -m notalo.wires --netlist build/extracted/notalo_core.spice` writes the cell from the RC extraction of the drawn core, and it reads the netlist through `notalo/wiring.py`:
 
 - The series resistance runs from the port node to M1's gates on GATE, to the channel terminals of M1, M2 and M3 on SRC, OUT1 and OUT2, and to every current-carrying terminal on the other nets.
+- On VDD, VSS and MID, the terminals of each split node are shorted together, every other node of the net's wires is eliminated, and what remains is one resistor between each pair of the port node and the split nodes. This is the wires' exact resistive network between those nodes. The terminals that stay on the port node are taken as sitting there.
 - Every extracted capacitor of a placed net is counted, including the metal3-to-metal4 overlap that Magic adds beside each MIM. The devices themselves, MIMs among them, stay in the cells.
-- VSS, VDD and MID are AC grounds, and so are the bias, control and decoupling nets that are not placed.
+- VSS, VDD and MID are AC grounds for capacitance, and so are the bias, control and decoupling nets that are not placed.
 - Couplings between placed nets of 1 fF or more are kept as capacitors between them. Smaller ones go to ground at both ends.
 - On a net with a series resistor, each capacitor is shared between the two ends by its node's potential along the wire from the port to the terminals.
 
 N1, N3 and B0 to B2 are placed because the overlap beside the range shunts' and the bank's MIMs couples them to OUT1 and OUT2, and taking it to ground would detune both tanks. Note that the schematic holds every device of a net on the core side, so a MIM that the layout puts at the port is seen behind the series resistance. A port node that is itself a terminal gives a zero-volt source instead of a resistor.
 
-The committed cell still holds the hand-set estimates, with zero-volt sources in place of the resistors, until the redrawn core is extracted.
+What the schematic view does not carry: the wire resistance of the bias, control and decoupling nets, of the range shunts' and follower's supply and ground, of the inner nets X1, FS, N1 to N4 and B0 to B2 (their capacitance is carried), and the spread of each series resistance over the fingers of M1, M2 and M3, which the schematic sees as one resistor into the whole array.
+
+`make layout` regenerates the cell from the present extraction into `build/layout/notalo_wires.spice` and says whether it equals the committed one, and a test of `make test` (which runs `make layout` first) fails when the committed cell differs from the extraction or when there is no extraction. After a change to the drawing, run `python -m notalo.wires` and commit `cells/notalo_wires.spice`. The committed cell is from the drawing at this commit, whose supply loops are:
+
+| Loop | From the port node | Between the split nodes |
+|---|---|---|
+| VDD | 2.22 ohm to M3's sources, 0.112 ohm to C_VM | 82.9 ohm |
+| VSS | 2.69 ohm to the gain block, 87.5 ohm to C_MID | 0.282 ohm |
+| MID | 2.01 ohm to the input block, 23.0 ohm to the gain block, 9.94 ohm to C_MID, 21.9 ohm to C_VM | 0.0139 ohm between C_MID and C_VM, 5.19 ohm from the input block to C_MID |
 
 ## Model
 
@@ -128,7 +149,7 @@ make sim CORNER=ss VDD=1.62 TEMP=-40 GMODE=1 TRIM=5
 make check
 ```
 
-`make sim` prints S11, S21, NF and Rollett K at one condition, from 0.1 to 10 GHz at 10 points a decade and then over 2.4 to 2.5 GHz at 10 MHz steps. It simulates the schematic as the specification defines it, with junction areas and the wire loads (`notalo_wires` in `notalo_wired`), or the RC-extracted core in `build/extracted/` with `EXTRACTED=1`. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search on the same netlist and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with the RC extraction (into `build/extracted/`), and prints the DRC count, the LVS result, the area and the wiring table. It fails on DRC or LVS alone, and a missed wiring budget is printed, never a failure. `make layout-png` redraws `doc/notalo_core.png`. `python -m notalo.wiring --netlist NETLIST --wires TABLE --gds GDS` prints the wiring table of a core extracted with wire resistance (port-to-terminal and gate resistance, DC drop at tt and ff_hot, current density and area) against the project's budgets. TABLE lists the layout's current-carrying conductors (net, layer, width, cuts, share of the net's current), which the layout script writes to `build/layout/wires.csv`. The command refuses a capacitance-only extraction. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs the pytest suite and `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model CORNER=ss_hot` fits the model at one corner from block runs of the extracted core and prints its S21 at 2.44 GHz against the transistors' for both ranges and all eight codes, with the worst difference over the band. `make records` makes the linearity and trim search records with the model at the five corners (`JOBS=N` for parallel corners) and rewrites `doc/records/`. `make datasheet` writes `doc/datasheet.md` and its plots from the run in `build/signoff/notalo` (`RUN=` for another), which it makes first when the folder holds none, and from `doc/records/`.
+`make sim` prints S11, S21, NF and Rollett K at one condition, from 0.1 to 10 GHz at 10 points a decade and then over 2.4 to 2.5 GHz at 10 MHz steps. It simulates the schematic as the specification defines it, with junction areas and the wire loads (`notalo_wires` in `notalo_wired`), or the RC-extracted core in `build/extracted/` with `EXTRACTED=1`. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search on the same netlist and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with the RC extraction (into `build/extracted/`), and prints the DRC count, the LVS result, the area and the wiring table. It fails on DRC or LVS alone, and a missed wiring budget is printed, never a failure. `make layout-png` redraws `doc/notalo_core.png`. `python -m notalo.wiring --netlist NETLIST --wires TABLE --gds GDS` prints the wiring table of a core extracted with wire resistance (port-to-terminal and gate resistance, DC drop at tt and ff_hot, current density and area) against the project's budgets. TABLE lists the layout's current-carrying conductors (net, layer, width, cuts, share of the net's current), which the layout script writes to `build/layout/wires.csv`. The command refuses a capacitance-only extraction. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs `make layout` and then the pytest suite, so that the wire loads are compared with the extraction just made, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model CORNER=ss_hot` fits the model at one corner from block runs of the extracted core and prints its S21 at 2.44 GHz against the transistors' for both ranges and all eight codes, with the worst difference over the band. `make records` makes the linearity and trim search records with the model at the five corners (`JOBS=N` for parallel corners) and rewrites `doc/records/`. `make datasheet` writes `doc/datasheet.md` and its plots from the run in `build/signoff/notalo` (`RUN=` for another), which it makes first when the folder holds none, and from `doc/records/`.
 
 Every make target installs what it needs: a virtual environment under `build/venv` with the pinned packages of `requirements.txt` (numpy, scipy, scikit-rf, pytest, gdstk, matplotlib), made with the system's `/usr/bin/python3`. No package had to be substituted.
 
