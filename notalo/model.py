@@ -139,6 +139,23 @@ def present(element, state):
     return element.state is None or state_levels(*state)[element.state[0]] == element.state[1]
 
 
+def supply_volts(setup):
+    """The supply of the setup's header, which the harness's control pins are driven to."""
+    found = [line.split("=", 1)[1] for line in setup.header.splitlines() if line.replace(" ", "").startswith(".paramvdd=")]
+    if len(found) != 1:
+        raise ModelError("the header gives no single supply")
+    return spice._number(found[0].strip(), "the header's supply")
+
+
+def state_alters(setup, gmode, code):
+    """Control lines that move the harness's GMODE and TRIM drivers to a state without a reset."""
+    vdd = supply_volts(setup)
+    levels = state_levels(gmode, code)
+    lines = [f"alter @vgmode[dc] = {vdd * levels['gmode']:g}"]
+    lines += [f"alter @vtrim{bit}[dc] = {vdd * levels[f'trim{bit}']:g}" for bit in range(3)]
+    return lines
+
+
 # BLOCK RUNS
 
 @dataclass
@@ -177,15 +194,33 @@ def tag_name(state, drive):
     return f"block_g{state[0]}_t{state[1]}_{drive.lower()}"
 
 
-def operating_point(setup):
-    """Whole circuit, transistors and inductors, at the base state: the voltage of every held net."""
+def op_probes(setup):
     probes = {port: f"v(xdut.{port.lower()})" for port in PORTS if port not in ("RFIN", "RFOUT", "VDD")}
     probes.update(RFIN="v(rfin)", RFOUT="v(rfout)", VDD="v(vdd)", IREF="v(iref)",
                   FS=f"v(xdut.{inner_paths(setup.netlist)['FS']})")
+    return probes
+
+
+def transistor_run(setup, name="transistors"):
+    """One run of the whole circuit, transistors and inductors: the operating point at the base state, then
+    S21 over the band in every state. Returns the operating point, the grid and {state: S21}."""
+    probes = op_probes(setup)
     control = ["op", "write op.raw " + " ".join(probes.values()) + " i(vsupply)"]
-    lna.simulate(setup, lna.deck(setup, "operating point", lna.base_params(*BASE_STATE), lna.AC_SOURCE, control),
-                 "op")
-    vectors = spice.read_raw(setup.folder / "op.raw")
+    freq, curves = s21_states(setup, name, control)
+    return read_operating_point(setup.folder / "op.raw", probes), freq, curves
+
+
+def operating_point(setup):
+    """Whole circuit, transistors and inductors, at the base state: the voltage of every held net."""
+    probes = op_probes(setup)
+    control = ["op", "write op.raw " + " ".join(probes.values()) + " i(vsupply)"]
+    lna.simulate(setup, lna.deck(setup, "operating point", lna.base_params(*BASE_STATE),
+                                 f"{lna.AC_SOURCE}\n.option klu", control), "op")
+    return read_operating_point(setup.folder / "op.raw", probes)
+
+
+def read_operating_point(path, probes):
+    vectors = spice.read_raw(path)
     values = {}
     for node, probe in probes.items():
         if probe not in vectors:
@@ -242,10 +277,10 @@ def block_deck(setup, op):
         "Notalo block runs",
         setup.header,
         setup.netlist,
+        ".option klu",
         ".param " + " ".join(f"{name}={value}" for name, value in lna.base_params(*BASE_STATE).items()),
-        ".param " + " ".join(f"a_{port.lower()}=0" for port in PORTS),
         "xcore RFIN RFOUT IREF GMODE TRIM0 TRIM1 TRIM2 VDD 0 LGA GATE SRC OUT1 G2 OUT2 FG MID notalo_core",
-        *(f"vh_{port.lower()} {port} 0 dc {op[port]:.9g} ac {{a_{port.lower()}}}" for port in PORTS),
+        *(f"vh_{port.lower()} {port} 0 dc {op[port]:.9g} ac 0" for port in PORTS),
         lna.harness_sections("REFERENCE CURRENT FROM VDD", "CONTROL PINS THROUGH 1 KOHM"),
         "* INDUCTORS ALONE",
         *(f"xind_{name} IND_{name.upper()} 0 {kit.INDUCTOR} l={value}\nvind_{name} IND_{name.upper()} 0 dc 0 ac 1"
@@ -259,16 +294,19 @@ def block_deck(setup, op):
         "set num_threads=1",
         "set filetype=ascii",
     ]
+    # States and drives move by alter on the sources, which keeps the last solution as the next start;
+    # a reset would read the RC netlist again
+    driven = None
     for state, drive in run_tags():
-        gmode, code = state
-        lines += [f"alterparam gmode={gmode}", f"alterparam gmode_after={gmode}", f"alterparam trim={code}"]
-        lines += [f"alterparam a_{port.lower()}={1 if port == drive else 0}" for port in PORTS]
-        lines += ["reset", f"ac lin {GRID[2]} {GRID[0]:.6g} {GRID[1]:.6g}",
+        lines += state_alters(setup, *state)
+        if driven != drive:
+            lines += [f"alter @vh_{driven.lower()}[acmag] = 0"] if driven else []
+            lines += [f"alter @vh_{drive.lower()}[acmag] = 1"]
+            driven = drive
+        lines += [f"ac lin {GRID[2]} {GRID[0]:.6g} {GRID[1]:.6g}",
                   f"write {tag_name(state, drive)}.raw {currents} {probes}"]
     lines += [f"write inductors.raw " + " ".join(f"i(vind_{name})" for name in inductors)]
-    lines += [f"alterparam gmode={BASE_STATE[0]}", f"alterparam gmode_after={BASE_STATE[0]}",
-              f"alterparam trim={BASE_STATE[1]}"]
-    lines += [f"alterparam a_{port.lower()}=0" for port in PORTS] + ["reset"]
+    lines += state_alters(setup, *BASE_STATE) + [f"alter @vh_{driven.lower()}[acmag] = 0"]
     cascode = inner_paths(setup.netlist)["X1"]
     for name, (source, held, *_) in SWEEPS.items():
         centre = op[held]
@@ -589,13 +627,15 @@ def model_setup(setup, params, library):
                      init=(f"osdi {library}",))
 
 
-def s21_states(setup, name):
-    """S21 over the band at every state, one ngspice run; {state: array}, and the grid."""
-    control = []
+def s21_states(setup, name, first=()):
+    """S21 over the band at every state, one ngspice run after the control lines first; {state: array},
+    and the grid."""
+    control = list(first)
     for gmode, code in STATES:
-        control += lna.alter(trim=code, gmode=gmode, gmode_after=gmode)
+        control += state_alters(setup, gmode, code)
         control += [lna.ac_lin(*lna.BAND, lna.BAND_POINTS), f"write {name}_g{gmode}_t{code}.raw v(rfout)"]
-    lna.simulate(setup, lna.deck(setup, name, lna.base_params(), lna.AC_SOURCE, control), name)
+    lna.simulate(setup, lna.deck(setup, name, lna.base_params(*BASE_STATE), f"{lna.AC_SOURCE}\n.option klu",
+                                 control), name)
     curves = {}
     for gmode, code in STATES:
         vectors = spice.read_raw(setup.folder / f"{name}_g{gmode}_t{code}.raw")
@@ -631,9 +671,9 @@ class Fit:
     op: dict
 
 
-def fit(setup):
-    """Operating point, block runs and fit at the setup's corner."""
-    op = operating_point(setup)
+def fit(setup, op=None):
+    """Operating point (unless given), block runs and fit at the setup's corner."""
+    op = op or operating_point(setup)
     lna.simulate(setup, block_deck(setup, op), "blocks")
     runs = read_runs(setup.folder, setup.netlist)
     params, spread = fit_elements(runs)
@@ -646,9 +686,9 @@ def fit(setup):
 
 
 def model_bench(setup, library=None):
-    result = fit(setup)
+    op, freq, transistors = transistor_run(setup)
+    result = fit(setup, op)
     library = library or compile_model(setup.folder / "osdi")
-    freq, transistors = s21_states(setup, "transistors")
     _, model = s21_states(model_setup(setup, result.params, library), "model")
     table = compare(freq, model, transistors)
     params = result.params

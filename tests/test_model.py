@@ -32,19 +32,24 @@ def net(node):
 
 def level(state):
     pin, on = state
-    bit = {"gmode": "gmode", "trim0": "(trim-2*floor(trim/2))", "trim1": "(floor(trim/2)-2*floor(trim/4))",
-           "trim2": "floor(trim/4)"}[pin]
+    bit = f"v({pin.upper()},VSS)/1.8"
     return bit if on == 1 else f"(1-{bit})"
 
 
 def known_core(values):
+    # the switched elements follow the control pins' voltages, as the core's switches do
     ports = "RFIN RFOUT IREF GMODE TRIM0 TRIM1 TRIM2 VDD VSS LGA GATE SRC OUT1 G2 OUT2 FG MID"
     lines = [f".subckt {kit.CORE} {ports}", "riref IREF VSS 10k"]
     for element in model.ELEMENTS:
         g, c = (values[name] for name in element.params)
         a, b = net(element.a), net(element.b)
-        scale = f"{level(element.state)}*" if element.state else ""
-        if element.control:
+        if element.state:
+            current = f"{g:.9g}*v({a},{b})+i(v_{element.name})"
+            lines += [f"e_{element.name} copy_{element.name} VSS {a} {b} 1",
+                      f"c_{element.name} copy_{element.name} sense_{element.name} {c:.9g}",
+                      f"v_{element.name} sense_{element.name} VSS 0",
+                      f"b_{element.name} {a} {b} i={level(element.state)}*({current})"]
+        elif element.control:
             plus, minus = (net(node) for node in element.control)
             lines += [f"g_{element.name} {a} {b} {plus} {minus} {g:.9g}",
                       f"e_{element.name} copy_{element.name} VSS {plus} {minus} 1",
@@ -52,8 +57,7 @@ def known_core(values):
                       f"v_{element.name} sense_{element.name} VSS 0",
                       f"f_{element.name} {a} {b} v_{element.name} 1"]
         else:
-            lines += [f"g_{element.name} {a} {b} {a} {b} {{{scale}{g:.9g}}}",
-                      f"c_{element.name} {a} {b} {{{scale}{c:.9g}+1e-30}}"]
+            lines += [f"g_{element.name} {a} {b} {a} {b} {g:.9g}", f"c_{element.name} {a} {b} {c:.9g}"]
     lines += [f"b_k3_m1 {net('X1')} SRC i={K3['m1']}*v(GATE,SRC)**3",
               f"b_k3_m3 VDD OUT2 i={K3['m3']}*v(VDD,G2)**3"]
     lines += [f".ends {kit.CORE}"]
