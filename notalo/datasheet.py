@@ -358,13 +358,13 @@ def check_input(report, path, root=kit.ROOT):
 
 # RAW FILES
 
-def rf_curves(folder, temp):
-    """Networks of both ranges over the band and the wide span, and high-gain NF over the band."""
+def rf_curves(folder, temp, code):
+    """Networks of both ranges at the chosen code over the band and the wide span, and high-gain NF over the band."""
     setup = lna.Setup(header="", netlist="", temp=float(temp), folder=Path(folder))
     try:
-        high = lna.networks(setup, "g1", ("band", "wide"))
-        low = lna.networks(setup, "g0", ("band", "wide"))
-        nf = lna.noise_figure(setup, "g1", high["band"])
+        high = lna.networks(setup, lna.state_tag(code, 1), ("band", "wide"))
+        low = lna.networks(setup, lna.state_tag(code, 0), ("band", "wide"))
+        nf = lna.noise_figure(setup, f"{lna.state_tag(code, 1)}_band", high["band"])
     except (spice.SpiceError, ValueError) as exc:
         raise DatasheetError(f"{folder}: {exc}") from None
     return {"high": high, "low": low, "nf": nf}
@@ -1058,7 +1058,7 @@ def draw(inputs, run, folder):
     curves = {}
     for corner in corners:
         name = corner["name"]
-        curves[name] = rf_curves(Path(run) / "spec" / "rf" / name, corner["temp"])
+        curves[name] = rf_curves(Path(run) / "spec" / "rf" / name, corner["temp"], inputs["rf"][name]["trim_code"])
         check_printed(curves[name], inputs["rf"][name], f"rf at {name}")
     nf_limits = [(row["max"], ":" if row.get("stretch") else "-") for row in inputs["rows"]
                  if row["figure"] == "rf.nf_hg_db" and "max" in row]

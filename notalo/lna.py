@@ -79,12 +79,13 @@ def harness(wires=False):
     return "\n".join(lines)
 
 
-def deck(setup, title, params, source, control):
+def deck(setup, title, params, source, control, klu=False):
     values = " ".join(f"{name}={value}" for name, value in params.items())
     return "\n".join([
         f"Notalo {title}",
         setup.header,
         setup.netlist,
+        *([".option klu"] if klu else []),
         f".param {values}",
         harness(setup.wires),
         source,
@@ -128,19 +129,55 @@ def alter(**params):
     return [f"alterparam {name} = {value}" for name, value in params.items()] + ["reset"]
 
 
+# HARNESS STATE BY ALTER
+# On the RC extraction a reset costs a reload and a fresh operating point, so benches move between
+# states by altering the harness's own sources, and the next analysis starts from the last solution.
+
+VDD_PARAM = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def supply(setup):
+    """VDD of the setup's header, which sets the control pins' high level."""
+    found = VDD_PARAM.findall(setup.header)
+    if len(found) != 1:
+        raise spice.SpiceError(f"the header gives {len(found)} supply lines, expected one .param vdd")
+    return float(found[0])
+
+
+def harness_state(vdd, code, gmode, port):
+    """Control lines that set the trim code, the range and the driven port (1, 2, or 0 for none)."""
+    if code not in range(8) or gmode not in (0, 1) or port not in (0, 1, 2):
+        raise ValueError(f"no harness state for code {code}, range {gmode}, port {port}")
+    levels = [vdd * (code >> bit & 1) for bit in range(3)]
+    return [*(f"alter vtrim{bit} dc = {level:.9g}" for bit, level in enumerate(levels)),
+            f"alter vgmode dc = {vdd * gmode:.9g}",
+            f"alter vport1 acmag = {int(port == 1)}",
+            f"alter vport2 acmag = {int(port == 2)}"]
+
+
 def ac_lin(start, stop, points):
     return f"ac lin {points} {start:.6g} {stop:.6g}"
 
 
 # TRIM SEARCH
 
+def session(setup, title, name):
+    """An ngspice session on the setup's netlist with KLU, read once, that moves between states by alter."""
+    return spice.Session(deck(setup, title, base_params(), AC_SOURCE, [], klu=True), setup.folder, name,
+                         init=setup.init)
+
+
 def trim_sweep(setup, gmode=1):
     """High-gain S21 over the search span at all eight codes, one ngspice run."""
-    control = []
+    with session(setup, "trim sweep", "trim") as run:
+        return search(run, setup, gmode)
+
+
+def search(run, setup, gmode=1):
+    """The trim search's sweep at all eight codes in a session; returns its curves."""
+    vdd = supply(setup)
     for code in range(8):
-        control += alter(trim=code)
-        control += [ac_lin(*SWEEP), f"write trim_{code}.raw v(rfout)"]
-    simulate(setup, deck(setup, "trim sweep", base_params(gmode), AC_SOURCE, control), "trim")
+        run.command(*harness_state(vdd, code, gmode, 1), ac_lin(*SWEEP), f"write trim_{code}.raw v(rfout)")
     return read_trim_curves(setup.folder)
 
 
@@ -170,19 +207,28 @@ def spans(points_per_decade=WIDE[2]):
             "band": f"lin {BAND_POINTS} {BAND[0]:.6g} {BAND[1]:.6g}"}
 
 
-def two_port_runs(code, gmode, sweeps, noise_span=None):
-    """Control lines: each port driven in turn over every span, and .noise over one of them."""
-    tag = f"g{gmode}"
-    control = alter(trim=code, gmode=gmode, gmode_after=gmode, port1_ac=1, port2_ac=0)
-    for span, sweep in sweeps.items():
-        control += [f"ac {sweep}", f"write {tag}_p1_{span}.raw v(rfin) v(rfout)"]
-    if noise_span:
-        control += [f"noise v(rfout) vport1 {sweeps[noise_span]}", "setplot previous",
-                    f"write {tag}_noise.raw onoise_spectrum"]
-    control += alter(port1_ac=0, port2_ac=1)
-    for span, sweep in sweeps.items():
-        control += [f"ac {sweep}", f"write {tag}_p2_{span}.raw v(rfin) v(rfout)"]
+def state_tag(code, gmode):
+    return f"c{code}_g{gmode}"
+
+
+def two_port_lines(vdd, code, gmode, sweeps):
+    """Control lines: each port driven in turn over every span, at one code and range."""
+    control = []
+    for port in (1, 2):
+        control += harness_state(vdd, code, gmode, port)
+        for span, sweep in sweeps.items():
+            control += [f"ac {sweep}", f"write {state_tag(code, gmode)}_p{port}_{span}.raw v(rfin) v(rfout)"]
     return control
+
+
+def noise_run(setup, code, gmode, sweeps):
+    """.noise over each span at one code and range, in a run of its own since KLU breaks .noise."""
+    tag = state_tag(code, gmode)
+    control = []
+    for span, sweep in sweeps.items():
+        control += [f"noise v(rfout) vport1 {sweep}", "setplot previous",
+                    f"write {tag}_{span}_noise.raw onoise_spectrum"]
+    simulate(setup, deck(setup, "noise", base_params(gmode, code), AC_SOURCE, control), f"noise_{tag}")
 
 
 def networks(setup, tag, names):
@@ -207,10 +253,10 @@ def noise_figure(setup, tag, network):
 
 
 def rf_figures(setup, code):
+    """Figures of both ranges at one code, from the raw files of ac_runs and noise_run."""
     sweeps = spans()
-    control = two_port_runs(code, 1, sweeps, "band") + two_port_runs(code, 0, sweeps)
-    simulate(setup, deck(setup, "two-port and noise", base_params(1, code), AC_SOURCE, control), "rf")
-    high, low = networks(setup, "g1", sweeps), networks(setup, "g0", sweeps)
+    high = networks(setup, state_tag(code, 1), sweeps)
+    low = networks(setup, state_tag(code, 0), sweeps)
 
     band = high["band"].f
     centre = int(np.argmin(np.abs(band - CENTER)))
@@ -219,7 +265,7 @@ def rf_figures(setup, code):
     s11 = np.concatenate([sparams.db20(high["band"].s[:, 0, 0]), sparams.db20(low["band"].s[:, 0, 0])])
     stable_high, stable_low = sparams.stability(high["wide"]), sparams.stability(low["wide"])
 
-    nf = noise_figure(setup, "g1", high["band"])
+    nf = noise_figure(setup, f"{state_tag(code, 1)}_band", high["band"])
 
     s11_centre = high["band"].s[centre, 0, 0]
     zin = 50 * (1 + s11_centre) / (1 - s11_centre)
@@ -279,7 +325,13 @@ def report(figures):
 
 
 def rf_bench(setup):
-    code, table, _, _ = pick(setup)
+    sweeps = spans()
+    with session(setup, "trim search and two-port", "rf") as run:
+        freq, curves = search(run, setup)
+        code, table = trim.pick_code(freq, curves, TRIM_STEP_HZ, band=BAND)
+        for gmode in (1, 0):
+            run.command(*two_port_lines(supply(setup), code, gmode, sweeps))
+    noise_run(setup, code, 1, {"band": sweeps["band"]})
     untrimmed = table[UNTRIMMED]
     figures = {
         "trim_code": code,

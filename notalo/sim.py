@@ -1,5 +1,4 @@
 import argparse
-import dataclasses
 
 from notalo import kit, lna, sparams
 
@@ -24,20 +23,17 @@ def span_sweeps():
     return {"wide": wide, "band": band}
 
 
-def figures(setup, code, gmode, span, sweep):
-    """Network, NF and K over one span. Each span has its own folder, since .noise writes one file a run."""
-    run = dataclasses.replace(setup, folder=setup.folder / span)
-    control = lna.two_port_runs(code, gmode, {span: sweep}, span)
-    lna.simulate(run, lna.deck(run, f"{span} sweep", lna.base_params(gmode, code), lna.AC_SOURCE, control), "sim")
-    network = lna.networks(run, f"g{gmode}", [span])[span]
-    nf = lna.noise_figure(run, f"g{gmode}", network)
-    return network, nf, sparams.stability(network)["k"]
-
-
 def sweep(setup, code, gmode):
+    """Both ports over both spans in one session with KLU, then .noise over both spans in a run without it."""
+    sweeps = span_sweeps()
+    with lna.session(setup, "two-port", "sim") as run:
+        run.command(*lna.two_port_lines(lna.supply(setup), code, gmode, sweeps))
+    lna.noise_run(setup, code, gmode, sweeps)
+    tag = lna.state_tag(code, gmode)
     titles = {"wide": "0.1 to 10 GHz", "band": "2.4 to 2.5 GHz"}
-    for span, text in span_sweeps().items():
-        network, nf, k = figures(setup, code, gmode, span, text)
+    for span, network in lna.networks(setup, tag, sweeps).items():
+        nf = lna.noise_figure(setup, f"{tag}_{span}", network)
+        k = sparams.stability(network)["k"]
         print(f"\n{titles[span]}")
         print(f"{'f (GHz)':>8} {'S11 (dB)':>9} {'S21 (dB)':>9} {'NF (dB)':>8} {'K':>9}")
         for index, freq in enumerate(network.f):

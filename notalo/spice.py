@@ -75,6 +75,74 @@ def run(deck, folder, name="run", init=()):
     return text
 
 
+PROMPT = re.compile(r"ngspice \d+ -> ")
+DONE = "notalo_session_done"
+
+
+class Session:
+    """One interactive ngspice that reads its deck once and then takes commands in turns, so that a
+    bench can choose its next analysis from the last one's results. Use it in a with block."""
+
+    def __init__(self, deck, folder, name="session", init=()):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.where = self.folder / f"{name}.sp"
+        self.where.write_text(deck)
+        lines = ["set ngbehavior=hsa", "set num_threads=1", *init]
+        (self.folder / ".spiceinit").write_text("".join(f"{line}\n" for line in lines))
+        self.log = (self.folder / f"{name}.log").open("w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, text=True, bufsize=1,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except FileNotFoundError as exc:
+            self.log.close()
+            raise SpiceError("ngspice is not installed or not on PATH") from exc
+
+    def __enter__(self):
+        self.command()  # reading the deck
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+
+    def command(self, *lines):
+        """Run control lines and return what ngspice printed; any error raises SpiceError."""
+        self.process.stdin.write("".join(f"{line}\n" for line in [*lines, f"echo {DONE}"]))
+        self.process.stdin.flush()
+        printed = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == DONE:
+                break
+            printed.append(PROMPT.sub("", line.rstrip("\n")))
+        else:
+            self.log.flush()
+            raise SpiceError(f"{self.where}: ngspice ended with {self.process.wait()}\n--- last lines ---\n"
+                             + _tail("\n".join(printed)))
+        self.log.flush()
+        text = "\n".join(line for line in printed if line.strip() != f"echo {DONE}")
+        problem = log_problem(text)
+        if problem:
+            raise SpiceError(f"{self.where}: {problem}\n--- last lines ---\n" + _tail(text))
+        return text
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        self.log.close()
+        code = self.process.wait()
+        if code != 0:
+            raise SpiceError(f"{self.where}: ngspice exited with {code}\n--- last lines ---\n" + _tail(rest))
+
+
 # ---------------------------------------------------------------- raw files
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")

@@ -232,3 +232,44 @@ def test_harness_sections_are_read_whole_and_a_missing_one_fails():
     assert "vsupply" not in text and "rport1" not in text
     with pytest.raises(spice.SpiceError, match="NO SUCH PART"):
         lna.harness_sections("CONTROL PINS THROUGH 1 KOHM", "NO SUCH PART")
+
+
+# HARNESS STATE BY ALTER
+
+def test_harness_state_lines():
+    assert lna.harness_state(1.8, 5, 0, 2) == [
+        "alter vtrim0 dc = 1.8", "alter vtrim1 dc = 0", "alter vtrim2 dc = 1.8", "alter vgmode dc = 0",
+        "alter vport1 acmag = 0", "alter vport2 acmag = 1"]
+    for code, gmode, port in ((8, 1, 1), (3, 2, 1), (3, 1, 3)):
+        with pytest.raises(ValueError, match="no harness state"):
+            lna.harness_state(1.8, code, gmode, port)
+
+
+def test_supply_read_from_the_header(tmp_path):
+    assert lna.supply(lna.Setup(".temp 27\n.param vdd=1.62\n", "", 27.0, tmp_path)) == 1.62
+    for header in ("* no supply\n", ".param vdd=1.62\n.param vdd=1.98\n"):
+        with pytest.raises(SpiceError, match="supply"):
+            lna.supply(lna.Setup(header, "", 27.0, tmp_path))
+
+
+def test_session_sets_pins_and_ports_by_alter(tmp_path, cases):
+    setup = lna.Setup(".param vdd=1.6\n", f".include {cases / 'pin_loads.spice'}\n", 27.0, tmp_path)
+    with lna.session(setup, "pins", "pins") as run:
+        run.command(*lna.harness_state(1.6, 6, 0, 2), "op", "write pins_op.raw v(trim0) v(trim1) v(trim2) v(gmode)",
+                    "ac lin 1 1e9 1e9", "write pins_ac.raw v(rfin) v(rfout)")
+    levels = spice.read_raw(tmp_path / "pins_op.raw")
+    ports = spice.read_raw(tmp_path / "pins_ac.raw")
+    # each pin sees its level through 1 kohm into 1 kohm, and the driven port half its EMF
+    assert [float(levels[f"v({pin})"][0]) for pin in ("trim0", "trim1", "trim2", "gmode")] \
+        == pytest.approx([0, 0.8, 0.8, 0], abs=1e-9)
+    assert [abs(ports[f"v({port})"][0]) for port in ("rfin", "rfout")] == pytest.approx([0, 0.5], abs=1e-9)
+    deck = (tmp_path / "pins.sp").read_text()
+    assert ".option klu" in deck.splitlines() and "reset" not in deck
+
+
+def test_noise_run_has_no_klu(tmp_path, cases, monkeypatch):
+    decks = []
+    monkeypatch.setattr(lna, "simulate", lambda setup, text, name: decks.append(text))
+    lna.noise_run(lna.Setup(".param vdd=1.8\n", "", 27.0, tmp_path), 3, 1, {"band": lna.spans()["band"]})
+    assert ".option klu" not in decks[0] and "noise v(rfout) vport1 lin 21" in decks[0]
+    assert "trim=3" in decks[0] and "write c3_g1_band_noise.raw onoise_spectrum" in decks[0]

@@ -178,3 +178,29 @@ def test_run_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SpiceError, match="not installed"):
         spice.run(GOOD, tmp_path)
+
+
+# SESSIONS
+
+def test_session_moves_by_alter(tmp_path):
+    deck = GOOD.replace("op\nprint v(b)\n", "")
+    with spice.Session(deck, tmp_path, "divider") as run:
+        assert spice.read_figures(run.command("op", "print v(b)")) == {"v(b)": 0.5}
+        assert spice.read_figures(run.command("alter v1 dc = 3", "op", "print v(b)")) == {"v(b)": 1.5}
+    assert "alter v1 dc = 3" in (tmp_path / "divider.log").read_text()
+
+
+@pytest.mark.parametrize("line, reason", [
+    ("frobnicate", "no such command"),
+    ("print v(zz)", "not available"),
+])
+def test_session_command_error_raises(tmp_path, line, reason):
+    with pytest.raises(SpiceError, match=reason):
+        with spice.Session(GOOD.replace("op\nprint v(b)\n", ""), tmp_path) as run:
+            run.command("op", line)
+
+
+def test_session_with_a_broken_deck_raises(tmp_path):
+    with pytest.raises(SpiceError, match="unknown subckt"):
+        with spice.Session(GOOD.replace("R2 b 0 1k", "X2 b 0 nosub"), tmp_path):
+            pass
