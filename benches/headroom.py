@@ -5,4 +5,4 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from notalo import lna  # noqa: E402
 
 if __name__ == "__main__":
-    lna.report(lna.headroom_bench(lna.Setup.from_environment()))
+    lna.report(lna.headroom_bench(lna.Setup.from_environment(wires=True)))

@@ -351,6 +351,26 @@ def subcircuits(text, base=Path("."), where="netlist", _seen=None):
     return found
 
 
+def without_subcircuit(text, name):
+    """The netlist text with one subcircuit's definition taken out."""
+    lines, inside, found = [], False, 0
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            if inside:
+                raise SpiceError(f".subckt {name} inside itself")
+            inside, found = True, found + 1
+            continue
+        if inside:
+            inside = keyword != ".ends"
+            continue
+        lines.append(line)
+    if inside or found != 1:
+        raise SpiceError(f"netlist holds {found} whole definitions of {name}, expected one")
+    return "".join(lines)
+
+
 def device_model(cells, top, path):
     """Kit subcircuit of the device at path (xa.xb.xm1) below the project's subcircuit top."""
     cell = top.lower()

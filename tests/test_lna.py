@@ -118,19 +118,19 @@ def test_signoff_benches_on_the_extracted_core_carry_no_wire_loads(signoff_env):
                 "FG MID\n.ends notalo_core\n")
     setup = lna.Setup.from_environment()
     decks = [lna.deck(setup, "t", lna.base_params(), lna.AC_SOURCE, [])]
-    decks += [lna.plain_deck(setup, kit.ROOT / "benches" / name) for name in ("supply.sp", "tone.sp")]
+    decks += [lna.plain_deck(setup, kit.ROOT / "benches" / name) for name in ("supply.sp", "tone.sp", "tone_core.sp")]
     for text in decks:
         assert "notalo_wire" not in text and lna.harness() in text.splitlines()
 
 
-def test_only_the_iip3_bench_asks_for_wire_loads():
+def test_benches_of_the_schematic_view_ask_for_wire_loads():
     asked = {}
     for path in sorted((kit.ROOT / "benches").glob("*.py")):
         for node in ast.walk(ast.parse(path.read_text())):
             if isinstance(node, ast.Call) and getattr(node.func, "attr", None) == "from_environment":
                 wired = [keyword.value for keyword in node.keywords if keyword.arg == "wires"]
                 asked[path.stem] = bool(wired) and ast.literal_eval(wired[0])
-    assert asked == {"headroom": False, "iip3": True, "model": False, "rf": False}
+    assert asked == {"headroom": True, "iip3": True, "model": False, "rf": False, "schematic": True}
 
 
 def test_extracted_core_stands_in_for_the_schematic(tmp_path):
@@ -273,3 +273,17 @@ def test_noise_run_has_no_klu(tmp_path, cases, monkeypatch):
     lna.noise_run(lna.Setup(".param vdd=1.8\n", "", 27.0, tmp_path), 3, 1, {"band": lna.spans()["band"]})
     assert ".option klu" not in decks[0] and "noise v(rfout) vport1 lin 21" in decks[0]
     assert "trim=3" in decks[0] and "write c3_g1_band_noise.raw onoise_spectrum" in decks[0]
+
+
+def test_each_bench_lists_the_blocks_of_its_view():
+    import tomllib
+
+    with open(kit.ROOT / "signoff" / "notalo.toml", "rb") as handle:
+        benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+    schematic = sorted([name for name in kit.LEAVES if name != kit.INDUCTOR] + [kit.WIRES])
+    views = {name: sorted(bench["cell"]) for name, bench in benches.items()}
+    assert views == {"rf": [kit.CORE], "model": [kit.CORE], "views": sorted([kit.CORE, *schematic]),
+                     **{name: schematic for name in ("iip3", "headroom", "supply", "tone")}}
+    with open(kit.ROOT / "signoff" / "notalo_core.toml", "rb") as handle:
+        (tone,) = tomllib.load(handle)["bench"]
+    assert ".option klu" in (kit.ROOT / tone["deck"]).read_text().splitlines()

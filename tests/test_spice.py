@@ -204,3 +204,14 @@ def test_session_with_a_broken_deck_raises(tmp_path):
     with pytest.raises(SpiceError, match="unknown subckt"):
         with spice.Session(GOOD.replace("R2 b 0 1k", "X2 b 0 nosub"), tmp_path):
             pass
+
+
+def test_subcircuit_taken_out():
+    text = (".subckt core A B\nr1 A B 1k\n.ends core\n.SUBCKT leaf A\n+ B\nr2 A B 2k\n.ends\n"
+            ".subckt core_extra A\n.ends\n")
+    left = spice.without_subcircuit(text, "CORE")
+    assert set(spice.subcircuits(left)) == {"leaf", "core_extra"}
+    assert "r1" not in left and "r2 A B 2k" in left
+    for garbled in (text + ".subckt core A\n.ends\n", ".subckt core A\nr1 A 0 1k\n", ".subckt leaf A\n.ends\n"):
+        with pytest.raises(SpiceError, match="definitions of core"):
+            spice.without_subcircuit(garbled, "core")
