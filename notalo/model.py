@@ -139,23 +139,6 @@ def present(element, state):
     return element.state is None or state_levels(*state)[element.state[0]] == element.state[1]
 
 
-def supply_volts(setup):
-    """The supply of the setup's header, which the harness's control pins are driven to."""
-    found = [line.split("=", 1)[1] for line in setup.header.splitlines() if line.replace(" ", "").startswith(".paramvdd=")]
-    if len(found) != 1:
-        raise ModelError("the header gives no single supply")
-    return spice._number(found[0].strip(), "the header's supply")
-
-
-def state_alters(setup, gmode, code):
-    """Control lines that move the harness's GMODE and TRIM drivers to a state without a reset."""
-    vdd = supply_volts(setup)
-    levels = state_levels(gmode, code)
-    lines = [f"alter @vgmode[dc] = {vdd * levels['gmode']:g}"]
-    lines += [f"alter @vtrim{bit}[dc] = {vdd * levels[f'trim{bit}']:g}" for bit in range(3)]
-    return lines
-
-
 # BLOCK RUNS
 
 @dataclass
@@ -214,8 +197,8 @@ def operating_point(setup):
     """Whole circuit, transistors and inductors, at the base state: the voltage of every held net."""
     probes = op_probes(setup)
     control = ["op", "write op.raw " + " ".join(probes.values()) + " i(vsupply)"]
-    lna.simulate(setup, lna.deck(setup, "operating point", lna.base_params(*BASE_STATE),
-                                 f"{lna.AC_SOURCE}\n.option klu", control), "op")
+    lna.simulate(setup, lna.deck(setup, "operating point", lna.base_params(*BASE_STATE), lna.AC_SOURCE, control,
+                                 klu=True), "op")
     return read_operating_point(setup.folder / "op.raw", probes)
 
 
@@ -282,6 +265,9 @@ def block_deck(setup, op):
         "xcore RFIN RFOUT IREF GMODE TRIM0 TRIM1 TRIM2 VDD 0 LGA GATE SRC OUT1 G2 OUT2 FG MID notalo_core",
         *(f"vh_{port.lower()} {port} 0 dc {op[port]:.9g} ac 0" for port in PORTS),
         lna.harness_sections("REFERENCE CURRENT FROM VDD", "CONTROL PINS THROUGH 1 KOHM"),
+        "* the harness's port sources, idle here, so that its state lines apply unchanged",
+        "vport1 PORT1 0 dc 0 ac 0",
+        "vport2 PORT2 0 dc 0 ac 0",
         "* INDUCTORS ALONE",
         *(f"xind_{name} IND_{name.upper()} 0 {kit.INDUCTOR} l={value}\nvind_{name} IND_{name.upper()} 0 dc 0 ac 1"
           for name, value in inductors.items()),
@@ -296,17 +282,17 @@ def block_deck(setup, op):
     ]
     # States and drives move by alter on the sources, which keeps the last solution as the next start;
     # a reset would read the RC netlist again
-    driven = None
+    vdd, driven = lna.supply(setup), None
     for state, drive in run_tags():
-        lines += state_alters(setup, *state)
+        lines += lna.harness_state(vdd, state[1], state[0], 0)
         if driven != drive:
-            lines += [f"alter @vh_{driven.lower()}[acmag] = 0"] if driven else []
-            lines += [f"alter @vh_{drive.lower()}[acmag] = 1"]
+            lines += [f"alter vh_{driven.lower()} acmag = 0"] if driven else []
+            lines += [f"alter vh_{drive.lower()} acmag = 1"]
             driven = drive
         lines += [f"ac lin {GRID[2]} {GRID[0]:.6g} {GRID[1]:.6g}",
                   f"write {tag_name(state, drive)}.raw {currents} {probes}"]
     lines += [f"write inductors.raw " + " ".join(f"i(vind_{name})" for name in inductors)]
-    lines += state_alters(setup, *BASE_STATE) + [f"alter @vh_{driven.lower()}[acmag] = 0"]
+    lines += lna.harness_state(vdd, BASE_STATE[1], BASE_STATE[0], 0) + [f"alter vh_{driven.lower()} acmag = 0"]
     cascode = inner_paths(setup.netlist)["X1"]
     for name, (source, held, *_) in SWEEPS.items():
         centre = op[held]
@@ -630,12 +616,12 @@ def model_setup(setup, params, library):
 def s21_states(setup, name, first=()):
     """S21 over the band at every state, one ngspice run after the control lines first; {state: array},
     and the grid."""
-    control = list(first)
+    control, vdd = list(first), lna.supply(setup)
     for gmode, code in STATES:
-        control += state_alters(setup, gmode, code)
+        control += lna.harness_state(vdd, code, gmode, 1)
         control += [lna.ac_lin(*lna.BAND, lna.BAND_POINTS), f"write {name}_g{gmode}_t{code}.raw v(rfout)"]
-    lna.simulate(setup, lna.deck(setup, name, lna.base_params(*BASE_STATE), f"{lna.AC_SOURCE}\n.option klu",
-                                 control), name)
+    lna.simulate(setup, lna.deck(setup, name, lna.base_params(*BASE_STATE), lna.AC_SOURCE, control, klu=True),
+                 name)
     curves = {}
     for gmode, code in STATES:
         vectors = spice.read_raw(setup.folder / f"{name}_g{gmode}_t{code}.raw")

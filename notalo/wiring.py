@@ -603,8 +603,8 @@ def operating_point(netlist, corner, folder=FOLDER):
     raw = setup.folder / "op.raw"
     raw.unlink(missing_ok=True)
     control = ["op", "write op.raw"]
-    log = lna.simulate(setup, lna.deck(setup, "wiring operating point", lna.base_params(),
-                                       f"{lna.AC_SOURCE}\n.option klu", control), "op")
+    log = lna.simulate(setup, lna.deck(setup, "wiring operating point", lna.base_params(), lna.AC_SOURCE, control,
+                                       klu=True), "op")
     check_op(log, setup.folder / "op.sp")
     return spice.read_raw(raw)
 
