@@ -34,8 +34,6 @@ INNER = {
     "N4": ("xrange", "n4"),
 }
 NODES = PORTS + list(INNER)
-PLATES = ("B0", "B1", "B2", "N1", "N3")  # inner nodes behind MIM units, probed at their plates
-MIM = "sky130_fd_pr__cap_mim_m3_1"
 INDUCTORS = {"lg": ("LGA", "GATE"), "ls": ("SRC", "VSS"), "l1": ("OUT1", "MID"), "l2": ("OUT2", "MID")}
 FOLLOWER_DEVICE = "xmf"  # the follower transistor, copied for its DC sweep
 
@@ -169,27 +167,6 @@ def inner_paths(netlist):
     return paths
 
 
-def plate_paths(netlist):
-    """{inner node: probe names of its MIM plates} for the nodes of PLATES on a flat RC extraction.
-
-    There a net is many nodes, and its own name can sit on a switch finger's drain 17 ohm from the units'
-    plates, so the bank and range nodes are taken as the mean of their MIM plates, where the model's
-    capacitors end. The schematic and a capacitance-only extraction give none."""
-    cells = spice.subcircuits(netlist)
-    if kit.CORE not in cells:
-        raise ModelError(f"the netlist defines no {kit.CORE}")
-    nets = {f"{block}_{net}".lower(): node for node, (block, net) in INNER.items() if node in PLATES}
-    found = {}
-    for line in cells[kit.CORE]:
-        words = [word for word in line.split() if "=" not in word]
-        if words[0].lower().startswith("x") and words[-1].lower() == MIM:
-            for terminal in words[1:-1]:
-                net, split, _ = terminal.lower().partition("__")
-                if split and net in nets:
-                    found.setdefault(nets[net], []).append(f"xcore.{terminal.lower()}")
-    return {node: sorted(set(paths)) for node, paths in found.items()}
-
-
 def run_tags():
     tags = [(BASE_STATE, port) for port in PORTS]
     tags += [(state, port) for state in STATES for port in ("OUT2", "OUT1") if state != BASE_STATE]
@@ -275,8 +252,7 @@ def follower_device(netlist):
 
 def block_deck(setup, op):
     """The core alone, each signal net held at its operating voltage, driven one net at a time."""
-    plates = [path for paths in plate_paths(setup.netlist).values() for path in paths]
-    probes = " ".join(f"v({path})" for path in [*inner_paths(setup.netlist).values(), *plates])
+    probes = " ".join(f"v({path})" for path in inner_paths(setup.netlist).values())
     currents = " ".join(f"i(vh_{port.lower()})" for port in PORTS)
     inductors = top_inductors(setup.netlist)
     device, geometry = follower_device(setup.netlist)
@@ -330,8 +306,7 @@ def read_runs(folder, netlist):
     """Every block run of a folder; a missing or garbled run raises."""
     folder = Path(folder)
     runs = []
-    probes = {node: [f"v({path})".lower()] for node, path in inner_paths(netlist).items()}
-    probes |= {node: [f"v({path})" for path in paths] for node, paths in plate_paths(netlist).items()}
+    probes = {node: f"v({path})".lower() for node, path in inner_paths(netlist).items()}
     for state, drive in run_tags():
         vectors = spice.read_raw(folder / f"{tag_name(state, drive)}.raw")
         freq = np.real(vectors["frequency"])
@@ -342,11 +317,10 @@ def read_runs(folder, netlist):
             if name not in vectors:
                 raise ModelError(f"{tag_name(state, drive)}: no vector {name}")
             amps[port] = -vectors[name]  # ngspice counts a source's current into its plus node
-        for node, names in probes.items():
-            missing = [name for name in names if name not in vectors]
-            if missing:
-                raise ModelError(f"{tag_name(state, drive)}: no vector {missing[0]}")
-            volts[node] = np.mean([vectors[name] for name in names], axis=0)
+        for node, probe in probes.items():
+            if probe not in vectors:
+                raise ModelError(f"{tag_name(state, drive)}: no vector {probe}")
+            volts[node] = vectors[probe]
         runs.append(Run(state, drive, freq, volts, amps))
     grids = {tuple(run.freq) for run in runs}
     if len(grids) != 1:
