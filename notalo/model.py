@@ -655,6 +655,29 @@ class Fit:
     spread: dict  # relative residual of the linear fit at each node
     port_error: float  # RMS relative error of the port admittances after the port fit
     op: dict
+    bank: dict  # bit: its capacitance over bit 0's, from the block runs
+
+
+def bank_weights(runs):
+    """Each bit's capacitance over bit 0's: the susceptance that switching it on adds at OUT2 at 2.44 GHz
+    in high gain, read from the block runs themselves.
+
+    On the RC extraction the model's own bank elements are not pinned down by the runs, whose bank nodes
+    are many nodes apart (their fitted ratios wander from 0.5 to 10 while the model's S21 stays within
+    0.5 dB in all sixteen states), so the weights are taken where the drawn core shows them."""
+    found = {}
+    for run in runs:
+        if run.drive == "OUT2" and run.state[0] == 1 and run.state[1] in (0, 1, 2, 4):
+            centre = int(np.argmin(np.abs(run.freq - lna.CENTER)))
+            if abs(run.freq[centre] - lna.CENTER) > 1e3:
+                raise ModelError("2.44 GHz is not on the block runs' grid")
+            found[run.state[1]] = float(np.imag(run.amps["OUT2"][centre]))
+    if sorted(found) != [0, 1, 2, 4]:
+        raise ModelError("the block runs lack OUT2 at codes 0, 1, 2 or 4 in high gain")
+    unit = found[1] - found[0]
+    if not unit > 0:
+        raise ModelError(f"bit 0 adds no capacitance at OUT2 ({unit:.3g} S)")
+    return {bit: (found[1 << bit] - found[0]) / unit for bit in (1, 2)}
 
 
 def fit(setup, op=None):
@@ -668,7 +691,7 @@ def fit(setup, op=None):
     params.update(fit_sweeps(setup.folder, op, params, setup.netlist))
     params["idd"] = op["IDD"] - 100e-6
     params["r_iref"] = op["IREF"] / 100e-6
-    return Fit(params, spread, port_error, op)
+    return Fit(params, spread, port_error, op, bank_weights(runs))
 
 
 def model_bench(setup, library=None):
@@ -685,8 +708,10 @@ def model_bench(setup, library=None):
         "gm3_ms": params["gm_m3"] * 1e3,
         "gmf_ms": params["gm_mf"] * 1e3,
         "bank_bit0_ff": params["c_cb0"] * 1e15,
-        "bank_bit1_units": params["c_cb1"] / params["c_cb0"],
-        "bank_bit2_units": params["c_cb2"] / params["c_cb0"],
+        "bank_bit1_units": result.bank[1],
+        "bank_bit2_units": result.bank[2],
+        "fit_bank_bit1_units": params["c_cb1"] / params["c_cb0"],
+        "fit_bank_bit2_units": params["c_cb2"] / params["c_cb0"],
         "port_fit_error_pct": result.port_error * 100,
     }
     return figures, table, result

@@ -208,3 +208,29 @@ def test_every_fitted_value_is_a_parameter_of_the_verilog_a():
     assert fitted <= declared, sorted(fitted - declared)
     unfitted = declared - fitted - {"c_hold", "r_hold", "v_edge"}
     assert not unfitted, sorted(unfitted)
+
+
+def bank_runs(steps):
+    freq = np.linspace(model.GRID[0], model.GRID[1], model.GRID[2])
+    runs = []
+    for code in range(8):
+        added = sum(steps[bit] for bit in range(3) if code >> bit & 1)
+        amps = {port: np.zeros(freq.size, complex) for port in model.PORTS}
+        amps["OUT2"] = (2e-3 + 1j * (40e-3 + added)) * np.ones(freq.size)
+        runs.append(model.Run((1, code), "OUT2", freq, {}, amps))
+    return runs
+
+
+@pytest.mark.parametrize("steps, weights", [((1.7e-3, 3.5e-3, 6.9e-3), (3.5 / 1.7, 6.9 / 1.7)),
+                                            ((1.7e-3, 6.9e-3, 3.5e-3), (6.9 / 1.7, 3.5 / 1.7))])
+def test_bank_weights_from_the_susceptance_steps(steps, weights):
+    found = model.bank_weights(bank_runs(steps))
+    assert (found[1], found[2]) == pytest.approx(weights)
+
+
+def test_bank_weights_refuse_a_missing_code_or_a_dead_bit():
+    runs = [run for run in bank_runs((1.7e-3, 3.5e-3, 6.9e-3)) if run.state[1] != 4]
+    with pytest.raises(model.ModelError, match="codes 0, 1, 2 or 4"):
+        model.bank_weights(runs)
+    with pytest.raises(model.ModelError, match="no capacitance"):
+        model.bank_weights(bank_runs((0.0, 3.5e-3, 6.9e-3)))
