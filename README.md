@@ -115,18 +115,44 @@ What the schematic view does not carry: the wire resistance of the bias, control
 | VSS | 2.69 ohm to the gain block, 87.5 ohm to C_MID | 0.282 ohm |
 | MID | 2.01 ohm to the input block, 23.0 ohm to the gain block, 9.94 ohm to C_MID, 21.9 ohm to C_VM | 0.0139 ohm between C_MID and C_VM, 5.19 ohm from the input block to C_MID |
 
+`make sim` at tt in high gain at code 4, on the schematic with these wire loads and with `EXTRACTED=1` on the RC extraction of the same drawing:
+
+| At 2.44 GHz | Schematic view | RC extraction |
+|---|---|---|
+| S21 | 14.90 dB | 15.18 dB |
+| NF | 3.77 dB | 3.69 dB |
+| S11 | -26.2 dB | -15.7 dB |
+| Rollett K | 252 | 11.6 |
+
+S21 and NF agree within 0.3 and 0.1 dB, but the schematic view's gain still rises at 2.5 GHz where the extraction's peaks near 2.43 GHz, and its input match and stability factor differ widely. Some of the drawn core's OUT2 capacitance and of its feedback between the stages is not yet carried, which the views bench's rows will show at every corner.
+
 ## Model
 
 `model/notalo.va` is the IP as a small-signal network of its blocks, with a cubic term in each of the three transconductors (M1, M3 and the follower MF), compiled by OpenVAF. It has one section a block: the input network (C_IN, Lg and Ls with their Q = 10 losses, C_gs with C_EX, M1 into the cascode node and M2 out of it), stage 1's load at OUT1, the gain stage (C_C2, M3's transconductance and output conductance, R_T2 and the tank capacitance), the trim bank (each bit's unit capacitors over its switch, on or off), the two range shunts (C_R, R_R and the switch, on or off), the follower into 50 ohm, and the MID and supply bypass. Each branch is a conductance with a capacitance, and each transconductance carries its delay as a negative capacitance.
 
 The model bench (`benches/model.py`, code in `notalo/model.py`) fits every value at the corner of its run:
 
-- An operating point of the whole circuit (extracted core, inductors and harness) gives the voltage of every net where the inductors join the core.
+- One run of the whole circuit (extracted core, inductors and harness) gives the operating point, and with it the voltage of every net where the inductors join the core, and then S21 over the band in all sixteen states for the comparison.
 - Block runs hold those nets at their operating voltages and drive one at a time from 2.2 to 2.7 GHz, at the reset state and again at OUT1 and OUT2 in every range and code. The held nets' currents and the probed inner nets (cascode node, CASG, follower source, bank and range switch nodes) give one equation a node that is linear in the element values, and a least-squares solve returns them. A second fit then moves them to the least error in the port admittances.
 - DC sweeps of M1's and M3's gates in the held circuit, and of a copy of MF at its operating point, give the cubic terms. Each inductor's own AC run gives its inductance and loss.
-- The transistors and the model then run the same harness in all sixteen states.
+- The model then runs the same harness in all sixteen states.
 
-Nothing comes from the IP's own S-parameters or from an earlier run. In the sign-off run the model's S21 at 2.44 GHz stays within 0.11 dB of the extracted core's (ss_cold) and within 0.13 dB over the band. The tests fit a known network built from native ngspice elements, and a missing or garbled block run fails.
+Each of the three ngspice runs reads its netlist once and uses KLU. It moves between states by `alter` on the harness's GMODE and TRIM drivers (the fast rf bench's state lines) and between drives by `alter` on the held nets' AC values, never by `reset`, which would read the RC netlist again. The bank's weights (the rows trim_bank_bit1 and trim_bank_bit2) are the susceptance that each bit adds at OUT2 at 2.44 GHz in the high-gain block runs, over bit 0's. On the RC extraction the fit does not pin down the model's own bank elements, because each bank node there is many nodes several ohms apart and the bits share 2.7 ohm of VSS wiring, so their fitted ratios (printed as fit_bank_bit1_units and fit_bank_bit2_units) came out anywhere from 0.5 to 10 in our runs while the model's S21 stayed within 0.5 dB of the transistors' in all sixteen states.
+
+`signoff sim signoff/notalo.toml model --corner tt` on the RC extraction of the present drawing took 5 min 40 s on a shared machine, with another bench running beside it. Reading the netlist once per run and KLU replace what would have been 57 reloads with `reset` (about 47 s each with the default solver). It gave:
+
+| Figure at tt | Value | Row |
+|---|---|---|
+| s21_err_db, largest difference at 2.44 GHz over both ranges and eight codes | 0.448 dB | model_s21, at most 1 dB |
+| s21_band_err_db, the same over 2.4 to 2.5 GHz | 0.467 dB | |
+| bank_bit1_units | 2.08 | trim_bank_bit1, 1.6 to 2.4 |
+| bank_bit2_units | 4.06 | trim_bank_bit2, 3.2 to 4.8 |
+| fit_bank_bit1_units, fit_bank_bit2_units | 7.24, 2.70 | |
+| port_fit_error_pct | 0.54 % | |
+
+The same bench on a copy with the planted bank fault gave 3.08 and 3.06 units, so trim_bank_bit2 misses and catches it (and trim_bank_bit1 with it). The other corners have not been run on the RC extraction.
+
+Nothing comes from the IP's own S-parameters or from an earlier run. In the sign-off run on the capacitance-only extraction of the first drawing, the model's S21 at 2.44 GHz stayed within 0.11 dB of the extracted core's (ss_cold) and within 0.13 dB over the band. The tests fit a known network built from native ngspice elements, whose switched elements follow the control pins' voltages as the core's do, and a missing or garbled block run fails.
 
 ## Records
 
@@ -172,4 +198,4 @@ Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50
 |---|---|---|
 | R_FB fed from MID instead of the shifted tap, in schematic and layout alike | `tests/faults/rfb_to_mid.patch` | mid_node (0.59 V at ss_cold) |
 | Bank bit 0's switch drawn on bit 1's drain net | `tests/faults/bank_bit0_drain.patch` | LVS |
-| One of bank bit 2's unit capacitors returned to bit 1's switch node, in schematic and layout alike | `tests/faults/bank_bit2_unit_on_bit1.patch` | trim_bank_bit2 (2.83 units at tt, from the model) |
+| One of bank bit 2's unit capacitors moved to bit 1 with its switch, in schematic and layout alike | `tests/faults/bank_bit2_unit_on_bit1.patch` | trim_bank_bit2 (3.06 units at tt, from the model bench's block runs of the RC extraction) |
