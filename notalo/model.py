@@ -177,15 +177,33 @@ def tag_name(state, drive):
     return f"block_g{state[0]}_t{state[1]}_{drive.lower()}"
 
 
-def operating_point(setup):
-    """Whole circuit, transistors and inductors, at the base state: the voltage of every held net."""
+def op_probes(setup):
     probes = {port: f"v(xdut.{port.lower()})" for port in PORTS if port not in ("RFIN", "RFOUT", "VDD")}
     probes.update(RFIN="v(rfin)", RFOUT="v(rfout)", VDD="v(vdd)", IREF="v(iref)",
                   FS=f"v(xdut.{inner_paths(setup.netlist)['FS']})")
+    return probes
+
+
+def transistor_run(setup, name="transistors"):
+    """One run of the whole circuit, transistors and inductors: the operating point at the base state, then
+    S21 over the band in every state. Returns the operating point, the grid and {state: S21}."""
+    probes = op_probes(setup)
     control = ["op", "write op.raw " + " ".join(probes.values()) + " i(vsupply)"]
-    lna.simulate(setup, lna.deck(setup, "operating point", lna.base_params(*BASE_STATE), lna.AC_SOURCE, control),
-                 "op")
-    vectors = spice.read_raw(setup.folder / "op.raw")
+    freq, curves = s21_states(setup, name, control)
+    return read_operating_point(setup.folder / "op.raw", probes), freq, curves
+
+
+def operating_point(setup):
+    """Whole circuit, transistors and inductors, at the base state: the voltage of every held net."""
+    probes = op_probes(setup)
+    control = ["op", "write op.raw " + " ".join(probes.values()) + " i(vsupply)"]
+    lna.simulate(setup, lna.deck(setup, "operating point", lna.base_params(*BASE_STATE), lna.AC_SOURCE, control,
+                                 klu=True), "op")
+    return read_operating_point(setup.folder / "op.raw", probes)
+
+
+def read_operating_point(path, probes):
+    vectors = spice.read_raw(path)
     values = {}
     for node, probe in probes.items():
         if probe not in vectors:
@@ -242,11 +260,14 @@ def block_deck(setup, op):
         "Notalo block runs",
         setup.header,
         setup.netlist,
+        ".option klu",
         ".param " + " ".join(f"{name}={value}" for name, value in lna.base_params(*BASE_STATE).items()),
-        ".param " + " ".join(f"a_{port.lower()}=0" for port in PORTS),
         "xcore RFIN RFOUT IREF GMODE TRIM0 TRIM1 TRIM2 VDD 0 LGA GATE SRC OUT1 G2 OUT2 FG MID notalo_core",
-        *(f"vh_{port.lower()} {port} 0 dc {op[port]:.9g} ac {{a_{port.lower()}}}" for port in PORTS),
+        *(f"vh_{port.lower()} {port} 0 dc {op[port]:.9g} ac 0" for port in PORTS),
         lna.harness_sections("REFERENCE CURRENT FROM VDD", "CONTROL PINS THROUGH 1 KOHM"),
+        "* the harness's port sources, idle here, so that its state lines apply unchanged",
+        "vport1 PORT1 0 dc 0 ac 0",
+        "vport2 PORT2 0 dc 0 ac 0",
         "* INDUCTORS ALONE",
         *(f"xind_{name} IND_{name.upper()} 0 {kit.INDUCTOR} l={value}\nvind_{name} IND_{name.upper()} 0 dc 0 ac 1"
           for name, value in inductors.items()),
@@ -259,16 +280,19 @@ def block_deck(setup, op):
         "set num_threads=1",
         "set filetype=ascii",
     ]
+    # States and drives move by alter on the sources, which keeps the last solution as the next start;
+    # a reset would read the RC netlist again
+    vdd, driven = lna.supply(setup), None
     for state, drive in run_tags():
-        gmode, code = state
-        lines += [f"alterparam gmode={gmode}", f"alterparam gmode_after={gmode}", f"alterparam trim={code}"]
-        lines += [f"alterparam a_{port.lower()}={1 if port == drive else 0}" for port in PORTS]
-        lines += ["reset", f"ac lin {GRID[2]} {GRID[0]:.6g} {GRID[1]:.6g}",
+        lines += lna.harness_state(vdd, state[1], state[0], 0)
+        if driven != drive:
+            lines += [f"alter vh_{driven.lower()} acmag = 0"] if driven else []
+            lines += [f"alter vh_{drive.lower()} acmag = 1"]
+            driven = drive
+        lines += [f"ac lin {GRID[2]} {GRID[0]:.6g} {GRID[1]:.6g}",
                   f"write {tag_name(state, drive)}.raw {currents} {probes}"]
     lines += [f"write inductors.raw " + " ".join(f"i(vind_{name})" for name in inductors)]
-    lines += [f"alterparam gmode={BASE_STATE[0]}", f"alterparam gmode_after={BASE_STATE[0]}",
-              f"alterparam trim={BASE_STATE[1]}"]
-    lines += [f"alterparam a_{port.lower()}=0" for port in PORTS] + ["reset"]
+    lines += lna.harness_state(vdd, BASE_STATE[1], BASE_STATE[0], 0) + [f"alter vh_{driven.lower()} acmag = 0"]
     cascode = inner_paths(setup.netlist)["X1"]
     for name, (source, held, *_) in SWEEPS.items():
         centre = op[held]
@@ -589,13 +613,15 @@ def model_setup(setup, params, library):
                      init=(f"osdi {library}",))
 
 
-def s21_states(setup, name):
-    """S21 over the band at every state, one ngspice run; {state: array}, and the grid."""
-    control = []
+def s21_states(setup, name, first=()):
+    """S21 over the band at every state, one ngspice run after the control lines first; {state: array},
+    and the grid."""
+    control, vdd = list(first), lna.supply(setup)
     for gmode, code in STATES:
-        control += lna.alter(trim=code, gmode=gmode, gmode_after=gmode)
+        control += lna.harness_state(vdd, code, gmode, 1)
         control += [lna.ac_lin(*lna.BAND, lna.BAND_POINTS), f"write {name}_g{gmode}_t{code}.raw v(rfout)"]
-    lna.simulate(setup, lna.deck(setup, name, lna.base_params(), lna.AC_SOURCE, control), name)
+    lna.simulate(setup, lna.deck(setup, name, lna.base_params(*BASE_STATE), lna.AC_SOURCE, control, klu=True),
+                 name)
     curves = {}
     for gmode, code in STATES:
         vectors = spice.read_raw(setup.folder / f"{name}_g{gmode}_t{code}.raw")
@@ -629,11 +655,34 @@ class Fit:
     spread: dict  # relative residual of the linear fit at each node
     port_error: float  # RMS relative error of the port admittances after the port fit
     op: dict
+    bank: dict  # bit: its capacitance over bit 0's, from the block runs
 
 
-def fit(setup):
-    """Operating point, block runs and fit at the setup's corner."""
-    op = operating_point(setup)
+def bank_weights(runs):
+    """Each bit's capacitance over bit 0's: the susceptance that switching it on adds at OUT2 at 2.44 GHz
+    in high gain, read from the block runs themselves.
+
+    On the RC extraction the model's own bank elements are not pinned down by the runs, whose bank nodes
+    are many nodes apart (their fitted ratios wander from 0.5 to 10 while the model's S21 stays within
+    0.5 dB in all sixteen states), so the weights are taken where the drawn core shows them."""
+    found = {}
+    for run in runs:
+        if run.drive == "OUT2" and run.state[0] == 1 and run.state[1] in (0, 1, 2, 4):
+            centre = int(np.argmin(np.abs(run.freq - lna.CENTER)))
+            if abs(run.freq[centre] - lna.CENTER) > 1e3:
+                raise ModelError("2.44 GHz is not on the block runs' grid")
+            found[run.state[1]] = float(np.imag(run.amps["OUT2"][centre]))
+    if sorted(found) != [0, 1, 2, 4]:
+        raise ModelError("the block runs lack OUT2 at codes 0, 1, 2 or 4 in high gain")
+    unit = found[1] - found[0]
+    if not unit > 0:
+        raise ModelError(f"bit 0 adds no capacitance at OUT2 ({unit:.3g} S)")
+    return {bit: (found[1 << bit] - found[0]) / unit for bit in (1, 2)}
+
+
+def fit(setup, op=None):
+    """Operating point (unless given), block runs and fit at the setup's corner."""
+    op = op or operating_point(setup)
     lna.simulate(setup, block_deck(setup, op), "blocks")
     runs = read_runs(setup.folder, setup.netlist)
     params, spread = fit_elements(runs)
@@ -642,13 +691,13 @@ def fit(setup):
     params.update(fit_sweeps(setup.folder, op, params, setup.netlist))
     params["idd"] = op["IDD"] - 100e-6
     params["r_iref"] = op["IREF"] / 100e-6
-    return Fit(params, spread, port_error, op)
+    return Fit(params, spread, port_error, op, bank_weights(runs))
 
 
 def model_bench(setup, library=None):
-    result = fit(setup)
+    op, freq, transistors = transistor_run(setup)
+    result = fit(setup, op)
     library = library or compile_model(setup.folder / "osdi")
-    freq, transistors = s21_states(setup, "transistors")
     _, model = s21_states(model_setup(setup, result.params, library), "model")
     table = compare(freq, model, transistors)
     params = result.params
@@ -659,8 +708,10 @@ def model_bench(setup, library=None):
         "gm3_ms": params["gm_m3"] * 1e3,
         "gmf_ms": params["gm_mf"] * 1e3,
         "bank_bit0_ff": params["c_cb0"] * 1e15,
-        "bank_bit1_units": params["c_cb1"] / params["c_cb0"],
-        "bank_bit2_units": params["c_cb2"] / params["c_cb0"],
+        "bank_bit1_units": result.bank[1],
+        "bank_bit2_units": result.bank[2],
+        "fit_bank_bit1_units": params["c_cb1"] / params["c_cb0"],
+        "fit_bank_bit2_units": params["c_cb2"] / params["c_cb0"],
         "port_fit_error_pct": result.port_error * 100,
     }
     return figures, table, result

@@ -15,7 +15,7 @@ def cell_lines(name):
 
 def cell_ports(name):
     lines = spice.logical_lines(kit.cell_file(name).read_text())
-    return next(line for line in lines if line.lower().startswith(".subckt")).split()[2:]
+    return next(line for line in lines if line.lower().startswith(f".subckt {name}")).split()[2:]
 
 
 def positional(line):
@@ -37,7 +37,20 @@ def test_wired_top_cell_matches_the_plain_one():
     assert cell_ports(kit.WIRED) == cell_ports(kit.TOP)
     assert [line for line in wired if kit.INDUCTOR in line] == [line for line in plain if kit.INDUCTOR in line]
     expected = [f"{node}_CORE" if node.lower() in wires.SERIES else node for node in instance(plain, kit.CORE)]
-    assert instance(wired, kit.CORE) == expected
+    loops = [group for groups in wires.LOOPS.values() for group in groups]
+    assert instance(wired, kit.SPLIT_CORE) == expected + loops
+
+
+def test_split_core_joined_is_the_core():
+    cells = spice.subcircuits(kit.cell_file(kit.WIRED).read_text())
+    split, core = cells[kit.SPLIT_CORE], cell_lines(kit.CORE)
+    join = {group.lower(): net.lower() for net, groups in wires.LOOPS.items() for group in groups}
+    joined = [" ".join(join.get(word.lower(), word.lower()) for word in line.split()) for line in split]
+    assert joined == [line.lower() for line in core]
+    assert {word.lower() for line in split for word in line.split()} >= set(join)  # every group is used
+    lines = spice.logical_lines(kit.cell_file(kit.WIRED).read_text())
+    ports = next(line for line in lines if line.lower().startswith(f".subckt {kit.SPLIT_CORE}")).split()[2:]
+    assert ports == cell_ports(kit.CORE) + [group for groups in wires.LOOPS.values() for group in groups]
 
 
 def test_wire_loads_sit_between_the_core_and_the_inductors():
@@ -45,13 +58,14 @@ def test_wire_loads_sit_between_the_core_and_the_inductors():
     for name in wires.SERIES:
         assert nodes[name.upper()] == name.upper() and nodes[f"{name.upper()}_CORE"] == f"{name.upper()}_CORE"
     assert all(nodes[name.upper()] == name.upper() for name in wires.PORTED) and nodes["VSS"] == "VSS"
+    assert all(nodes[port] == port for port in wires.loop_ports())
 
 
 def test_inner_nodes_of_the_wire_loads_exist():
     # a misspelt hierarchical node would float without an error, so every one is looked up
     nodes = dict(zip(wires.ports(), instance(cell_lines(kit.WIRED), kit.WIRES), strict=True))
-    core = spice.subcircuits(kit.netlist())[kit.CORE]
-    cells = spice.subcircuits(kit.netlist())
+    cells = spice.subcircuits(kit.netlist(wires=True))
+    core = cells[kit.SPLIT_CORE]
     for extracted, port in wires.INSIDE.items():
         top, block, net = nodes[port].split(".")
         assert top == "xcore" and net.upper() == port
@@ -118,19 +132,19 @@ def test_signoff_benches_on_the_extracted_core_carry_no_wire_loads(signoff_env):
                 "FG MID\n.ends notalo_core\n")
     setup = lna.Setup.from_environment()
     decks = [lna.deck(setup, "t", lna.base_params(), lna.AC_SOURCE, [])]
-    decks += [lna.plain_deck(setup, kit.ROOT / "benches" / name) for name in ("supply.sp", "tone.sp")]
+    decks += [lna.plain_deck(setup, kit.ROOT / "benches" / name) for name in ("supply.sp", "tone.sp", "tone_core.sp")]
     for text in decks:
         assert "notalo_wire" not in text and lna.harness() in text.splitlines()
 
 
-def test_only_the_iip3_bench_asks_for_wire_loads():
+def test_benches_of_the_schematic_view_ask_for_wire_loads():
     asked = {}
     for path in sorted((kit.ROOT / "benches").glob("*.py")):
         for node in ast.walk(ast.parse(path.read_text())):
             if isinstance(node, ast.Call) and getattr(node.func, "attr", None) == "from_environment":
                 wired = [keyword.value for keyword in node.keywords if keyword.arg == "wires"]
                 asked[path.stem] = bool(wired) and ast.literal_eval(wired[0])
-    assert asked == {"headroom": False, "iip3": True, "model": False, "rf": False}
+    assert asked == {"headroom": True, "iip3": True, "model": False, "rf": False, "schematic": True}
 
 
 def test_extracted_core_stands_in_for_the_schematic(tmp_path):
@@ -232,3 +246,58 @@ def test_harness_sections_are_read_whole_and_a_missing_one_fails():
     assert "vsupply" not in text and "rport1" not in text
     with pytest.raises(spice.SpiceError, match="NO SUCH PART"):
         lna.harness_sections("CONTROL PINS THROUGH 1 KOHM", "NO SUCH PART")
+
+
+# HARNESS STATE BY ALTER
+
+def test_harness_state_lines():
+    assert lna.harness_state(1.8, 5, 0, 2) == [
+        "alter vtrim0 dc = 1.8", "alter vtrim1 dc = 0", "alter vtrim2 dc = 1.8", "alter vgmode dc = 0",
+        "alter vport1 acmag = 0", "alter vport2 acmag = 1"]
+    for code, gmode, port in ((8, 1, 1), (3, 2, 1), (3, 1, 3)):
+        with pytest.raises(ValueError, match="no harness state"):
+            lna.harness_state(1.8, code, gmode, port)
+
+
+def test_supply_read_from_the_header(tmp_path):
+    assert lna.supply(lna.Setup(".temp 27\n.param vdd=1.62\n", "", 27.0, tmp_path)) == 1.62
+    for header in ("* no supply\n", ".param vdd=1.62\n.param vdd=1.98\n"):
+        with pytest.raises(SpiceError, match="supply"):
+            lna.supply(lna.Setup(header, "", 27.0, tmp_path))
+
+
+def test_session_sets_pins_and_ports_by_alter(tmp_path, cases):
+    setup = lna.Setup(".param vdd=1.6\n", f".include {cases / 'pin_loads.spice'}\n", 27.0, tmp_path)
+    with lna.session(setup, "pins", "pins") as run:
+        run.command(*lna.harness_state(1.6, 6, 0, 2), "op", "write pins_op.raw v(trim0) v(trim1) v(trim2) v(gmode)",
+                    "ac lin 1 1e9 1e9", "write pins_ac.raw v(rfin) v(rfout)")
+    levels = spice.read_raw(tmp_path / "pins_op.raw")
+    ports = spice.read_raw(tmp_path / "pins_ac.raw")
+    # each pin sees its level through 1 kohm into 1 kohm, and the driven port half its EMF
+    assert [float(levels[f"v({pin})"][0]) for pin in ("trim0", "trim1", "trim2", "gmode")] \
+        == pytest.approx([0, 0.8, 0.8, 0], abs=1e-9)
+    assert [abs(ports[f"v({port})"][0]) for port in ("rfin", "rfout")] == pytest.approx([0, 0.5], abs=1e-9)
+    deck = (tmp_path / "pins.sp").read_text()
+    assert ".option klu" in deck.splitlines() and "reset" not in deck
+
+
+def test_noise_run_has_no_klu(tmp_path, cases, monkeypatch):
+    decks = []
+    monkeypatch.setattr(lna, "simulate", lambda setup, text, name: decks.append(text))
+    lna.noise_run(lna.Setup(".param vdd=1.8\n", "", 27.0, tmp_path), 3, 1, {"band": lna.spans()["band"]})
+    assert ".option klu" not in decks[0] and "noise v(rfout) vport1 lin 21" in decks[0]
+    assert "trim=3" in decks[0] and "write c3_g1_band_noise.raw onoise_spectrum" in decks[0]
+
+
+def test_each_bench_lists_the_blocks_of_its_view():
+    import tomllib
+
+    with open(kit.ROOT / "signoff" / "notalo.toml", "rb") as handle:
+        benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+    schematic = sorted([name for name in kit.LEAVES if name != kit.INDUCTOR] + [kit.WIRES])
+    views = {name: sorted(bench["cell"]) for name, bench in benches.items()}
+    assert views == {"rf": [kit.CORE], "model": [kit.CORE], "views": sorted([kit.CORE, *schematic]),
+                     **{name: schematic for name in ("iip3", "headroom", "supply", "tone")}}
+    with open(kit.ROOT / "signoff" / "notalo_core.toml", "rb") as handle:
+        (tone,) = tomllib.load(handle)["bench"]
+    assert ".option klu" in (kit.ROOT / tone["deck"]).read_text().splitlines()

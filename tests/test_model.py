@@ -32,19 +32,24 @@ def net(node):
 
 def level(state):
     pin, on = state
-    bit = {"gmode": "gmode", "trim0": "(trim-2*floor(trim/2))", "trim1": "(floor(trim/2)-2*floor(trim/4))",
-           "trim2": "floor(trim/4)"}[pin]
+    bit = f"v({pin.upper()},VSS)/1.8"
     return bit if on == 1 else f"(1-{bit})"
 
 
 def known_core(values):
+    # the switched elements follow the control pins' voltages, as the core's switches do
     ports = "RFIN RFOUT IREF GMODE TRIM0 TRIM1 TRIM2 VDD VSS LGA GATE SRC OUT1 G2 OUT2 FG MID"
     lines = [f".subckt {kit.CORE} {ports}", "riref IREF VSS 10k"]
     for element in model.ELEMENTS:
         g, c = (values[name] for name in element.params)
         a, b = net(element.a), net(element.b)
-        scale = f"{level(element.state)}*" if element.state else ""
-        if element.control:
+        if element.state:
+            current = f"{g:.9g}*v({a},{b})+i(v_{element.name})"
+            lines += [f"e_{element.name} copy_{element.name} VSS {a} {b} 1",
+                      f"c_{element.name} copy_{element.name} sense_{element.name} {c:.9g}",
+                      f"v_{element.name} sense_{element.name} VSS 0",
+                      f"b_{element.name} {a} {b} i={level(element.state)}*({current})"]
+        elif element.control:
             plus, minus = (net(node) for node in element.control)
             lines += [f"g_{element.name} {a} {b} {plus} {minus} {g:.9g}",
                       f"e_{element.name} copy_{element.name} VSS {plus} {minus} 1",
@@ -52,8 +57,7 @@ def known_core(values):
                       f"v_{element.name} sense_{element.name} VSS 0",
                       f"f_{element.name} {a} {b} v_{element.name} 1"]
         else:
-            lines += [f"g_{element.name} {a} {b} {a} {b} {{{scale}{g:.9g}}}",
-                      f"c_{element.name} {a} {b} {{{scale}{c:.9g}+1e-30}}"]
+            lines += [f"g_{element.name} {a} {b} {a} {b} {g:.9g}", f"c_{element.name} {a} {b} {c:.9g}"]
     lines += [f"b_k3_m1 {net('X1')} SRC i={K3['m1']}*v(GATE,SRC)**3",
               f"b_k3_m3 VDD OUT2 i={K3['m3']}*v(VDD,G2)**3"]
     lines += [f".ends {kit.CORE}"]
@@ -204,3 +208,29 @@ def test_every_fitted_value_is_a_parameter_of_the_verilog_a():
     assert fitted <= declared, sorted(fitted - declared)
     unfitted = declared - fitted - {"c_hold", "r_hold", "v_edge"}
     assert not unfitted, sorted(unfitted)
+
+
+def bank_runs(steps):
+    freq = np.linspace(model.GRID[0], model.GRID[1], model.GRID[2])
+    runs = []
+    for code in range(8):
+        added = sum(steps[bit] for bit in range(3) if code >> bit & 1)
+        amps = {port: np.zeros(freq.size, complex) for port in model.PORTS}
+        amps["OUT2"] = (2e-3 + 1j * (40e-3 + added)) * np.ones(freq.size)
+        runs.append(model.Run((1, code), "OUT2", freq, {}, amps))
+    return runs
+
+
+@pytest.mark.parametrize("steps, weights", [((1.7e-3, 3.5e-3, 6.9e-3), (3.5 / 1.7, 6.9 / 1.7)),
+                                            ((1.7e-3, 6.9e-3, 3.5e-3), (6.9 / 1.7, 3.5 / 1.7))])
+def test_bank_weights_from_the_susceptance_steps(steps, weights):
+    found = model.bank_weights(bank_runs(steps))
+    assert (found[1], found[2]) == pytest.approx(weights)
+
+
+def test_bank_weights_refuse_a_missing_code_or_a_dead_bit():
+    runs = [run for run in bank_runs((1.7e-3, 3.5e-3, 6.9e-3)) if run.state[1] != 4]
+    with pytest.raises(model.ModelError, match="codes 0, 1, 2 or 4"):
+        model.bank_weights(runs)
+    with pytest.raises(model.ModelError, match="no capacitance"):
+        model.bank_weights(bank_runs((0.0, 3.5e-3, 6.9e-3)))

@@ -55,28 +55,76 @@ The crossings of process with the other passive corner and with either supply en
 
 The core measures 390.9 x 473.4 um (0.185 mm2), with Magic's full rule deck clean and an LVS match, from `make layout`. The inductors stay outside and are not part of that area. Device bodies come from the kit's own generators in a batch Magic session, and `layout/notalo_core.py` places and wires them from one device table. MB's two halves sit in the middle of M1's and MT's arrays, the CASG divider is interleaved, the trim bank is one array of unit capacitors and switches in the order B2 B1 B2 B0 B2 B1 B2 with a dummy at each end, and the large MIM capacitors sit in rows of their own. `signoff run signoff/notalo_core.toml` checks DRC, LVS and the core alone (core_function: 16.1 dB at ff_hot to 20.8 dB at ss_cold, extracted).
 
+## Wiring table
+
+Each resistance path of the wiring table carries its contacts' part in ohms and the count of contacts on it. signoff reduces Magic's resistor network before it writes the RC netlist, and the reduction folds every contact into the wires around it. Magic's own netlist of the same extraction, which `signoff extract` leaves beside it, keeps most contacts as resistors at the values of Magic's rules (185 ohm a licon on n+ diffusion or n-tap, 585 ohm on p+ or p-tap, 152 ohm on poly, 9.3 ohm an mcon, 4.5 ohm a via, 3.41 ohm a via2 or via3 and 0.38 ohm a via4). The command reads that netlist onto the RC netlist's nodes, checks that it gives the RC netlist's resistance for each path within 0.1 %, and takes the contacts' part as the path's resistance less the same with every contact resistor shorted. The count is the contact resistors that carry the path's current. Magic already folds some contacts into star points of its own, which then count as wire, so the part is a lower bound. On the transistor strips Magic keeps one such resistor at each level of a strip, so the count there is of strips rather than of cuts.
+
+From `make layout` on the present drawing (RC extraction):
+
+| Path | Resistance | Budget | Contacts' part | Contacts |
+|---|---|---|---|---|
+| SRC to M1 | 1.467 ohm | 0.5 ohm | 1.025 ohm | 59 licon n+, 59 mcon, 59 via1 |
+| OUT1 to M2 | 2.100 ohm | 1 ohm | 1.042 ohm | 58 licon n+, 58 mcon, 58 via1 |
+| OUT2 to M3 | 1.593 ohm | 1 ohm | 0.686 ohm | 700 licon p+, 700 mcon, 840 via1 |
+| Cascode node, M1 to M2 | 2.575 ohm | 1 ohm | 2.037 ohm | 117 licon n+, 117 mcon, 117 via1 |
+| FS, MF to MT | 3.495 ohm | 1 ohm | 2.805 ohm | 146 licon n+, 146 mcon, 167 via1 |
+| M1's gate | 4.037 ohm | 3 ohm | 1.619 ohm | 232 licon poly, 232 mcon, 4 via1, 2 via2/3 |
+| M3's gate | 3.124 ohm | 3 ohm | 0.648 ohm | 552 licon poly, 556 mcon, 20 via1, 17 via2/3 |
+
 ## Wire loads
 
-The schematic's own runs (the iip3 bench, `make sim` and the crossings' iip3 runs) use the top cell `notalo_wired`, which places `notalo_wires` between the core and the inductors and harness ports. The harness's DUT line is pointed at it in those decks alone. Every bench on the extracted core keeps `notalo` and carries no wire load, and the schematic core `notalo_core` is the same in both views.
+The schematic's own runs (the iip3 bench, `make sim` and the crossings' iip3 runs) use the top cell `notalo_wired`, which places `notalo_wires` between the core and the inductors and harness ports. The harness's DUT line is pointed at it in those decks alone. Every bench on the extracted core keeps `notalo` and carries no wire load.
+
+The schematic core `notalo_core` holds VDD, VSS and MID as one net each, so it cannot carry the wires that M3, the bank and stage 1 close their loops through. `notalo_wired` therefore holds the core as `notalo_split_core`, which is `notalo_core` with eight of its connections on nodes of their own, and a test checks that joining them again gives `notalo_core` line for line:
+
+| Split node | Terminals |
+|---|---|
+| VDD_GAIN, VSS_GAIN, MID_GAIN | the supply, ground and MID pins of the gain block: M3's sources, the bank's switches and C_T, R_T2 and R_SH |
+| MID_INPUT | the input block's MID pin: R1 and C_T1 |
+| VDD_CVM, MID_CVM | C_VM's two plates |
+| MID_CMID, VSS_CMID | C_MID's two plates |
+
+Everything else on VDD, VSS and MID (the bias, the range shunts, the follower, the decoupling and the bodies) stays on the port node where the bond wire, Ls, L1 and L2 join.
 
 | Ports of `notalo_wires` | Use |
 |---|---|
-| RFIN, LGA, GATE, SRC, OUT1, OUT2, RFOUT, MID, each with NAME_CORE | outer node and core-side node of a net that joins the outside, with its series resistance between them |
+| RFIN, LGA, GATE, SRC, OUT1, OUT2, RFOUT, each with NAME_CORE | outer node and core-side node of a net that joins the outside, with its series resistance between them |
 | G2, FG | core ports that join nothing outside |
 | X1, FS, N1, N3, B0, B1, B2 | inner nets of the core, which `notalo_wired` reaches by hierarchical name (such as `xcore.xrange.N1`) |
-| VSS | ground of every load |
+| VDD, MID and the split nodes | the supply loops |
+| VSS | ground of every load, and the port node of the VSS loop |
 
 `python -m notalo.wires --netlist build/extracted/notalo_core.spice` writes the cell from the RC extraction of the drawn core, and it reads the netlist through `notalo/wiring.py`:
 
 - The series resistance runs from the port node to M1's gates on GATE, to the channel terminals of M1, M2 and M3 on SRC, OUT1 and OUT2, and to every current-carrying terminal on the other nets.
+- On VDD, VSS and MID, the terminals of each split node are shorted together, every other node of the net's wires is eliminated, and what remains is one resistor between each pair of the port node and the split nodes. This is the wires' exact resistive network between those nodes. The terminals that stay on the port node are taken as sitting there.
 - Every extracted capacitor of a placed net is counted, including the metal3-to-metal4 overlap that Magic adds beside each MIM. The devices themselves, MIMs among them, stay in the cells.
-- VSS, VDD and MID are AC grounds, and so are the bias, control and decoupling nets that are not placed.
+- VSS, VDD and MID are AC grounds for capacitance, and so are the bias, control and decoupling nets that are not placed.
 - Couplings between placed nets of 1 fF or more are kept as capacitors between them. Smaller ones go to ground at both ends.
 - On a net with a series resistor, each capacitor is shared between the two ends by its node's potential along the wire from the port to the terminals.
 
 N1, N3 and B0 to B2 are placed because the overlap beside the range shunts' and the bank's MIMs couples them to OUT1 and OUT2, and taking it to ground would detune both tanks. Note that the schematic holds every device of a net on the core side, so a MIM that the layout puts at the port is seen behind the series resistance. A port node that is itself a terminal gives a zero-volt source instead of a resistor.
 
-The committed cell still holds the hand-set estimates, with zero-volt sources in place of the resistors, until the redrawn core is extracted.
+What the schematic view does not carry: the wire resistance of the bias, control and decoupling nets, of the range shunts' and follower's supply and ground, of the inner nets X1, FS, N1 to N4 and B0 to B2 (their capacitance is carried), and the spread of each series resistance over the fingers of M1, M2 and M3, which the schematic sees as one resistor into the whole array.
+
+`make layout` regenerates the cell from the present extraction into `build/layout/notalo_wires.spice` and says whether it equals the committed one, and a test of `make test` (which runs `make layout` first) fails when the committed cell differs from the extraction or when there is no extraction. After a change to the drawing, run `python -m notalo.wires` and commit `cells/notalo_wires.spice`. The committed cell is from the drawing at this commit, whose supply loops are:
+
+| Loop | From the port node | Between the split nodes |
+|---|---|---|
+| VDD | 2.22 ohm to M3's sources, 0.112 ohm to C_VM | 82.9 ohm |
+| VSS | 2.69 ohm to the gain block, 87.5 ohm to C_MID | 0.282 ohm |
+| MID | 2.01 ohm to the input block, 23.0 ohm to the gain block, 9.94 ohm to C_MID, 21.9 ohm to C_VM | 0.0139 ohm between C_MID and C_VM, 5.19 ohm from the input block to C_MID |
+
+`make sim` at tt in high gain at code 4, on the schematic with these wire loads and with `EXTRACTED=1` on the RC extraction of the same drawing:
+
+| At 2.44 GHz | Schematic view | RC extraction |
+|---|---|---|
+| S21 | 14.90 dB | 15.18 dB |
+| NF | 3.77 dB | 3.69 dB |
+| S11 | -26.2 dB | -15.7 dB |
+| Rollett K | 252 | 11.6 |
+
+S21 and NF agree within 0.3 and 0.1 dB, but the schematic view's gain still rises at 2.5 GHz where the extraction's peaks near 2.43 GHz, and its input match and stability factor differ widely. Some of the drawn core's OUT2 capacitance and of its feedback between the stages is not yet carried, which the views bench's rows will show at every corner.
 
 ## Model
 
@@ -84,12 +132,27 @@ The committed cell still holds the hand-set estimates, with zero-volt sources in
 
 The model bench (`benches/model.py`, code in `notalo/model.py`) fits every value at the corner of its run:
 
-- An operating point of the whole circuit (extracted core, inductors and harness) gives the voltage of every net where the inductors join the core.
+- One run of the whole circuit (extracted core, inductors and harness) gives the operating point, and with it the voltage of every net where the inductors join the core, and then S21 over the band in all sixteen states for the comparison.
 - Block runs hold those nets at their operating voltages and drive one at a time from 2.2 to 2.7 GHz, at the reset state and again at OUT1 and OUT2 in every range and code. The held nets' currents and the probed inner nets (cascode node, CASG, follower source, bank and range switch nodes) give one equation a node that is linear in the element values, and a least-squares solve returns them. A second fit then moves them to the least error in the port admittances.
 - DC sweeps of M1's and M3's gates in the held circuit, and of a copy of MF at its operating point, give the cubic terms. Each inductor's own AC run gives its inductance and loss.
-- The transistors and the model then run the same harness in all sixteen states.
+- The model then runs the same harness in all sixteen states.
 
-Nothing comes from the IP's own S-parameters or from an earlier run. In the sign-off run the model's S21 at 2.44 GHz stays within 0.11 dB of the extracted core's (ss_cold) and within 0.13 dB over the band. The tests fit a known network built from native ngspice elements, and a missing or garbled block run fails.
+Each of the three ngspice runs reads its netlist once and uses KLU. It moves between states by `alter` on the harness's GMODE and TRIM drivers (the fast rf bench's state lines) and between drives by `alter` on the held nets' AC values, never by `reset`, which would read the RC netlist again. The bank's weights (the rows trim_bank_bit1 and trim_bank_bit2) are the susceptance that each bit adds at OUT2 at 2.44 GHz in the high-gain block runs, over bit 0's. On the RC extraction the fit does not pin down the model's own bank elements, because each bank node there is many nodes several ohms apart and the bits share 2.7 ohm of VSS wiring, so their fitted ratios (printed as fit_bank_bit1_units and fit_bank_bit2_units) came out anywhere from 0.5 to 10 in our runs while the model's S21 stayed within 0.5 dB of the transistors' in all sixteen states.
+
+`signoff sim signoff/notalo.toml model --corner tt` on the RC extraction of the present drawing took 5 min 40 s on a shared machine, with another bench running beside it. Reading the netlist once per run and KLU replace what would have been 57 reloads with `reset` (about 47 s each with the default solver). It gave:
+
+| Figure at tt | Value | Row |
+|---|---|---|
+| s21_err_db, largest difference at 2.44 GHz over both ranges and eight codes | 0.448 dB | model_s21, at most 1 dB |
+| s21_band_err_db, the same over 2.4 to 2.5 GHz | 0.467 dB | |
+| bank_bit1_units | 2.08 | trim_bank_bit1, 1.6 to 2.4 |
+| bank_bit2_units | 4.06 | trim_bank_bit2, 3.2 to 4.8 |
+| fit_bank_bit1_units, fit_bank_bit2_units | 7.24, 2.70 | |
+| port_fit_error_pct | 0.54 % | |
+
+The same bench on a copy with the planted bank fault gave 3.08 and 3.06 units, so trim_bank_bit2 misses and catches it (and trim_bank_bit1 with it). The other corners have not been run on the RC extraction.
+
+Nothing comes from the IP's own S-parameters or from an earlier run. In the sign-off run on the capacitance-only extraction of the first drawing, the model's S21 at 2.44 GHz stayed within 0.11 dB of the extracted core's (ss_cold) and within 0.13 dB over the band. The tests fit a known network built from native ngspice elements, whose switched elements follow the control pins' voltages as the core's do, and a missing or garbled block run fails.
 
 ## Records
 
@@ -112,7 +175,7 @@ make sim CORNER=ss VDD=1.62 TEMP=-40 GMODE=1 TRIM=5
 make check
 ```
 
-`make sim` prints S11, S21, NF and Rollett K at one condition, from 0.1 to 10 GHz at 10 points a decade and then over 2.4 to 2.5 GHz at 10 MHz steps. It simulates the schematic as the specification defines it, with junction areas and the wire loads (`notalo_wires` in `notalo_wired`), or the RC-extracted core in `build/extracted/` with `EXTRACTED=1`. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search on the same netlist and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with extraction (capacitance only, into `build/extracted/`), and prints the DRC count, the LVS result and the area. `make layout-png` redraws `doc/notalo_core.png`. `python -m notalo.wiring --netlist NETLIST --wires TABLE --gds GDS` prints the wiring figures of a core extracted with wire resistance (port-to-terminal and gate resistance, DC drop at tt and ff_hot, current density and area) against the project's budgets. TABLE lists the layout's current-carrying conductors (net, layer, width, cuts, share of the net's current), which the present layout script does not write yet. The command refuses a capacitance-only extraction. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs the pytest suite and `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model CORNER=ss_hot` fits the model at one corner from block runs of the extracted core and prints its S21 at 2.44 GHz against the transistors' for both ranges and all eight codes, with the worst difference over the band. `make records` makes the linearity and trim search records with the model at the five corners (`JOBS=N` for parallel corners) and rewrites `doc/records/`. `make datasheet` writes `doc/datasheet.md` and its plots from the run in `build/signoff/notalo` (`RUN=` for another), which it makes first when the folder holds none, and from `doc/records/`.
+`make sim` prints S11, S21, NF and Rollett K at one condition, from 0.1 to 10 GHz at 10 points a decade and then over 2.4 to 2.5 GHz at 10 MHz steps. It simulates the schematic as the specification defines it, with junction areas and the wire loads (`notalo_wires` in `notalo_wired`), or the RC-extracted core in `build/extracted/` with `EXTRACTED=1`. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search on the same netlist and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with the RC extraction (into `build/extracted/`), and prints the DRC count, the LVS result, the area and the wiring table. It fails on DRC or LVS alone, and a missed wiring budget is printed, never a failure. `make layout-png` redraws `doc/notalo_core.png`. `python -m notalo.wiring --netlist NETLIST --wires TABLE --gds GDS` prints the wiring table of a core extracted with wire resistance (port-to-terminal and gate resistance, DC drop at tt and ff_hot, current density and area) against the project's budgets. TABLE lists the layout's current-carrying conductors (net, layer, width, cuts, share of the net's current), which the layout script writes to `build/layout/wires.csv`. The command refuses a capacitance-only extraction. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs `make layout` and then the pytest suite, so that the wire loads are compared with the extraction just made, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model CORNER=ss_hot` fits the model at one corner from block runs of the extracted core and prints its S21 at 2.44 GHz against the transistors' for both ranges and all eight codes, with the worst difference over the band. `make records` makes the linearity and trim search records with the model at the five corners (`JOBS=N` for parallel corners) and rewrites `doc/records/`. `make datasheet` writes `doc/datasheet.md` and its plots from the run in `build/signoff/notalo` (`RUN=` for another), which it makes first when the folder holds none, and from `doc/records/`.
 
 Every make target installs what it needs: a virtual environment under `build/venv` with the pinned packages of `requirements.txt` (numpy, scipy, scikit-rf, pytest, gdstk, matplotlib), made with the system's `/usr/bin/python3`. No package had to be substituted.
 
@@ -135,4 +198,4 @@ Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50
 |---|---|---|
 | R_FB fed from MID instead of the shifted tap, in schematic and layout alike | `tests/faults/rfb_to_mid.patch` | mid_node (0.59 V at ss_cold) |
 | Bank bit 0's switch drawn on bit 1's drain net | `tests/faults/bank_bit0_drain.patch` | LVS |
-| One of bank bit 2's unit capacitors returned to bit 1's switch node, in schematic and layout alike | `tests/faults/bank_bit2_unit_on_bit1.patch` | trim_bank_bit2 (2.83 units at tt, from the model) |
+| One of bank bit 2's unit capacitors moved to bit 1 with its switch, in schematic and layout alike | `tests/faults/bank_bit2_unit_on_bit1.patch` | trim_bank_bit2 (3.06 units at tt, from the model bench's block runs of the RC extraction) |
