@@ -37,8 +37,8 @@ def operating_point(run, setup, vdd):
                        "let mid = v(xdut.mid)", "write op.raw idd mid")
     if TRANSIENT_OP.search(text):
         raise spice.SpiceError(f"{setup.folder}: the operating point was found only by a transient")
-    vectors = spice.read_raw(setup.folder / "op.raw")
-    return float(np.real(vectors["idd"][0])) * 1e3, float(np.real(vectors["mid"][0]))
+    vectors = spice.read_raw(setup.folder / "op.raw")  # ngspice names the vectors by their type
+    return float(np.real(vectors["i(idd)"][0])) * 1e3, float(np.real(vectors["v(mid)"][0]))
 
 
 def view_run(setup, code=None):

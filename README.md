@@ -23,7 +23,7 @@ Notalo has no logic. GMODE and TRIM[2:0] are pins driven from the microcontrolle
 
 ## Results
 
-The run is `signoff run signoff/notalo.toml`. The rf, supply and tone benches simulate the extracted core with its four lumped inductors. The iip3 bench stays on the schematic, as its row requires, with the wire loads of the drawn core (`cells/notalo_wires.spice`, see Wire loads), and so does the headroom bench. The rf and iip3 figures are taken after the trim search.
+The run is `signoff run signoff/notalo.toml`. Two views of the LNA are signed off. The rf and model benches simulate the RC extraction of the drawn core with its four lumped inductors. The iip3, headroom, supply and tone benches simulate the schematic view, which is the leaf blocks with their junction areas and the wire loads of the drawn core (`cells/notalo_wires.spice`, see Wire loads), and the views bench checks the one against the other. The rf and iip3 figures are taken after the trim search. The table predates the two views, and its last column names the netlist of the run that made each figure.
 
 | Figure | tt | Worst corner | Limit | Bench, netlist |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ The core measures 390.9 x 473.4 um (0.185 mm2), with Magic's full rule deck clea
 
 ## Wire loads
 
-The schematic's own runs (the iip3 bench, `make sim` and the crossings' iip3 runs) use the top cell `notalo_wired`, which places `notalo_wires` between the core and the inductors and harness ports. The harness's DUT line is pointed at it in those decks alone. Every bench on the extracted core keeps `notalo` and carries no wire load, and the schematic core `notalo_core` is the same in both views.
+The schematic view (the iip3, headroom, supply and tone benches, the schematic half of the views bench, `make sim` and the crossings' iip3 runs) uses the top cell `notalo_wired`, which places `notalo_wires` between the core and the inductors and harness ports. The harness's DUT line is pointed at it in those decks alone. Every run on the extracted core keeps `notalo` and carries no wire load.
 
 | Ports of `notalo_wires` | Use |
 |---|---|
@@ -112,22 +112,39 @@ make sim CORNER=ss VDD=1.62 TEMP=-40 GMODE=1 TRIM=5
 make check
 ```
 
-`make sim` prints S11, S21, NF and Rollett K at one condition, from 0.1 to 10 GHz at 10 points a decade and then over 2.4 to 2.5 GHz at 10 MHz steps. It simulates the schematic as the specification defines it, with junction areas and the wire loads (`notalo_wires` in `notalo_wired`), or the RC-extracted core in `build/extracted/` with `EXTRACTED=1`. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search on the same netlist and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with extraction (capacitance only, into `build/extracted/`), and prints the DRC count, the LVS result and the area. `make layout-png` redraws `doc/notalo_core.png`. `python -m notalo.wiring --netlist NETLIST --wires TABLE --gds GDS` prints the wiring figures of a core extracted with wire resistance (port-to-terminal and gate resistance, DC drop at tt and ff_hot, current density and area) against the project's budgets. TABLE lists the layout's current-carrying conductors (net, layer, width, cuts, share of the net's current), which the present layout script does not write yet. The command refuses a capacitance-only extraction. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs the pytest suite and `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model CORNER=ss_hot` fits the model at one corner from block runs of the extracted core and prints its S21 at 2.44 GHz against the transistors' for both ranges and all eight codes, with the worst difference over the band. `make records` makes the linearity and trim search records with the model at the five corners (`JOBS=N` for parallel corners) and rewrites `doc/records/`. `make datasheet` writes `doc/datasheet.md` and its plots from the run in `build/signoff/notalo` (`RUN=` for another), which it makes first when the folder holds none, and from `doc/records/`.
+`make sim` prints S11, S21, NF and Rollett K at one condition, from 0.1 to 10 GHz at 10 points a decade and then over 2.4 to 2.5 GHz at 10 MHz steps. It simulates the schematic as the specification defines it, with junction areas and the wire loads (`notalo_wires` in `notalo_wired`), or the RC-extracted core in `build/extracted/` with `EXTRACTED=1`. Both ports are driven in turn in one ngspice session with KLU, and `.noise` runs after it in a second run without KLU. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search on the same netlist and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with extraction (capacitance only, into `build/extracted/`), and prints the DRC count, the LVS result and the area. `make layout-png` redraws `doc/notalo_core.png`. `python -m notalo.wiring --netlist NETLIST --wires TABLE --gds GDS` prints the wiring figures of a core extracted with wire resistance (port-to-terminal and gate resistance, DC drop at tt and ff_hot, current density and area) against the project's budgets. TABLE lists the layout's current-carrying conductors (net, layer, width, cuts, share of the net's current), which the present layout script does not write yet. The command refuses a capacitance-only extraction. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs the pytest suite and `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model CORNER=ss_hot` fits the model at one corner from block runs of the extracted core and prints its S21 at 2.44 GHz against the transistors' for both ranges and all eight codes, with the worst difference over the band. `make records` makes the linearity and trim search records with the model at the five corners (`JOBS=N` for parallel corners) and rewrites `doc/records/`. `make datasheet` writes `doc/datasheet.md` and its plots from the run in `build/signoff/notalo` (`RUN=` for another), which it makes first when the folder holds none, and from `doc/records/`.
 
 Every make target installs what it needs: a virtual environment under `build/venv` with the pinned packages of `requirements.txt` (numpy, scipy, scikit-rf, pytest, gdstk, matplotlib), made with the system's `/usr/bin/python3`. No package had to be substituted.
 
 ## Sign-off
 
-`signoff` is a required tool of this project, and only a SIGNOFF PASS from `signoff run` is signed off. `signoff/notalo.toml` includes the locked rows in `signoff/notalo.limits.toml`, gives the drawn core its layout, and lists the benches, the project's own rows (saturation margins, the mismatch spread of supply current and MID, and the bank's binary weights from the model) and the two planted circuit faults. `signoff/notalo_core.toml` includes `signoff/notalo_core.limits.toml` and judges the drawn core alone: DRC, LVS, extraction, core_function and the planted layout fault. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+`signoff` is a required tool of this project, and only a SIGNOFF PASS from `signoff run` is signed off. `signoff/notalo.toml` includes the locked rows in `signoff/notalo.limits.toml`, gives the drawn core its layout, and lists the benches, the project's own rows (saturation margins, the schematic view against the RC extraction, the mismatch spread of supply current and MID, and the bank's binary weights from the model) and the two planted circuit faults. `signoff/notalo_core.toml` includes `signoff/notalo_core.limits.toml` and judges the drawn core alone: DRC, LVS, extraction, core_function and the planted layout fault. What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 | Bench | Kind | File | Netlist |
 |---|---|---|---|
 | rf | command | `benches/rf.py` | extracted core |
-| iip3 | command | `benches/iip3.py` | schematic, `notalo_wired` with `notalo_wires` |
-| headroom | command | `benches/headroom.py` | schematic |
-| supply | deck | `benches/supply.sp` | extracted core |
-| tone | deck | `benches/tone.sp` | extracted core (both configurations) |
+| iip3 | command | `benches/iip3.py` | schematic view |
+| headroom | command | `benches/headroom.py` | schematic view |
+| supply | command | `benches/schematic.py benches/supply.sp` | schematic view |
+| tone | command | `benches/schematic.py benches/tone.sp` | schematic view, both ranges |
+| tone (`notalo_core.toml`) | deck | `benches/tone_core.sp` | extracted core, high gain alone |
+| views | command | `benches/views.py` | both views |
 | model | command | `benches/model.py` | block runs of the extracted core, the model, and the extracted core for comparison |
+
+Sign-off hands a command bench the netlists of the blocks that its bench lists: the RC extraction for `notalo_core`, and the schematic for the leaf blocks and `notalo_wires`, to which the bench adds the levels above them. It refuses a deck whose own text does not instantiate the blocks that its bench lists, and the leaf blocks sit inside the core, so the schematic view's plain decks (`supply.sp`, `tone.sp`) run through `benches/schematic.py`, which swaps their cell includes for those netlists and points the harness at `notalo_wired`.
+
+On the RC extraction (970 transistor fingers, about 33,000 resistors) every analysis but `.noise` runs with `.option klu`, since KLU breaks `.noise`. A bench reads the netlist once, in one ngspice session that takes its commands in turns, and moves between trim codes, ranges and port drives by `alter` on the harness's own sources (`lna.harness_state`), never by `reset`, which reloads the netlist. The rf bench sweeps all eight codes, picks one, runs both ports in both ranges at that code in the same session, and then runs `.noise` at it in a second run without KLU. Its figures agree with those of the earlier bench, which ran `reset` for each code with the default solver, within 0.001 dB at tt on the same extraction.
+
+The views bench runs, at every corner and in each view, an operating point, the eight-code sweep, both ports in both ranges at the extracted view's chosen code and `.noise` at that code. It prints both views' figures and each difference as a magnitude, and the project's own rows bound them.
+
+| Figure | Bound |
+|---|---|
+| S21 at 2.44 GHz at the extracted view's code, each range | within 0.5 dB |
+| NF at 2.44 GHz | within 0.2 dB |
+| Each code's high-gain peak frequency | within 15 MHz |
+| Chosen trim code | the same |
+| Supply current, from an operating point | within 2 % |
+| MID, from an operating point | within 10 mV |
 
 Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50 ohm load at RFOUT, VDD through a 1 nH, 0.1 ohm bond wire, IREF of 100 uA from VDD, and GMODE and TRIM through 1 kohm. The S-parameter, noise figure and IIP3 extraction, the trim picker and the crossings run are in the `notalo` package.
 
