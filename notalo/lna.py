@@ -253,7 +253,7 @@ def noise_figure(setup, tag, network):
 
 
 def rf_figures(setup, code):
-    """Figures of both ranges at one code, from the raw files of ac_runs and noise_run."""
+    """Figures of both ranges at one code, from the raw files of the session and of noise_run."""
     sweeps = spans()
     high = networks(setup, state_tag(code, 1), sweeps)
     low = networks(setup, state_tag(code, 0), sweeps)
