@@ -5,6 +5,8 @@ Notalo supply bench: start-up from 0 V, idle current and mid node
 .include benches/harness.sp
 
 .param gmode=1 gmode_after=1 t_gmode=1 trim=4 ramp=1 t_ramp=1u port2_ac=0
+* the crossings run this deck on the RC extraction too
+.option klu
 
 vport1 PORT1 0 dc 0
 

@@ -85,7 +85,7 @@ def deck(setup, title, params, source, control, klu=False):
         f"Notalo {title}",
         setup.header,
         setup.netlist,
-        *([".option klu"] if klu else []),
+        *(SESSION_OPTIONS if klu else []),
         f".param {values}",
         harness(setup.wires),
         source,
@@ -97,6 +97,12 @@ def deck(setup, title, params, source, control, klu=False):
         ".end",
         "",
     ])
+
+
+# Every operating point of the RC extraction starts from zero, where Newton's direct attempt fails
+# and costs 2.4 s before gmin stepping finds the point. Going straight to gmin stepping finds the
+# same point.
+SESSION_OPTIONS = [".option klu", ".option noopiter"]
 
 
 def base_params(gmode=1, trim_code=UNTRIMMED):
