@@ -79,13 +79,13 @@ def harness(wires=False):
     return "\n".join(lines)
 
 
-def deck(setup, title, params, source, control, klu=False):
+def deck(setup, title, params, source, control, options=()):
     values = " ".join(f"{name}={value}" for name, value in params.items())
     return "\n".join([
         f"Notalo {title}",
         setup.header,
         setup.netlist,
-        *(SESSION_OPTIONS if klu else []),
+        *options,
         f".param {values}",
         harness(setup.wires),
         source,
@@ -100,9 +100,10 @@ def deck(setup, title, params, source, control, klu=False):
 
 
 # Every operating point of the RC extraction starts from zero, where Newton's direct attempt fails
-# and costs 2.4 s before gmin stepping finds the point. Going straight to gmin stepping finds the
-# same point.
-SESSION_OPTIONS = [".option klu", ".option noopiter"]
+# and costs 2.4 s with KLU before gmin stepping finds the point. Going straight to gmin stepping
+# finds the same point. KLU breaks .noise, so noise runs keep the default solver.
+SESSION_OPTIONS = (".option klu", ".option noopiter")
+NOISE_OPTIONS = (".option noopiter",)
 
 
 def base_params(gmode=1, trim_code=UNTRIMMED):
@@ -169,7 +170,7 @@ def ac_lin(start, stop, points):
 
 def session(setup, title, name):
     """An ngspice session on the setup's netlist with KLU, read once, that moves between states by alter."""
-    return spice.Session(deck(setup, title, base_params(), AC_SOURCE, [], klu=True), setup.folder, name,
+    return spice.Session(deck(setup, title, base_params(), AC_SOURCE, [], SESSION_OPTIONS), setup.folder, name,
                          init=setup.init)
 
 
@@ -234,7 +235,7 @@ def noise_run(setup, code, gmode, sweeps):
     for span, sweep in sweeps.items():
         control += [f"noise v(rfout) vport1 {sweep}", "setplot previous",
                     f"write {tag}_{span}_noise.raw onoise_spectrum"]
-    simulate(setup, deck(setup, "noise", base_params(gmode, code), AC_SOURCE, control), f"noise_{tag}")
+    simulate(setup, deck(setup, "noise", base_params(gmode, code), AC_SOURCE, control, NOISE_OPTIONS), f"noise_{tag}")
 
 
 def networks(setup, tag, names):
