@@ -146,6 +146,17 @@ The views bench runs, at every corner and in each view, an operating point, the 
 | Supply current, from an operating point | within 2 % |
 | MID, from an operating point | within 10 mV |
 
+Run times at tt, one thread each, from `signoff sim signoff/notalo.toml BENCH --corner tt --samples 0` (and `signoff/notalo_core.toml` for the core's tone) on the machine shared with other runs. The rf and views times are those of the command alone, and the tone's includes signoff's extraction of about 40 s.
+
+| Bench | Netlist | Run time at tt |
+|---|---|---|
+| rf | extracted core | 142 s (the earlier bench with `reset` and the default solver took 581 s on the same extraction) |
+| views | both views | 111 s |
+| tone, `notalo_core.toml` | extracted core | 445 s |
+| iip3 | schematic view | 41 s |
+| supply, at 1.8 and 1.62 V | schematic view | 2 s |
+| headroom | schematic view | 2 s |
+
 Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50 ohm load at RFOUT, VDD through a 1 nH, 0.1 ohm bond wire, IREF of 100 uA from VDD, and GMODE and TRIM through 1 kohm. The S-parameter, noise figure and IIP3 extraction, the trim picker and the crossings run are in the `notalo` package.
 
 | Planted fault | Patch | Caught by |
