@@ -150,7 +150,7 @@ Run times at tt, one thread each, from `signoff sim signoff/notalo.toml BENCH --
 
 | Bench | Netlist | Run time at tt |
 |---|---|---|
-| rf | extracted core | 142 s (the earlier bench with `reset` and the default solver took 581 s on the same extraction) |
+| rf | extracted core | 142 s (the earlier bench, with `reset` and the default solver, took 581 s on the same extraction, run outside signoff) |
 | views | both views | 111 s |
 | tone, `notalo_core.toml` | extracted core | 445 s |
 | iip3 | schematic view | 41 s |
