@@ -74,6 +74,7 @@ From `make layout` on the present drawing (RC extraction):
 ## Wire loads
 
 The schematic view (the iip3, headroom, supply and tone benches, the schematic half of the views bench, `make sim` and the crossings' iip3 runs) uses the top cell `notalo_wired`, which places `notalo_wires` between the core and the inductors and harness ports. The harness's DUT line is pointed at it in those decks alone. Every run on the extracted core keeps `notalo` and carries no wire load.
+
 The schematic core `notalo_core` holds VDD, VSS and MID as one net each, so it cannot carry the wires that M3, the bank and stage 1 close their loops through. `notalo_wired` therefore holds the core as `notalo_split_core`, which is `notalo_core` with eight of its connections on nodes of their own, and a test checks that joining them again gives `notalo_core` line for line:
 
 | Split node | Terminals |
