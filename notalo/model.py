@@ -198,7 +198,7 @@ def operating_point(setup):
     probes = op_probes(setup)
     control = ["op", "write op.raw " + " ".join(probes.values()) + " i(vsupply)"]
     lna.simulate(setup, lna.deck(setup, "operating point", lna.base_params(*BASE_STATE), lna.AC_SOURCE, control,
-                                 klu=True), "op")
+                                 options=lna.SESSION_OPTIONS), "op")
     return read_operating_point(setup.folder / "op.raw", probes)
 
 
@@ -260,7 +260,7 @@ def block_deck(setup, op):
         "Notalo block runs",
         setup.header,
         setup.netlist,
-        ".option klu",
+        *lna.SESSION_OPTIONS,
         ".param " + " ".join(f"{name}={value}" for name, value in lna.base_params(*BASE_STATE).items()),
         "xcore RFIN RFOUT IREF GMODE TRIM0 TRIM1 TRIM2 VDD 0 LGA GATE SRC OUT1 G2 OUT2 FG MID notalo_core",
         *(f"vh_{port.lower()} {port} 0 dc {op[port]:.9g} ac 0" for port in PORTS),
@@ -620,7 +620,8 @@ def s21_states(setup, name, first=()):
     for gmode, code in STATES:
         control += lna.harness_state(vdd, code, gmode, 1)
         control += [lna.ac_lin(*lna.BAND, lna.BAND_POINTS), f"write {name}_g{gmode}_t{code}.raw v(rfout)"]
-    lna.simulate(setup, lna.deck(setup, name, lna.base_params(*BASE_STATE), lna.AC_SOURCE, control, klu=True),
+    lna.simulate(setup, lna.deck(setup, name, lna.base_params(*BASE_STATE), lna.AC_SOURCE, control,
+                                 options=lna.SESSION_OPTIONS),
                  name)
     curves = {}
     for gmode, code in STATES:

@@ -604,7 +604,7 @@ def operating_point(netlist, corner, folder=FOLDER):
     raw.unlink(missing_ok=True)
     control = ["op", "write op.raw"]
     log = lna.simulate(setup, lna.deck(setup, "wiring operating point", lna.base_params(), lna.AC_SOURCE, control,
-                                       klu=True), "op")
+                                       options=lna.SESSION_OPTIONS), "op")
     check_op(log, setup.folder / "op.sp")
     return spice.read_raw(raw)
 
