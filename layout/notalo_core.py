@@ -256,6 +256,7 @@ class Mos:
 
     def __init__(self, canvas, kit, name, x, y, nf=None, rail=0.6):
         self.name = name
+        self.columns_to = {}
         self.kind, self.sizes, nets = TABLE[name]
         self.drain, self.gate, self.source, self.body = nets
         self.key = body_key(name, nf)
@@ -328,11 +329,29 @@ class Mos:
     def columns(self, net, y_end, share=None):
         """met2 from each strip of the net to y_end."""
         picked = [(xc, y0, y1) for index, (xc, y0, y1) in enumerate(self.strips) if self.terminal(index) == net]
+        self.columns_to[net] = "bottom" if y_end < self.diff[1] else "top"
         share = share if share is not None else 1 / max(1, len(picked))
         for xc, y0, y1 in picked:
             self.canvas.strap(net, "m2", xc - 0.135, min(y0, y_end), xc + 0.135, max(y1, y_end), share,
                               f"{self.name} column")
         return picked
+
+    def gate_feed(self, side, low, high):
+        """A met3 strap along one gate rail, fed from the rail between the columns that cross it and
+        from both ties, so every finger's gate is fed close by."""
+        crossing = {net for net, towards in self.columns_to.items() if towards == side}
+        r0, r1 = self.rails[side]
+        canvas = self.canvas
+        canvas.box("m3", self.left, low, self.right, high)
+        for index, (xc, y0, y1) in enumerate(self.strips):
+            if self.terminal(index) in crossing:
+                continue
+            canvas.box("m2", xc - 0.2, r0, xc + 0.2, r1)
+            canvas.cuts("via1", xc - 0.2, r0, xc + 0.2, r1, margins=(0.125, 0.09))
+            canvas.cuts("via2", xc - 0.2, r0, xc + 0.2, r1, margins=(0.1, 0.09))
+        for x0, _, x1, _ in self.tie.values():
+            canvas.via(self.gate, "m1", "m3", x0, r0, x1, r1)
+
 
 def place_mos(canvas, kit, name, x, y, nf=None, rail=0.6):
     nf = nf or TABLE[name][1]["nf"] // SPLIT.get(name, 1)
@@ -544,10 +563,12 @@ def floorplan(canvas, kit):
     canvas.strap("X1", "m2", m2.strips[0][0] - 0.135, 12.55, m2.strips[-1][0], 13.25, 1.0, "cascode bar")
     canvas.via("SRC", "m2", "m3", m1.strips[0][0] - 0.135, 5.0, m1.strips[-1][0] + 0.135, 8.3, 1.0, "SRC bus")
     canvas.box("m2", 68.0, 3.0, m1.strips[0][0], 5.5)
-    canvas.strap("SRC", "m3", 82.0, 0.0, 112.0, 5.0, 1.0, "SRC port")
+    canvas.strap("SRC", "m3", m1.strips[0][0] - 0.135, 0.0, m1.strips[-1][0] + 0.135, 5.0, 1.0, "SRC port")
     canvas.label("SRC", "m3", 97.0, 0.5)
-    canvas.via("GATE", "m1", "m3", *m1.tie["left"])
-    canvas.box("m3", 56.0, 9.0, m1.tie["left"][2], 12.5)
+
+    # GATE along M1's lower rail, from both ties and between the source columns
+    m1.gate_feed("bottom", 8.6, 10.4)
+    canvas.box("m3", 56.0, 8.6, m1.tie["left"][2], 12.5)
 
     # mirror reference at the east end of M1's row
     mb1 = place_mos(canvas, kit, "MB1", m1.right + 2.2, 11.0)
@@ -610,8 +631,15 @@ def floorplan(canvas, kit):
     inner = (m3a.left - 0.4, m3a.low - 0.35, m3a.right + 0.4, m3b.high + 0.35)
     well = ring(canvas, "n", *inner)
     canvas.box("nwell", well[0] - 0.4, well[1] - 0.4, well[2] + 0.4, well[3] + 0.4)
-    for device in (m3a, m3b):
-        canvas.via("G2", "m1", "m3", *device.tie["left"])
+    m3a.gate_feed("bottom", 6.1, 8.3)
+    m3b.gate_feed("top", 19.4, 21.6)
+    canvas.box("m3", cc.x1 - 1.0, 19.4, m3b.left, 21.6)
+    canvas.box("m3", cc.x1 - 1.0, 6.1, m3a.left, 8.3)
+
+    # the ring's long sides meet every VDD column that crosses them
+    for device, y0 in ((m3a, well[1]), (m3b, well[3] - 0.5)):
+        for xc, _, _ in (s for i, s in enumerate(device.strips) if device.terminal(i) == "VDD"):
+            canvas.cuts("via1", xc - 0.135, y0, xc + 0.135, y0 + 0.5, margins=(0.06, 0.09))
     canvas.box("m3", cc.x1 - 1.0, m3a.tie["left"][1], m3a.tie["left"][2], cc.y0 + 6.0)
 
     # OUT2 PORT, AND ITS RISER TO THE SPINE THAT FEEDS THE TANK, BANK, SHUNT AND FOLLOWER
@@ -907,16 +935,15 @@ def floorplan(canvas, kit):
     canvas.via("VSS", "m1", "m5", guard[0] - 1.2, 14.0, guard[0] + 0.5, 16.0)
 
     # VDD: GAIN STAGE AND FOLLOWER ON MET5, A TRUNK NORTH TO C_VM, BRANCHES WEST AND EAST
-    canvas.strap("VDD", "m5", x_first, 2.0, 342.0, 26.0, 1.0, "south VDD sheet")
+    canvas.strap("VDD", "m5", x_first, 2.0, 358.0, 26.0, 1.0, "south VDD sheet")
     for y0, y1 in ((2.5, 5.8), (21.9, 25.2)):
-        for x in range(218, 280, 12):
-            canvas.via("VDD", "m3", "m5", x, y0, x + 4.0, y1, 0.1, "M3 VDD bus")
+        canvas.via("VDD", "m3", "m5", x_first, y0, x_last, y1, 0.5, "M3 VDD bus")
     canvas.via("VDD", "m3", "m5", mf.strips[1][0], 19.0, mf.strips[-1][0], 22.3, 1.0, "MF VDD bus")
-    canvas.strap("VDD", "m5", 302.5, 16.0, 308.5, cvm.bar[3], 1.0, "VDD trunk")
-    canvas.strap("VDD", "m5", cvm.x0, cvm.bar[1], 308.5, cvm.bar[3], 1.0, "C_VM bar")
-    for x in range(int(cvm.x0) + 2, int(cvm.x1) - 4, 24):
-        canvas.cuts("via4", x, cvm.bar[1], x + 4.0, cvm.bar[3])
-    canvas.box("m5", cvm.x0, cvm.bar[1], cvm.x1, cvm.bar[3])
+    # C_VM's top plates sit under one met5 sheet that runs down the column onto M3's sources
+    canvas.strap("VDD", "m5", 300.0, 2.0, 358.0, cvm.y0, 1.0, "VDD column")
+    canvas.strap("VDD", "m5", cvm.x0, cvm.y0, cvm.x1, cvm.bar[3], 1.0, "C_VM sheet")
+    for plate in cvm.plates:
+        canvas.via("VDD", "m4", "m5", *plate, 1 / 12, "C_VM plate")
     canvas.label("VDD", "m5", 305.5, cvm.bar[3] - 1.0)
     canvas.strap("VDD", "m5", 80.0, 138.5, 308.5, 140.5, 1.0, "west VDD line")
     canvas.via("VDD", "m2", "m5", mp2.strips[-3][0] - 6.0, 133.2, mp2.strips[-3][0], 140.5)
