@@ -924,6 +924,13 @@ def floorplan(canvas, kit):
                 margins=(0.06, 0.09))
     canvas.label("VSS", "m3", 356.3, 3.0)
 
+    # one met5 VSS plane east of the VDD column, from the tail and the VSS port over the bank to C_MID
+    canvas.strap("VSS", "m5", 351.6, 2.0, 426.0, cmid.y1 + 2.6, 1.0, "VSS plane")
+    canvas.via("VSS", "m3", "m5", 355.2, 6.0, 357.4, 25.0, 1.0, "VSS port to plane")
+    canvas.via("VSS", "m3", "m5", 355.2, 33.0, 357.4, 68.0, 1.0, "VSS port to plane")
+    canvas.via("VSS", "m3", "m5", 352.0, 111.5, cmid.x1 - 1.0, 157.5, 1.0, "bank plane to VSS plane")
+    canvas.via("VSS", "m3", "m5", 352.0, 158.4, cmid.x1 - 1.0, 160.9, 1.0, "C_MID to VSS plane")
+
     canvas.box("m3", ccg.x0, ccg.y1 - 1.0, ccg.x1, 161.0)
     canvas.via("VSS", "m3", "m5", ccg.x0 + 2.0, 158.6, ccg.x0 + 8.0, 161.0)
     canvas.box("m3", cmid.x0, cmid.y0 - 3.0, cmid.x1, cmid.y0 + 0.5)
@@ -935,12 +942,12 @@ def floorplan(canvas, kit):
     canvas.via("VSS", "m1", "m5", guard[0] - 1.2, 14.0, guard[0] + 0.5, 16.0)
 
     # VDD: GAIN STAGE AND FOLLOWER ON MET5, A TRUNK NORTH TO C_VM, BRANCHES WEST AND EAST
-    canvas.strap("VDD", "m5", x_first, 2.0, 358.0, 26.0, 1.0, "south VDD sheet")
+    canvas.strap("VDD", "m5", x_first, 2.0, 350.0, 26.0, 1.0, "south VDD sheet")
     for y0, y1 in ((2.5, 5.8), (21.9, 25.2)):
         canvas.via("VDD", "m3", "m5", x_first, y0, x_last, y1, 0.5, "M3 VDD bus")
     canvas.via("VDD", "m3", "m5", mf.strips[1][0], 19.0, mf.strips[-1][0], 22.3, 1.0, "MF VDD bus")
     # C_VM's top plates sit under one met5 sheet that runs down the column onto M3's sources
-    canvas.strap("VDD", "m5", 300.0, 2.0, 358.0, cvm.y0, 1.0, "VDD column")
+    canvas.strap("VDD", "m5", 300.0, 2.0, 350.0, cvm.y0, 1.0, "VDD column")
     canvas.strap("VDD", "m5", cvm.x0, cvm.y0, cvm.x1, cvm.bar[3], 1.0, "C_VM sheet")
     for plate in cvm.plates:
         canvas.via("VDD", "m4", "m5", *plate, 1 / 12, "C_VM plate")
@@ -958,9 +965,15 @@ def floorplan(canvas, kit):
     canvas.cuts("via1", well2[2] - 0.5, vdd_bar[1], well2[2], vdd_bar[3], margins=(0.09, 0.06))
     canvas.box("m2", x_first, 5.8, x_first + 0.6, well[1] + 0.5)
     canvas.cuts("via1", x_first, well[1], x_first + 0.6, well[1] + 0.5, margins=(0.09, 0.06))
-    canvas.strap("VDD", "m5", 308.5, 76.5, pullups["RB0"][2] + 1.0, 79.6, 1.0, "pull-up VDD")
-    for name, pad in pullups.items():
+    # pull-ups from the east VDD strip, the first of them on met3 below the bit stacks
+    first, second, third = (pullups[name] for name in ("RB2", "RB1", "RB0"))
+    for pad in (second, third):
         canvas.via("VDD", "m3", "m5", pad[0] - 0.55, 76.5, pad[2] + 0.55, 79.6)
+    canvas.box("m3", first[0] - 0.55, 73.0, first[2] + 0.55, first[3])
+    canvas.box("m3", first[0] - 0.55, 73.0, second[2] + 0.55, 74.6)
+    canvas.box("m3", second[0] - 0.55, 73.0, second[2] + 0.55, 76.5)
+    canvas.strap("VDD", "m5", second[0] - 0.55, 73.0, third[2] + 6.4, cvm.bar[3], 0.1, "east VDD strip")
+    canvas.box("m5", cvm.x1, cvm.y0, third[2] + 6.4, cvm.bar[3])
 
     # follower gate bias, R_FG from the trunk
     vdd_pad, fg_pad = resistor(canvas, kit, "RFG", 304.5, 45.0)
