@@ -911,11 +911,13 @@ def floorplan(canvas, kit):
         xc = (unit.x0 + unit.x1) / 2
         canvas.via("VSS", "m2", "m3", xc - 2.5, 96.3, xc + 1.5, 98.6, 1 / 7, "bank VSS drop")
         canvas.strap("VSS", "m3", xc - 2.5, 96.3, xc + 1.5, 111.0, 1 / 7, "bank VSS drop")
+        if xc - 2.5 > 352.0:
+            canvas.via("VSS", "m3", "m5", xc - 2.5, 96.3, xc + 1.5, 98.7, 1 / 7, "bank VSS drop")
     canvas.cuts("via2", cmid.x1 - 1.7, 96.3, cmid.x1, 97.0)
     canvas.box("m3", units[0].x0 + 0.5, units[0].y1 - 1.0, units[0].x1 - 0.5, 97.0)
     canvas.cuts("via2", units[0].x0 + 0.5, 96.3, units[0].x1 - 0.5, 97.0)
     canvas.box("m3", units[0].x0 + 0.5, 68.5, units[0].x1 - 0.5, units[0].y0 + 1.0)
-    canvas.strap("VSS", "m3", ct.x0, 68.5, 357.4, 70.0, 1.0, "VSS to the tail")
+    canvas.strap("VSS", "m3", ct.x0, 68.5, 357.4, 75.4, 1.0, "VSS to the tail")
     canvas.box("m3", ct.x0, ct.y1 - 1.0, ct.x0 + 3.0, 70.0)
     canvas.strap("VSS", "m3", 355.2, 2.0, 357.4, 70.0, 1.0, "VSS to the tail")
     canvas.box("m3", mb2.strips[-1][0], 2.0, 357.4, 5.5)
