@@ -118,6 +118,16 @@ MOS = ("nfet", "nlvt", "pfet")
 GRID = 0.005
 MIM_GAP = 1.6  # clear of capm.11 between plates of different nets
 DC_NETS = {"VDD", "VSS", "SRC", "X1", "OUT1", "OUT2", "MID", "FS"}  # the stack and follower paths
+
+# DC currents at tt in mA, for the wire table's shares: devices, and the core's part of each net
+DEVICE_MA = {"M1": 4.7, "M2": 4.7, "M3": 4.7, "MF": 3.8, "MT": 3.8, "MP2": 0.4, "MP1": 0.1, "MB1": 0.2,
+             "MB2": 0.2, "MA": 0.1, "MA2": 0.1, "MSH": 0.025}
+NET_MA = {"VDD": 9.0, "VSS": 4.45, "SRC": 4.7, "X1": 4.7, "OUT1": 4.7, "OUT2": 4.7, "FS": 3.8}
+BIAS_MA = 0.5  # the mirror's PMOS pair from VDD, and its NMOS returns to VSS beside the follower's tail
+
+
+def share(net, milliamps):
+    return milliamps / NET_MA[net]
 TIE = 0.5  # met1 joining a gate's top and bottom rails at each end
 
 
@@ -159,10 +169,11 @@ class Canvas:
         return nx * ny
 
     def strap(self, net, layer, x0, y0, x1, y1, share=1.0, where=""):
-        """A metal box that carries the given share of its net's DC current."""
+        """A metal box that carries the given share of its net's DC current; none leaves it out of the table."""
         self.box(layer, x0, y0, x1, y1)
         width = min(abs(x1 - x0), abs(y1 - y0))
-        self.wires.append((net, "met" + layer[1:], round(width, 3), "", share, where))
+        if share > 0:
+            self.wires.append((net, "met" + layer[1:], round(width, 3), "", share, where))
 
     def via(self, net, low, high, x0, y0, x1, y1, share=1.0, where=""):
         """Metal on every level from low to high over the box, with cut arrays between them."""
@@ -171,7 +182,8 @@ class Canvas:
             self.box(layer, x0, y0, x1, y1)
         for layer in levels[1:]:
             count = self.cuts(VIA_BELOW[layer], x0, y0, x1, y1)
-            self.wires.append((net, VIA_BELOW[layer], "", count, share, where))
+            if share > 0:
+                self.wires.append((net, VIA_BELOW[layer], "", count, share, where))
 
     def label(self, net, layer, x, y):
         number, texttype = LABELS[layer]
@@ -330,7 +342,9 @@ class Mos:
         """met2 from each strip of the net to y_end."""
         picked = [(xc, y0, y1) for index, (xc, y0, y1) in enumerate(self.strips) if self.terminal(index) == net]
         self.columns_to[net] = "bottom" if y_end < self.diff[1] else "top"
-        share = share if share is not None else 1 / max(1, len(picked))
+        if share is None:
+            carried = DEVICE_MA.get(self.name, 0.0) / SPLIT.get(self.name, 1)
+            share = carried / NET_MA[net] / max(1, len(picked)) if net in NET_MA else 1 / max(1, len(picked))
         for xc, y0, y1 in picked:
             self.canvas.strap(net, "m2", xc - 0.135, min(y0, y_end), xc + 0.135, max(y1, y_end), share,
                               f"{self.name} column")
@@ -398,13 +412,13 @@ class MimArray:
                 high = self.y1 + 0.5 + bar_width
             else:
                 low = self.y0 - 0.5 - bar_width
-            canvas.strap(self.top, "m4", a, low, c, high, 1.0 / columns, f"{names[0]} column")
+            canvas.strap(self.top, "m4", a, low, c, high, 0.0, f"{names[0]} column")
             self.columns.append((a, c))
         if bar == "north":
             self.bar = (self.columns[0][0], self.y1 + 0.5, self.columns[-1][1], self.y1 + 0.5 + bar_width)
         else:
             self.bar = (self.columns[0][0], self.y0 - 0.5 - bar_width, self.columns[-1][1], self.y0 - 0.5)
-        canvas.strap(self.top, "m4", *self.bar, 1.0, f"{names[0]} bar")
+        canvas.strap(self.top, "m4", *self.bar, 0.0, f"{names[0]} bar")
 
 
 # RESISTORS
@@ -523,7 +537,7 @@ def range_switch(canvas, kit, resistors, switch, bleed, x, y):
     riser = (top[0] + top[2]) / 2 + 0.4
     canvas.box("m2", min(riser, mr.strips[1][0] - 0.135), y + 16.5, mr.strips[-2][0] + 0.135, y + 17.2)
     canvas.strap(n2_net, "m2", riser, y + 4.0, top[2], y + 17.2, 1.0, "shunt to switch")
-    canvas.strap("VDD", "m2", mr.strips[0][0] - 0.135, y + 28.6, mr.strips[-1][0] + 0.135, y + 29.6, 1.0,
+    canvas.strap("VDD", "m2", mr.strips[0][0] - 0.135, y + 28.6, mr.strips[-1][0] + 0.135, y + 29.6, 0.0,
                  "switch VDD bar")
     first, last = resistor(canvas, kit, bleed, x + 1.0, y + 47.0)
     inner = (x - 0.2, y - 0.2, x + 24.0, y + 63.0)
@@ -547,7 +561,7 @@ def floorplan(canvas, kit):
     canvas.via("GATE", "m3", "m4", 56.0, cex.bar[1], 62.0, cex.bar[3])
     canvas.strap("GATE", "m3", 56.0, 0.0, 62.0, cex.bar[3], 1.0, "GATE port")
     canvas.label("GATE", "m3", 59.0, 0.5)
-    canvas.via("SRC", "m2", "m3", cex.x1 - 1.4, 3.0, cex.x1 - 0.1, 5.5)
+    canvas.via("SRC", "m2", "m3", cex.x1 - 1.4, 3.0, cex.x1 - 0.1, 5.5, 0.0, "C_EX to SRC")
     canvas.box("m2", cex.x1 - 1.4, 3.0, 70.0, 5.5)
 
     # CASCODE ARRAY
@@ -598,15 +612,15 @@ def floorplan(canvas, kit):
     # COUPLING TO THE GAIN STAGE, OUT1 ON BOTH SIDES OF IT
     cc = MimArray(canvas, kit, ["CC1", "CC2", "CC3", "CC4"], 2, 150.0, 24.0, bar="north", bar_width=3.0)
     for a, c in cc.columns:
-        canvas.strap("OUT1", "m4", a, 17.6, c, cc.plates[0][1] + 1.0, 0.5, "CC to OUT1 bus")
+        canvas.strap("OUT1", "m4", a, 17.6, c, cc.plates[0][1] + 1.0, 0.0, "CC to OUT1 bus")
         canvas.cuts("via3", a, 17.6, c, 21.0)
 
     # STAGE 1 LOAD, BESIDE THE MID PORT
     r1 = [resistor(canvas, kit, name, 151.0 + 7.2 * index, 86.0) for index, name in enumerate(["R1A", "R1B", "R1C"])]
     for low, high in r1:
-        canvas.via("OUT1", "m1", "m4", *low, 1 / 3, "R1 end")
+        canvas.via("OUT1", "m1", "m4", *low, 0.01, "R1 end")
         canvas.box("m4", low[0] - 0.25, cc.bar[1], low[2] + 0.25, low[3])
-        canvas.via("MID", "m1", "m3", *high, 1 / 3, "R1 end")
+        canvas.via("MID", "m1", "m3", *high, 0.01, "R1 end")
     canvas.strap("MID", "m3", r1[0][1][0] - 0.25, r1[0][1][1], 180.0, r1[0][1][1] + 2.0, 1.0, "R1 MID bar")
     ct1 = MimArray(canvas, kit, ["CT1"], 1, 178.0, 84.5, bar="south", bar_width=1.0)
     canvas.box("m4", ct1.bar[0], cc.bar[1], ct1.bar[2], ct1.bar[3])
@@ -626,8 +640,8 @@ def floorplan(canvas, kit):
     m3b.columns("VDD", 25.2)
     x_first, x_last = m3a.strips[0][0] - 0.135, m3a.strips[-1][0] + 0.135
     canvas.via("OUT2", "m2", "m3", m3a.strips[1][0] - 0.135, 12.2, x_last, 15.2, 1.0, "OUT2 bus")
-    canvas.via("VDD", "m2", "m3", x_first, 2.5, x_last, 5.8, 0.5, "M3 VDD bus")
-    canvas.via("VDD", "m2", "m3", x_first, 21.9, x_last, 25.2, 0.5, "M3 VDD bus")
+    canvas.via("VDD", "m2", "m3", x_first, 2.5, x_last, 5.8, share("VDD", 4.7 / 2), "M3 VDD bus")
+    canvas.via("VDD", "m2", "m3", x_first, 21.9, x_last, 25.2, share("VDD", 4.7 / 2), "M3 VDD bus")
     inner = (m3a.left - 0.4, m3a.low - 0.35, m3a.right + 0.4, m3b.high + 0.35)
     well = ring(canvas, "n", *inner)
     canvas.box("nwell", well[0] - 0.4, well[1] - 0.4, well[2] + 0.4, well[3] + 0.4)
@@ -646,9 +660,9 @@ def floorplan(canvas, kit):
     canvas.strap("OUT2", "m3", x_last, 12.2, 296.0, 15.2, 1.0, "OUT2 bus")
     canvas.strap("OUT2", "m3", 288.0, 0.0, 296.0, 15.2, 1.0, "OUT2 port")
     canvas.label("OUT2", "m3", 292.0, 0.5)
-    canvas.via("OUT2", "m3", "m4", 288.0, 12.2, 296.0, 15.2)
-    canvas.strap("OUT2", "m4", 288.0, 12.2, 296.0, 30.0, 1.0, "OUT2 riser")
-    canvas.strap("OUT2", "m4", 212.4, 26.0, 354.0, 30.0, 1.0, "OUT2 spine")
+    canvas.via("OUT2", "m3", "m4", 288.0, 12.2, 296.0, 15.2, 0.0, "OUT2 riser")
+    canvas.strap("OUT2", "m4", 288.0, 12.2, 296.0, 30.0, 0.0, "OUT2 riser")
+    canvas.strap("OUT2", "m4", 212.4, 26.0, 354.0, 30.0, 0.0, "OUT2 spine")
 
     # FOLLOWER: VDD BUS, MF, FS BUS, MT WITH THE SECOND MIRROR HALF, VSS BUS
     mt = place_mos(canvas, kit, "MT", 330.0, 8.6)
@@ -660,9 +674,10 @@ def floorplan(canvas, kit):
     mf.columns("VDD", 22.3)
     mb2.columns("VSS", 2.0)
     mb2.columns("VB", 11.3)
-    canvas.via("VSS", "m2", "m3", mt.strips[0][0] - 0.135, 2.0, mb2.strips[-1][0] + 0.135, 5.5, 1.0, "MT VSS bus")
+    canvas.via("VSS", "m2", "m3", mt.strips[0][0] - 0.135, 2.0, mb2.strips[-1][0] + 0.135, 5.5, share("VSS", 4.0), "MT VSS bus")
     canvas.via("FS", "m2", "m3", mt.strips[1][0] - 0.135, 10.6, mt.strips[-1][0] + 0.135, 13.6, 1.0, "FS bus")
-    canvas.via("VDD", "m2", "m3", mf.strips[1][0] - 0.135, 19.0, mf.strips[-1][0] + 0.135, 22.3, 1.0, "MF VDD bus")
+    canvas.via("VDD", "m2", "m3", mf.strips[1][0] - 0.135, 19.0, mf.strips[-1][0] + 0.135, 22.3, share("VDD", 3.8),
+               "MF VDD bus")
     canvas.box("m1", mt.tie["right"][0], mt.tie["right"][1], mb2.tie["left"][2], mt.tie["right"][3])
     canvas.box("m2", mb2.strips[1][0] - 0.135, 10.6, mb2.right, 11.3)
     canvas.via("VB", "m1", "m2", *mb2.tie["right"])
@@ -672,8 +687,8 @@ def floorplan(canvas, kit):
 
     # OUTPUT BLOCK TO RFOUT ON THE EAST EDGE
     co = MimArray(canvas, kit, ["CO1", "CO2", "CO3", "CO4"], 2, mb2.right + 4.0, 6.0, bar="south", bar_width=3.5)
-    canvas.via("FS", "m3", "m4", mt.strips[-1][0] - 4.0, 10.6, mt.strips[-1][0] + 0.135, 13.6)
-    canvas.strap("FS", "m4", mt.strips[-1][0] - 4.0, co.bar[1], mt.strips[-1][0] + 0.135, 13.6, 1.0, "FS to C_OUT")
+    canvas.via("FS", "m3", "m4", mt.strips[-1][0] - 4.0, 10.6, mt.strips[-1][0] + 0.135, 13.6, 0.0, "FS to C_OUT")
+    canvas.strap("FS", "m4", mt.strips[-1][0] - 4.0, co.bar[1], mt.strips[-1][0] + 0.135, 13.6, 0.0, "FS to C_OUT")
     canvas.box("m4", mt.strips[-1][0] - 4.0, co.bar[1], co.bar[2], co.bar[3])
 
     # FOLLOWER GATE: C_F FROM THE OUT2 SPINE, R_FG FROM VDD
@@ -690,14 +705,14 @@ def floorplan(canvas, kit):
     stack = pad_stack(canvas, "N1", far)
     canvas.box("m3", cr.x1 - 2.0, stack[1], stack[2], stack[3])
     canvas.box("m3", cr.x1 - 2.0, cr.y1 - 1.0, cr.x1 - 0.5, stack[3])
-    stack = pad_stack(canvas, "OUT2", near, high="m4")
+    stack = pad_stack(canvas, "OUT2", near, high="m4", share=0.0)
     canvas.box("m4", stack[0], 26.0, stack[2], stack[3])
 
     # TANK DAMPING AND CAPACITOR
     low, high = resistor(canvas, kit, "RT2", 213.4, 44.0)
-    stack = pad_stack(canvas, "OUT2", low, high="m4")
+    stack = pad_stack(canvas, "OUT2", low, high="m4", share=0.01)
     canvas.box("m4", stack[0], 26.0, stack[2], stack[3])
-    stack = pad_stack(canvas, "MID", high)
+    stack = pad_stack(canvas, "MID", high, share=0.1)
     canvas.box("m3", 207.0, stack[1], stack[2], stack[3])
     canvas.cuts("via3", 207.0, stack[1], 211.0, stack[3])
     ct = MimArray(canvas, kit, ["CT"], 1, cf.x0, cf.y1 + 3.0, bar="south", bar_width=1.0)
@@ -734,9 +749,9 @@ def floorplan(canvas, kit):
         canvas.box("m3", switch.tie["left"][0], switch.tie["left"][1], switch.tie["left"][2] + 0.3, trim_y[trim] + 1.0)
         canvas.cuts("via3", switch.tie["left"][0], trim_y[trim], switch.tie["left"][2] + 0.3, trim_y[trim] + 1.0)
     # the bank's bar meets the OUT2 spine through C_T's and C_F's top plates
-    canvas.strap("OUT2", "m4", ct.columns[0][0], units[1].bar[1], units[-2].bar[2], units[1].bar[3], 1.0, "bank bar")
-    canvas.strap("OUT2", "m4", ct.columns[0][0], ct.y1 - 1.0, ct.columns[0][1], units[1].bar[3], 1.0, "bank riser")
-    canvas.strap("VSS", "m2", units[1].x0, 96.3, units[-2].x1, 97.0, 1.0, "bank VSS bar")
+    canvas.strap("OUT2", "m4", ct.columns[0][0], units[1].bar[1], units[-2].bar[2], units[1].bar[3], 0.0, "bank bar")
+    canvas.strap("OUT2", "m4", ct.columns[0][0], ct.y1 - 1.0, ct.columns[0][1], units[1].bar[3], 0.0, "bank riser")
+    canvas.strap("VSS", "m2", units[1].x0, 96.3, units[-2].x1, 97.0, 0.0, "bank VSS bar")
     for trim, y in trim_y.items():
         canvas.box("m4", units[1].x0 - 2.0, y, units[-2].x1, y + 1.0)
         canvas.label(trim, "m4", units[1].x0 - 1.5, y + 0.5)
@@ -750,7 +765,7 @@ def floorplan(canvas, kit):
         stack = pad_stack(canvas, bit, node, high="m4")
         canvas.box("m4", units[1].x0, bit_y[bit], stack[2], bit_y[bit] + 1.0)
         canvas.box("m4", stack[0], stack[1], stack[2], bit_y[bit] + 1.0)
-        pullups[name] = pad_stack(canvas, "VDD", vdd)
+        pullups[name] = pad_stack(canvas, "VDD", vdd, share=0.0)
 
     cs_range = range_switch(canvas, kit, ["RS1", "RS2"], "MR1", "RBL1", 73.0, 82.5)
     n_pads, far, near, vdd_bar1, gmode1, well1 = cs_range
@@ -759,7 +774,7 @@ def floorplan(canvas, kit):
     stack = pad_stack(canvas, "N3", far)
     canvas.box("m3", stack[0], stack[1], 101.0, stack[3])
     canvas.box("m3", 99.0, cs.y1 - 1.0, 101.0, stack[3])
-    stack = pad_stack(canvas, "OUT1", near, high="m4")
+    stack = pad_stack(canvas, "OUT1", near, high="m4", share=0.0)
     canvas.box("m4", stack[0], cs.plates[-2][3] - 1.0, stack[2], stack[3])
 
     # PORT LABELS ON INNER NETS
@@ -832,7 +847,7 @@ def floorplan(canvas, kit):
     mp2.columns("VB", 119.3)
     mp1.columns("PB", 119.3)
     canvas.box("m1", mp2.tie["right"][0], mp2.tie["right"][1], mp1.tie["left"][2], mp2.tie["right"][3])
-    canvas.strap("VDD", "m2", mp2.strips[0][0] - 0.135, 133.2, mp1.strips[-1][0] + 0.135, 134.2, 1.0, "bias VDD bar")
+    canvas.strap("VDD", "m2", mp2.strips[0][0] - 0.135, 133.2, mp1.strips[-1][0] + 0.135, 134.2, share("VDD", BIAS_MA), "bias VDD bar")
     vb_bar = (mp2.strips[1][0] - 0.135, 118.6, mp2.strips[-2][0] + 0.135, 119.3)
     pb_bar = (mp1.strips[1][0] - 0.135, 118.6, mp1.right, 119.3)
     canvas.box("m2", *vb_bar)
@@ -856,7 +871,7 @@ def floorplan(canvas, kit):
     stack = pad_stack(canvas, "G2", g2_pad)
     canvas.box("m3", stack[0], cc.y1 - 1.0, stack[2], stack[3])
     mid_pad, tap_high = resistor(canvas, kit, "RSH", 202.5, 88.0)
-    stack = pad_stack(canvas, "MID", mid_pad)
+    stack = pad_stack(canvas, "MID", mid_pad, share=0.1)
     canvas.box("m3", stack[0], stack[1], 209.0, stack[3])
     canvas.cuts("via3", 207.0, stack[1], 209.0, stack[3])
     tap = pad_stack(canvas, "TAP", tap_low)
@@ -878,10 +893,10 @@ def floorplan(canvas, kit):
     canvas.box("m1", column["RBOT1"][1][0], column["RBOT1"][1][1], column["RTOP2"][1][2], column["RBOT1"][1][3])
     stack = pad_stack(canvas, "CASG", column["RBOT1"][1])
     canvas.box("m3", stack[0], stack[1], stack[2], 148.0)
-    stack = pad_stack(canvas, "MID", column["RBOT2"][0])
+    stack = pad_stack(canvas, "MID", column["RBOT2"][0], share=0.03)
     canvas.box("m3", stack[0], 109.7, stack[2], stack[3])
     canvas.box("m3", stack[0], 109.7, 211.0, 110.2)
-    vdd_divider = pad_stack(canvas, "VDD", column["RTOP1"][0], high="m4")
+    vdd_divider = pad_stack(canvas, "VDD", column["RTOP1"][0], high="m4", share=share("VDD", 0.01))
     canvas.box("m4", vdd_divider[0], vdd_divider[1], vdd_divider[2], 139.0)
 
     # bias VSS to C_VB's plate
@@ -901,25 +916,25 @@ def floorplan(canvas, kit):
     canvas.box("m3", cvb.x0, cvb.y1, cvb.x1, cmid.y0)  # C_VB and C_MID share their VSS plates
 
     # VSS: MID BYPASS PLATES DOWN TO THE BANK AND THE FOLLOWER TAIL, WEST LINE TO THE CASCODE RING
-    canvas.strap("VSS", "m3", cmid.x1 - 1.7, 96.3, cmid.x1, cmid.y0 + 1.0, 1.0, "VSS drop")
-    canvas.strap("VSS", "m2", units[0].x0 + 0.5, 96.3, cmid.x1, 98.6, 1.0, "bank VSS bar")
+    canvas.strap("VSS", "m3", cmid.x1 - 1.7, 96.3, cmid.x1, cmid.y0 + 1.0, share("VSS", BIAS_MA), "VSS drop")
+    canvas.strap("VSS", "m2", units[0].x0 + 0.5, 96.3, cmid.x1, 98.6, 0.0, "bank VSS bar")
 
     # the bank returns to C_MID's plate through a met3 plane above its lines, one drop between the
     # gate and bit risers of every unit
-    canvas.strap("VSS", "m3", units[0].x0, 111.0, cmid.x1, cmid.y0 + 1.0, 1.0, "bank VSS plane")
+    canvas.strap("VSS", "m3", units[0].x0, 111.0, cmid.x1, cmid.y0 + 1.0, share("VSS", BIAS_MA), "bank VSS plane")
     for unit in units[1:-1]:
         xc = (unit.x0 + unit.x1) / 2
-        canvas.via("VSS", "m2", "m3", xc - 2.5, 96.3, xc + 1.5, 98.6, 1 / 7, "bank VSS drop")
-        canvas.strap("VSS", "m3", xc - 2.5, 96.3, xc + 1.5, 111.0, 1 / 7, "bank VSS drop")
+        canvas.via("VSS", "m2", "m3", xc - 2.5, 96.3, xc + 1.5, 98.6, 0.0, "bank VSS drop")
+        canvas.strap("VSS", "m3", xc - 2.5, 96.3, xc + 1.5, 111.0, 0.0, "bank VSS drop")
         if xc - 2.5 > 352.0:
-            canvas.via("VSS", "m3", "m5", xc - 2.5, 96.3, xc + 1.5, 98.7, 1 / 7, "bank VSS drop")
+            canvas.via("VSS", "m3", "m5", xc - 2.5, 96.3, xc + 1.5, 98.7, 0.0, "bank VSS drop")
     canvas.cuts("via2", cmid.x1 - 1.7, 96.3, cmid.x1, 97.0)
     canvas.box("m3", units[0].x0 + 0.5, units[0].y1 - 1.0, units[0].x1 - 0.5, 97.0)
     canvas.cuts("via2", units[0].x0 + 0.5, 96.3, units[0].x1 - 0.5, 97.0)
     canvas.box("m3", units[0].x0 + 0.5, 68.5, units[0].x1 - 0.5, units[0].y0 + 1.0)
-    canvas.strap("VSS", "m3", ct.x0, 68.5, 357.4, 75.4, 1.0, "VSS to the tail")
+    canvas.strap("VSS", "m3", ct.x0, 68.5, 357.4, 75.4, share("VSS", BIAS_MA), "VSS to the tail")
     canvas.box("m3", ct.x0, ct.y1 - 1.0, ct.x0 + 3.0, 70.0)
-    canvas.strap("VSS", "m3", 355.2, 2.0, 357.4, 70.0, 1.0, "VSS to the tail")
+    canvas.strap("VSS", "m3", 355.2, 2.0, 357.4, 70.0, share("VSS", BIAS_MA), "VSS to the tail")
     canvas.box("m3", mb2.strips[-1][0], 2.0, 357.4, 5.5)
     canvas.box("m2", mt.strips[0][0] - 0.135, 5.0, mt.strips[0][0] + 0.135, tail_ring[1] + 0.5)
     canvas.cuts("via1", mt.strips[0][0] - 0.135, tail_ring[1], mt.strips[0][0] + 0.135, tail_ring[1] + 0.5,
@@ -927,42 +942,44 @@ def floorplan(canvas, kit):
     canvas.label("VSS", "m3", 356.3, 3.0)
 
     # one met5 VSS plane east of the VDD column, from the tail and the VSS port over the bank to C_MID
-    canvas.strap("VSS", "m5", 351.6, 2.0, 426.0, cmid.y1 + 2.6, 1.0, "VSS plane")
-    canvas.via("VSS", "m3", "m5", 355.2, 6.0, 357.4, 25.0, 1.0, "VSS port to plane")
-    canvas.via("VSS", "m3", "m5", 355.2, 33.0, 357.4, 68.0, 1.0, "VSS port to plane")
-    canvas.via("VSS", "m3", "m5", 352.0, 111.5, cmid.x1 - 1.0, 157.5, 1.0, "bank plane to VSS plane")
-    canvas.via("VSS", "m3", "m5", 352.0, 158.4, cmid.x1 - 1.0, 160.9, 1.0, "C_MID to VSS plane")
+    canvas.strap("VSS", "m5", 351.6, 2.0, 426.0, cmid.y1 + 2.6, share("VSS", BIAS_MA), "VSS plane")
+    canvas.via("VSS", "m3", "m5", 355.2, 6.0, 357.4, 25.0, share("VSS", BIAS_MA), "VSS port to plane")
+    canvas.via("VSS", "m3", "m5", 355.2, 33.0, 357.4, 68.0, share("VSS", BIAS_MA), "VSS port to plane")
+    canvas.via("VSS", "m3", "m5", 352.0, 111.5, cmid.x1 - 1.0, 157.5, share("VSS", BIAS_MA), "bank plane to VSS plane")
+    canvas.via("VSS", "m3", "m5", 352.0, 158.4, cmid.x1 - 1.0, 160.9, share("VSS", BIAS_MA), "C_MID to VSS plane")
 
     canvas.box("m3", ccg.x0, ccg.y1 - 1.0, ccg.x1, 161.0)
-    canvas.via("VSS", "m3", "m5", ccg.x0 + 2.0, 158.6, ccg.x0 + 8.0, 161.0)
+    canvas.via("VSS", "m3", "m5", ccg.x0 + 2.0, 158.6, ccg.x0 + 8.0, 161.0, 0.0, "C_CG to VSS line")
     canvas.box("m3", cmid.x0, cmid.y0 - 3.0, cmid.x1, cmid.y0 + 0.5)
-    canvas.via("VSS", "m3", "m5", cmid.x0 + 2.0, 158.4, cmid.x0 + 8.0, 160.6)
-    canvas.via("VSS", "m3", "m5", 280.0, 158.4, 286.0, 160.6)
-    canvas.strap("VSS", "m5", 0.0, 158.4, 298.0, 161.0, 1.0, "west VSS line")
-    canvas.strap("VSS", "m5", 63.0, 14.0, 65.0, 161.0, 1.0, "cascode ring VSS")
-    canvas.strap("VSS", "m5", 63.0, 14.0, guard[0] + 0.5, 16.0, 1.0, "cascode ring VSS")
-    canvas.via("VSS", "m1", "m5", guard[0] - 1.2, 14.0, guard[0] + 0.5, 16.0)
+    canvas.via("VSS", "m3", "m5", cmid.x0 + 2.0, 158.4, cmid.x0 + 8.0, 160.6, share("VSS", 0.2), "C_MID to VSS line")
+    canvas.via("VSS", "m3", "m5", 280.0, 158.4, 286.0, 160.6, share("VSS", 0.2), "C_MID to VSS line")
+    canvas.strap("VSS", "m5", 0.0, 158.4, 298.0, 161.0, share("VSS", 0.2), "west VSS line")
+    canvas.strap("VSS", "m5", 63.0, 14.0, 65.0, 161.0, share("VSS", 0.2), "cascode ring VSS")
+    canvas.strap("VSS", "m5", 63.0, 14.0, guard[0] + 0.5, 16.0, share("VSS", 0.2), "cascode ring VSS")
+    canvas.via("VSS", "m1", "m5", guard[0] - 1.2, 14.0, guard[0] + 0.5, 16.0, share("VSS", 0.2), "cascode ring VSS")
 
     # VDD: GAIN STAGE AND FOLLOWER ON MET5, A TRUNK NORTH TO C_VM, BRANCHES WEST AND EAST
-    canvas.strap("VDD", "m5", x_first, 2.0, 350.0, 26.0, 1.0, "south VDD sheet")
+    canvas.strap("VDD", "m5", x_first, 2.0, 350.0, 26.0, share("VDD", 4.7 + 3.8), "south VDD sheet")
     for y0, y1 in ((2.5, 5.8), (21.9, 25.2)):
-        canvas.via("VDD", "m3", "m5", x_first, y0, x_last, y1, 0.5, "M3 VDD bus")
-    canvas.via("VDD", "m3", "m5", mf.strips[1][0], 19.0, mf.strips[-1][0], 22.3, 1.0, "MF VDD bus")
+        canvas.via("VDD", "m3", "m5", x_first, y0, x_last, y1, share("VDD", 4.7 / 2), "M3 VDD bus")
+    canvas.via("VDD", "m3", "m5", mf.strips[1][0], 19.0, mf.strips[-1][0], 22.3, share("VDD", 3.8), "MF VDD bus")
     # C_VM's top plates sit under one met5 sheet that runs down the column onto M3's sources
     canvas.strap("VDD", "m5", 300.0, 2.0, 350.0, cvm.y0, 1.0, "VDD column")
     canvas.strap("VDD", "m5", cvm.x0, cvm.y0, cvm.x1, cvm.bar[3], 1.0, "C_VM sheet")
     for plate in cvm.plates:
         canvas.via("VDD", "m4", "m5", *plate, 1 / 12, "C_VM plate")
     canvas.label("VDD", "m5", 305.5, cvm.bar[3] - 1.0)
-    canvas.strap("VDD", "m5", 80.0, 138.5, 308.5, 140.5, 1.0, "west VDD line")
-    canvas.via("VDD", "m2", "m5", mp2.strips[-3][0] - 6.0, 133.2, mp2.strips[-3][0], 140.5)
-    canvas.via("VDD", "m4", "m5", vdd_divider[0] - 0.6, 137.0, vdd_divider[2] + 0.6, 140.5)
-    canvas.strap("VDD", "m5", 84.5, 110.6, 89.5, 140.5, 1.0, "range switch VDD")
-    canvas.via("VDD", "m2", "m5", 84.5, 110.6, 89.5, 112.6)
+    canvas.strap("VDD", "m5", 80.0, 138.5, 308.5, 140.5, share("VDD", BIAS_MA), "west VDD line")
+    canvas.via("VDD", "m2", "m5", mp2.strips[-3][0] - 6.0, 133.2, mp2.strips[-3][0], 140.5, share("VDD", BIAS_MA),
+               "bias VDD")
+    canvas.via("VDD", "m4", "m5", vdd_divider[0] - 0.6, 137.0, vdd_divider[2] + 0.6, 140.5, share("VDD", 0.01),
+               "divider VDD")
+    canvas.strap("VDD", "m5", 84.5, 110.6, 89.5, 140.5, 0.0, "range switch VDD")
+    canvas.via("VDD", "m2", "m5", 84.5, 110.6, 89.5, 112.6, 0.0, "range switch VDD")
     canvas.box("m2", vdd_bar1[2], vdd_bar1[1], well1[2], vdd_bar1[3])
     canvas.cuts("via1", well1[2] - 0.5, vdd_bar1[1], well1[2], vdd_bar1[3], margins=(0.09, 0.06))
-    canvas.strap("VDD", "m5", 288.0, 60.6, 308.5, 63.0, 1.0, "range switch VDD")
-    canvas.via("VDD", "m2", "m5", 288.0, 60.6, 296.0, 63.0)
+    canvas.strap("VDD", "m5", 288.0, 60.6, 308.5, 63.0, 0.0, "range switch VDD")
+    canvas.via("VDD", "m2", "m5", 288.0, 60.6, 296.0, 63.0, 0.0, "range switch VDD")
     canvas.box("m2", vdd_bar[2], vdd_bar[1], well2[2], vdd_bar[3])
     canvas.cuts("via1", well2[2] - 0.5, vdd_bar[1], well2[2], vdd_bar[3], margins=(0.09, 0.06))
     canvas.box("m2", x_first, 5.8, x_first + 0.6, well[1] + 0.5)
@@ -970,16 +987,17 @@ def floorplan(canvas, kit):
     # pull-ups from the east VDD strip, the first of them on met3 below the bit stacks
     first, second, third = (pullups[name] for name in ("RB2", "RB1", "RB0"))
     for pad in (second, third):
-        canvas.via("VDD", "m3", "m5", pad[0] - 0.55, 76.5, pad[2] + 0.55, 79.6)
+        canvas.via("VDD", "m3", "m5", pad[0] - 0.55, 76.5, pad[2] + 0.55, 79.6, 0.0, "pull-up VDD")
     canvas.box("m3", first[0] - 0.55, 73.0, first[2] + 0.55, first[3])
     canvas.box("m3", first[0] - 0.55, 73.0, second[2] + 0.55, 74.6)
     canvas.box("m3", second[0] - 0.55, 73.0, second[2] + 0.55, 76.5)
-    canvas.strap("VDD", "m5", second[0] - 0.55, 73.0, third[2] + 6.4, cvm.bar[3], 0.1, "east VDD strip")
+    canvas.strap("VDD", "m5", second[0] - 0.55, 73.0, third[2] + 6.4, cvm.bar[3], 0.0, "east VDD strip")
     canvas.box("m5", cvm.x1, cvm.y0, third[2] + 6.4, cvm.bar[3])
 
     # follower gate bias, R_FG from the trunk
     vdd_pad, fg_pad = resistor(canvas, kit, "RFG", 304.5, 45.0)
-    canvas.via("VDD", "m1", "m5", vdd_pad[0] - 0.675, vdd_pad[1], vdd_pad[2] + 0.675, vdd_pad[1] + 1.7)
+    canvas.via("VDD", "m1", "m5", vdd_pad[0] - 0.675, vdd_pad[1], vdd_pad[2] + 0.675, vdd_pad[1] + 1.7, 0.0,
+               "R_FG VDD")
     stack = pad_stack(canvas, "FG", fg_pad)
     canvas.box("m3", stack[0], stack[1], cf.x0 + 1.0, stack[3])
 
@@ -1002,17 +1020,17 @@ def floorplan(canvas, kit):
         canvas.via(f"DD{index}", "m1", "m2", x - 0.6, mdd.rails["top"][0], x + 0.6, mdd.rails["top"][1])
         canvas.via(f"DD{index}", "m1", "m2", x - 0.6, dd[1], x + 0.6, dd[3])
         canvas.box("m2", x - 0.6, mdd.rails["top"][0], x + 0.6, dd[3])
-        canvas.via("VDD", "m1", "m5", vdd[0], vdd[1], vdd[2], vdd[3], 1 / 13, "decap resistor")
+        canvas.via("VDD", "m1", "m5", vdd[0], vdd[1], vdd[2], vdd[3], 0.0, "decap resistor")
         decaps.append(mdd)
     canvas.box("m2", decaps[0].strips[0][0] - 0.135, 159.0, decaps[-1].strips[-1][0] + 0.135, 162.0)
-    canvas.via("VSS", "m2", "m5", decaps[0].strips[0][0] - 0.135, 159.0, decaps[0].strips[0][0] + 6.0, 161.0)
-    canvas.via("VSS", "m2", "m5", decaps[-1].strips[-1][0] - 6.0, 159.0, decaps[-1].strips[-1][0] + 0.135, 161.0)
+    canvas.via("VSS", "m2", "m5", decaps[0].strips[0][0] - 0.135, 159.0, decaps[0].strips[0][0] + 6.0, 161.0, 0.0, "decap VSS")
+    canvas.via("VSS", "m2", "m5", decaps[-1].strips[-1][0] - 6.0, 159.0, decaps[-1].strips[-1][0] + 0.135, 161.0, 0.0, "decap VSS")
     decap_ring = ring(canvas, "p", decaps[0].left - 0.4, decaps[0].low - 0.35, decaps[-1].right + 0.4,
                       decaps[0].high + 0.35)
     for xc, y0, y1 in decaps[0].columns("VSS", decap_ring[1] + 0.1):
         canvas.cuts("via1", xc - 0.135, decap_ring[1], xc + 0.135, decap_ring[1] + 0.5, margins=(0.06, 0.09))
-    canvas.strap("VDD", "m5", 2.0, 196.0, decaps[-1].right + 2.0, 200.5, 1.0, "decap VDD line")
-    canvas.strap("VDD", "m5", decaps[-1].right, 196.0, decaps[-1].right + 2.0, cvm.bar[3], 1.0, "decap VDD line")
+    canvas.strap("VDD", "m5", 2.0, 196.0, decaps[-1].right + 2.0, 200.5, 0.0, "decap VDD line")
+    canvas.strap("VDD", "m5", decaps[-1].right, 196.0, decaps[-1].right + 2.0, cvm.bar[3], 0.0, "decap VDD line")
     canvas.box("m5", decaps[-1].right, cvm.bar[1], cvm.x0, cvm.bar[3])
 
     # GAIN RANGE PIN: BOTH SWITCH GATES
