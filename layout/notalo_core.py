@@ -954,9 +954,33 @@ def floorplan(canvas, kit):
     canvas.via("VSS", "m3", "m5", cmid.x0 + 2.0, 158.4, cmid.x0 + 8.0, 160.6, share("VSS", 0.2), "C_MID to VSS line")
     canvas.via("VSS", "m3", "m5", 280.0, 158.4, 286.0, 160.6, share("VSS", 0.2), "C_MID to VSS line")
     canvas.strap("VSS", "m5", 0.0, 158.4, 298.0, 161.0, share("VSS", 0.2), "west VSS line")
-    canvas.strap("VSS", "m5", 63.0, 14.0, 65.0, 161.0, share("VSS", 0.2), "cascode ring VSS")
-    canvas.strap("VSS", "m5", 63.0, 14.0, guard[0] + 0.5, 16.0, share("VSS", 0.2), "cascode ring VSS")
-    canvas.via("VSS", "m1", "m5", guard[0] - 1.2, 14.0, guard[0] + 0.5, 16.0, share("VSS", 0.2), "cascode ring VSS")
+
+    # CASCODE RING AND THE VSS LANDING BESIDE SRC
+    # The ring's west and east sides stack up to a met5 sheet over the cascode, which a wide line joins to
+    # the west VSS line; MB1's sources and the ring's east side land on met3 beside the SRC port.
+    landing = (m1.right + 0.4, 0.0, guard[2] + 1.93, 8.2)
+    canvas.box("m1", guard[2] - 0.5, guard[1], landing[2], guard[3])
+    canvas.via("VSS", "m1", "m3", guard[2] - 0.5, 8.6, landing[2], 17.2, share("VSS", 0.2), "cascode ring east")
+    canvas.box("m3", guard[2] - 0.5, 0.0, landing[2], 17.2)
+    mb1.columns("VSS", 5.0)
+    vss_columns = [xc for index, (xc, _, _) in enumerate(mb1.strips) if mb1.terminal(index) == "VSS"]
+    canvas.via("VSS", "m2", "m3", vss_columns[0] - 0.2, 5.0, vss_columns[-1] + 0.2, 5.8, share("VSS", 0.2),
+               "MB1 to the landing")
+    canvas.strap("VSS", "m3", *landing, share("VSS", 0.2), "VSS landing")
+    canvas.via("VSS", "m3", "m5", landing[0], 1.6, landing[2], 8.2, share("VSS", 0.2), "VSS landing")
+    canvas.via("VSS", "m3", "m5", guard[2] - 0.5, 13.6, landing[2], 17.2, share("VSS", 0.2), "cascode ring east")
+    canvas.via("VSS", "m1", "m5", guard[0] - 1.2, 12.8, guard[0] + 0.5, 17.3, share("VSS", 0.2), "cascode ring west")
+    canvas.strap("VSS", "m5", 61.5, 0.0, landing[2] + 1.8, 22.5, share("VSS", 0.2), "cascode VSS sheet")
+
+    # the ring's north side, under the OUT1 bus, on a met3 line between M2's drain columns
+    north = (guard[3] - 0.5, guard[3])
+    canvas.box("m3", guard[0] - 1.2, north[0] - 0.02, landing[2], north[1])
+    for index, (xc, _, _) in enumerate(m2.strips):
+        if m2.terminal(index) == "X1":
+            canvas.box("m2", xc - 0.2, north[0], xc + 0.2, north[1])
+            canvas.cuts("via1", xc - 0.2, north[0], xc + 0.2, north[1], margins=(0.125, 0.09))
+            canvas.cuts("via2", xc - 0.2, north[0], xc + 0.2, north[1], margins=(0.1, 0.09))
+    canvas.strap("VSS", "m5", 61.5, 22.5, 71.0, 161.0, share("VSS", 0.2), "cascode ring VSS")
 
     # VDD: GAIN STAGE AND FOLLOWER ON MET5, A TRUNK NORTH TO C_VM, BRANCHES WEST AND EAST
     canvas.strap("VDD", "m5", x_first, 2.0, 350.0, 26.0, share("VDD", 4.7 + 3.8), "south VDD sheet")
