@@ -778,9 +778,13 @@ def floorplan(canvas, kit):
     canvas.box("m4", stack[0], cs.plates[-2][3] - 1.0, stack[2], stack[3])
 
     # PORT LABELS ON INNER NETS
-    canvas.label("G2", "m3", cc.x1 + 0.5, 28.0)
+    canvas.box("m3", cc.x1 - 1.0, 0.0, cc.x1 + 1.4, 6.1)
+    canvas.label("G2", "m3", cc.x1 + 0.2, 0.5)
     canvas.label("FG", "m3", mf.tie["left"][0] + 0.5, cf.y0 + 2.0)
-    canvas.label("RFOUT", "m3", co.x1 - 0.5, (co.y0 + co.y1) / 2)
+    east_edge = pullups["RB0"][2] + 6.4
+    middle = (co.y0 + co.y1) / 2
+    canvas.strap("RFOUT", "m3", co.x1 - 1.0, middle - 5.0, east_edge, middle + 5.0, 1.0, "RFOUT port")
+    canvas.label("RFOUT", "m3", east_edge - 0.5, middle)
 
     # M1'S GATE FEED, R_ISO FROM VB BESIDE THE GATE PORT
     vb_pad, gate_pad = resistor(canvas, kit, "RISO", 27.0, 12.0)
@@ -1015,8 +1019,8 @@ def floorplan(canvas, kit):
     canvas.box("m3", first[0] - 0.55, 73.0, first[2] + 0.55, first[3])
     canvas.box("m3", first[0] - 0.55, 73.0, second[2] + 0.55, 74.6)
     canvas.box("m3", second[0] - 0.55, 73.0, second[2] + 0.55, 76.5)
-    canvas.strap("VDD", "m5", second[0] - 0.55, 73.0, third[2] + 6.4, cvm.bar[3], 0.0, "east VDD strip")
-    canvas.box("m5", cvm.x1, cvm.y0, third[2] + 6.4, cvm.bar[3])
+    canvas.strap("VDD", "m5", second[0] - 0.55, 73.0, east_edge, cvm.bar[3], 0.0, "east VDD strip")
+    canvas.box("m5", cvm.x1, cvm.y0, east_edge, cvm.bar[3])
 
     # follower gate bias, R_FG from the trunk
     vdd_pad, fg_pad = resistor(canvas, kit, "RFG", 304.5, 45.0)
