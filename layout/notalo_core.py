@@ -930,8 +930,6 @@ def floorplan(canvas, kit):
         xc = (unit.x0 + unit.x1) / 2
         canvas.via("VSS", "m2", "m3", xc - 2.5, 96.3, xc + 1.5, 98.6, 0.0, "bank VSS drop")
         canvas.strap("VSS", "m3", xc - 2.5, 96.3, xc + 1.5, 111.0, 0.0, "bank VSS drop")
-        if xc - 2.5 > 352.0:
-            canvas.via("VSS", "m3", "m5", xc - 2.5, 96.3, xc + 1.5, 98.7, 0.0, "bank VSS drop")
     canvas.cuts("via2", cmid.x1 - 1.7, 96.3, cmid.x1, 97.0)
     canvas.box("m3", units[0].x0 + 0.5, units[0].y1 - 1.0, units[0].x1 - 0.5, 97.0)
     canvas.cuts("via2", units[0].x0 + 0.5, 96.3, units[0].x1 - 0.5, 97.0)
@@ -946,10 +944,14 @@ def floorplan(canvas, kit):
     canvas.label("VSS", "m3", 356.3, 3.0)
 
     # one met5 VSS plane east of the VDD column, from the tail and the VSS port over the bank to C_MID
-    canvas.strap("VSS", "m5", 351.6, 2.0, 426.0, cmid.y1 + 2.6, share("VSS", BIAS_MA), "VSS plane")
+    plane_x = (351.6, 426.0)
+    hole = (units[1].bar[1] - 0.5, bit_y["B0"] + 1.3)
+    canvas.strap("VSS", "m5", plane_x[0], 2.0, plane_x[1], hole[0], share("VSS", BIAS_MA), "VSS plane")
+    canvas.strap("VSS", "m5", units[-1].x1 + 1.0, hole[0], plane_x[1], hole[1], share("VSS", BIAS_MA), "VSS plane")
+    canvas.strap("VSS", "m5", plane_x[0], hole[1], plane_x[1], cmid.y1 + 2.6, share("VSS", BIAS_MA), "VSS plane")
     canvas.via("VSS", "m3", "m5", 355.2, 6.0, 357.4, 25.0, share("VSS", BIAS_MA), "VSS port to plane")
     canvas.via("VSS", "m3", "m5", 355.2, 33.0, 357.4, 68.0, share("VSS", BIAS_MA), "VSS port to plane")
-    canvas.via("VSS", "m3", "m5", 352.0, 111.5, cmid.x1 - 1.0, 157.5, share("VSS", BIAS_MA), "bank plane to VSS plane")
+    canvas.via("VSS", "m3", "m5", 352.0, 114.0, cmid.x1 - 1.0, 157.5, share("VSS", BIAS_MA), "bank plane to VSS plane")
     canvas.via("VSS", "m3", "m5", 352.0, 158.4, cmid.x1 - 1.0, 160.9, share("VSS", BIAS_MA), "C_MID to VSS plane")
 
     canvas.box("m3", ccg.x0, ccg.y1 - 1.0, ccg.x1, 161.0)
@@ -992,7 +994,13 @@ def floorplan(canvas, kit):
         canvas.via("VDD", "m3", "m5", x_first, y0, x_last, y1, share("VDD", 4.7 / 2), "M3 VDD bus")
     canvas.via("VDD", "m3", "m5", mf.strips[1][0], 19.0, mf.strips[-1][0], 22.3, share("VDD", 3.8), "MF VDD bus")
     # C_VM's top plates sit under one met5 sheet that runs down the column onto M3's sources
-    canvas.strap("VDD", "m5", 300.0, 2.0, 350.0, cvm.y0, 1.0, "VDD column")
+    # Beside the tank the column narrows to the strip west of C_F, C_T and the bank, so that OUT2 and the
+    # bank's bit nodes gain no capacitance to it.
+    column_x = (300.0, 350.0)
+    low = bit_y["B0"] + 1.3
+    canvas.strap("VDD", "m5", column_x[0], 26.0, ct.x0 - 0.5, low, 1.0, "VDD column")
+    canvas.strap("VDD", "m5", column_x[0], 2.0, column_x[1], 26.0, 1.0, "VDD column")
+    canvas.strap("VDD", "m5", column_x[0], low, column_x[1], cvm.y0, 1.0, "VDD column")
     canvas.strap("VDD", "m5", cvm.x0, cvm.y0, cvm.x1, cvm.bar[3], 1.0, "C_VM sheet")
     for plate in cvm.plates:
         canvas.via("VDD", "m4", "m5", *plate, 1 / 12, "C_VM plate")
@@ -1012,14 +1020,16 @@ def floorplan(canvas, kit):
     canvas.cuts("via1", well2[2] - 0.5, vdd_bar[1], well2[2], vdd_bar[3], margins=(0.09, 0.06))
     canvas.box("m2", x_first, 5.8, x_first + 0.6, well[1] + 0.5)
     canvas.cuts("via1", x_first, well[1], x_first + 0.6, well[1] + 0.5, margins=(0.09, 0.06))
-    # pull-ups from the east VDD strip, the first of them on met3 below the bit stacks
+    # pull-ups on one met3 line below their bit stacks, rising between them to the east VDD strip above the
+    # bank's lines
     first, second, third = (pullups[name] for name in ("RB2", "RB1", "RB0"))
-    for pad in (second, third):
-        canvas.via("VDD", "m3", "m5", pad[0] - 0.55, 76.5, pad[2] + 0.55, 79.6, 0.0, "pull-up VDD")
-    canvas.box("m3", first[0] - 0.55, 73.0, first[2] + 0.55, first[3])
-    canvas.box("m3", first[0] - 0.55, 73.0, second[2] + 0.55, 74.6)
-    canvas.box("m3", second[0] - 0.55, 73.0, second[2] + 0.55, 76.5)
-    canvas.strap("VDD", "m5", second[0] - 0.55, 73.0, east_edge, cvm.bar[3], 0.0, "east VDD strip")
+    for pad in (first, second, third):
+        canvas.box("m3", pad[0] - 0.55, 73.0, pad[2] + 0.55, pad[3])
+    canvas.box("m3", first[0] - 0.55, 73.0, third[2] + 0.55, 74.6)
+    riser = (second[2] + 1.3, 73.0, second[2] + 4.2, bit_y["B0"] + 4.0)
+    canvas.box("m3", *riser)
+    canvas.via("VDD", "m3", "m5", riser[0], bit_y["B0"] + 1.6, riser[2], riser[3], 0.0, "pull-up VDD")
+    canvas.strap("VDD", "m5", riser[0], bit_y["B0"] + 1.6, east_edge, cvm.bar[3], 0.0, "east VDD strip")
     canvas.box("m5", cvm.x1, cvm.y0, east_edge, cvm.bar[3])
 
     # follower gate bias, R_FG from the trunk
