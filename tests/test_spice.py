@@ -178,3 +178,40 @@ def test_run_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SpiceError, match="not installed"):
         spice.run(GOOD, tmp_path)
+
+
+# SESSIONS
+
+def test_session_moves_by_alter(tmp_path):
+    deck = GOOD.replace("op\nprint v(b)\n", "")
+    with spice.Session(deck, tmp_path, "divider") as run:
+        assert spice.read_figures(run.command("op", "print v(b)")) == {"v(b)": 0.5}
+        assert spice.read_figures(run.command("alter v1 dc = 3", "op", "print v(b)")) == {"v(b)": 1.5}
+    assert "alter v1 dc = 3" in (tmp_path / "divider.log").read_text()
+
+
+@pytest.mark.parametrize("line, reason", [
+    ("frobnicate", "no such command"),
+    ("print v(zz)", "not available"),
+])
+def test_session_command_error_raises(tmp_path, line, reason):
+    with pytest.raises(SpiceError, match=reason):
+        with spice.Session(GOOD.replace("op\nprint v(b)\n", ""), tmp_path) as run:
+            run.command("op", line)
+
+
+def test_session_with_a_broken_deck_raises(tmp_path):
+    with pytest.raises(SpiceError, match="unknown subckt"):
+        with spice.Session(GOOD.replace("R2 b 0 1k", "X2 b 0 nosub"), tmp_path):
+            pass
+
+
+def test_subcircuit_taken_out():
+    text = (".subckt core A B\nr1 A B 1k\n.ends core\n.SUBCKT leaf A\n+ B\nr2 A B 2k\n.ends\n"
+            ".subckt core_extra A\n.ends\n")
+    left = spice.without_subcircuit(text, "CORE")
+    assert set(spice.subcircuits(left)) == {"leaf", "core_extra"}
+    assert "r1" not in left and "r2 A B 2k" in left
+    for garbled in (text + ".subckt core A\n.ends\n", ".subckt core A\nr1 A 0 1k\n", ".subckt leaf A\n.ends\n"):
+        with pytest.raises(SpiceError, match="definitions of core"):
+            spice.without_subcircuit(garbled, "core")
