@@ -27,35 +27,35 @@ XRSH MID TAP VSS sky130_fd_pr__res_high_po_0p35 l=9.1
 XRFB TAP G2 VSS sky130_fd_pr__res_high_po_0p35 l=39
 
 * TANK
-* C_T 0.29 pF puts the extracted LNA's peak at code 4 on 2.44 GHz at tt, beside about 0.4 pF of drawn
-* OUT2 wiring and bottom plates. L2 is 2.2 nH, not 3.3 nH, so that M3's
+* C_T 0.13 pF centres code 4 on the band at tt on the RC extraction, beside the drawn OUT2 net. It is
+* small so that the bank is a larger share of the tank. L2 is 2.2 nH, not 3.3 nH, so that M3's
 * output resistance loads the tank less and each code moves the peak further.
-XCT OUT2 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCT OUT2 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * R_T2 9.5 kohm is light damping beside L2's loss (340 ohm) and M3's output (170 ohm at tt), and gives OUT2
 * a DC path inside the block
 XRT2 OUT2 MID VSS sky130_fd_pr__res_high_po_0p69 l=19
 
 * TRIM BANK
-* Unit cap 8.6 um square (about 150 fF) over a 72 um switch (about 35 fF off) steps the LNA's peak by
-* 44 to 77 MHz a code at tt on the extracted core, so ss_hot picks code 2 and ff_cold code 6. Each unit
-* switch is 11 ohm at tt and 15 ohm at ss_hot, so a branch keeps Q near 25 when on.
+* Unit cap 9.4 um square (about 180 fF) over a 72 um switch (about 35 fF off) steps the LNA's peak by
+* 35 to 62 MHz a code at tt on the RC extraction. The 8.6 um unit stepped code 6 to 7 by under 30 MHz at
+* ff_cold, half the picker's designed step. Each unit switch is 11 ohm at tt and 15 ohm at ss_hot.
 * The 100 kohm pull-ups hold off drains at VDD, so the junctions stay reverse-biased under swing.
-XCB0 OUT2 B0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+XCB0 OUT2 B0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
 XMB0 B0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XRB0 VDD B0 VSS sky130_fd_pr__res_high_po_0p35 l=100
 
 * bit 1, two units
-XCB1A OUT2 B1 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
-XCB1B OUT2 B1 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+XCB1A OUT2 B1 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCB1B OUT2 B1 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
 XMB1A B1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMB1B B1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XRB1 VDD B1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 
 * bit 2, four units
-XCB2A OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
-XCB2B OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
-XCB2C OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
-XCB2D OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+XCB2A OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCB2B OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCB2C OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCB2D OUT2 B2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
 XMB2A B2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMB2B B2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMB2C B2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06

@@ -17,7 +17,8 @@ xm1 X1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=145 l=0.15 nf=116
 + ad=21.025 as=21.3875 pd=178.64 ps=181.72
 
 * C_EX 0.27 pF. The drawn GATE net adds about 55 fF to VSS and SRC, so C_EX is that much below the
-* 0.35 pF of the schematic-only design, and Lg 8.7 nH + Ls 0.67 nH tune the sum with C_IN at 2.44 GHz.
+* 0.35 pF of the schematic-only design. Lg 7.0 nH and Ls 0.45 nH, tuned on the RC extraction at ss_hot, put
+* the input near 30 ohm there: Lg's loss is a tenth of the input noise, so a smaller Lg gains NF for S11.
 * M1 and R1 noise both scale with (C_gs + C_EX)^2, while a smaller sum raises the input Q and costs IIP3.
 xcex GATE SRC sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 
@@ -27,11 +28,11 @@ xm2 OUT1 CASG X1 VSS sky130_fd_pr__nfet_01v8_lvt w=145 l=0.15 nf=116
 + ad=21.025 as=21.3875 pd=178.64 ps=181.72
 
 * LOAD
-* R1 3 x 210 ohm = 70 ohm. The gain ahead of M3 sets NF at ss_hot, and the range block's OUT1 shunt
-* takes it back in low gain, where M3's IIP3 share depends on it.
-xr1a OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=2.2
-xr1b OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=2.2
-xr1c OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=2.2
+* R1 3 x 254 ohm = 85 ohm. The gain ahead of M3 sets NF at ss_hot (0.35 dB better than 66 ohm on the RC
+* extraction), and the range block's OUT1 shunt takes it back in low gain, where M3's IIP3 share depends on it.
+xr1a OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=3.2
+xr1b OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=3.2
+xr1c OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=3.2
 * C_T1 0.29 pF with the gain stage input (0.70 pF) and the drawn OUT1 net (about 0.3 pF with the range
 * block's bottom plate) resonates with L1 = 2.5 nH at 2.44 GHz
 xct1 OUT1 MID sky130_fd_pr__cap_mim_m3_1 w=12 l=12

@@ -83,8 +83,8 @@ xwires RFIN RFIN_CORE LGA LGA_CORE GATE GATE_CORE SRC SRC_CORE OUT1 OUT1_CORE OU
 + MID MID_INPUT MID_GAIN MID_CMID MID_CVM VSS notalo_wires
 
 * INDUCTORS
-xlg LGA GATE inductor_q10 l=8.7n
-xls SRC VSS inductor_q10 l=0.67n
+xlg LGA GATE inductor_q10 l=7.0n
+xls SRC VSS inductor_q10 l=0.45n
 xl1 OUT1 MID inductor_q10 l=2.5n
 xl2 OUT2 MID inductor_q10 l=2.2n
 .ends notalo_wired

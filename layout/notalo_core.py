@@ -24,7 +24,7 @@ DEVICES = [
     ("M1", "nfet", dict(w=145, l=0.15, nf=116), "X1 GATE SRC VSS"),
     ("CEX", "mim", dict(w=11.5, l=11.5), "GATE SRC"),
     ("M2", "nlvt", dict(w=145, l=0.15, nf=116), "OUT1 CASG X1 VSS"),
-    *repeat("R1", "ABC", "res573", dict(l=2.2), "OUT1 MID VSS"),
+    *repeat("R1", "ABC", "res573", dict(l=3.2), "OUT1 MID VSS"),
     ("CT1", "mim", dict(w=12, l=12), "OUT1 MID"),
 
     # bias
@@ -49,14 +49,14 @@ DEVICES = [
     *repeat("CC", "1234", "mim", dict(w=25, l=25), "OUT1 G2"),
     ("RSH", "res035", dict(l=9.1), "MID TAP VSS"),
     ("RFB", "res035", dict(l=39), "TAP G2 VSS"),
-    ("CT", "mim", dict(w=12, l=12), "OUT2 VSS"),
+    ("CT", "mim", dict(w=8, l=8), "OUT2 VSS"),
     ("RT2", "res069", dict(l=19), "OUT2 MID VSS"),
 
     # trim bank
-    ("CB0", "mim", dict(w=8.6, l=8.6), "OUT2 B0"),
-    *repeat("CB1", "AB", "mim", dict(w=8.6, l=8.6), "OUT2 B1"),
-    *repeat("CB2", "ABCD", "mim", dict(w=8.6, l=8.6), "OUT2 B2"),
-    *repeat("CBD", "LR", "mim", dict(w=8.6, l=8.6), "VSS VSS"),
+    ("CB0", "mim", dict(w=9.4, l=9.4), "OUT2 B0"),
+    *repeat("CB1", "AB", "mim", dict(w=9.4, l=9.4), "OUT2 B1"),
+    *repeat("CB2", "ABCD", "mim", dict(w=9.4, l=9.4), "OUT2 B2"),
+    *repeat("CBD", "LR", "mim", dict(w=9.4, l=9.4), "VSS VSS"),
     ("MB0", "nfet", dict(w=72, l=0.15, nf=12), "B0 TRIM0 VSS VSS"),
     *repeat("MB1", "AB", "nfet", dict(w=72, l=0.15, nf=12), "B1 TRIM1 VSS VSS"),
     *repeat("MB2", "ABCD", "nfet", dict(w=72, l=0.15, nf=12), "B2 TRIM2 VSS VSS"),

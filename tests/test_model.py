@@ -110,7 +110,7 @@ def test_cubic_terms_and_inductors_are_returned(known_runs):
     for name, value in K3.items():
         assert relative_error(cubic[f"k3_{name}"], value) < 0.02, name
     inductors = model.fit_inductors(folder / "inductors.raw")
-    for name, value in {"lg": 8.7e-9, "ls": 0.67e-9, "l1": 2.5e-9, "l2": 2.2e-9}.items():
+    for name, value in {"lg": 7.0e-9, "ls": 0.45e-9, "l1": 2.5e-9, "l2": 2.2e-9}.items():
         assert relative_error(inductors[f"l_{name}"], value) < 1e-3
         assert relative_error(inductors[f"r_{name}"], 2 * np.pi * 2.44e9 * value / 10) < 1e-3
 
