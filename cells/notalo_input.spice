@@ -28,11 +28,11 @@ xm2 OUT1 CASG X1 VSS sky130_fd_pr__nfet_01v8_lvt w=145 l=0.15 nf=116
 + ad=21.025 as=21.3875 pd=178.64 ps=181.72
 
 * LOAD
-* R1 3 x 254 ohm = 85 ohm. The gain ahead of M3 sets NF at ss_hot (0.35 dB better than 66 ohm on the RC
-* extraction), and the range block's OUT1 shunt takes it back in low gain, where M3's IIP3 share depends on it.
-xr1a OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=3.2
-xr1b OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=3.2
-xr1c OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=3.2
+* R1 3 x 225 ohm = 75 ohm. The gain ahead of M3 sets NF at ss_hot, and the range block's OUT1 shunt takes it
+* back in low gain, where M3's IIP3 share depends on it: 85 ohm gave 0.12 dB less NF and 0.6 dB less IIP3.
+xr1a OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=2.7
+xr1b OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=2.7
+xr1c OUT1 MID VSS sky130_fd_pr__res_high_po_5p73 l=2.7
 * C_T1 0.29 pF with the gain stage input (0.70 pF) and the drawn OUT1 net (about 0.3 pF with the range
 * block's bottom plate) resonates with L1 = 2.5 nH at 2.44 GHz
 xct1 OUT1 MID sky130_fd_pr__cap_mim_m3_1 w=12 l=12

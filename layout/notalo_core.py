@@ -24,7 +24,7 @@ DEVICES = [
     ("M1", "nfet", dict(w=145, l=0.15, nf=116), "X1 GATE SRC VSS"),
     ("CEX", "mim", dict(w=11.5, l=11.5), "GATE SRC"),
     ("M2", "nlvt", dict(w=145, l=0.15, nf=116), "OUT1 CASG X1 VSS"),
-    *repeat("R1", "ABC", "res573", dict(l=3.2), "OUT1 MID VSS"),
+    *repeat("R1", "ABC", "res573", dict(l=2.7), "OUT1 MID VSS"),
     ("CT1", "mim", dict(w=12, l=12), "OUT1 MID"),
 
     # bias

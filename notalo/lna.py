@@ -137,6 +137,8 @@ def alter(**params):
 
 
 # HARNESS STATE BY ALTER
+# ngspice keeps every node of every analysis in memory, about 150 MB an AC sweep on the RC extraction, so
+# each sweep starts by dropping the plots already written.
 # On the RC extraction a reset costs a reload and a fresh operating point, so benches move between
 # states by altering the harness's own sources, and the next analysis starts from the last solution.
 
@@ -184,7 +186,7 @@ def search(run, setup, gmode=1):
     """The trim search's sweep at all eight codes in a session; returns its curves."""
     vdd = supply(setup)
     for code in range(8):
-        run.command(*harness_state(vdd, code, gmode, 1), ac_lin(*SWEEP), f"write trim_{code}.raw v(rfout)")
+        run.command(*harness_state(vdd, code, gmode, 1), "destroy all", ac_lin(*SWEEP), f"write trim_{code}.raw v(rfout)")
     return read_trim_curves(setup.folder)
 
 
@@ -224,7 +226,7 @@ def two_port_lines(vdd, code, gmode, sweeps):
     for port in (1, 2):
         control += harness_state(vdd, code, gmode, port)
         for span, sweep in sweeps.items():
-            control += [f"ac {sweep}", f"write {state_tag(code, gmode)}_p{port}_{span}.raw v(rfin) v(rfout)"]
+            control += ["destroy all", f"ac {sweep}", f"write {state_tag(code, gmode)}_p{port}_{span}.raw v(rfin) v(rfout)"]
     return control
 
 

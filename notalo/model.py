@@ -289,7 +289,7 @@ def block_deck(setup, op):
             lines += [f"alter vh_{driven.lower()} acmag = 0"] if driven else []
             lines += [f"alter vh_{drive.lower()} acmag = 1"]
             driven = drive
-        lines += [f"ac lin {GRID[2]} {GRID[0]:.6g} {GRID[1]:.6g}",
+        lines += ["destroy all", f"ac lin {GRID[2]} {GRID[0]:.6g} {GRID[1]:.6g}",
                   f"write {tag_name(state, drive)}.raw {currents} {probes}"]
     lines += [f"write inductors.raw " + " ".join(f"i(vind_{name})" for name in inductors)]
     lines += lna.harness_state(vdd, BASE_STATE[1], BASE_STATE[0], 0) + [f"alter vh_{driven.lower()} acmag = 0"]
@@ -619,7 +619,7 @@ def s21_states(setup, name, first=()):
     control, vdd = list(first), lna.supply(setup)
     for gmode, code in STATES:
         control += lna.harness_state(vdd, code, gmode, 1)
-        control += [lna.ac_lin(*lna.BAND, lna.BAND_POINTS), f"write {name}_g{gmode}_t{code}.raw v(rfout)"]
+        control += ["destroy all", lna.ac_lin(*lna.BAND, lna.BAND_POINTS), f"write {name}_g{gmode}_t{code}.raw v(rfout)"]
     lna.simulate(setup, lna.deck(setup, name, lna.base_params(*BASE_STATE), lna.AC_SOURCE, control,
                                  options=lna.SESSION_OPTIONS),
                  name)

@@ -81,3 +81,9 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
 - **The first RF floorplan lost 5 dB to its wiring.** In single AC runs at code 4 on its RC extraction at tt (outside CI, with `lna.deck` and the harness), code 4 peaked at 13.2 dB at 2.32 GHz, against 18.0 dB at 2.38 GHz with every wire resistor scaled to a thousandth. Scaling one net at a time showed VSS alone worth 2.7 dB: the bank switches returned to C_MID's plate through a 0.7 um met2 bar about 100 um long. A met3 plane from the bank's lines up to C_MID's plate, with one drop in every unit, brought the peak to 15.2 dB at 2.42 GHz. What remains is mostly the kit's contact resistance (185 ohm a diffusion contact and 152 ohm a poly contact in Magic's rules), which puts 1.5 ohm between SRC and M1 and 2.1 ohm between OUT1 and M2 however wide the metal is.
 - **Gate rails that stopped short of the bar they fed.** MB2's and MP1's diode connections met their met2 bars only in the drawing's intent: the tie's via stack and the bar were 0.4 um apart in height, so LVS reported the drain strips as a net of their own. Each tie now runs on met2 into its bar.
 - **Shorts that DRC cannot see.** The first full drawing shorted VDD to FG (the follower's gate strap ran into MF's VDD bus), VDD to VB (MP2's supply stack landed on its drain riser), X1 to CASG (the cascode bar touched M2's tie stack) and a decap's gate to VSS across its tap ring. LVS found each one.
+- **The RF floorplan missed NF at ss_hot on its RC extraction** (rf bench through `signoff sim`, code 2): 4.75 dB against 4.5 dB, with S11 -9.6 dB and zin 39 + j22 ohm. `python -m notalo.contributions --corner ss_hot --code 2` gave the output noise at 2.44 GHz as the source 38.4 %, M1 15.1 %, Lg's loss 10.5 %, M3 10.3 %, R1 9.2 %, M2 2.0 % and the wiring 6.9 % in all (SRC 1.4 %, VDD 1.1 %, G2 1.0 %, VSS 0.9 %, GATE 0.9 %). We made three attempts, each on the RC extraction:
+  - The layout repairs alone: C_VM's top plates on one met5 sheet with M3's sources (VDD loop 2.32 to 1.24 ohm, of which about 0.7 ohm is M3's own source contacts), one met5 VSS plane from the pin and the follower tail over the bank to C_MID (3.59 to 0.44 ohm), gate straps along M1's and M3's rails fed from both ties (4.04 to 2.55 ohm and 3.12 to 2.50 ohm) and the rings strapped along their length. S21 rose by 0.5 dB at both corners, but NF stayed at 4.78 dB at ss_hot, because the straps added capacitance at GATE and SRC and moved the input match further off (zin 43 + j26 ohm).
+  - R1 from 66 to 85 ohm with Lg at 7.8 nH: 4.16 dB. The stage-1 gain halves the share of M3 and R1, but on the schematic with the wire loads of that time the low-gain IIP3 at ss_cold fell from -5.97 to -7.38 dBm. Two shorter OUT1 shunt segments won back only 0.36 dB of it and were not kept.
+  - Lg 7.0 nH and Ls 0.45 nH with the same R1: 3.82 dB at ss_hot, S11 -11.1 dB, zin 29 ohm. Lg's Q of 10 puts a tenth of the output noise in its loss, so a smaller Lg with the input real part near 30 ohm buys more NF than it costs in S11. The contributions are then the source 46.7 %, M1 17.7 %, Lg 10.3 %, M3 6.8 %, R1 6.8 % and the wiring about 4 %.
+- **The trim search refused at every corner after the retune.** The drawn OUT2 net carries more fixed capacitance than the first drawing, so the bank is a smaller share of the tank and bit 0's step from code 6 to 7 fell to 25.5 MHz at ff_cold and 28.1 MHz at tt, under half the picker's designed step of 60 MHz. A 9.4 um unit (about 180 fF) and a C_T of 0.13 pF bring that step to 32 MHz at ff_cold and 35 MHz at tt. A 10 um unit shorted the bank's bit lines to its trim lines in this drawing and a 48 um bit-0 switch shorted TRIM0 to VSS, both found by LVS, so neither was kept. L2 of 2.45 nH moved no step by more than 2 MHz.
+- **M1 and M2 are still two arrays.** The cascode node keeps two contact sets, 2.58 ohm of which 2.04 ohm is contacts, because the dual-gate array that the kit's generator cannot draw was not drawn. The wiring table lists it over its 1 ohm budget.
