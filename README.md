@@ -23,53 +23,65 @@ Notalo has no logic. GMODE and TRIM[2:0] are pins driven from the microcontrolle
 
 ## Results
 
-The run is `signoff run signoff/notalo.toml`. Two views of the LNA are signed off. The rf and model benches simulate the RC extraction of the drawn core with its four lumped inductors. The iip3, headroom, supply and tone benches simulate the schematic view, which is the leaf blocks with their junction areas and the wire loads of the drawn core (`cells/notalo_wires.spice`, see Wire loads), and the views bench checks the one against the other. The rf and iip3 figures are taken after the trim search. The table predates the two views, and its last column names the netlist of the run that made each figure.
+The run is `signoff run signoff/notalo.toml` in a fresh-clone CI run at commit f4f5a37. Two views of the LNA are signed off. The rf and model benches simulate the RC extraction of the drawn core with its four lumped inductors. The iip3, headroom, supply and tone benches simulate the schematic view, which is the leaf blocks with their junction areas and the wire loads of the drawn core (`cells/notalo_wires.spice`, see Wire loads), and the views bench checks the one against the other. The rf and iip3 figures are taken after the trim search.
 
 | Figure | tt | Worst corner | Limit | Bench, netlist |
 |---|---|---|---|---|
-| High-gain S21, lowest over 2.4 to 2.5 GHz | 19.07 dB | 16.24 dB, ff_hot | at least 10 dB | rf, extracted |
-| Noise figure at 2.44 GHz, high gain | 2.86 dB | 3.70 dB, ss_hot | at most 4.5 dB (stretch 3.5 dB) | rf, extracted |
-| S11, highest over the band in both ranges | -19.1 dB | -13.6 dB, ss_hot | at most -7 dB (stretch -10 dB) | rf, extracted |
-| Gain step at 2.44 GHz | 11.3 dB | 10.4 dB, ff_cold; 11.7 dB, ss_cold | 8 to 14 dB | rf, extracted |
-| Rollett K, lowest from 0.1 to 10 GHz, both ranges | 55 | 44, ss_cold | above 1 | rf, extracted |
-| Chosen trim code | 4 | 2 (ss_hot) to 6 (ff_cold, ff_hot) | | rf, extracted |
-| In-band minimum at the untrimmed code 4 | 19.07 dB | 15.89 dB, ff_hot | | rf, extracted |
-| Low-gain IIP3 | -3.16 dBm | -6.82 dBm, ss_cold | at least -8 dBm | iip3, schematic |
-| Supply current, follower and IREF included | 9.18 mA | | at most 12 mA at tt | supply, extracted |
-| Supply current over 10 mismatch seeds at tt | 8.32 to 9.54 mA | | at most 12 mA (own row) | supply, extracted |
-| MID at 1.62 V | 0.98 V | 0.825 V, ss_cold | 0.7 to 1.3 V | supply, extracted |
-| Start-up settling | 1.12 us | 1.59 us, ss_cold | at most 5 us | supply, extracted |
-| Tone gain at code 4, high gain | 19.18 dB | 16.14 dB, ff_hot | at least 10 dB | tone, extracted |
-| Saturation margin, M1 / M2 / M3 / MT | 0.50 / 0.33 / 0.45 / 0.68 V | 0.23 V (M1, ss_cold), 0.27 V (M3, ff_hot) | at least 0.1 V (own rows) | headroom, schematic |
-| Model against transistors, largest S21 difference at 2.44 GHz over both ranges and eight codes | 0.085 dB | 0.110 dB, ss_cold | at most 1 dB | model, fitted from the extracted core |
-| The same over 2.4 to 2.5 GHz | 0.103 dB | 0.127 dB, ss_cold | | model |
-| Bank bits 1 and 2 over bit 0, fitted | 1.89 and 3.76 | 1.89 and 3.74 (ff_hot) | 1.6 to 2.4 and 3.2 to 4.8 (own rows) | model |
+| High-gain S21, lowest over 2.4 to 2.5 GHz | 17.93 dB | 15.26 dB, ff_hot | at least 10 dB | rf, RC extraction |
+| Noise figure at 2.44 GHz, high gain | 3.02 dB | 3.94 dB, ss_hot | at most 4.5 dB (stretch 3.5 dB) | rf, RC extraction |
+| S11, highest over the band in both ranges | -11.8 dB | -11.1 dB, ss_hot | at most -7 dB (stretch -10 dB) | rf, RC extraction |
+| Gain step at 2.44 GHz | 10.9 dB | 10.1 dB, ff_cold; 11.5 dB, ss_cold | 8 to 14 dB | rf, RC extraction |
+| Rollett K, lowest from 0.1 to 10 GHz, both ranges | 26.7 | 22.7, ss_cold | above 1 | rf, RC extraction |
+| Chosen trim code | 4 | 2 (ss_hot) to 6 (ff_cold) | | rf, RC extraction |
+| High-gain S21 over 10 mismatch seeds at tt | 17.51 dB lowest | | at least 10 dB | rf, RC extraction |
+| Low-gain IIP3 | -3.13 dBm | -7.01 dBm, ss_cold | at least -8 dBm | iip3, schematic view |
+| Supply current, follower and IREF included | 8.86 mA | | at most 12 mA at tt | supply, schematic view |
+| Supply current over 10 mismatch seeds at tt | 8.48 to 9.30 mA | | at most 12 mA (own row) | supply, schematic view |
+| MID at 1.62 V | 0.99 V | 0.836 V, ss_cold | 0.7 to 1.3 V | supply, schematic view |
+| Start-up settling | 1.12 us | 1.58 us, ss_cold | at most 5 us | supply, schematic view |
+| Tone gain at code 4, high gain | 16.53 dB | 13.97 dB, ff_hot | at least 10 dB | tone, schematic view |
+| Saturation margin, M1 / M2 / M3 / MT | 0.49 / 0.36 / 0.42 / 0.68 V | 0.22 V (M1, ss_cold), 0.24 V (M3, ff_hot) | at least 0.1 V (own rows) | headroom, schematic view |
+| Model against transistors, largest S21 difference at 2.44 GHz over both ranges and eight codes | 0.68 dB | 0.82 dB, ss_cold | at most 1 dB | model against the RC extraction |
+| Bank bits 1 and 2 over bit 0, from the susceptance each adds at OUT2 | 2.12 to 2.15 and 4.19 to 4.23 over the corners | | 1.6 to 2.4 and 3.2 to 4.8 (own rows) | model bench's block runs, RC extraction |
 
-Every row is met at every corner, and the run ends SIGNOFF PASS. The tightest are NF at ss_hot (0.8 dB inside its limit), low-gain IIP3 at ss_cold (1.2 dB) and MID at ss_cold (0.125 V). The NF stretch row of 3.5 dB is missed at ss_hot alone. The supply current of 9.18 mA is below the first circuit's 9.26 mA but well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA.
+Every locked row of the LNA is met at every corner, on a drawing that is not yet DRC clean (see Layout). NF at ss_hot keeps 0.56 dB and low-gain IIP3 at ss_cold 0.99 dB, and MID at ss_cold sits 0.136 V inside its window. The NF stretch row of 3.5 dB is missed at ss_hot alone (3.94 dB). The supply current of 8.86 mA is well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA. The model's agreement, 0.82 dB at ss_cold, has less room on the RC extraction than it had on the capacitance-only one (0.11 dB). The start-up calibration's rows are not built.
 
-The crossings of process with the other passive corner and with either supply end are run outside CI by `make crossings EXTRACTED=1`, and `doc/crossings.md` holds every figure. None misses a limit. The tightest are NF 3.85 dB (ss, low passives, 85 C, 1.62 V), IIP3 -6.57 dBm (ff, high passives, 85 C, 1.98 V) and MID 0.767 V (ss, low passives, -40 C, 1.62 V). On the extracted core the same target also runs the rf and supply benches at tt, ss_hot and ff_cold with every MIM capacitor 4.5 % smaller in area, because Magic adds metal3-to-metal4 overlap capacitance above each MIM that its top plate screens in silicon. Those rows have a section of their own in `doc/crossings.md`, where the chosen trim code must also lie within 1 to 6.
+The schematic view does not yet agree with the RC extraction within the project's own bounds. Over the five corners its high-gain S21 lies 1.4 to 1.6 dB and its low-gain S21 1.5 to 2.1 dB below the extraction's, its peaks lie 45 to 47 MHz higher, it picks a code one higher at ss_hot, and its supply current and MID differ by up to 4.3 % and 11.6 mV. NF agrees within 0.22 dB. The wire loads therefore still lack part of the drawn OUT2 capacitance and part of the loss between the stages, and the rows judged in the schematic view (IIP3, supply, MID and the function tone) carry that error. These rows stand in `signoff/pending` with their figures.
+
+The crossings in `doc/crossings.md` are those of the capacitance-only extraction of the first drawing. `make crossings EXTRACTED=1` has not been run on the RC extraction of the drawing in use, and neither has its crossing with every MIM 4.5 % lighter, which stands in for Magic's double count of the metal3-to-metal4 overlap above each MIM.
 
 ## Layout
 
 ![Notalo core](doc/notalo_core.png)
 
-The core measures 390.9 x 473.4 um (0.185 mm2), with Magic's full rule deck clean and an LVS match, from `make layout`. The inductors stay outside and are not part of that area. Device bodies come from the kit's own generators in a batch Magic session, and `layout/notalo_core.py` places and wires them from one device table. MB's two halves sit in the middle of M1's and MT's arrays, the CASG divider is interleaved, the trim bank is one array of unit capacitors and switches in the order B2 B1 B2 B0 B2 B1 B2 with a dummy at each end, and the large MIM capacitors sit in rows of their own. `signoff run signoff/notalo_core.toml` checks DRC, LVS and the core alone (core_function: 16.1 dB at ff_hot to 20.8 dB at ss_cold, extracted).
+The core measures 446.2 x 293.2 um (0.131 mm2, against a budget of 0.10 mm2) and matches its schematic in LVS, from `make layout`. It is not DRC clean: checked flat, Magic's full rules find 479 error areas and signoff's KLayout deck 672 violations in 15 rules, most of them poly spacing where the gate rails meet the generated fingers and the via3 arrays. The drawing is listed as open in `signoff/pending` (notalo_core:drc), and `make layout` fails on DRC unless that row is there. The inductors stay outside and are not part of that area. Device bodies come from the kit's own generators in a batch Magic session, and `layout/notalo_core.py` places and wires each of them at explicit coordinates from one device table, by signal flow:
+
+- RFIN enters on the west edge beside C_IN, and LGA, GATE, SRC, OUT1, MID, G2 and OUT2 leave on the south edge beside the devices they serve. RFOUT leaves on the east edge beside C_OUT.
+- M2's fingers stand above M1's, shifted by one strip, so each M1 drain meets an M2 source on a short met2 column. M1 and M2 are still two arrays, so the cascode node carries two contact sets.
+- GATE and G2 run on met3 straps along the gate rails of M1 and M3, fed at every finger gap and at both ties.
+- M3's sources and C_VM's top plates share one met5 VDD sheet, and one met5 VSS plane runs from the VSS pin and the follower tail over the bank to C_MID. A VSS landing sits beside SRC.
+- A p+ ring surrounds the cascode and MB's first half and an n-well ring surrounds M3, each strapped to its supply along its length.
+- MB's two halves sit at the ends of M1's and MT's rows, the CASG divider is interleaved, and the trim bank is one row of 9.4 um unit capacitors over their switches in the order B2 B1 B2 B0 B2 B1 B2 with a dummy at each end.
+
+`signoff run signoff/notalo_core.toml` checks DRC, LVS and the core alone on its RC extraction (core_function, a 15 ns tone in high gain at code 4: 15.49 dB at ff_hot to 19.54 dB at ss_cold, 18.07 dB at tt, in the CI run at f4f5a37).
 
 ## Wiring table
 
 Each resistance path of the wiring table carries its contacts' part in ohms and the count of contacts on it. signoff reduces Magic's resistor network before it writes the RC netlist, and the reduction folds every contact into the wires around it. Magic's own netlist of the same extraction, which `signoff extract` leaves beside it, keeps most contacts as resistors at the values of Magic's rules (185 ohm a licon on n+ diffusion or n-tap, 585 ohm on p+ or p-tap, 152 ohm on poly, 9.3 ohm an mcon, 4.5 ohm a via, 3.41 ohm a via2 or via3 and 0.38 ohm a via4). The command reads that netlist onto the RC netlist's nodes, checks that it gives the RC netlist's resistance for each path within 0.1 %, and takes the contacts' part as the path's resistance less the same with every contact resistor shorted. The count is the contact resistors that carry the path's current. Magic already folds some contacts into star points of its own, which then count as wire, so the part is a lower bound. On the transistor strips Magic keeps one such resistor at each level of a strip, so the count there is of strips rather than of cuts.
 
-From `make layout` on the present drawing (RC extraction):
+From `make layout` on the drawing in use (RC extraction, operating points at tt and ff_hot). Every port not listed (RFIN, LGA, RFOUT, G2, FG and the OUT1 and OUT2 ports to all their terminals) is within its budget, and so is every current density.
 
 | Path | Resistance | Budget | Contacts' part | Contacts |
 |---|---|---|---|---|
-| SRC to M1 | 1.467 ohm | 0.5 ohm | 1.025 ohm | 59 licon n+, 59 mcon, 59 via1 |
+| SRC to M1 | 1.472 ohm | 0.5 ohm | 1.025 ohm | 59 licon n+, 59 mcon, 59 via1 |
 | OUT1 to M2 | 2.100 ohm | 1 ohm | 1.042 ohm | 58 licon n+, 58 mcon, 58 via1 |
 | OUT2 to M3 | 1.593 ohm | 1 ohm | 0.686 ohm | 700 licon p+, 700 mcon, 840 via1 |
 | Cascode node, M1 to M2 | 2.575 ohm | 1 ohm | 2.037 ohm | 117 licon n+, 117 mcon, 117 via1 |
 | FS, MF to MT | 3.495 ohm | 1 ohm | 2.805 ohm | 146 licon n+, 146 mcon, 167 via1 |
-| M1's gate | 4.037 ohm | 3 ohm | 1.619 ohm | 232 licon poly, 232 mcon, 4 via1, 2 via2/3 |
-| M3's gate | 3.124 ohm | 3 ohm | 0.648 ohm | 552 licon poly, 556 mcon, 20 via1, 17 via2/3 |
+| M1's gate | 2.551 ohm | 3 ohm | 0.724 ohm | 232 licon poly, 232 mcon |
+| M3's gate | 2.500 ohm | 3 ohm | 0.318 ohm | 552 licon poly, 556 mcon |
+
+The DC drop stays within 10 mV on every net at tt except X1 (12.6 mV), OUT1 (10.3 mV) and FS (13.6 mV), and at ff_hot it reaches 15.5 mV on X1 and 16 mV on FS. Most of what misses is the contacts of the device strips themselves. Each miss stands in `signoff/pending` (wiring_budgets) with both parts.
 
 ## Wire loads
 
@@ -175,7 +187,7 @@ make sim CORNER=ss VDD=1.62 TEMP=-40 GMODE=1 TRIM=5
 make check
 ```
 
-`make sim` prints S11, S21, NF and Rollett K at one condition, from 0.1 to 10 GHz at 10 points a decade and then over 2.4 to 2.5 GHz at 10 MHz steps. It simulates the schematic as the specification defines it, with junction areas and the wire loads (`notalo_wires` in `notalo_wired`), or the RC-extracted core in `build/extracted/` with `EXTRACTED=1`. Both ports are driven in turn in one ngspice session with KLU, and `.noise` runs after it in a second run without KLU. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search on the same netlist and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with the RC extraction (into `build/extracted/`), and prints the DRC count, the LVS result, the area and the wiring table. It fails on DRC or LVS alone, and a missed wiring budget is printed, never a failure. `make layout-png` redraws `doc/notalo_core.png`. `python -m notalo.wiring --netlist NETLIST --wires TABLE --gds GDS` prints the wiring table of a core extracted with wire resistance (port-to-terminal and gate resistance, DC drop at tt and ff_hot, current density and area) against the project's budgets. TABLE lists the layout's current-carrying conductors (net, layer, width, cuts, share of the net's current), which the layout script writes to `build/layout/wires.csv`. The command refuses a capacitance-only extraction. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs `make layout` and then the pytest suite, so that the wire loads are compared with the extraction just made, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model CORNER=ss_hot` fits the model at one corner from block runs of the extracted core and prints its S21 at 2.44 GHz against the transistors' for both ranges and all eight codes, with the worst difference over the band. `make records` makes the linearity and trim search records with the model at the five corners (`JOBS=N` for parallel corners) and rewrites `doc/records/`. `make datasheet` writes `doc/datasheet.md` and its plots from the run in `build/signoff/notalo` (`RUN=` for another), which it makes first when the folder holds none, and from `doc/records/`.
+`make sim` prints S11, S21, NF and Rollett K at one condition, from 0.1 to 10 GHz at 10 points a decade and then over 2.4 to 2.5 GHz at 10 MHz steps. It simulates the schematic as the specification defines it, with junction areas and the wire loads (`notalo_wires` in `notalo_wired`), or the RC-extracted core in `build/extracted/` with `EXTRACTED=1`. Both ports are driven in turn in one ngspice session with KLU, and `.noise` runs after it in a second run without KLU. CORNER takes a corner of the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process (tt, ss, ff, with high passives at ss and low at ff). `make trim CORNER=ff` runs the trim search on the same netlist and prints the peak before trim, the chosen code and the peak after. `make tables` rebuilds the gm/ID tables in `tables/`, which are committed beside their generator. `make layout` draws the core into `build/layout/`, runs Magic's DRC and the LVS match with the RC extraction (into `build/extracted/`), and prints the DRC count, the LVS result, the area and the wiring table. It fails on LVS, and on DRC unless `signoff/pending` holds the row notalo_core:drc, and a missed wiring budget is printed, never a failure. `make layout-png` redraws `doc/notalo_core.png`. `python -m notalo.wiring --netlist NETLIST --wires TABLE --gds GDS` prints the wiring table of a core extracted with wire resistance (port-to-terminal and gate resistance, DC drop at tt and ff_hot, current density and area) against the project's budgets. TABLE lists the layout's current-carrying conductors (net, layer, width, cuts, share of the net's current), which the layout script writes to `build/layout/wires.csv`. The command refuses a capacitance-only extraction. `make crossings` runs the crossings (`EXTRACTED=1` for the extracted core, `JOBS=N` for parallel runs) and rewrites `doc/crossings.md`. `make check` runs `make layout` and then the pytest suite, so that the wire loads are compared with the extraction just made, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make model CORNER=ss_hot` fits the model at one corner from block runs of the extracted core and prints its S21 at 2.44 GHz against the transistors' for both ranges and all eight codes, with the worst difference over the band. `make records` makes the linearity and trim search records with the model at the five corners (`JOBS=N` for parallel corners) and rewrites `doc/records/`. `make datasheet` writes `doc/datasheet.md` and its plots from the run in `build/signoff/notalo` (`RUN=` for another), which it makes first when the folder holds none, and from `doc/records/`.
 
 Every make target installs what it needs: a virtual environment under `build/venv` with the pinned packages of `requirements.txt` (numpy, scipy, scikit-rf, pytest, gdstk, matplotlib), made with the system's `/usr/bin/python3`. No package had to be substituted.
 
@@ -209,16 +221,18 @@ The views bench runs, at every corner and in each view, an operating point, the 
 | Supply current, from an operating point | within 2 % |
 | MID, from an operating point | within 10 mV |
 
-Run times at tt, one thread each, from `signoff sim signoff/notalo.toml BENCH --corner tt --samples 0` (and `signoff/notalo_core.toml` for the core's tone) on the machine shared with other runs. The rf and views times are those of the command alone, and the tone's includes signoff's extraction of about 40 s.
+Run times from the fresh-clone CI run at commit f4f5a37 on eight cores (`bash .ci/run`, 47 min 55 s in all). Sign-off runs a bench's corners and mismatch samples side by side, one thread each. The longest pole is the model bench, whose block runs and sixteen states on the RC extraction find each operating point by gmin stepping, and the planted bank fault reruns it at every corner (the faults took 941 s). A CI run therefore takes longer than the 30 minutes aimed at, which stands in `signoff/pending` (ci_time).
 
-| Bench | Netlist | Run time at tt |
-|---|---|---|
-| rf | extracted core | 142 s (the earlier bench, with `reset` and the default solver, took 581 s on the same extraction, run outside signoff) |
-| views | both views | 111 s |
-| tone, `notalo_core.toml` | extracted core | 445 s |
-| iip3 | schematic view | 41 s |
-| supply, at 1.8 and 1.62 V | schematic view | 2 s |
-| headroom | schematic view | 2 s |
+| Bench | Netlist | Runs | Each run | From first start to last end |
+|---|---|---|---|---|
+| rf | RC extraction | 15 (5 corners, 10 mismatch samples) | 194 to 390 s | 669 s |
+| model | RC extraction | 5 | 462 to 697 s | 855 s |
+| views | both views | 5 | 135 to 271 s | 438 s |
+| tone, `notalo_core.toml` | RC extraction | 5 | 455 to 477 s | |
+| iip3 | schematic view | 5 | 44 to 55 s | 107 s |
+| tone | schematic view | 5 | 5 to 7 s | 29 s |
+| supply | schematic view | 30 | 1 to 2 s | |
+| headroom | schematic view | 5 | 1 to 2 s | 6 s |
 
 Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50 ohm load at RFOUT, VDD through a 1 nH, 0.1 ohm bond wire, IREF of 100 uA from VDD, and GMODE and TRIM through 1 kohm. The S-parameter, noise figure and IIP3 extraction, the trim picker and the crossings run are in the `notalo` package.
 

@@ -86,4 +86,8 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
   - R1 from 66 to 85 ohm with Lg at 7.8 nH: 4.16 dB. The stage-1 gain halves the share of M3 and R1, but on the schematic with the wire loads of that time the low-gain IIP3 at ss_cold fell from -5.97 to -7.38 dBm. Two shorter OUT1 shunt segments won back only 0.36 dB of it and were not kept.
   - Lg 7.0 nH and Ls 0.45 nH with the same R1: 3.82 dB at ss_hot, S11 -11.1 dB, zin 29 ohm. Lg's Q of 10 puts a tenth of the output noise in its loss, so a smaller Lg with the input real part near 30 ohm buys more NF than it costs in S11. The contributions are then the source 46.7 %, M1 17.7 %, Lg 10.3 %, M3 6.8 %, R1 6.8 % and the wiring about 4 %.
 - **The trim search refused at every corner after the retune.** The drawn OUT2 net carries more fixed capacitance than the first drawing, so the bank is a smaller share of the tank and bit 0's step from code 6 to 7 fell to 25.5 MHz at ff_cold and 28.1 MHz at tt, under half the picker's designed step of 60 MHz. A 9.4 um unit (about 180 fF) and a C_T of 0.13 pF bring that step to 32 MHz at ff_cold and 35 MHz at tt. A 10 um unit shorted the bank's bit lines to its trim lines in this drawing and a 48 um bit-0 switch shorted TRIM0 to VSS, both found by LVS, so neither was kept. L2 of 2.45 nH moved no step by more than 2 MHz.
+- **R1 at 85 ohm left low-gain IIP3 0.38 dB inside its limit** at ss_cold (-7.62 dBm, schematic view with the regenerated wire loads). R1 at 75 ohm gives -7.01 dBm there and NF 3.94 dB at ss_hot, so both keep at least 0.5 dB.
+- **The model bench was killed at ss_cold in the first whole run on the RC extraction.** ngspice keeps every node of every analysis, about 150 MB an AC sweep on this netlist, so one block run grew to 5.5 GB and five corners at once ran the machine out of memory. Each sweep now starts with `destroy all`, and the same run peaks at 1.0 GB.
+- **The schematic view does not track the RC extraction.** With the wire loads regenerated from the extraction, the schematic view's peaks lie 45 to 47 MHz high and its S21 1.4 to 2.1 dB low at every corner, and its supply current differs by up to 4.3 %. The generated cell carries every extracted capacitor of its placed nets and the series resistance of the RF nets and the supply loops, so what is missing is in the devices or nets it does not place. Not yet found, and the views rows stand in the pending list.
+- **The RF floorplan was never DRC clean.** `make layout` ran Magic's full rules on the hierarchy as read from the GDS and reported no error, while the flat check of the whole core finds 479 error areas, and signoff's KLayout deck 672 violations in 15 rules (poly.2 340, via3.1_b 140, via3.2 75 and more). The script now flattens the core before its check. The drawing is not yet mended, and the row notalo_core:drc stands in the pending list.
 - **M1 and M2 are still two arrays.** The cascode node keeps two contact sets, 2.58 ohm of which 2.04 ohm is contacts, because the dual-gate array that the kit's generator cannot draw was not drawn. The wiring table lists it over its 1 ohm budget.
