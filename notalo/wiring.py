@@ -146,6 +146,15 @@ def device_kind(model):
     return None
 
 
+def resistor_ohms(words, line, where):
+    if len(words) != 4:
+        raise WiringError(f"{where}: resistor line {line!r} needs two nodes and a value")
+    ohms = spice._number(words[3], f"{where}: {line!r}")
+    if ohms <= 0:
+        raise WiringError(f"{where}: {line!r} is not a positive resistance")
+    return ohms
+
+
 def parse(text, cell=kit.CORE, where="netlist"):
     """Nets of a flat Magic extraction with wire resistance. Every line is read or refused."""
     cell = cell.lower()
@@ -181,11 +190,7 @@ def parse(text, cell=kit.CORE, where="netlist"):
         names.add(keyword)
 
         if keyword.startswith("r"):
-            if len(words) != 4:
-                raise WiringError(f"{where}: resistor line {line!r} needs two nodes and a value")
-            ohms = spice._number(words[3], f"{where}: {line!r}")
-            if ohms <= 0:
-                raise WiringError(f"{where}: {line!r} is not a positive resistance")
+            ohms = resistor_ohms(words, line, where)
             first, second = words[1].lower(), words[2].lower()
             if base(first) != base(second):
                 raise WiringError(f"{where}: {line!r} joins nets {base(first)} and {base(second)}")
@@ -461,11 +466,7 @@ def parse_unreduced(text, extraction, where="unreduced netlist"):
         if keyword in (".subckt", ".ends", ".end") or keyword.startswith("c"):
             continue
         if keyword.startswith("r"):
-            if len(words) != 4:
-                raise WiringError(f"{where}: resistor line {line!r} needs two nodes and a value")
-            ohms = spice._number(words[3], f"{where}: {line!r}")
-            if ohms <= 0:
-                raise WiringError(f"{where}: {line!r} is not a positive resistance")
+            ohms = resistor_ohms(words, line, where)
             resistors.append((words[0], words[1].lower(), words[2].lower(), ohms))
         elif keyword.startswith("x"):
             devices.append((keyword, [word.lower() for word in words[1:] if "=" not in word][:-1]))
