@@ -17,7 +17,7 @@ Notalo is a 2.4 GHz low-noise amplifier for the radio of a wireless microcontrol
 
 MID is an AC ground for both stages, bypassed by C_MID to VSS and C_VM to VDD. M3's gate is fed through R_FB from a tap held 0.25 V below MID by 25 uA from the reference through R_SH, so M3 acts as a level-shifted diode and MID follows VDD one for one. The cascode gate CASG sits halfway between MID and VDD. IREF enters through a long-channel mirror (MA, MA2, MP1, MP2) that returns four times its current into MB, whose four fingers set M1's and MT's currents. The core (`cells/notalo_core.spice`) holds every transistor, resistor and capacitor and is drawn (`layout/notalo_core.py`). The four inductors are lumped models with a Q of 10, outside it, in `cells/notalo.spice`. A Verilog-A model of the whole IP (`model/notalo.va`) is fitted at each corner from block runs of the drawn core.
 
-The datasheet is [doc/datasheet.md](doc/datasheet.md), generated from a whole `signoff run signoff/notalo.toml` (see below).
+The datasheet is [doc/datasheet.md](doc/datasheet.md), generated from a whole `signoff run signoff/notalo.toml`. It has not been regenerated since the core moved to the RF floorplan and its RC extraction, so its figures are those of the first drawing's capacitance-only extraction, and the results below supersede them.
 
 Notalo has no logic. GMODE and TRIM[2:0] are pins driven from the microcontroller's registers, and the start-up calibration that would pick the trim code from an on-chip peak detector is later work.
 
