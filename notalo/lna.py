@@ -132,13 +132,7 @@ def harness_sections(*titles):
     return "\n".join(lines)
 
 
-def alter(**params):
-    return [f"alterparam {name} = {value}" for name, value in params.items()] + ["reset"]
-
-
 # HARNESS STATE BY ALTER
-# ngspice keeps every node of every analysis in memory, about 150 MB an AC sweep on the RC extraction, so
-# each sweep starts by dropping the plots already written.
 # On the RC extraction a reset costs a reload and a fresh operating point, so benches move between
 # states by altering the harness's own sources, and the next analysis starts from the last solution.
 
@@ -164,6 +158,12 @@ def harness_state(vdd, code, gmode, port):
             f"alter vport2 acmag = {int(port == 2)}"]
 
 
+def sweep_lines(analysis, write):
+    """An analysis and its write, after dropping the plots already written."""
+    # ngspice keeps every node of every analysis in memory, about 150 MB an AC sweep on the RC extraction
+    return ["destroy all", analysis, write]
+
+
 def ac_lin(start, stop, points):
     return f"ac lin {points} {start:.6g} {stop:.6g}"
 
@@ -186,7 +186,8 @@ def search(run, setup, gmode=1):
     """The trim search's sweep at all eight codes in a session; returns its curves."""
     vdd = supply(setup)
     for code in range(8):
-        run.command(*harness_state(vdd, code, gmode, 1), "destroy all", ac_lin(*SWEEP), f"write trim_{code}.raw v(rfout)")
+        run.command(*harness_state(vdd, code, gmode, 1),
+                    *sweep_lines(ac_lin(*SWEEP), f"write trim_{code}.raw v(rfout)"))
     return read_trim_curves(setup.folder)
 
 
@@ -226,7 +227,7 @@ def two_port_lines(vdd, code, gmode, sweeps):
     for port in (1, 2):
         control += harness_state(vdd, code, gmode, port)
         for span, sweep in sweeps.items():
-            control += ["destroy all", f"ac {sweep}", f"write {state_tag(code, gmode)}_p{port}_{span}.raw v(rfin) v(rfout)"]
+            control += sweep_lines(f"ac {sweep}", f"write {state_tag(code, gmode)}_p{port}_{span}.raw v(rfin) v(rfout)")
     return control
 
 

@@ -289,8 +289,8 @@ def block_deck(setup, op):
             lines += [f"alter vh_{driven.lower()} acmag = 0"] if driven else []
             lines += [f"alter vh_{drive.lower()} acmag = 1"]
             driven = drive
-        lines += ["destroy all", f"ac lin {GRID[2]} {GRID[0]:.6g} {GRID[1]:.6g}",
-                  f"write {tag_name(state, drive)}.raw {currents} {probes}"]
+        lines += lna.sweep_lines(f"ac lin {GRID[2]} {GRID[0]:.6g} {GRID[1]:.6g}",
+                                 f"write {tag_name(state, drive)}.raw {currents} {probes}")
     lines += [f"write inductors.raw " + " ".join(f"i(vind_{name})" for name in inductors)]
     lines += lna.harness_state(vdd, BASE_STATE[1], BASE_STATE[0], 0) + [f"alter vh_{driven.lower()} acmag = 0"]
     cascode = inner_paths(setup.netlist)["X1"]
@@ -619,7 +619,7 @@ def s21_states(setup, name, first=()):
     control, vdd = list(first), lna.supply(setup)
     for gmode, code in STATES:
         control += lna.harness_state(vdd, code, gmode, 1)
-        control += ["destroy all", lna.ac_lin(*lna.BAND, lna.BAND_POINTS), f"write {name}_g{gmode}_t{code}.raw v(rfout)"]
+        control += lna.sweep_lines(lna.ac_lin(*lna.BAND, lna.BAND_POINTS), f"write {name}_g{gmode}_t{code}.raw v(rfout)")
     lna.simulate(setup, lna.deck(setup, name, lna.base_params(*BASE_STATE), lna.AC_SOURCE, control,
                                  options=lna.SESSION_OPTIONS),
                  name)
@@ -665,7 +665,7 @@ def bank_weights(runs):
 
     On the RC extraction the model's own bank elements are not pinned down by the runs, whose bank nodes
     are many nodes apart (their fitted ratios wander from 0.5 to 10 while the model's S21 stays within
-    0.5 dB in all sixteen states), so the weights are taken where the drawn core shows them."""
+    1 dB in all sixteen states), so the weights are taken where the drawn core shows them."""
     found = {}
     for run in runs:
         if run.drive == "OUT2" and run.state[0] == 1 and run.state[1] in (0, 1, 2, 4):
