@@ -132,7 +132,7 @@ Figures in R1 to R9 come from the first circuit's ``signoff run signoff/notalo.t
    * - R32
      - The RF floorplan's RC extraction missed NF at ss_hot: 4.75 dB at code 2, with S11 -9.6 dB. Its VDD loop from M3 to C_VM (2.27 ohm), its VSS returns (3.59 ohm to C_MID), M1's gate fed from one tie (4.04 ohm), the two cascode arrays and rings tied at one point cost about 2 dB of gain and 0.4 dB of NF at tt.
      - Blocks nf_hg at ss_hot on the RC extraction.
-     - C_VM's top plates on one met5 sheet with M3's sources, one met5 VSS plane from the pin over the bank to C_MID, gate straps fed from both ties, rings strapped along their length, then the input match and the tanks retuned on the RC extraction: Lg 7.0 nH, Ls 0.45 nH, R1 85 ohm, 9.4 um bank units and C_T 0.13 pF. M1 and M2 are still two arrays (see R33). The noise contributions before and after are in the failure notes.
+     - C_VM's top plates on one met5 sheet with M3's sources, one met5 VSS plane from the pin over the bank to C_MID, gate straps fed from both ties, rings strapped along their length, then the input match and the tanks retuned on the RC extraction: Lg 7.0 nH, Ls 0.45 nH, R1 75 ohm, 9.4 um bank units and C_T 0.13 pF. M1 and M2 are still two arrays (see R33). The noise contributions before and after are in the failure notes.
      - nf_hg and s11 at every corner on the RC extraction (see the README's results), and ``python -m notalo.contributions``.
    * - R33
      - The wiring budgets counted the kit's contacts: SRC's 1.47 ohm to M1 is mostly its 177 source licons, and the cascode node's 2.58 ohm is all contacts.
