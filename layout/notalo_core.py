@@ -1,4 +1,5 @@
 import csv
+import math
 import os
 import subprocess
 import sys
@@ -142,6 +143,7 @@ class Canvas:
     def __init__(self, cell):
         self.cell = cell
         self.wires = []
+        self.drawn = {}
 
     def box(self, layer, x0, y0, x1, y1):
         number, datatype = LAYER[layer]
@@ -150,23 +152,35 @@ class Canvas:
                                       layer=number, datatype=datatype))
 
     def cuts(self, via, x0, y0, x1, y1, margins=None):
+        """The most cuts that fit the box, centred in it. Where arrays are drawn over each other, a cut
+        that would overlap one already drawn, or come closer to it than the spacing, is left out, since
+        the earlier cut serves that spot. Returns the count drawn."""
         size, space, margin = CUTS[via]
+        pitch = size + space
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
         counts = []
         for low, high, margin in zip((x0, y0), (x1, y1), margins or (margin, margin)):
-            count = int((high - low - 2 * margin - size + 1e-6) // (size + space)) + 1
+            count = int((high - low - 2 * margin - size + 1e-6) // pitch) + 1
             if count < 1:
                 raise SystemExit(f"{via} does not fit in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
             counts.append(count)
         nx, ny = counts
         left = snap((x0 + x1) / 2 - (nx * size + (nx - 1) * space) / 2)
         bottom = snap((y0 + y1) / 2 - (ny * size + (ny - 1) * space) / 2)
+        drawn = self.drawn.setdefault(via, {})
+        count = 0
         for i in range(nx):
             for j in range(ny):
-                x, y = left + i * (size + space), bottom + j * (size + space)
+                x, y = snap(left + i * pitch), snap(bottom + j * pitch)
+                cell = (math.floor(x / pitch), math.floor(y / pitch))
+                near = (drawn.get((cell[0] + a, cell[1] + b), []) for a in (-1, 0, 1) for b in (-1, 0, 1))
+                if any(abs(x - u) < pitch - 1e-6 and abs(y - v) < pitch - 1e-6 for group in near for u, v in group):
+                    continue
+                drawn.setdefault(cell, []).append((x, y))
                 self.box(via, x, y, x + size, y + size)
-        return nx * ny
+                count += 1
+        return count
 
     def strap(self, net, layer, x0, y0, x1, y1, share=1.0, where=""):
         """A metal box that carries the given share of its net's DC current; none leaves it out of the table."""
@@ -298,13 +312,19 @@ class Mos:
             if not contacts:
                 continue
             if group:
-                # short gates carry their contact pads on alternate ends: a poly rail joins them all
+                # Short gates carry their contact pads on alternate ends, and a poly rail joins them all. The
+                # rail reaches down to the ends of the fingers without a pad on its side, which some
+                # generated bodies stop short of the pad row, so that it merges with every finger.
                 half = (group[0][2] - group[0][0]) / 2
                 left, right = self.fingers[0] - half, self.fingers[-1] + half
                 _, p0, _, p1 = group[0]
+                middle = (p0 + p1) / 2
+                if side == "top":
+                    p0 = min(p0, min(f[3] for f in fingers))
+                else:
+                    p1 = max(p1, max(f[1] for f in fingers))
                 canvas.box("poly", left, p0, right, p1)
                 canvas.box("npc", left - 0.02, p0 - 0.02, right + 0.02, p1 + 0.02)
-                middle = (p0 + p1) / 2
                 for xc in self.fingers:
                     canvas.box("licon", xc - 0.085, middle - 0.085, xc + 0.085, middle + 0.085)
                     canvas.box("mcon", xc - 0.085, middle - 0.085, xc + 0.085, middle + 0.085)
@@ -486,9 +506,10 @@ def needed_keys():
     return keys
 
 
-def resistor(canvas, kit, name, x, y, pitch=2.0):
+def resistor(canvas, kit, name, x, y, pitch=2.15):
     """A resistor drawn in SEGMENTS upright pieces from x eastwards, joined in series by met1;
-    returns the pads of its two ends (first net, second net)."""
+    returns the pads of its two ends (first net, second net). The pitch keeps 0.84 um between the
+    pieces' rpm, which is 1.27 um wide."""
     segments = SEGMENTS.get(name, 1)
     pieces = [Res(canvas, kit, name, x + index * pitch, y, segments) for index in range(segments)]
     for index, (here, there) in enumerate(zip(pieces, pieces[1:])):
@@ -539,7 +560,7 @@ def range_switch(canvas, kit, resistors, switch, bleed, x, y):
     canvas.strap(n2_net, "m2", riser, y + 4.0, top[2], y + 17.2, 1.0, "shunt to switch")
     canvas.strap("VDD", "m2", mr.strips[0][0] - 0.135, y + 28.6, mr.strips[-1][0] + 0.135, y + 29.6, 0.0,
                  "switch VDD bar")
-    first, last = resistor(canvas, kit, bleed, x + 1.0, y + 47.0)
+    first, last = resistor(canvas, kit, bleed, x + 0.9, y + 47.0)  # its met4 drop 0.3 um from the gate riser
     inner = (x - 0.2, y - 0.2, x + 24.0, y + 63.0)
     outer = ring(canvas, "n", *inner)
     canvas.box("nwell", outer[0] - 0.4, outer[1] - 0.4, outer[2] + 0.4, outer[3] + 0.4)
@@ -573,7 +594,9 @@ def floorplan(canvas, kit):
     m1.columns("SRC", 5.0)
     m1.columns("X1", 13.25)
     m2.columns("X1", 12.55)
-    m2.columns("OUT1", 21.0)
+    # buses and straps keep 0.4 um from their neighbours, the spacing of met3 wider than 3 um
+    out1_bus = (17.7, 21.1)
+    m2.columns("OUT1", out1_bus[1])
     canvas.strap("X1", "m2", m2.strips[0][0] - 0.135, 12.55, m2.strips[-1][0], 13.25, 1.0, "cascode bar")
     canvas.via("SRC", "m2", "m3", m1.strips[0][0] - 0.135, 5.0, m1.strips[-1][0] + 0.135, 8.3, 1.0, "SRC bus")
     canvas.box("m2", 68.0, 3.0, m1.strips[0][0], 5.5)
@@ -581,8 +604,8 @@ def floorplan(canvas, kit):
     canvas.label("SRC", "m3", 97.0, 0.5)
 
     # GATE along M1's lower rail, from both ties and between the source columns
-    m1.gate_feed("bottom", 8.6, 10.4)
-    canvas.box("m3", 56.0, 8.6, m1.tie["left"][2], 12.5)
+    m1.gate_feed("bottom", 8.7, 10.6)
+    canvas.box("m3", 56.0, 8.7, m1.tie["left"][2], 12.4)
 
     # mirror reference at the east end of M1's row
     mb1 = place_mos(canvas, kit, "MB1", m1.right + 2.2, 11.0)
@@ -596,24 +619,25 @@ def floorplan(canvas, kit):
     # p+ ring around the cascode, VSS
     inner = (min(m1.left, m2.left) - 0.4, m1.low - 0.35, mb1.right + 0.4, m2.high + 0.35)
     guard = ring(canvas, "p", *inner)
-    for xc, y0, y1 in mb1.columns("VSS", guard[1] + 0.1):
+    for xc, y0, y1 in mb1.columns("VSS", guard[1]):
         canvas.cuts("via1", xc - 0.135, guard[1], xc + 0.135, inner[1], margins=(0.06, 0.09))
 
-    canvas.via("OUT1", "m2", "m3", m2.strips[0][0] - 0.135, 17.6, m2.strips[-1][0] + 0.135, 21.0, 1.0, "OUT1 bus")
+    canvas.via("OUT1", "m2", "m3", m2.strips[0][0] - 0.135, out1_bus[0], m2.strips[-1][0] + 0.135, out1_bus[1], 1.0,
+               "OUT1 bus")
 
     # OUT1 BUS, PORT AND THE STAGE 1 RANGE SHUNT ABOVE THE CASCODE
-    canvas.strap("OUT1", "m3", m2.strips[-1][0], 17.6, 203.0, 21.0, 1.0, "OUT1 bus")
-    canvas.strap("OUT1", "m3", 136.0, 0.0, 146.0, 21.0, 1.0, "OUT1 port")
+    canvas.strap("OUT1", "m3", m2.strips[-1][0], out1_bus[0], 203.0, out1_bus[1], 1.0, "OUT1 bus")
+    canvas.strap("OUT1", "m3", 136.0, 0.0, 146.0, out1_bus[1], 1.0, "OUT1 port")
     canvas.label("OUT1", "m3", 141.0, 0.5)
     cs = MimArray(canvas, kit, ["CS1", "CS2", "CS3", "CS4"], 2, 72.0, 27.0, bar="south", bar_width=2.5)
-    canvas.box("m4", cs.bar[0], 17.6, cs.bar[2], cs.bar[3])
-    canvas.cuts("via3", cs.bar[0], 17.6, cs.bar[2], 21.0)
+    canvas.box("m4", cs.bar[0], out1_bus[0], cs.bar[2], cs.bar[3])
+    canvas.cuts("via3", cs.bar[0], out1_bus[0], cs.bar[2], out1_bus[1])
 
     # COUPLING TO THE GAIN STAGE, OUT1 ON BOTH SIDES OF IT
     cc = MimArray(canvas, kit, ["CC1", "CC2", "CC3", "CC4"], 2, 150.0, 24.0, bar="north", bar_width=3.0)
     for a, c in cc.columns:
-        canvas.strap("OUT1", "m4", a, 17.6, c, cc.plates[0][1] + 1.0, 0.0, "CC to OUT1 bus")
-        canvas.cuts("via3", a, 17.6, c, 21.0)
+        canvas.strap("OUT1", "m4", a, out1_bus[0], c, cc.plates[0][1] + 1.0, 0.0, "CC to OUT1 bus")
+        canvas.cuts("via3", a, out1_bus[0], min(c, 203.0), out1_bus[1])
 
     # STAGE 1 LOAD, BESIDE THE MID PORT
     r1 = [resistor(canvas, kit, name, 151.0 + 7.2 * index, 86.0) for index, name in enumerate(["R1A", "R1B", "R1C"])]
@@ -640,8 +664,9 @@ def floorplan(canvas, kit):
     m3b.columns("VDD", 25.2)
     x_first, x_last = m3a.strips[0][0] - 0.135, m3a.strips[-1][0] + 0.135
     canvas.via("OUT2", "m2", "m3", m3a.strips[1][0] - 0.135, 12.2, x_last, 15.2, 1.0, "OUT2 bus")
-    canvas.via("VDD", "m2", "m3", x_first, 2.5, x_last, 5.8, share("VDD", 4.7 / 2), "M3 VDD bus")
-    canvas.via("VDD", "m2", "m3", x_first, 21.9, x_last, 25.2, share("VDD", 4.7 / 2), "M3 VDD bus")
+    vdd_buses = ((2.5, 5.7), (22.0, 25.2))  # 0.4 um from the G2 straps
+    for y0, y1 in vdd_buses:
+        canvas.via("VDD", "m2", "m3", x_first, y0, x_last, y1, share("VDD", 4.7 / 2), "M3 VDD bus")
     inner = (m3a.left - 0.4, m3a.low - 0.35, m3a.right + 0.4, m3b.high + 0.35)
     well = ring(canvas, "n", *inner)
     canvas.box("nwell", well[0] - 0.4, well[1] - 0.4, well[2] + 0.4, well[3] + 0.4)
@@ -654,7 +679,7 @@ def floorplan(canvas, kit):
     for device, y0 in ((m3a, well[1]), (m3b, well[3] - 0.5)):
         for xc, _, _ in (s for i, s in enumerate(device.strips) if device.terminal(i) == "VDD"):
             canvas.cuts("via1", xc - 0.135, y0, xc + 0.135, y0 + 0.5, margins=(0.06, 0.09))
-    canvas.box("m3", cc.x1 - 1.0, m3a.tie["left"][1], m3a.tie["left"][2], cc.y0 + 6.0)
+    canvas.box("m3", cc.x1 - 1.0, m3a.tie["left"][1], m3a.tie["left"][2] - 0.1, cc.y0 + 6.0)
 
     # OUT2 PORT, AND ITS RISER TO THE SPINE THAT FEEDS THE TANK, BANK, SHUNT AND FOLLOWER
     canvas.strap("OUT2", "m3", x_last, 12.2, 296.0, 15.2, 1.0, "OUT2 bus")
@@ -722,7 +747,8 @@ def floorplan(canvas, kit):
     # One row in the order B2 B1 B2 B0 B2 B1 B2 between two dummies, each unit over its own switch. The
     # bank's top plates share a met4 bar from the OUT2 spine; switch gates and bit nodes leave on met4 lines.
     order = ["CBDL", "CB2A", "CB1A", "CB2B", "CB0", "CB2C", "CB1B", "CB2D", "CBDR"]
-    bank_y, pitch_x = 76.0, 12.1
+    # the pitch keeps each MIM 1.34 um from its neighbour's bottom plate, which is another net
+    bank_y, pitch_x = 76.0, 12.4
     trim_y = {"TRIM2": 99.0, "TRIM1": 101.0, "TRIM0": 103.0}
     bit_y = {"B2": 105.0, "B1": 107.0, "B0": 109.0}
     bank_x = 306.5
@@ -744,10 +770,12 @@ def floorplan(canvas, kit):
         canvas.via(bit, "m2", "m3", unit.x0 + 1.0, unit.y1 + 0.4, unit.x1 - 1.0, unit.y1 + 1.1, 1.0, "bank unit")
         canvas.box("m3", unit.x1 - 3.0, unit.y1 + 0.4, unit.x1 - 1.5, bit_y[bit] + 1.0)
         canvas.cuts("via3", unit.x1 - 3.0, bit_y[bit], unit.x1 - 1.5, bit_y[bit] + 1.0)
+        # the gate rises from the tie's upper rail, clear of the bit node's bar below the switch
         trim = TABLE[switch.name][2][1]
-        canvas.via(trim, "m1", "m3", *switch.tie["left"])
-        canvas.box("m3", switch.tie["left"][0], switch.tie["left"][1], switch.tie["left"][2] + 0.3, trim_y[trim] + 1.0)
-        canvas.cuts("via3", switch.tie["left"][0], trim_y[trim], switch.tie["left"][2] + 0.3, trim_y[trim] + 1.0)
+        x0, _, x1, y1 = switch.tie["left"]
+        canvas.via(trim, "m1", "m3", x0, switch.rails["top"][0], x1, y1)
+        canvas.box("m3", x0, switch.rails["top"][0], x1 + 0.3, trim_y[trim] + 1.0)
+        canvas.cuts("via3", x0, trim_y[trim], x1 + 0.3, trim_y[trim] + 1.0)
     # the bank's bar meets the OUT2 spine through C_T's and C_F's top plates
     canvas.strap("OUT2", "m4", ct.columns[0][0], units[1].bar[1], units[-2].bar[2], units[1].bar[3], 0.0, "bank bar")
     canvas.strap("OUT2", "m4", ct.columns[0][0], ct.y1 - 1.0, ct.columns[0][1], units[1].bar[3], 0.0, "bank riser")
@@ -759,7 +787,7 @@ def floorplan(canvas, kit):
     # pull-ups, each dropping to its own bit line
     pullups = {}
     for index, name in enumerate(["RB2", "RB1", "RB0"]):
-        x = units[-1].x1 + 5.0 + 10.0 * index
+        x = units[-1].x1 + 2.6 + 9.8 * index
         vdd, node = resistor(canvas, kit, name, x, 92.0)
         bit = TABLE[name][2][1]
         stack = pad_stack(canvas, bit, node, high="m4")
@@ -781,7 +809,7 @@ def floorplan(canvas, kit):
     canvas.box("m3", cc.x1 - 1.0, 0.0, cc.x1 + 1.4, 6.1)
     canvas.label("G2", "m3", cc.x1 + 0.2, 0.5)
     canvas.label("FG", "m3", mf.tie["left"][0] + 0.5, cf.y0 + 2.0)
-    east_edge = pullups["RB0"][2] + 6.4
+    east_edge = pullups["RB0"][2] + 6.85
     middle = (co.y0 + co.y1) / 2
     canvas.strap("RFOUT", "m3", co.x1 - 1.0, middle - 5.0, east_edge, middle + 5.0, 1.0, "RFOUT port")
     canvas.label("RFOUT", "m3", east_edge - 0.5, middle)
@@ -826,7 +854,7 @@ def floorplan(canvas, kit):
     canvas.box("m1", ma2.tie["right"][0], ma2.tie["right"][1], msh.tie["left"][2], ma2.tie["right"][3])
     bias_ring = ring(canvas, "p", ma.left - 4.0, ma.low - 1.2, msh.right + 0.4, ma.high + 1.6)
     for device in (ma, ma2, msh):
-        for xc, y0, y1 in device.columns("VSS", bias_ring[1] + 0.1):
+        for xc, y0, y1 in device.columns("VSS", bias_ring[1]):
             canvas.cuts("via1", xc - 0.135, bias_ring[1], xc + 0.135, bias_ring[1] + 0.5, margins=(0.06, 0.09))
     drains = {}
     for device in (ma, ma2, msh):
@@ -889,7 +917,7 @@ def floorplan(canvas, kit):
 
     # CASG divider, two columns: MID, CBA, CASG up the first and CASG, CTA, VDD down the second
     column = {}
-    for name, x, y in (("RBOT2", 191.0, 119.0), ("RBOT1", 191.0, 133.3), ("RTOP2", 193.5, 133.3),
+    for name, x, y in (("RBOT2", 191.0, 119.0), ("RBOT1", 191.0, 133.6), ("RTOP2", 193.5, 133.6),
                        ("RTOP1", 193.5, 119.0)):
         column[name] = resistor(canvas, kit, name, x, y)
     for lower, upper in (("RBOT2", "RBOT1"), ("RTOP1", "RTOP2")):
@@ -933,8 +961,8 @@ def floorplan(canvas, kit):
     canvas.cuts("via2", cmid.x1 - 1.7, 96.3, cmid.x1, 97.0)
     canvas.box("m3", units[0].x0 + 0.5, units[0].y1 - 1.0, units[0].x1 - 0.5, 97.0)
     canvas.cuts("via2", units[0].x0 + 0.5, 96.3, units[0].x1 - 0.5, 97.0)
-    canvas.box("m3", units[0].x0 + 0.5, 68.5, units[0].x1 - 0.5, units[0].y0 + 1.0)
-    canvas.strap("VSS", "m3", ct.x0, 68.5, 357.4, 75.4, share("VSS", BIAS_MA), "VSS to the tail")
+    canvas.box("m3", units[0].x0 + 0.5, 67.9, units[0].x1 - 0.5, units[0].y0 + 1.0)
+    canvas.strap("VSS", "m3", ct.x0, 67.9, 357.4, bank_y - 1.2, share("VSS", BIAS_MA), "VSS to the tail")
     canvas.box("m3", ct.x0, ct.y1 - 1.0, ct.x0 + 3.0, 70.0)
     canvas.strap("VSS", "m3", 355.2, 2.0, 357.4, 70.0, share("VSS", BIAS_MA), "VSS to the tail")
     canvas.box("m3", mb2.strips[-1][0], 2.0, 357.4, 5.5)
@@ -952,7 +980,7 @@ def floorplan(canvas, kit):
     canvas.via("VSS", "m3", "m5", 355.2, 6.0, 357.4, 25.0, share("VSS", BIAS_MA), "VSS port to plane")
     canvas.via("VSS", "m3", "m5", 355.2, 33.0, 357.4, 68.0, share("VSS", BIAS_MA), "VSS port to plane")
     canvas.via("VSS", "m3", "m5", 352.0, 114.0, cmid.x1 - 1.0, 157.5, share("VSS", BIAS_MA), "bank plane to VSS plane")
-    canvas.via("VSS", "m3", "m5", 352.0, 158.4, cmid.x1 - 1.0, 160.9, share("VSS", BIAS_MA), "C_MID to VSS plane")
+    canvas.via("VSS", "m3", "m5", 352.0, 158.1, cmid.x1 - 1.0, 160.6, share("VSS", BIAS_MA), "C_MID to VSS plane")
 
     canvas.box("m3", ccg.x0, ccg.y1 - 1.0, ccg.x1, 161.0)
     canvas.via("VSS", "m3", "m5", ccg.x0 + 2.0, 158.6, ccg.x0 + 8.0, 161.0, 0.0, "C_CG to VSS line")
@@ -973,7 +1001,8 @@ def floorplan(canvas, kit):
     canvas.via("VSS", "m2", "m3", vss_columns[0] - 0.2, 5.0, vss_columns[-1] + 0.2, 5.8, share("VSS", 0.2),
                "MB1 to the landing")
     canvas.strap("VSS", "m3", *landing, share("VSS", 0.2), "VSS landing")
-    canvas.via("VSS", "m3", "m5", landing[0], 1.6, landing[2], 8.2, share("VSS", 0.2), "VSS landing")
+    # the landing's met4 keeps 0.4 um from VB's line and riser
+    canvas.via("VSS", "m3", "m5", landing[0], 1.7, landing[2] - 0.1, 8.2, share("VSS", 0.2), "VSS landing")
     canvas.via("VSS", "m3", "m5", guard[2] - 0.5, 13.6, landing[2], 17.2, share("VSS", 0.2), "cascode ring east")
     canvas.via("VSS", "m1", "m5", guard[0] - 1.2, 12.8, guard[0] + 0.5, 17.3, share("VSS", 0.2), "cascode ring west")
     canvas.strap("VSS", "m5", 61.5, 0.0, landing[2] + 1.8, 22.5, share("VSS", 0.2), "cascode VSS sheet")
@@ -990,7 +1019,7 @@ def floorplan(canvas, kit):
 
     # VDD: GAIN STAGE AND FOLLOWER ON MET5, A TRUNK NORTH TO C_VM, BRANCHES WEST AND EAST
     canvas.strap("VDD", "m5", x_first, 2.0, 350.0, 26.0, share("VDD", 4.7 + 3.8), "south VDD sheet")
-    for y0, y1 in ((2.5, 5.8), (21.9, 25.2)):
+    for y0, y1 in vdd_buses:
         canvas.via("VDD", "m3", "m5", x_first, y0, x_last, y1, share("VDD", 4.7 / 2), "M3 VDD bus")
     canvas.via("VDD", "m3", "m5", mf.strips[1][0], 19.0, mf.strips[-1][0], 22.3, share("VDD", 3.8), "MF VDD bus")
     # C_VM's top plates sit under one met5 sheet that runs down the column onto M3's sources
@@ -1005,7 +1034,7 @@ def floorplan(canvas, kit):
     for plate in cvm.plates:
         canvas.via("VDD", "m4", "m5", *plate, 1 / 12, "C_VM plate")
     canvas.label("VDD", "m5", 305.5, cvm.bar[3] - 1.0)
-    canvas.strap("VDD", "m5", 80.0, 138.5, 308.5, 140.5, share("VDD", BIAS_MA), "west VDD line")
+    canvas.strap("VDD", "m5", 84.5, 138.5, 308.5, 140.5, share("VDD", BIAS_MA), "west VDD line")
     canvas.via("VDD", "m2", "m5", mp2.strips[-3][0] - 6.0, 133.2, mp2.strips[-3][0], 140.5, share("VDD", BIAS_MA),
                "bias VDD")
     canvas.via("VDD", "m4", "m5", vdd_divider[0] - 0.6, 137.0, vdd_divider[2] + 0.6, 140.5, share("VDD", 0.01),
@@ -1018,8 +1047,6 @@ def floorplan(canvas, kit):
     canvas.via("VDD", "m2", "m5", 288.0, 60.6, 296.0, 63.0, 0.0, "range switch VDD")
     canvas.box("m2", vdd_bar[2], vdd_bar[1], well2[2], vdd_bar[3])
     canvas.cuts("via1", well2[2] - 0.5, vdd_bar[1], well2[2], vdd_bar[3], margins=(0.09, 0.06))
-    canvas.box("m2", x_first, 5.8, x_first + 0.6, well[1] + 0.5)
-    canvas.cuts("via1", x_first, well[1], x_first + 0.6, well[1] + 0.5, margins=(0.09, 0.06))
     # pull-ups on one met3 line below their bit stacks, rising between them to the east VDD strip above the
     # bank's lines
     first, second, third = (pullups[name] for name in ("RB2", "RB1", "RB0"))
@@ -1042,10 +1069,9 @@ def floorplan(canvas, kit):
     # bank switches in their own p+ ring, tied to the bank's VSS bar
     switches = [TABLE[name][2] for name in order]
     bank_ring = ring(canvas, "p", units[1].x0 - 0.5, 85.9, units[-2].x1 + 0.5, 95.6)
-    for unit in (units[0], units[-1]):
-        xc = (unit.x0 + unit.x1) / 2
-        canvas.box("m2", xc - 1.0, bank_ring[3] - 0.5, xc + 1.0, 97.0)
-        canvas.cuts("via1", xc - 1.0, bank_ring[3] - 0.5, xc + 1.0, bank_ring[3], margins=(0.09, 0.06))
+    for x0 in (bank_ring[0], bank_ring[2] - 2.0):
+        canvas.box("m2", x0, bank_ring[3] - 0.5, x0 + 2.0, 97.0)
+        canvas.cuts("via1", x0, bank_ring[3] - 0.5, x0 + 2.0, bank_ring[3], margins=(0.09, 0.06))
 
     # SUPPLY DECOUPLING, NORTH OF C_CG: MOS CAPACITORS, EACH BEHIND ITS DAMPING RESISTOR
     decaps = []
@@ -1065,7 +1091,7 @@ def floorplan(canvas, kit):
     canvas.via("VSS", "m2", "m5", decaps[-1].strips[-1][0] - 6.0, 159.0, decaps[-1].strips[-1][0] + 0.135, 161.0, 0.0, "decap VSS")
     decap_ring = ring(canvas, "p", decaps[0].left - 0.4, decaps[0].low - 0.35, decaps[-1].right + 0.4,
                       decaps[0].high + 0.35)
-    for xc, y0, y1 in decaps[0].columns("VSS", decap_ring[1] + 0.1):
+    for xc, y0, y1 in decaps[0].columns("VSS", decap_ring[1]):
         canvas.cuts("via1", xc - 0.135, decap_ring[1], xc + 0.135, decap_ring[1] + 0.5, margins=(0.06, 0.09))
     canvas.strap("VDD", "m5", 2.0, 196.0, decaps[-1].right + 2.0, 200.5, 0.0, "decap VDD line")
     canvas.strap("VDD", "m5", decaps[-1].right, 196.0, decaps[-1].right + 2.0, cvm.bar[3], 0.0, "decap VDD line")

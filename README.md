@@ -44,7 +44,7 @@ The run is `signoff run signoff/notalo.toml` in a fresh-clone CI run at commit f
 | Model against transistors, largest S21 difference at 2.44 GHz over both ranges and eight codes | 0.68 dB | 0.82 dB, ss_cold | at most 1 dB | model against the RC extraction |
 | Bank bits 1 and 2 over bit 0, from the susceptance each adds at OUT2 | 2.12 to 2.15 and 4.19 to 4.23 over the corners | | 1.6 to 2.4 and 3.2 to 4.8 (own rows) | model bench's block runs, RC extraction |
 
-Every locked row of the LNA is met at every corner, on a drawing that is not yet DRC clean (see Layout). NF at ss_hot keeps 0.56 dB and low-gain IIP3 at ss_cold 0.99 dB, and MID at ss_cold sits 0.136 V inside its window. The NF stretch row of 3.5 dB is missed at ss_hot alone (3.94 dB). The supply current of 8.86 mA is well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA. The model's agreement, 0.82 dB at ss_cold, has less room on the RC extraction than it had on the capacitance-only one (0.11 dB). The start-up calibration's rows are not built.
+Every locked row of the LNA is met at every corner, on the drawing as it stood before its DRC repairs (see Layout). NF at ss_hot keeps 0.56 dB and low-gain IIP3 at ss_cold 0.99 dB, and MID at ss_cold sits 0.136 V inside its window. The NF stretch row of 3.5 dB is missed at ss_hot alone (3.94 dB). The supply current of 8.86 mA is well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA. The model's agreement, 0.82 dB at ss_cold, has less room on the RC extraction than it had on the capacitance-only one (0.11 dB). The start-up calibration's rows are not built.
 
 The schematic view does not yet agree with the RC extraction within the project's own bounds. Over the five corners its high-gain S21 lies 1.4 to 1.6 dB and its low-gain S21 1.5 to 2.1 dB below the extraction's, its peaks lie 45 to 47 MHz higher, it picks a code one higher at ss_hot, and its supply current and MID differ by up to 4.3 % and 11.6 mV. NF agrees within 0.22 dB. The wire loads therefore still lack part of the drawn OUT2 capacitance and part of the loss between the stages, and the rows judged in the schematic view (IIP3, supply, MID and the function tone) carry that error. These rows stand in `signoff/pending` with their figures.
 
@@ -54,7 +54,7 @@ The crossings in `doc/crossings.md` are those of the capacitance-only extraction
 
 ![Notalo core](doc/notalo_core.png)
 
-The core measures 446.2 x 293.2 um (0.131 mm2, against a budget of 0.10 mm2) and matches its schematic in LVS, from `make layout`. It is not DRC clean: checked flat, Magic's full rules find 479 error areas and signoff's KLayout deck 672 violations in 15 rules, most of them poly spacing where the gate rails meet the generated fingers and the via3 arrays. The drawing is listed as open in `signoff/pending` (notalo_core:drc), and `make layout` fails on DRC unless that row is there. The inductors stay outside and are not part of that area. Device bodies come from the kit's own generators in a batch Magic session, and `layout/notalo_core.py` places and wires each of them at explicit coordinates from one device table, by signal flow:
+The core measures 446.3 x 293.2 um (0.131 mm2, against a budget of 0.10 mm2) and matches its schematic in LVS, from `make layout`. It is DRC clean: checked flat, Magic's full rules in `make layout` find no error, and `signoff run signoff/notalo_core.toml --only drc` passes with its KLayout deck and Magic's rules. `make layout` fails on any DRC error. The inductors stay outside and are not part of that area. Device bodies come from the kit's own generators in a batch Magic session, and `layout/notalo_core.py` places and wires each of them at explicit coordinates from one device table, by signal flow:
 
 - RFIN enters on the west edge beside C_IN, and LGA, GATE, SRC, OUT1, MID, G2 and OUT2 leave on the south edge beside the devices they serve. RFOUT leaves on the east edge beside C_OUT.
 - M2's fingers stand above M1's, shifted by one strip, so each M1 drain meets an M2 source on a short met2 column. M1 and M2 are still two arrays, so the cascode node carries two contact sets.
@@ -74,14 +74,14 @@ From `make layout` on the drawing in use (RC extraction, operating points at tt 
 | Path | Resistance | Budget | Contacts' part | Contacts |
 |---|---|---|---|---|
 | SRC to M1 | 1.472 ohm | 0.5 ohm | 1.025 ohm | 59 licon n+, 59 mcon, 59 via1 |
-| OUT1 to M2 | 2.100 ohm | 1 ohm | 1.042 ohm | 58 licon n+, 58 mcon, 58 via1 |
+| OUT1 to M2 | 2.101 ohm | 1 ohm | 1.042 ohm | 58 licon n+, 58 mcon, 58 via1 |
 | OUT2 to M3 | 1.593 ohm | 1 ohm | 0.686 ohm | 700 licon p+, 700 mcon, 840 via1 |
 | Cascode node, M1 to M2 | 2.575 ohm | 1 ohm | 2.037 ohm | 117 licon n+, 117 mcon, 117 via1 |
 | FS, MF to MT | 3.495 ohm | 1 ohm | 2.805 ohm | 146 licon n+, 146 mcon, 167 via1 |
-| M1's gate | 2.551 ohm | 3 ohm | 0.724 ohm | 232 licon poly, 232 mcon |
-| M3's gate | 2.500 ohm | 3 ohm | 0.318 ohm | 552 licon poly, 556 mcon |
+| M1's gate | 2.540 ohm | 3 ohm | 0.724 ohm | 232 licon poly, 232 mcon |
+| M3's gate | 1.638 ohm | 3 ohm | 0.298 ohm | 560 licon poly, 560 mcon |
 
-The DC drop stays within 10 mV on every net at tt except X1 (12.6 mV), OUT1 (10.3 mV) and FS (13.6 mV), and at ff_hot it reaches 15.5 mV on X1 and 16 mV on FS. Most of what misses is the contacts of the device strips themselves. Each miss stands in `signoff/pending` (wiring_budgets) with both parts.
+The DC drop stays within 10 mV on every net at tt except X1 (12.6 mV), OUT1 (10.4 mV) and FS (13.6 mV), and at ff_hot it reaches 15.5 mV on X1 and 16 mV on FS. Most of what misses is the contacts of the device strips themselves. Each miss stands in `signoff/pending` (wiring_budgets) with both parts.
 
 ## Wire loads
 

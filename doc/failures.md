@@ -89,5 +89,6 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
 - **R1 at 85 ohm left low-gain IIP3 0.38 dB inside its limit** at ss_cold (-7.62 dBm, schematic view with the regenerated wire loads). R1 at 75 ohm gives -7.01 dBm there and NF 3.94 dB at ss_hot, so both keep at least 0.5 dB.
 - **The model bench was killed at ss_cold in the first whole run on the RC extraction.** ngspice keeps every node of every analysis, about 150 MB an AC sweep on this netlist, so one block run grew to 5.5 GB and five corners at once ran the machine out of memory. Each sweep now starts with `destroy all`, and the same run peaks at 1.0 GB.
 - **The schematic view does not track the RC extraction.** With the wire loads regenerated from the extraction, the schematic view's peaks lie 45 to 47 MHz high and its S21 1.4 to 2.1 dB low at every corner, and its supply current differs by up to 4.3 %. The generated cell carries every extracted capacitor of its placed nets and the series resistance of the RF nets and the supply loops, so what is missing is in the devices or nets it does not place. Not yet found, and the views rows stand in the pending list.
-- **The RF floorplan was never DRC clean.** `make layout` ran Magic's full rules on the hierarchy as read from the GDS and reported no error, while the flat check of the whole core finds 479 error areas, and signoff's KLayout deck 672 violations in 15 rules (poly.2 340, via3.1_b 140, via3.2 75 and more). The script now flattens the core before its check. The drawing is not yet mended, and the row notalo_core:drc stands in the pending list.
+- **The RF floorplan was never DRC clean.** `make layout` ran Magic's full rules on the hierarchy as read from the GDS and reported no error, while the flat check of the whole core finds 479 error areas, and signoff's KLayout deck 672 violations in 15 rules (poly.2 340, via3.1_b 140, via3.2 75 and more). The script now flattens the core before its check.
+- **The flat check's violations came from a few drawing habits.** The pfet bodies' fingers without a pad on one side stopped 25 nm short of the poly rail there, cut arrays drawn over each other merged into long cuts, resistor pieces stood 0.73 um apart in rpm against 0.84 um, the bank's MIMs sat 1.04 um from their neighbours' bottom plates against Magic's 1.34 um, and the wide met3 buses kept 0.3 um where 0.4 um is needed. The rail now reaches the finger ends, a cut is left out where an earlier array already has one, and the resistor pitch, the bank pitch and the bus edges follow the rules, which with a few single boxes brought Magic's flat check and signoff's DRC to zero. Every path of the wiring table moved by under 0.5 % except M3's gate, which fell from 2.50 to 1.64 ohm because each of its fingers had been fed from one end only.
 - **M1 and M2 are still two arrays.** The cascode node keeps two contact sets, 2.58 ohm of which 2.04 ohm is contacts, because the dual-gate array that the kit's generator cannot draw was not drawn. The wiring table lists it over its 1 ohm budget.
