@@ -238,6 +238,6 @@ Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50
 
 | Planted fault | Patch | Caught by |
 |---|---|---|
-| R_FB fed from MID instead of the shifted tap, in schematic and layout alike | `tests/faults/rfb_to_mid.patch` | mid_node (0.59 V at ss_cold) |
+| R_FB fed from MID instead of the shifted tap, in the schematic and the layout's device table (LVS of the drawn core fails too) | `tests/faults/rfb_to_mid.patch` | mid_node (0.59 V at ss_cold) |
 | Bank bit 0's switch drawn on bit 1's drain net | `tests/faults/bank_bit0_drain.patch` | LVS |
 | One of bank bit 2's unit capacitors moved to bit 1 with its switch, in schematic and layout alike | `tests/faults/bank_bit2_unit_on_bit1.patch` | trim_bank_bit2 (3.06 units at tt, from the model bench's block runs of the RC extraction) |
