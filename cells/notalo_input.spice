@@ -11,10 +11,12 @@ xcin4 RFIN LGA sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 * ID/W 40 uA/um for gm/ID 8.4 and fT 69 GHz (tables tt, L 0.15), 145 um because M1 sits at a lower
 * VDS than MB and loses 14 % to output conductance. Fingers of 1.25 um, contacted at both ends, keep
 * the extracted gate resistance under 3 ohm; MB uses the same finger.
-* Junctions: int((nf+1)/2) drain and int((nf+2)/2) source strips, each wf = w/nf wide and
-* 0.29 um long, so ad = 58 x 1.25 x 0.29 and pd = 58 x 2 x (1.25 + 0.29)
-xm1 X1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=145 l=0.15 nf=116
-+ ad=21.025 as=21.3875 pd=178.64 ps=181.72
+* Written as one drawn finger with m and mult at the finger count: the kit's corner shift of VTH scales
+* with the instance's w, and as w=145 nf=116 M1 drew 10 % less current at ff_cold than its 116 fingers.
+* Junctions are a finger's share of 58 drain and 59 source strips, 0.33 um long between gates and 0.31 um
+* at the array's two ends.
+xm1 X1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 m=116 mult=116
++ ad=0.20625 as=0.209375 pd=1.58 ps=1.60655
 
 * C_EX 0.27 pF. The drawn GATE net adds about 55 fF to VSS and SRC, so C_EX is that much below the
 * 0.35 pF of the schematic-only design. Lg 7.0 nH and Ls 0.45 nH, tuned on the RC extraction at ss_hot, put
@@ -24,8 +26,8 @@ xcex GATE SRC sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 
 * CASCODE
 * Same 40 uA/um as M1, lvt for VGS 0.84 V (tables ss -40, L 0.15), so CASG fits under MID + 0.5 (VDD - MID)
-xm2 OUT1 CASG X1 VSS sky130_fd_pr__nfet_01v8_lvt w=145 l=0.15 nf=116
-+ ad=21.025 as=21.3875 pd=178.64 ps=181.72
+xm2 OUT1 CASG X1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 m=116 mult=116
++ ad=0.20625 as=0.209375 pd=1.58 ps=1.60655
 
 * LOAD
 * R1 3 x 225 ohm = 75 ohm. The gain ahead of M3 sets NF at ss_hot, and the range block's OUT1 shunt takes it

@@ -2,8 +2,9 @@
 .subckt notalo_range OUT1 OUT2 GMODE VDD
 
 * Resistor bodies return to VDD because the resistors are placed on the switch's n-well.
-* Junctions come from the finger geometry with Wf = w/nf and 0.29 um of diffusion beyond the gate:
-* ad = int((nf+1)/2)*Wf*0.29, as = int((nf+2)/2)*Wf*0.29, pd = 2*int((nf+1)/2)*(Wf+0.29), ps = 2*int((nf+2)/2)*(Wf+0.29).
+* Each switch is one drawn finger with m and mult at the finger count, since the kit's corner shift of
+* VTH scales with the instance's w. Junctions are a finger's share of the drawn strips, 0.33 um long
+* between gates and 0.31 um at an array's ends, drain on the inner strips.
 
 * COUPLING
 * C_R 5.1 pF, 13 ohm at 2.44 GHz, small against the 45 ohm shunt
@@ -23,8 +24,8 @@ XRR2 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
 
 * SWITCH
 * W for 16 ohm on at tt, 1.8 V (3.25 kohm um at VSG = VDD, L 0.15), 21 ohm at ss_cold; 62 fF when off
-XMR N2 GMODE VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40
-+ ad=29.0 as=30.45 pd=211.6 ps=222.18
+XMR N2 GMODE VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=40 mult=40
++ ad=0.825 as=0.86125 pd=5.33 ps=5.5945
 
 * STAGE 1 SHUNT
 * C_R1 5.1 pF into R_R1 (two 129 ohm segments) and MR1 (32 ohm), about 100 ohm across R1 in low gain.
@@ -36,7 +37,7 @@ XCS4 OUT1 N3 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRBL1 OUT1 N3 VDD sky130_fd_pr__res_high_po_0p35 l=100
 XRS1 N3 N4 VDD sky130_fd_pr__res_high_po_5p73 l=1
 XRS2 N3 N4 VDD sky130_fd_pr__res_high_po_5p73 l=1
-XMR1 N4 GMODE VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20
-+ ad=14.5 as=15.225 pd=111.6 ps=117.18
+XMR1 N4 GMODE VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=20 mult=20
++ ad=0.825 as=0.8975 pd=5.33 ps=5.859
 
 .ends notalo_range

@@ -12,22 +12,31 @@ GROUNDS = ("vss", "vdd", "mid")  # AC grounds of the core
 
 # Nets that join the outside, with the transistor group that the series resistance runs to (None for every
 # terminal). Each gives notalo_wires an outer port and an inner one, NAME_CORE, on the core's port.
-SERIES = {"rfin": None, "lga": None, "gate": "M1", "src": "M1", "out1": "M2", "out2": "M3", "rfout": None}
+# OUT1 and OUT2 are tanks: the inductor's current, Q times the signal, flows into the capacitors, most of
+# which sit near the port, while M2 and M3 drive them as current sources. Their series resistance therefore
+# runs to every terminal. Taken to M2's and M3's drains it put the whole tank behind their strip contacts.
+SERIES = {"rfin": None, "lga": None, "gate": "M1", "src": "M1", "out1": None, "out2": None, "rfout": None}
 PORTED = ("g2", "fg")  # RF ports of the core that join nothing outside
 
 # Nets inside the core, placed by their hierarchical names in notalo_wired: the inner RF nets of
 # wiring.INNER, and the nets behind the range shunts' and the trim bank's MIMs. Magic's overlap capacitance
 # beside those MIMs couples them to OUT1 and OUT2, and would detune both tanks if it were taken to ground.
-INSIDE = {"x1": "X1", "fs": "FS", "xrange_n1": "N1", "xrange_n3": "N3", "xgain_b0": "B0", "xgain_b1": "B1",
-          "xgain_b2": "B2"}
+# N2 and N4 sit behind C_R and C_R1 and the shunt resistors, so in high gain their wires (70 and 40 fF,
+# mostly to VDD under the switches) load OUT2 and OUT1 as if they were on them.
+INSIDE = {"x1": "X1", "fs": "FS", "xrange_n1": "N1", "xrange_n2": "N2", "xrange_n3": "N3", "xrange_n4": "N4",
+          "xgain_b0": "B0", "xgain_b1": "B1", "xgain_b2": "B2"}
 
-# Supply loops that M3, the bank and stage 1 close through. Each group of terminals is a node of the split
-# core in notalo_wired, picked by the device kind and its gate net (MOS) or the net at its other end; the
-# net's other terminals stay on its port node.
+# Supply loops that M3, the bank and stage 1 close through, and the ground of the bias and the follower.
+# Each group of terminals is a node of the split core in notalo_wired, picked by the device kind and its
+# gate net (mos), the net at its other channel terminal (channel) or the net at its other end; the net's
+# other terminals stay on its port node. MB's sources sit several millivolts above the VSS pin, which
+# raises VB and with it M1's and MT's currents.
 LOOPS = {
     "vdd": {"VDD_GAIN": [("mos", ("g2",))], "VDD_CVM": [("mim", ("mid",))]},
     "vss": {"VSS_GAIN": [("mos", ("trim0", "trim1", "trim2")), ("mim", ("out2",))],
-            "VSS_CMID": [("mim", ("mid",))]},
+            "VSS_CMID": [("mim", ("mid",))],
+            "VSS_BIAS": [("mos", ("xbias_ra",)), ("channel", ("vb",))],
+            "VSS_FOLLOWER": [("channel", ("xfollower_fs",))]},
     "mid": {"MID_INPUT": [("resistor", ("out1",)), ("mim", ("out1",))], "MID_GAIN": [("resistor", ("out2", "tap"))],
             "MID_CMID": [("mim", ("vss",))], "MID_CVM": [("mim", ("vdd",))]},
 }
@@ -59,6 +68,7 @@ class Loop:
     net: str
     groups: dict  # node of the split core: number of terminals
     branches: list  # (node, node, ohms)
+    shares: dict = field(default_factory=dict)  # node of the net's wires: {node of the split core: weight}
 
 
 @dataclass
@@ -69,6 +79,7 @@ class Loads:
     quiet: dict = field(default_factory=lambda: defaultdict(float))  # port: farads from unplaced nets
     coupling: dict = field(default_factory=lambda: defaultdict(float))  # (port, port): farads
     folded: float = 0.0  # couplings under the floor, counted once
+    islands: float = 0.0  # capacitance on pieces of a loop net that its wires do not join to the groups
 
 
 def plural(count, noun):
@@ -97,10 +108,12 @@ def loop_terminals(extraction, name, selectors):
         if role not in wiring.CARRYING:
             continue
         for kind, nets in selectors:
-            if part.kind != kind:
+            if part.kind != ("mos" if kind == "channel" else kind):
                 continue
             if kind == "mos":
                 ends = {wiring.base(part.node("gate"))}
+            elif kind == "channel":
+                ends = {wiring.base(part.node("source" if role == "drain" else "drain"))}
             else:
                 ends = {wiring.base(other) for other_role, other in part.terminals()
                         if other_role in wiring.CARRYING and wiring.base(other) != name}
@@ -123,14 +136,16 @@ def supply_loop(extraction, name):
         if net.port in found:
             raise wiring.WiringError(f"{extraction.where}: the port node of {name} is a terminal of {group}")
         groups[group] = found
-    matrix = wiring.reduced(net, list(groups.values()))
+    matrix, weights = wiring.reduced(net, list(groups.values()), shares=True)
     names = list(groups)
     branches = []
     for i in range(len(names)):
         for j in range(i + 1, len(names)):
             if -matrix[i, j] > 1 / LOOP_CEILING:
                 branches.append((names[i], names[j], float(-1 / matrix[i, j])))
-    return Loop(name, {group: len(nodes) for group, nodes in groups.items()}, branches)
+    shares = {node: {names[i]: float(weight) for i, weight in enumerate(row) if weight > 0}
+              for node, row in weights.items()}
+    return Loop(name, {group: len(nodes) for group, nodes in groups.items()}, branches, shares)
 
 
 def placed_nets(extraction):
@@ -166,33 +181,51 @@ def loads(extraction, floor=COUPLING_FLOOR):
     placed = placed_nets(extraction)
     found = Loads(series=[place for place in placed.values() if isinstance(place, Series)],
                   loops=[supply_loop(extraction, name) for name in LOOPS])
-    grounds = set(GROUNDS)
+    loops = {loop.net: loop for loop in found.loops}
+
+    def plate(node, element):
+        """{port: share} of a capacitor plate, or None on a net that is not placed."""
+        net = wiring.base(node)
+        if net in loops:
+            loop = loops[net]
+            if node not in loop.shares:
+                found.islands += farads
+                return {net.upper(): 1.0}
+            return loop.shares[node]
+        if net in placed:
+            return split(placed, node, element, where)
+        return None
 
     for element, first, second, farads in extraction.capacitors:
         if farads < 0:
             raise wiring.WiringError(f"{where}: {element} has a negative value")
-        nets = [wiring.base(first), wiring.base(second)]
-        on = [net in placed and net not in grounds for net in nets]
-        if nets[0] == nets[1] or not any(on):
+        if wiring.base(first) == wiring.base(second):
             continue
-        if all(on):
-            for port_a, share_a in split(placed, first, element, where).items():
-                for port_b, share_b in split(placed, second, element, where).items():
-                    found.coupling[tuple(sorted((port_a, port_b)))] += farads * share_a * share_b
+        ends = [plate(first, element), plate(second, element)]
+        if ends[0] is None and ends[1] is None:
             continue
-        node, other = (first, nets[1]) if on[0] else (second, nets[0])
-        for port, share in split(placed, node, element, where).items():
-            found.ground[port] += farads * share
-            if other not in grounds:
+        if None in ends:
+            here = ends[0] or ends[1]
+            for port, share in here.items():
+                found.ground[port] += farads * share
                 found.quiet[port] += farads * share
+            continue
+        for port_a, share_a in ends[0].items():
+            for port_b, share_b in ends[1].items():
+                found.coupling[tuple(sorted((port_a, port_b)))] += farads * share_a * share_b
 
-    # small couplings
+    # capacitance to the ground port, and small couplings to ground at both ends
     for pair, farads in list(found.coupling.items()):
-        if farads < floor:
+        if GROUND_PORT in pair:
+            del found.coupling[pair]
+            found.ground[pair[0] if pair[1] == GROUND_PORT else pair[1]] += farads
+        elif farads < floor:
             del found.coupling[pair]
             found.folded += farads
             for port in pair:
                 found.ground[port] += farads
+    found.ground.pop(GROUND_PORT, None)
+    found.quiet.pop(GROUND_PORT, None)
     return found
 
 

@@ -314,9 +314,11 @@ def potentials(net, first, second):
                                for node, number in merged.items()}
 
 
-def reduced(net, groups):
+def reduced(net, groups, shares=False):
     """Conductance matrix between groups of a net's nodes, each group shorted and every other node
-    eliminated: the exact resistive network that the groups see of each other."""
+    eliminated: the exact resistive network that the groups see of each other. With shares, also
+    {node: weight of each group}, the node's potential with that group at 1 and the others at 0, for every
+    node on the groups' piece of the net."""
     nodes = sorted({node for _, a, b, _ in net.resistors for node in (a, b)})
     if not net.resistors:
         raise WiringError(f"net {net.name}: no wire resistance extracted")
@@ -355,15 +357,23 @@ def reduced(net, groups):
     keep = np.flatnonzero(labels == labels[0])
     laplacian = laplacian[keep][:, keep].tocsc()
     boundary, inner = laplacian[:count, :count].toarray(), laplacian[count:, count:]
-    if inner.shape[0] == 0:
-        return boundary
-    with warnings.catch_warnings():
-        warnings.simplefilter("error", sparse_linalg.MatrixRankWarning)
-        try:
-            solved = sparse_linalg.splu(inner).solve(laplacian[count:, :count].toarray())
-        except (RuntimeError, sparse_linalg.MatrixRankWarning) as exc:
-            raise WiringError(f"net {net.name}: resistor network cannot be solved ({exc})") from None
-    return boundary - laplacian[:count, count:] @ solved
+    solved = np.zeros((0, count))
+    if inner.shape[0]:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error", sparse_linalg.MatrixRankWarning)
+            try:
+                solved = sparse_linalg.splu(inner).solve(laplacian[count:, :count].toarray())
+            except (RuntimeError, sparse_linalg.MatrixRankWarning) as exc:
+                raise WiringError(f"net {net.name}: resistor network cannot be solved ({exc})") from None
+    matrix = boundary - laplacian[:count, count:] @ solved
+    if not shares:
+        return matrix
+    weights = {node: np.eye(count)[number] for node, number in owner.items()}
+    row = {index: number for number, index in enumerate(keep[count:])}
+    for node, index in position.items():
+        if index >= count and index in row:
+            weights[node] = np.clip(-solved[row[index]], 0, 1)
+    return matrix, weights
 
 
 def port_terminals(extraction, name, label=None):

@@ -36,31 +36,41 @@ def subckt_ports(path):
 def test_series_resistance_of_each_outside_net(cases):
     found = wires.loads(wiring.read(cases / "wires_core.spice"))
     ohms = {series.net: series.ohms for series in found.series}
-    assert ohms == pytest.approx({"rfin": 2, "lga": 1, "gate": 4, "src": 3, "out1": 5, "out2": 6, "rfout": 2})
+    # OUT1 and OUT2 run to every terminal: M2's drain at 5 ohm beside C_S1 at 1, M3's at 6 beside C_R at 1
+    assert ohms == pytest.approx({"rfin": 2, "lga": 1, "gate": 4, "src": 3, "out1": 5 / 6, "out2": 6 / 7, "rfout": 2})
     assert {series.net: series.terminals for series in found.series}["gate"] == "1 gate of M1"
+    assert {series.net: series.terminals for series in found.series}["out2"] == "3 terminals"
 
 
 def test_supply_loops(cases):
     found = wires.loads(wiring.read(cases / "wires_core.spice"))
     loops = {(first, second): ohms for loop in found.loops for first, second, ohms in loop.branches}
     # VDD's port, M3's sources and C_VM's plate meet at one star point: 1, 2 and 3 ohm make 11/3, 11/2 and 11
+    # MB's and MA's sources reach VSS through C_MID's plate alone, MT's sources directly
     assert loops == pytest.approx({("VDD", "VDD_GAIN"): 11 / 3, ("VDD", "VDD_CVM"): 11 / 2, ("VDD_GAIN", "VDD_CVM"): 11,
-                                   ("VSS", "VSS_GAIN"): 0.2, ("VSS", "VSS_CMID"): 0.4,
+                                   ("VSS", "VSS_GAIN"): 0.2, ("VSS", "VSS_CMID"): 0.4, ("VSS", "VSS_FOLLOWER"): 0.5,
+                                   ("VSS_CMID", "VSS_BIAS"): 1,
                                    ("MID", "MID_INPUT"): 1, ("MID", "MID_GAIN"): 2, ("MID", "MID_CMID"): 0.5,
                                    ("MID", "MID_CVM"): 4})
     assert {loop.net: loop.groups for loop in found.loops}["mid"] == \
         {"MID": 1, "MID_INPUT": 1, "MID_GAIN": 1, "MID_CMID": 1, "MID_CVM": 1}
+    assert {loop.net: loop.groups for loop in found.loops}["vss"]["VSS_BIAS"] == 1  # MB and MA share VSS__b
 
 
 def test_capacitance_sums_and_couplings(cases):
     found = wires.loads(wiring.read(cases / "wires_core.spice"))
     femto = {port: farads * 1e15 for port, farads in found.ground.items() if farads}
-    # GATE__m sits halfway along the gate wire, GATE__g at the gates; MID is an AC ground
-    assert femto == pytest.approx({"GATE": 5, "GATE_CORE": 7, "OUT1": 4, "G2": 0.5, "FG": 0.5, "X1": 6, "N1": 8})
-    assert found.quiet["OUT1"] * 1e15 == pytest.approx(3)  # to vb, a bias net
+    # GATE__m sits halfway along the gate wire, GATE__g at the gates, OUT1__c on C_S1's terminal, and N2 and
+    # N4 behind the range shunts are placed. VDD__a is the VDD star point, 1, 2 and 3 ohm from the port, M3's
+    # sources and C_VM's plate, so its 11 fF to VSS goes 6, 3 and 2 fF to those nodes.
+    assert femto == pytest.approx({"GATE": 5, "GATE_CORE": 5, "OUT1_CORE": 3, "G2": 0.5, "FG": 0.5, "X1": 6, "N1": 8,
+                                   "N4": 3, "MID_CMID": 50, "VDD": 6, "VDD_GAIN": 3, "VDD_CVM": 2})
+    assert found.quiet["OUT1_CORE"] * 1e15 == pytest.approx(3)  # to vb, a bias net
+    assert found.quiet["N4"] * 1e15 == pytest.approx(3)  # to GMODE, a control net
     couplings = {pair: farads * 1e15 for pair, farads in found.coupling.items()}
-    assert couplings == pytest.approx({("LGA_CORE", "RFIN_CORE"): 30, ("B2", "OUT2"): 20,
-                                       ("GATE", "SRC_CORE"): 2, ("GATE_CORE", "SRC_CORE"): 2})
+    assert couplings == pytest.approx({("LGA_CORE", "RFIN_CORE"): 30, ("B2", "OUT2_CORE"): 20, ("N1", "N2"): 2,
+                                       ("GATE", "SRC_CORE"): 2, ("GATE_CORE", "SRC_CORE"): 2, ("GATE_CORE", "VDD"): 2,
+                                       ("MID", "OUT1_CORE"): 1, ("N2", "VDD"): 7})
     assert found.folded * 1e15 == pytest.approx(0.5)  # G2 to FG, under the floor
 
 
@@ -72,10 +82,11 @@ def test_generated_cell(generated):
     assert found["rgate"] == (["GATE", "GATE_CORE"], "4")
     assert found["rmid_mid_cvm"] == (["MID", "MID_CVM"], "4")
     assert found["rvdd_gain_vdd_cvm"] == (["VDD_GAIN", "VDD_CVM"], "11")
-    assert found["cgate_core"] == (["GATE_CORE", "VSS"], "7f")
-    assert found["cout2_b2"] == (["OUT2", "B2"], "20f")
+    assert found["cgate_core"] == (["GATE_CORE", "VSS"], "5f")
+    assert found["cout2_core_b2"] == (["OUT2_CORE", "B2"], "20f")
     assert found["crfin_core_lga_core"] == (["RFIN_CORE", "LGA_CORE"], "30f")
-    assert not any(name.startswith("cmid") for name in found)
+    assert found["cmid_cmid"] == (["MID_CMID", "VSS"], "50f")  # C_MID's plate to VSS
+    assert found["cn2_vdd"] == (["N2", "VDD"], "7f")
 
 
 def test_generated_cell_runs_in_ngspice(generated, tmp_path):
@@ -88,7 +99,7 @@ def test_generated_cell_runs_in_ngspice(generated, tmp_path):
     vss = wires.ports().index("VSS_CMID")
     deck = deck.replace("i1 0 n0 1m", f"i1 0 n{vss} 1m").replace("print v(n0)", f"print v(n{vss})")
     log = spice.run(deck, tmp_path / "loop", "wires")
-    assert f"v(n{vss}) = 3.998401e-04" in log  # C_MID's 0.4 ohm to VSS across 1 kohm
+    assert f"v(n{vss}) = 3.996804e-04" in log  # C_MID's 0.4 ohm to VSS across 1 kohm, and 1 ohm to VSS_BIAS's
 
 
 def test_port_on_a_terminal_gives_a_short(core_text, tmp_path):
@@ -103,7 +114,7 @@ def test_missing_loop_group_or_port_terminal_refused(core_text, tmp_path):
     path = tmp_path / "core.spice"
     for old, new, reason in (("X15 VDD__c MID__v", "X15 VDD__c OUT1__c", "no terminal on vdd for VDD_CVM"),
                              ("X12 MID__t VSS__m", "X12 MID VSS__m", "port node of mid is a terminal of MID_CMID"),
-                             ("Rw19 VSS VSS__m 0.4\n", "", "none of its wires")):
+                             ("Rw19 VSS VSS__m 0.4\n", "", "do not join every group")):
         path.write_text(core_text.replace(old, new, 1))
         with pytest.raises(SpiceError, match=reason):
             wires.loads(wiring.read(path))

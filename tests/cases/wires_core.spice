@@ -4,7 +4,7 @@ X0 xinput_x1__d GATE__g SRC__s VSS sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=
 X1 OUT1__d casg xinput_x1__d VSS sky130_fd_pr__nfet_01v8_lvt ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
 X2 OUT2__d G2 VDD__s VDD__s sky130_fd_pr__pfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X3 VDD FG xfollower_fs VSS sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
-X4 xfollower_fs vb VSS VSS sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
+X4 xfollower_fs vb VSS__f VSS sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
 X5 RFIN__t LGA__t sky130_fd_pr__cap_mim_m3_1 l=27.2 w=27.2
 X6 xfollower_fs RFOUT__t sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 X7 OUT2__c xrange_n1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
@@ -17,6 +17,12 @@ X13 OUT1__c MID__i VSS sky130_fd_pr__res_high_po_5p73 l=2.2
 X14 OUT2__d MID__g VSS sky130_fd_pr__res_high_po_0p69 l=19
 X15 VDD__c MID__v sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 X16 xgain_b0 TRIM0 VSS__g VSS sky130_fd_pr__nfet_01v8 ad=0.99 pd=6.33 as=0.99 ps=6.33 w=6 l=0.15
+X17 xrange_n1 xrange_n2 VDD sky130_fd_pr__res_high_po_5p73 l=1
+X18 xrange_n2 GMODE VDD VDD sky130_fd_pr__pfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X19 xrange_n3 xrange_n4 VDD sky130_fd_pr__res_high_po_5p73 l=1
+X20 xrange_n4 GMODE VDD VDD sky130_fd_pr__pfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X21 vb vb VSS__b VSS sky130_fd_pr__nfet_01v8 ad=0.20625 pd=1.58 as=0.20625 ps=1.58 w=1.25 l=0.15
+X22 xbias_ra xbias_ra VSS__b VSS sky130_fd_pr__nfet_01v8 ad=0.435 pd=3.29 as=0.435 ps=3.29 w=3 l=1
 Rw0 RFIN RFIN__t 2
 Rw1 LGA LGA__t 1
 Rw2 GATE GATE__m 2
@@ -37,6 +43,8 @@ Rw16 VDD__a VDD__s 2
 Rw17 VDD__a VDD__c 3
 Rw18 VSS VSS__g 0.2
 Rw19 VSS VSS__m 0.4
+Rw20 VSS VSS__f 0.5
+Rw21 VSS__m VSS__b 1
 Cw0 GATE__m VSS 10e-15
 Cw1 GATE__g VDD 2e-15
 Cw2 GATE__m SRC__s 4e-15
@@ -48,4 +56,8 @@ Cw7 G2 FG 0.5e-15
 Cw8 RFIN__t LGA__t 30e-15
 Cw9 MID__t VSS 50e-15
 Cw10 xrange_n1 VSS 8e-15
+Cw11 xrange_n2 VDD 7e-15
+Cw12 xrange_n4 GMODE 3e-15
+Cw13 xrange_n1 xrange_n2 2e-15
+Cw14 VDD__a VSS 11e-15
 .ends notalo_core
