@@ -18,6 +18,11 @@ GROUNDS = ("vss", "vdd", "mid")  # AC grounds of the core
 SERIES = {"rfin": None, "lga": None, "gate": "M1", "src": "M1", "out1": None, "out2": None, "rfout": None}
 PORTED = ("g2", "fg")  # RF ports of the core that join nothing outside
 
+# The follower's output current runs from MF's sources along FS to C_OUT, in series with RFOUT's wires,
+# so RFOUT's series resistance adds FS's wires between MF and C_OUT's plates. MT's drain on FS carries
+# little of it at RF. Other inner nets keep their resistance out of the schematic view.
+FOLDED = {"rfout": ("fs", "MF")}
+
 # Nets inside the core, placed by their hierarchical names in notalo_wired: the inner RF nets of
 # wiring.INNER, and the nets behind the range shunts' and the trim bank's MIMs. Magic's overlap capacitance
 # beside those MIMs couples them to OUT1 and OUT2, and would detune both tanks if it were taken to ground.
@@ -97,7 +102,24 @@ def series_resistance(extraction, name, label):
         what = f"{plural(count, 'gate')} of {label}"
     else:
         what = f"{plural(count, 'terminal')} of {label}"
+    if name in FOLDED:
+        inner, source = FOLDED[name]
+        folded = folded_resistance(extraction, net.name, inner, source)
+        ohms += folded
+        what += f", and {folded:.4g} ohm of {inner.upper()} from {source}"
     return Series(net.name, ohms, what, potentials)
+
+
+def folded_resistance(extraction, name, inner, source):
+    """Resistance of an inner net between a transistor group's channel terminals and the plates of the
+    devices that also join the named net."""
+    net = extraction.net(wiring.inner_net(extraction, inner))
+    sources = net.carrying(extraction.group(source))
+    ends = {node for device, role, node in net.terminals if role in wiring.CARRYING
+            and any(wiring.base(other) == name for _, other in extraction.devices[device].terminals())}
+    if not sources or not ends:
+        raise wiring.WiringError(f"{extraction.where}: {net.name} joins no {source} or no device on {name}")
+    return wiring.resistance(net, sources, ends)
 
 
 def loop_terminals(extraction, name, selectors):

@@ -36,8 +36,9 @@ def subckt_ports(path):
 def test_series_resistance_of_each_outside_net(cases):
     found = wires.loads(wiring.read(cases / "wires_core.spice"))
     ohms = {series.net: series.ohms for series in found.series}
-    # OUT1 and OUT2 run to every terminal: M2's drain at 5 ohm beside C_S1 at 1, M3's at 6 beside C_R at 1
-    assert ohms == pytest.approx({"rfin": 2, "lga": 1, "gate": 4, "src": 3, "out1": 5 / 6, "out2": 6 / 7, "rfout": 2})
+    # OUT1 and OUT2 run to every terminal: M2's drain at 5 ohm beside C_S1 at 1, M3's at 6 beside C_R at 1.
+    # RFOUT adds FS's 3 ohm from MF to C_OUT to its own 2 ohm.
+    assert ohms == pytest.approx({"rfin": 2, "lga": 1, "gate": 4, "src": 3, "out1": 5 / 6, "out2": 6 / 7, "rfout": 5})
     assert {series.net: series.terminals for series in found.series}["gate"] == "1 gate of M1"
     assert {series.net: series.terminals for series in found.series}["out2"] == "3 terminals"
 
@@ -104,10 +105,10 @@ def test_generated_cell_runs_in_ngspice(generated, tmp_path):
 
 def test_port_on_a_terminal_gives_a_short(core_text, tmp_path):
     path = tmp_path / "core.spice"
-    path.write_text(core_text.replace("X6 xfollower_fs RFOUT__t", "X6 xfollower_fs RFOUT"))
+    path.write_text(core_text.replace("X5 RFIN__t LGA__t", "X5 RFIN__t LGA"))
     found = wires.loads(wiring.read(path))
-    assert {series.net: series.ohms for series in found.series}["rfout"] == 0
-    assert "vrfout RFOUT RFOUT_CORE 0  $ port node among 1 terminal" in wires.subcircuit(found, path).splitlines()
+    assert {series.net: series.ohms for series in found.series}["lga"] == 0
+    assert "vlga LGA LGA_CORE 0  $ port node among 1 terminal" in wires.subcircuit(found, path).splitlines()
 
 
 def test_missing_loop_group_or_port_terminal_refused(core_text, tmp_path):
@@ -147,6 +148,7 @@ def test_ports_match_the_committed_cell_and_the_wired_top():
     ("X4 xfollower_fs vb", "X4 VSS vb", "share 0 nets"),
     ("Rw3 GATE__m GATE__g 2\n", "", "not reached"),
     ("Rw4 SRC SRC__s 3\n", "", "no wire resistance"),
+    ("Rw23 xfollower_fs xfollower_fs__c 2\n", "", "not reached"),  # FS no longer reaches C_OUT
     (".ends notalo_core\n", "", "no .ends"),
 ])
 def test_garbled_netlist_refused(core_text, tmp_path, old, new, reason):

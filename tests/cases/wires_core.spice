@@ -3,10 +3,10 @@
 X0 xinput_x1__d GATE__g SRC__s VSS sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
 X1 OUT1__d casg xinput_x1__d VSS sky130_fd_pr__nfet_01v8_lvt ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
 X2 OUT2__d G2 VDD__s VDD__s sky130_fd_pr__pfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
-X3 VDD FG xfollower_fs VSS sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
+X3 VDD FG xfollower_fs__m VSS sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
 X4 xfollower_fs vb VSS__f VSS sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
 X5 RFIN__t LGA__t sky130_fd_pr__cap_mim_m3_1 l=27.2 w=27.2
-X6 xfollower_fs RFOUT__t sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X6 xfollower_fs__c RFOUT__t sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 X7 OUT2__c xrange_n1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
 X8 OUT1__c xrange_n3 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
 X9 OUT2__b xgain_b0 sky130_fd_pr__cap_mim_m3_1 l=8.6 w=8.6
@@ -45,6 +45,8 @@ Rw18 VSS VSS__g 0.2
 Rw19 VSS VSS__m 0.4
 Rw20 VSS VSS__f 0.5
 Rw21 VSS__m VSS__b 1
+Rw22 xfollower_fs__m xfollower_fs 1
+Rw23 xfollower_fs xfollower_fs__c 2
 Cw0 GATE__m VSS 10e-15
 Cw1 GATE__g VDD 2e-15
 Cw2 GATE__m SRC__s 4e-15
