@@ -87,7 +87,7 @@ The DC drop stays within 10 mV on every net at tt except X1 (12.6 mV), OUT1 (10.
 
 The schematic view (the iip3, headroom, supply and tone benches, the schematic half of the views bench, `make sim` and the crossings' iip3 runs) uses the top cell `notalo_wired`, which places `notalo_wires` between the core and the inductors and harness ports. The harness's DUT line is pointed at it in those decks alone. Every run on the extracted core keeps `notalo` and carries no wire load.
 
-The schematic core `notalo_core` holds VDD, VSS and MID as one net each, so it cannot carry the wires that M3, the bank and stage 1 close their loops through. `notalo_wired` therefore holds the core as `notalo_split_core`, which is `notalo_core` with eight of its connections on nodes of their own, and a test checks that joining them again gives `notalo_core` line for line:
+The schematic core `notalo_core` holds VDD, VSS and MID as one net each, so it cannot carry the wires that M3, the bank and stage 1 close their loops through, nor the ground wires that lift the bias and the follower. `notalo_wired` therefore holds the core as `notalo_split_core`, which is `notalo_core` with ten of its connections on nodes of their own, and a test checks that joining them again gives `notalo_core` line for line:
 
 | Split node | Terminals |
 |---|---|
@@ -95,27 +95,33 @@ The schematic core `notalo_core` holds VDD, VSS and MID as one net each, so it c
 | MID_INPUT | the input block's MID pin: R1 and C_T1 |
 | VDD_CVM, MID_CVM | C_VM's two plates |
 | MID_CMID, VSS_CMID | C_MID's two plates |
+| VSS_BIAS | the bias block's ground pin: MA's, MA2's, MSH's and MB's sources, C_VB and C_CG |
+| VSS_FOLLOWER | the follower's ground pin: MT's sources |
 
-Everything else on VDD, VSS and MID (the bias, the range shunts, the follower, the decoupling and the bodies) stays on the port node where the bond wire, Ls, L1 and L2 join.
+Everything else on VDD, VSS and MID (the supply of the bias, the range shunts and the follower, the decoupling and the bodies) stays on the port node where the bond wire, Ls, L1 and L2 join.
 
 | Ports of `notalo_wires` | Use |
 |---|---|
 | RFIN, LGA, GATE, SRC, OUT1, OUT2, RFOUT, each with NAME_CORE | outer node and core-side node of a net that joins the outside, with its series resistance between them |
 | G2, FG | core ports that join nothing outside |
-| X1, FS, N1, N3, B0, B1, B2 | inner nets of the core, which `notalo_wired` reaches by hierarchical name (such as `xcore.xrange.N1`) |
+| X1, FS, N1 to N4, B0, B1, B2 | inner nets of the core, which `notalo_wired` reaches by hierarchical name (such as `xcore.xrange.N1`) |
 | VDD, MID and the split nodes | the supply loops |
 | VSS | ground of every load, and the port node of the VSS loop |
 
 `python -m notalo.wires --netlist build/extracted/notalo_core.spice` writes the cell from the RC extraction of the drawn core, and it reads the netlist through `notalo/wiring.py`:
 
-- The series resistance runs from the port node to M1's gates on GATE, to the channel terminals of M1, M2 and M3 on SRC, OUT1 and OUT2, and to every current-carrying terminal on the other nets.
+- The series resistance runs from the port node to M1's gates on GATE, to M1's channel terminals on SRC, and to every current-carrying terminal on the other nets. OUT1 and OUT2 are tanks: the inductor's current, Q times the signal, flows into capacitors that mostly sit near the port, while M2 and M3 drive them as current sources.
+- RFOUT's series resistance adds FS's wires from MF's sources to C_OUT's plates (2.26 ohm), which carry the follower's output current in series with RFOUT's own.
 - On VDD, VSS and MID, the terminals of each split node are shorted together, every other node of the net's wires is eliminated, and what remains is one resistor between each pair of the port node and the split nodes. This is the wires' exact resistive network between those nodes. The terminals that stay on the port node are taken as sitting there.
-- Every extracted capacitor of a placed net is counted, including the metal3-to-metal4 overlap that Magic adds beside each MIM. The devices themselves, MIMs among them, stay in the cells.
-- VSS, VDD and MID are AC grounds for capacitance, and so are the bias, control and decoupling nets that are not placed.
+- Every extracted capacitor of a placed net or of VDD, VSS and MID is counted, including the metal3-to-metal4 overlap that Magic adds beside each MIM. The devices themselves, MIMs among them, stay in the cells.
+- A capacitor plate on VDD, VSS or MID is shared among that net's port and split nodes by its node's potential with each of them held at 1 and the others at 0. The supplies' capacitance to each other (1.5 pF from MID to VSS, 1.3 pF from MID to VDD and 0.9 pF from VDD to VSS) is carried in the same way.
+- The bias, control and decoupling nets that are not placed are AC grounds.
 - Couplings between placed nets of 1 fF or more are kept as capacitors between them. Smaller ones go to ground at both ends.
 - On a net with a series resistor, each capacitor is shared between the two ends by its node's potential along the wire from the port to the terminals.
 
-N1, N3 and B0 to B2 are placed because the overlap beside the range shunts' and the bank's MIMs couples them to OUT1 and OUT2, and taking it to ground would detune both tanks. Note that the schematic holds every device of a net on the core side, so a MIM that the layout puts at the port is seen behind the series resistance. A port node that is itself a terminal gives a zero-volt source instead of a resistor.
+N1, N3 and B0 to B2 are placed because the overlap beside the range shunts' and the bank's MIMs couples them to OUT1 and OUT2, and taking it to ground would detune both tanks. N2 and N4 sit behind C_R, C_R1 and the shunt resistors, so in high gain their 70 and 40 fF of wire load OUT2 and OUT1 as if they were on them. The schematic holds every device of a net on the core side. A port node that is itself a terminal gives a zero-volt source instead of a resistor.
+
+The leaf blocks write each transistor as one drawn finger with `m` and `mult` at its finger count, and give it its share of the drawn junctions (strips 0.33 um long between gates and 0.31 um at an array's ends). The kit's corner shift of VTH scales with the instance's `w`, so the same devices written with `nf` at their whole width drew about 10 % less current at ff_cold than the extraction's single fingers, and its body network made M3's drain 7 fF and 0.33 mS heavier at tt. `m` with `mult` gives the extraction's fingers exactly and one mismatch draw of the whole device's area, as `nf` did. LVS matches.
 
 What the schematic view does not carry: the wire resistance of the bias, control and decoupling nets, of the range shunts' and follower's supply and ground, of the inner nets X1, FS, N1 to N4 and B0 to B2 (their capacitance is carried), and the spread of each series resistance over the fingers of M1, M2 and M3, which the schematic sees as one resistor into the whole array.
 
