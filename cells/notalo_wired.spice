@@ -1,17 +1,17 @@
 * Notalo LNA for the schematic's own runs: the core behind its wire loads, and the four lumped inductors
 
 * SPLIT CORE
-* notalo_core with the supply loops that M3, the bank and stage 1 close through, and the ground of the bias
-* and the follower, on nodes of their own, which notalo_wires joins through the resistance of the drawn
-* wires. Joined again, it is notalo_core.
+* notalo_core with the supply loops that M3, the bank and stage 1 close through, the ground of the bias
+* and the follower, and the range shunts' pins on OUT1 and OUT2 on nodes of their own, which notalo_wires
+* joins through the resistance of the drawn wires. Joined again, it is notalo_core.
 .subckt notalo_split_core RFIN RFOUT IREF GMODE TRIM0 TRIM1 TRIM2 VDD VSS LGA GATE SRC OUT1 G2 OUT2 FG MID
-+ VDD_GAIN VDD_CVM VSS_GAIN VSS_CMID VSS_BIAS VSS_FOLLOWER MID_INPUT MID_GAIN MID_CMID MID_CVM
++ VDD_GAIN VDD_CVM VSS_GAIN VSS_CMID VSS_BIAS VSS_FOLLOWER MID_INPUT MID_GAIN MID_CMID MID_CVM OUT1_RANGE OUT2_RANGE
 
 * BLOCKS
 xinput RFIN LGA GATE SRC OUT1 MID_INPUT CASG VSS notalo_input
 xbias IREF VB GATE CASG MID TAP VDD VSS_BIAS notalo_bias
 xgain OUT1 G2 OUT2 MID_GAIN TAP TRIM0 TRIM1 TRIM2 VDD_GAIN VSS_GAIN notalo_gain
-xrange OUT1 OUT2 GMODE VDD notalo_range
+xrange OUT1_RANGE OUT2_RANGE GMODE VDD notalo_range
 xfollower OUT2 FG RFOUT VB VDD VSS_FOLLOWER notalo_follower
 
 * MID BYPASS
@@ -74,13 +74,13 @@ xmdd12 VSS DD12 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=
 .subckt notalo_wired RFIN RFOUT IREF GMODE TRIM0 TRIM1 TRIM2 VDD VSS
 xcore RFIN_CORE RFOUT_CORE IREF GMODE TRIM0 TRIM1 TRIM2 VDD VSS LGA_CORE GATE_CORE SRC_CORE OUT1_CORE G2
 + OUT2_CORE FG MID VDD_GAIN VDD_CVM VSS_GAIN VSS_CMID VSS_BIAS VSS_FOLLOWER MID_INPUT MID_GAIN MID_CMID MID_CVM
-+ notalo_split_core
++ OUT1_RANGE OUT2_RANGE notalo_split_core
 
 * WIRE LOADS
 * ngspice flattens this cell before it joins nets by name, so xcore.xinput.X1 and the like are the
 * core's own inner nets. A misspelt one would float silently, which the tests guard against.
 xwires RFIN RFIN_CORE LGA LGA_CORE GATE GATE_CORE SRC SRC_CORE OUT1 OUT1_CORE OUT2 OUT2_CORE RFOUT RFOUT_CORE
-+ G2 FG xcore.xinput.X1 xcore.xfollower.FS xcore.xrange.N1 xcore.xrange.N2 xcore.xrange.N3 xcore.xrange.N4
++ OUT1_RANGE OUT2_RANGE G2 FG xcore.xinput.X1 xcore.xfollower.FS xcore.xrange.N1 xcore.xrange.N2 xcore.xrange.N3 xcore.xrange.N4
 + xcore.xgain.B0 xcore.xgain.B1 xcore.xgain.B2 VDD VDD_GAIN VDD_CVM VSS_GAIN VSS_CMID VSS_BIAS VSS_FOLLOWER
 + MID MID_INPUT MID_GAIN MID_CMID MID_CVM VSS notalo_wires
 

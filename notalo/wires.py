@@ -18,6 +18,12 @@ GROUNDS = ("vss", "vdd", "mid")  # AC grounds of the core
 SERIES = {"rfin": None, "lga": None, "gate": "M1", "src": "M1", "out1": None, "out2": None, "rfout": None}
 PORTED = ("g2", "fg")  # RF ports of the core that join nothing outside
 
+# The range shunts, each a chain from its port through C_R or C_R1, N1 or N3, the shunt resistors and N2
+# or N4 to the switch. The range block's pins on OUT1 and OUT2 get nodes of their own in the split core,
+# behind the port wires to the shunt's MIMs and the chain's wires, which in low gain carry the shunt current
+# in series with it.
+SHUNTS = {"out1": ("OUT1_RANGE", ("xrange_n3", "xrange_n4")), "out2": ("OUT2_RANGE", ("xrange_n1", "xrange_n2"))}
+
 # The follower's output current runs from MF's sources along FS to C_OUT, in series with RFOUT's wires,
 # so RFOUT's series resistance adds FS's wires between MF and C_OUT's plates. MT's drain on FS carries
 # little of it at RF. Other inner nets keep their resistance out of the schematic view.
@@ -55,9 +61,14 @@ def loop_ports():
     return [port for net, groups in LOOPS.items() for port in [net.upper(), *groups] if port != GROUND_PORT]
 
 
+def shunt_ports():
+    return [node for node, _ in SHUNTS.values()]
+
+
 def ports():
     pairs = [port for name in SERIES for port in (name.upper(), f"{name.upper()}_CORE")]
-    return pairs + [name.upper() for name in PORTED] + list(INSIDE.values()) + loop_ports() + [GROUND_PORT]
+    return (pairs + shunt_ports() + [name.upper() for name in PORTED] + list(INSIDE.values()) + loop_ports()
+            + [GROUND_PORT])
 
 
 @dataclass
@@ -66,6 +77,14 @@ class Series:
     ohms: float
     terminals: str  # what the resistance runs to, such as "58 gates of M1"
     potentials: dict  # node: 0 at the port, 1 at the terminals
+
+
+@dataclass
+class Shunt:
+    net: str
+    node: str  # node of the split core
+    ohms: float
+    terminals: str
 
 
 @dataclass
@@ -79,6 +98,7 @@ class Loop:
 @dataclass
 class Loads:
     series: list = field(default_factory=list)
+    shunts: list = field(default_factory=list)
     loops: list = field(default_factory=list)
     ground: dict = field(default_factory=lambda: defaultdict(float))  # port: farads
     quiet: dict = field(default_factory=lambda: defaultdict(float))  # port: farads from unplaced nets
@@ -91,9 +111,43 @@ def plural(count, noun):
     return f"{count} {noun}" + ("" if count == 1 else "s")
 
 
+def touching(extraction, net, other):
+    """Current-carrying terminals on a net of the devices that also have a terminal on another net."""
+    return {node for device, role, node in net.terminals if role in wiring.CARRYING
+            and any(wiring.base(end) == other for _, end in extraction.devices[device].terminals())}
+
+
+def shunt_resistance(extraction, name):
+    """Port to the range shunt's MIMs, then along each net of its chain from the devices of the net before
+    to those of the net after, the last ending at the switch."""
+    node, chain = SHUNTS[name]
+    net = extraction.net(name)
+    start = touching(extraction, net, chain[0])
+    if not start:
+        raise wiring.WiringError(f"{extraction.where}: no device joins {name} to {chain[0]}")
+    ohms = wiring.resistance(net, {net.port}, start)
+    previous = name
+    for number, link in enumerate(chain):
+        inner = extraction.net(link)
+        ends = (touching(extraction, inner, chain[number + 1]) if number + 1 < len(chain)
+                else {node_ for device, role, node_ in inner.terminals if role in ("drain", "source")
+                      and extraction.devices[device].kind == "mos"})
+        begins = touching(extraction, inner, previous)
+        if not begins or not ends:
+            raise wiring.WiringError(f"{extraction.where}: the range shunt breaks on {link}")
+        ohms += wiring.resistance(inner, begins, ends)
+        previous = link
+    nets = " and ".join(link.split("_")[-1].upper() for link in chain)
+    return Shunt(net.name, node, ohms, f"{plural(len(start), 'terminal')} of the range shunt, with {nets} to its switch")
+
+
 def series_resistance(extraction, name, label):
     net = extraction.net(name)
     terminals = wiring.port_terminals(extraction, name, label)
+    if name in SHUNTS:
+        shunt = {device for device, _, node in net.terminals if node in touching(extraction, net, SHUNTS[name][1][0])
+                 and any(wiring.base(end) == SHUNTS[name][1][0] for _, end in extraction.devices[device].terminals())}
+        terminals = {node for device, role, node in net.terminals if role in wiring.CARRYING and device not in shunt}
     ohms, potentials = wiring.potentials(net, {net.port}, terminals)
     count = len(terminals)
     if label is None:
@@ -115,8 +169,7 @@ def folded_resistance(extraction, name, inner, source):
     devices that also join the named net."""
     net = extraction.net(wiring.inner_net(extraction, inner))
     sources = net.carrying(extraction.group(source))
-    ends = {node for device, role, node in net.terminals if role in wiring.CARRYING
-            and any(wiring.base(other) == name for _, other in extraction.devices[device].terminals())}
+    ends = touching(extraction, net, name)
     if not sources or not ends:
         raise wiring.WiringError(f"{extraction.where}: {net.name} joins no {source} or no device on {name}")
     return wiring.resistance(net, sources, ends)
@@ -202,6 +255,7 @@ def loads(extraction, floor=COUPLING_FLOOR):
         raise wiring.WiringError(f"{where}: no capacitors extracted")
     placed = placed_nets(extraction)
     found = Loads(series=[place for place in placed.values() if isinstance(place, Series)],
+                  shunts=[shunt_resistance(extraction, name) for name in SHUNTS],
                   loops=[supply_loop(extraction, name) for name in LOOPS])
     loops = {loop.net: loop for loop in found.loops}
 
@@ -279,6 +333,8 @@ def subcircuit(found, netlist):
             lines.append(f"r{series.net} {outer} {inner} {series.ohms:.4g}  $ to {series.terminals}")
         else:
             lines.append(f"v{series.net} {outer} {inner} 0  $ port node among {series.terminals}")
+    for shunt in found.shunts:
+        lines.append(f"r{shunt.node.lower()} {shunt.net.upper()} {shunt.node} {shunt.ohms:.4g}  $ to {shunt.terminals}")
 
     lines += [
         "",
@@ -318,6 +374,7 @@ def subcircuit(found, netlist):
 
 def summary(found):
     rows = [f"{series.net}: {series.ohms:.3g} ohm to {series.terminals}" for series in found.series]
+    rows += [f"{shunt.node}: {shunt.ohms:.3g} ohm to {shunt.terminals}" for shunt in found.shunts]
     rows += [f"{first}-{second}: {ohms:.3g} ohm" for loop in found.loops for first, second, ohms in loop.branches]
     rows += [f"{port}: {found.ground[port] * 1e15:.1f} fF to ground" for port in ports() if found.ground.get(port)]
     rows += [f"{first}-{second}: {farads * 1e15:.1f} fF" for (first, second), farads in

@@ -38,19 +38,21 @@ def test_wired_top_cell_matches_the_plain_one():
     assert [line for line in wired if kit.INDUCTOR in line] == [line for line in plain if kit.INDUCTOR in line]
     expected = [f"{node}_CORE" if node.lower() in wires.SERIES else node for node in instance(plain, kit.CORE)]
     loops = [group for groups in wires.LOOPS.values() for group in groups]
-    assert instance(wired, kit.SPLIT_CORE) == expected + loops
+    assert instance(wired, kit.SPLIT_CORE) == expected + loops + wires.shunt_ports()
 
 
 def test_split_core_joined_is_the_core():
     cells = spice.subcircuits(kit.cell_file(kit.WIRED).read_text())
     split, core = cells[kit.SPLIT_CORE], cell_lines(kit.CORE)
     join = {group.lower(): net.lower() for net, groups in wires.LOOPS.items() for group in groups}
+    join |= {node.lower(): net for net, (node, _) in wires.SHUNTS.items()}
     joined = [" ".join(join.get(word.lower(), word.lower()) for word in line.split()) for line in split]
     assert joined == [line.lower() for line in core]
     assert {word.lower() for line in split for word in line.split()} >= set(join)  # every group is used
     lines = spice.logical_lines(kit.cell_file(kit.WIRED).read_text())
     ports = next(line for line in lines if line.lower().startswith(f".subckt {kit.SPLIT_CORE}")).split()[2:]
-    assert ports == cell_ports(kit.CORE) + [group for groups in wires.LOOPS.values() for group in groups]
+    loops = [group for groups in wires.LOOPS.values() for group in groups]
+    assert ports == cell_ports(kit.CORE) + loops + wires.shunt_ports()
 
 
 def test_wire_loads_sit_between_the_core_and_the_inductors():
@@ -58,7 +60,7 @@ def test_wire_loads_sit_between_the_core_and_the_inductors():
     for name in wires.SERIES:
         assert nodes[name.upper()] == name.upper() and nodes[f"{name.upper()}_CORE"] == f"{name.upper()}_CORE"
     assert all(nodes[name.upper()] == name.upper() for name in wires.PORTED) and nodes["VSS"] == "VSS"
-    assert all(nodes[port] == port for port in wires.loop_ports())
+    assert all(nodes[port] == port for port in wires.loop_ports() + wires.shunt_ports())
 
 
 def test_inner_nodes_of_the_wire_loads_exist():

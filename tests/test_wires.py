@@ -36,11 +36,13 @@ def subckt_ports(path):
 def test_series_resistance_of_each_outside_net(cases):
     found = wires.loads(wiring.read(cases / "wires_core.spice"))
     ohms = {series.net: series.ohms for series in found.series}
-    # OUT1 and OUT2 run to every terminal: M2's drain at 5 ohm beside C_S1 at 1, M3's at 6 beside C_R at 1.
-    # RFOUT adds FS's 3 ohm from MF to C_OUT to its own 2 ohm.
-    assert ohms == pytest.approx({"rfin": 2, "lga": 1, "gate": 4, "src": 3, "out1": 5 / 6, "out2": 6 / 7, "rfout": 5})
+    # OUT1 and OUT2 run to every terminal but the range shunt's: M2's drain at 5 ohm beside R1 at 1, M3's
+    # at 6 beside the bank at 2. RFOUT adds FS's 3 ohm from MF to C_OUT to its own 2 ohm.
+    assert ohms == pytest.approx({"rfin": 2, "lga": 1, "gate": 4, "src": 3, "out1": 5 / 6, "out2": 1.5, "rfout": 5})
     assert {series.net: series.terminals for series in found.series}["gate"] == "1 gate of M1"
-    assert {series.net: series.terminals for series in found.series}["out2"] == "3 terminals"
+    assert {series.net: series.terminals for series in found.series}["out2"] == "2 terminals"
+    # each range shunt: port to its MIM, then N1 and N2 (N3 and N4) to the switch
+    assert {shunt.node: shunt.ohms for shunt in found.shunts} == pytest.approx({"OUT1_RANGE": 4, "OUT2_RANGE": 5.5})
 
 
 def test_supply_loops(cases):
@@ -149,6 +151,7 @@ def test_ports_match_the_committed_cell_and_the_wired_top():
     ("Rw3 GATE__m GATE__g 2\n", "", "not reached"),
     ("Rw4 SRC SRC__s 3\n", "", "no wire resistance"),
     ("Rw23 xfollower_fs xfollower_fs__c 2\n", "", "not reached"),  # FS no longer reaches C_OUT
+    ("Rw25 xrange_n2__r xrange_n2__m 4\n", "", "no wire resistance"),  # N2 without its wire
     (".ends notalo_core\n", "", "no .ends"),
 ])
 def test_garbled_netlist_refused(core_text, tmp_path, old, new, reason):

@@ -7,8 +7,8 @@ X3 VDD FG xfollower_fs__m VSS sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=0.412
 X4 xfollower_fs vb VSS__f VSS sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
 X5 RFIN__t LGA__t sky130_fd_pr__cap_mim_m3_1 l=27.2 w=27.2
 X6 xfollower_fs__c RFOUT__t sky130_fd_pr__cap_mim_m3_1 l=30 w=30
-X7 OUT2__c xrange_n1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
-X8 OUT1__c xrange_n3 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X7 OUT2__c xrange_n1__c sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X8 OUT1__c xrange_n3__c sky130_fd_pr__cap_mim_m3_1 l=25 w=25
 X9 OUT2__b xgain_b0 sky130_fd_pr__cap_mim_m3_1 l=8.6 w=8.6
 X10 OUT2__b xgain_b1 sky130_fd_pr__cap_mim_m3_1 l=8.6 w=8.6
 X11 OUT2__b xgain_b2 sky130_fd_pr__cap_mim_m3_1 l=8.6 w=8.6
@@ -17,10 +17,10 @@ X13 OUT1__c MID__i VSS sky130_fd_pr__res_high_po_5p73 l=2.2
 X14 OUT2__d MID__g VSS sky130_fd_pr__res_high_po_0p69 l=19
 X15 VDD__c MID__v sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 X16 xgain_b0 TRIM0 VSS__g VSS sky130_fd_pr__nfet_01v8 ad=0.99 pd=6.33 as=0.99 ps=6.33 w=6 l=0.15
-X17 xrange_n1 xrange_n2 VDD sky130_fd_pr__res_high_po_5p73 l=1
-X18 xrange_n2 GMODE VDD VDD sky130_fd_pr__pfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
-X19 xrange_n3 xrange_n4 VDD sky130_fd_pr__res_high_po_5p73 l=1
-X20 xrange_n4 GMODE VDD VDD sky130_fd_pr__pfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X17 xrange_n1__r xrange_n2__r VDD sky130_fd_pr__res_high_po_5p73 l=1
+X18 xrange_n2__m GMODE VDD VDD sky130_fd_pr__pfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X19 xrange_n3__r xrange_n4__r VDD sky130_fd_pr__res_high_po_5p73 l=1
+X20 xrange_n4__m GMODE VDD VDD sky130_fd_pr__pfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X21 vb vb VSS__b VSS sky130_fd_pr__nfet_01v8 ad=0.20625 pd=1.58 as=0.20625 ps=1.58 w=1.25 l=0.15
 X22 xbias_ra xbias_ra VSS__b VSS sky130_fd_pr__nfet_01v8 ad=0.435 pd=3.29 as=0.435 ps=3.29 w=3 l=1
 Rw0 RFIN RFIN__t 2
@@ -47,6 +47,10 @@ Rw20 VSS VSS__f 0.5
 Rw21 VSS__m VSS__b 1
 Rw22 xfollower_fs__m xfollower_fs 1
 Rw23 xfollower_fs xfollower_fs__c 2
+Rw24 xrange_n1__c xrange_n1__r 0.5
+Rw25 xrange_n2__r xrange_n2__m 4
+Rw26 xrange_n3__c xrange_n3__r 1
+Rw27 xrange_n4__r xrange_n4__m 2
 Cw0 GATE__m VSS 10e-15
 Cw1 GATE__g VDD 2e-15
 Cw2 GATE__m SRC__s 4e-15
