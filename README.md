@@ -46,7 +46,7 @@ The run is `signoff run signoff/notalo.toml` in a fresh-clone CI run at commit f
 
 Every locked row of the LNA is met at every corner, on a drawing that is not yet DRC clean (see Layout). NF at ss_hot keeps 0.56 dB and low-gain IIP3 at ss_cold 0.99 dB, and MID at ss_cold sits 0.136 V inside its window. The NF stretch row of 3.5 dB is missed at ss_hot alone (3.94 dB). The supply current of 8.86 mA is well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA. The model's agreement, 0.82 dB at ss_cold, has less room on the RC extraction than it had on the capacitance-only one (0.11 dB). The start-up calibration's rows are not built.
 
-The schematic view does not yet agree with the RC extraction within the project's own bounds. Over the five corners its high-gain S21 lies 1.4 to 1.6 dB and its low-gain S21 1.5 to 2.1 dB below the extraction's, its peaks lie 45 to 47 MHz higher, it picks a code one higher at ss_hot, and its supply current and MID differ by up to 4.3 % and 11.6 mV. NF agrees within 0.22 dB. The wire loads therefore still lack part of the drawn OUT2 capacitance and part of the loss between the stages, and the rows judged in the schematic view (IIP3, supply, MID and the function tone) carry that error. These rows stand in `signoff/pending` with their figures.
+In that CI run the schematic view did not agree with the RC extraction within the project's own bounds: its high-gain S21 lay 1.4 to 1.6 dB and its low-gain S21 1.5 to 2.1 dB below the extraction's, its peaks 45 to 47 MHz higher, and its supply current and MID up to 4.3 % and 11.6 mV off. Six causes are found and mended (see Wire loads and the failure notes). At tt and ff_cold the views bench now agrees within every bound but high-gain S21, where the schematic view lies 0.78 and 0.79 dB above the extraction. The low-gain IIP3 at ss_cold, judged in the schematic view, is -8.59 dBm on the mended view (iip3 bench through `signoff sim`), below the -8 dBm limit, where the old view gave -7.01 dBm with its low-gain S21 1.5 dB too low. The other corners have not been rerun, and the rows stand in `signoff/pending` with their figures.
 
 The crossings in `doc/crossings.md` are those of the capacitance-only extraction of the first drawing. `make crossings EXTRACTED=1` has not been run on the RC extraction of the drawing in use, and neither has its crossing with every MIM 4.5 % lighter, which stands in for Magic's double count of the metal3-to-metal4 overlap above each MIM.
 
@@ -123,26 +123,29 @@ N1, N3 and B0 to B2 are placed because the overlap beside the range shunts' and 
 
 The leaf blocks write each transistor as one drawn finger with `m` and `mult` at its finger count, and give it its share of the drawn junctions (strips 0.33 um long between gates and 0.31 um at an array's ends). The kit's corner shift of VTH scales with the instance's `w`, so the same devices written with `nf` at their whole width drew about 10 % less current at ff_cold than the extraction's single fingers, and its body network made M3's drain 7 fF and 0.33 mS heavier at tt. `m` with `mult` gives the extraction's fingers exactly and one mismatch draw of the whole device's area, as `nf` did. LVS matches.
 
-What the schematic view does not carry: the wire resistance of the bias, control and decoupling nets, of the range shunts' and follower's supply and ground, of the inner nets X1, FS, N1 to N4 and B0 to B2 (their capacitance is carried), and the spread of each series resistance over the fingers of M1, M2 and M3, which the schematic sees as one resistor into the whole array.
+What the schematic view does not carry: the wire resistance of the bias, control and decoupling nets, of the supply of the range shunts and the follower, of the inner nets X1, G2 and B0 to B2 (their capacitance is carried), and the spread of each series resistance and supply loop over the fingers and plates it joins, which the schematic sees as one node. On the RC extraction at tt, code 4, with every wire of OUT2 or of VDD shorted, S21 at 2.44 GHz rose by 0.42 and 0.48 dB, while shorting the same loads in the schematic view raised it by 0.27 and 0.25 dB. Together with X1 these account for most of what high gain still gains in the schematic view. They were found in single AC runs outside CI.
 
 `make layout` regenerates the cell from the present extraction into `build/layout/notalo_wires.spice` and says whether it equals the committed one, and a test of `make test` (which runs `make layout` first) fails when the committed cell differs from the extraction or when there is no extraction. After a change to the drawing, run `python -m notalo.wires` and commit `cells/notalo_wires.spice`. The committed cell is from the drawing at this commit, whose supply loops are:
 
 | Loop | From the port node | Between the split nodes |
 |---|---|---|
-| VDD | 2.22 ohm to M3's sources, 0.112 ohm to C_VM | 82.9 ohm |
-| VSS | 2.69 ohm to the gain block, 87.5 ohm to C_MID | 0.282 ohm |
+| VDD | 2.38 ohm to M3's sources, 0.0073 ohm to C_VM | 2.34 ohm |
+| VSS | 2.81 ohm to the gain block, 0.510 ohm to C_MID, 35.3 ohm to the bias, 2.30 ohm to the follower | 0.243 ohm from the gain block to C_MID, 11.7 ohm from C_MID to the bias, 133 ohm from the bias to the follower |
 | MID | 2.01 ohm to the input block, 23.0 ohm to the gain block, 9.94 ohm to C_MID, 21.9 ohm to C_VM | 0.0139 ohm between C_MID and C_VM, 5.19 ohm from the input block to C_MID |
 
-`make sim` at tt in high gain at code 4, on the schematic with these wire loads and with `EXTRACTED=1` on the RC extraction of the same drawing:
+The range shunts sit 5.70 ohm (OUT2) and 9.43 ohm (OUT1) behind their ports, of which N2's and N4's wires from the shunt resistors to the switches are 4.71 and 7.18 ohm.
 
-| At 2.44 GHz | Schematic view | RC extraction |
-|---|---|---|
-| S21 | 14.90 dB | 15.18 dB |
-| NF | 3.77 dB | 3.69 dB |
-| S11 | -26.2 dB | -15.7 dB |
-| Rollett K | 252 | 11.6 |
+The views bench (`signoff sim signoff/notalo.toml views`) on this drawing, before the mending (CI run at f4f5a37, over the five corners) and after it (tt and ff_cold):
 
-S21 and NF agree within 0.3 and 0.1 dB, but the schematic view's gain still rises at 2.5 GHz where the extraction's peaks near 2.43 GHz, and its input match and stability factor differ widely. Some of the drawn core's OUT2 capacitance and of its feedback between the stages is not yet carried, which the views bench's rows will show at every corner.
+| Difference, schematic view against RC extraction | Bound | Before, five corners | After, tt | After, ff_cold |
+|---|---|---|---|---|
+| High-gain S21 at 2.44 GHz | 0.5 dB | 1.38 to 1.59 dB, schematic lower | 0.78 dB, schematic higher | 0.79 dB, schematic higher |
+| Low-gain S21 at 2.44 GHz | 0.5 dB | 1.47 to 2.10 dB | 0.03 dB | 0.07 dB |
+| NF at 2.44 GHz | 0.2 dB | 0.08 to 0.22 dB | 0.04 dB | 0.03 dB |
+| Largest peak difference | 15 MHz | 45 to 47 MHz, schematic higher | 11.4 MHz, schematic higher | 13.5 MHz, schematic higher |
+| Chosen code | the same | one higher at ss_hot | the same (4) | the same (6) |
+| Supply current | 2 % | 0.65 to 4.3 % | 0.75 % | 0.75 % |
+| MID | 10 mV | 4.4 to 11.6 mV | 4.1 mV | 4.5 mV |
 
 ## Model
 

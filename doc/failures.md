@@ -88,6 +88,14 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
 - **The trim search refused at every corner after the retune.** The drawn OUT2 net carries more fixed capacitance than the first drawing, so the bank is a smaller share of the tank and bit 0's step from code 6 to 7 fell to 25.5 MHz at ff_cold and 28.1 MHz at tt, under half the picker's designed step of 60 MHz. A 9.4 um unit (about 180 fF) and a C_T of 0.13 pF bring that step to 32 MHz at ff_cold and 35 MHz at tt. A 10 um unit shorted the bank's bit lines to its trim lines in this drawing and a 48 um bit-0 switch shorted TRIM0 to VSS, both found by LVS, so neither was kept. L2 of 2.45 nH moved no step by more than 2 MHz.
 - **R1 at 85 ohm left low-gain IIP3 0.38 dB inside its limit** at ss_cold (-7.62 dBm, schematic view with the regenerated wire loads). R1 at 75 ohm gives -7.01 dBm there and NF 3.94 dB at ss_hot, so both keep at least 0.5 dB.
 - **The model bench was killed at ss_cold in the first whole run on the RC extraction.** ngspice keeps every node of every analysis, about 150 MB an AC sweep on this netlist, so one block run grew to 5.5 GB and five corners at once ran the machine out of memory. Each sweep now starts with `destroy all`, and the same run peaks at 1.0 GB.
-- **The schematic view does not track the RC extraction.** With the wire loads regenerated from the extraction, the schematic view's peaks lie 45 to 47 MHz high and its S21 1.4 to 2.1 dB low at every corner, and its supply current differs by up to 4.3 %. The generated cell carries every extracted capacitor of its placed nets and the series resistance of the RF nets and the supply loops, so what is missing is in the devices or nets it does not place. Not yet found, and the views rows stand in the pending list.
+- **The schematic view did not track the RC extraction.** Its peaks lay 45 to 47 MHz high and its S21 1.4 to 2.1 dB low at every corner, and its supply current was up to 4.3 % off. Comparing the two views at tt one change at a time found six causes:
+  - N2 and N4, behind the range shunts' resistors, were not placed, so their 70 and 40 fF of wire, which load OUT2 and OUT1 in high gain, were lost. This was the missing 3.5 % of OUT2's tank, and placing them brought the peaks within 5 MHz.
+  - OUT1's and OUT2's series resistance ran to M2's and M3's drains (2.1 and 1.6 ohm), which put every tank capacitor behind the transistors' strip contacts, while the capacitors sit 0.4 to 1.2 ohm from the port. It now runs to every terminal but the range shunt's.
+  - The kit's corner shift of VTH scales with the instance's w, so a transistor written with nf at its whole width drew about 10 % less current at ff_cold than its extracted fingers, and its body network made M3's drain 7 fF and 0.33 mS heavier. The leaf blocks now write one drawn finger with m and mult at the finger count, with the drawn junctions (strips 0.33 um long, not 0.29 um).
+  - MB's and MT's sources sit 7 and 9 mV above the VSS pin on the drawn ground, which raises VB and M1's current. The bias and the follower now have ground nodes of their own, and supply current and MID agree within 0.75 % and 4.5 mV.
+  - The supplies' capacitance to each other (1.5 pF MID to VSS, 1.3 pF MID to VDD, 0.9 pF VDD to VSS) was dropped, and the RF nets' capacitance to VDD and MID was taken to VSS. Both now land on the loop nodes by their place along the wires.
+  - The range shunts carried none of N1 to N4's wires (4.7 ohm on N2 and 7.2 ohm on N4), which left low-gain S21 0.6 dB low. The range block's pins on OUT1 and OUT2 now sit behind them, and FS's 2.26 ohm from MF to C_OUT is added to RFOUT's series resistance.
+  High-gain S21 now lies 0.78 dB above the extraction at tt and 0.79 dB at ff_cold. Shorting the wires of OUT2 or of VDD gains 0.42 and 0.48 dB in the extraction but 0.27 and 0.25 dB in the schematic view, so the lumped loads carry only part of those nets' spread. Not yet mended.
+- **Low-gain IIP3 at ss_cold misses on the mended schematic view:** -8.59 dBm against -8 dBm (iip3 bench through `signoff sim`). The old view's low-gain S21 was 1.5 to 2.1 dB below the extraction's, which flattered its -7.01 dBm. Not yet addressed.
 - **The RF floorplan was never DRC clean.** `make layout` ran Magic's full rules on the hierarchy as read from the GDS and reported no error, while the flat check of the whole core finds 479 error areas, and signoff's KLayout deck 672 violations in 15 rules (poly.2 340, via3.1_b 140, via3.2 75 and more). The script now flattens the core before its check. The drawing is not yet mended, and the row notalo_core:drc stands in the pending list.
 - **M1 and M2 are still two arrays.** The cascode node keeps two contact sets, 2.58 ohm of which 2.04 ohm is contacts, because the dual-gate array that the kit's generator cannot draw was not drawn. The wiring table lists it over its 1 ohm budget.
