@@ -8,7 +8,6 @@ from notalo import kit, wiring
 from notalo.spice import SpiceError
 
 COMMAND = "python -m notalo.wires"
-GROUNDS = ("vss", "vdd", "mid")  # AC grounds of the core
 
 # Nets that join the outside, with the transistor group that the series resistance runs to (None for every
 # terminal). Each gives notalo_wires an outer port and an inner one, NAME_CORE, on the core's port.
@@ -104,17 +103,22 @@ class Loads:
     quiet: dict = field(default_factory=lambda: defaultdict(float))  # port: farads from unplaced nets
     coupling: dict = field(default_factory=lambda: defaultdict(float))  # (port, port): farads
     folded: float = 0.0  # couplings under the floor, counted once
-    islands: float = 0.0  # capacitance on pieces of a loop net that its wires do not join to the groups
 
 
 def plural(count, noun):
     return f"{count} {noun}" + ("" if count == 1 else "s")
 
 
+def joining(extraction, net, other):
+    """Devices on a net that also have a terminal on another net."""
+    return {device for device, _, _ in net.terminals
+            if any(wiring.base(end) == other for _, end in extraction.devices[device].terminals())}
+
+
 def touching(extraction, net, other):
     """Current-carrying terminals on a net of the devices that also have a terminal on another net."""
-    return {node for device, role, node in net.terminals if role in wiring.CARRYING
-            and any(wiring.base(end) == other for _, end in extraction.devices[device].terminals())}
+    devices = joining(extraction, net, other)
+    return {node for device, role, node in net.terminals if role in wiring.CARRYING and device in devices}
 
 
 def shunt_resistance(extraction, name):
@@ -130,7 +134,7 @@ def shunt_resistance(extraction, name):
     for number, link in enumerate(chain):
         inner = extraction.net(link)
         ends = (touching(extraction, inner, chain[number + 1]) if number + 1 < len(chain)
-                else {node_ for device, role, node_ in inner.terminals if role in ("drain", "source")
+                else {terminal for device, role, terminal in inner.terminals if role in ("drain", "source")
                       and extraction.devices[device].kind == "mos"})
         begins = touching(extraction, inner, previous)
         if not begins or not ends:
@@ -145,8 +149,7 @@ def series_resistance(extraction, name, label):
     net = extraction.net(name)
     terminals = wiring.port_terminals(extraction, name, label)
     if name in SHUNTS:
-        shunt = {device for device, _, node in net.terminals if node in touching(extraction, net, SHUNTS[name][1][0])
-                 and any(wiring.base(end) == SHUNTS[name][1][0] for _, end in extraction.devices[device].terminals())}
+        shunt = joining(extraction, net, SHUNTS[name][1][0])
         terminals = {node for device, role, node in net.terminals if role in wiring.CARRYING and device not in shunt}
     ohms, potentials = wiring.potentials(net, {net.port}, terminals)
     count = len(terminals)
@@ -263,11 +266,9 @@ def loads(extraction, floor=COUPLING_FLOOR):
         """{port: share} of a capacitor plate, or None on a net that is not placed."""
         net = wiring.base(node)
         if net in loops:
-            loop = loops[net]
-            if node not in loop.shares:
-                found.islands += farads
-                return {net.upper(): 1.0}
-            return loop.shares[node]
+            if node not in loops[net].shares:
+                raise wiring.WiringError(f"{where}: {element} sits on {node}, which the wires of {net} do not join")
+            return loops[net].shares[node]
         if net in placed:
             return split(placed, node, element, where)
         return None
@@ -351,9 +352,11 @@ def subcircuit(found, netlist):
     lines += [
         "",
         "* CAPACITANCE TO GROUND",
-        "* Every extracted capacitor of the net to VSS, VDD, MID and to the nets not placed here (bias, control",
-        "* and supply decoupling), with couplings between placed nets under "
-        f"{femto(COUPLING_FLOOR)} ({femto(found.folded)} in all).",
+        "* Every extracted capacitor of the net to VSS's port node and to the nets not placed here (bias,",
+        "* control and supply decoupling), with couplings under "
+        f"{femto(COUPLING_FLOOR)} ({femto(found.folded)} in all). A plate on VDD,",
+        "* VSS or MID is shared among that net's port and split nodes by its potential with each of them at 1",
+        "* and the others at 0.",
         "* Devices, MIMs among them, are in the cells. Magic's metal3-to-metal4 overlap beside each MIM is an",
         "* extracted capacitor and is kept. On a net with a series resistor, each capacitor is shared between",
         "* the port and the core side by its node's place along the wire.",

@@ -146,6 +146,7 @@ def test_ports_match_the_committed_cell_and_the_wired_top():
     ("Cw0 GATE__m VSS 10e-15", "Cw0 GATE__m VSS", "two nodes and a value"),
     ("Cw0 GATE__m VSS 10e-15", "Cw0 GATE__m VSS -10e-15", "negative"),
     ("Cw0 GATE__m VSS 10e-15", "Cw0 GATE__x VSS 10e-15", "do not reach"),
+    ("Cw9 MID__t VSS 50e-15", "Cw9 MID__x VSS 50e-15", "do not join"),  # a plate off MID's wires
     ("X11 OUT2__b xgain_b2", "X11 OUT2__b VSS", "no net xgain_b2"),
     ("X4 xfollower_fs vb", "X4 VSS vb", "share 0 nets"),
     ("Rw3 GATE__m GATE__g 2\n", "", "not reached"),
