@@ -46,7 +46,7 @@ The run is `signoff run signoff/notalo.toml` in a fresh-clone CI run at commit f
 
 Every locked row of the LNA is met at every corner, on a drawing that is not yet DRC clean (see Layout). NF at ss_hot keeps 0.56 dB and low-gain IIP3 at ss_cold 0.99 dB, and MID at ss_cold sits 0.136 V inside its window. The NF stretch row of 3.5 dB is missed at ss_hot alone (3.94 dB). The supply current of 8.86 mA is well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA. The model's agreement, 0.82 dB at ss_cold, has less room on the RC extraction than it had on the capacitance-only one (0.11 dB). The start-up calibration's rows are not built.
 
-In that CI run the schematic view did not agree with the RC extraction within the project's own bounds: its high-gain S21 lay 1.4 to 1.6 dB and its low-gain S21 1.5 to 2.1 dB below the extraction's, its peaks 45 to 47 MHz higher, and its supply current and MID up to 4.3 % and 11.6 mV off. Six causes are found and mended (see Wire loads and the failure notes). At tt and ff_cold the views bench now agrees within every bound but high-gain S21, where the schematic view lies 0.78 and 0.79 dB above the extraction. The low-gain IIP3 at ss_cold, judged in the schematic view, is -8.59 dBm on the mended view (iip3 bench through `signoff sim`), below the -8 dBm limit, where the old view gave -7.01 dBm with its low-gain S21 1.5 dB too low. The other corners have not been rerun, and the rows stand in `signoff/pending` with their figures.
+In that CI run the schematic view did not agree with the RC extraction within the project's own bounds: its high-gain S21 lay 1.4 to 1.6 dB and its low-gain S21 1.5 to 2.1 dB below the extraction's, its peaks 45 to 47 MHz higher, and its supply current and MID up to 4.3 % and 11.6 mV off. Six causes are found and mended (see Wire loads and the failure notes). The views bench now agrees within every bound at every corner but high-gain S21, where the schematic view lies 0.68 to 1.01 dB above the extraction. The low-gain IIP3 at ss_cold, judged in the schematic view, is -8.59 dBm on the mended view (iip3 bench through `signoff sim`), below the -8 dBm limit, where the old view gave -7.01 dBm with its low-gain S21 1.5 dB too low. The high-gain S21 row stands in `signoff/pending` with its figures.
 
 The crossings in `doc/crossings.md` are those of the capacitance-only extraction of the first drawing. `make crossings EXTRACTED=1` has not been run on the RC extraction of the drawing in use, and neither has its crossing with every MIM 4.5 % lighter, which stands in for Magic's double count of the metal3-to-metal4 overlap above each MIM.
 
@@ -87,7 +87,7 @@ The DC drop stays within 10 mV on every net at tt except X1 (12.6 mV), OUT1 (10.
 
 The schematic view (the iip3, headroom, supply and tone benches, the schematic half of the views bench, `make sim` and the crossings' iip3 runs) uses the top cell `notalo_wired`, which places `notalo_wires` between the core and the inductors and harness ports. The harness's DUT line is pointed at it in those decks alone. Every run on the extracted core keeps `notalo` and carries no wire load.
 
-The schematic core `notalo_core` holds VDD, VSS and MID as one net each, so it cannot carry the wires that M3, the bank and stage 1 close their loops through, nor the ground wires that lift the bias and the follower. `notalo_wired` therefore holds the core as `notalo_split_core`, which is `notalo_core` with ten of its connections on nodes of their own, and a test checks that joining them again gives `notalo_core` line for line:
+The schematic core `notalo_core` holds VDD, VSS and MID as one net each, so it cannot carry the wires that M3, the bank and stage 1 close their loops through, nor the ground wires that lift the bias and the follower, nor the range shunts' wires. `notalo_wired` therefore holds the core as `notalo_split_core`, which is `notalo_core` with twelve of its connections on nodes of their own, and a test checks that joining them again gives `notalo_core` line for line:
 
 | Split node | Terminals |
 |---|---|
@@ -97,12 +97,14 @@ The schematic core `notalo_core` holds VDD, VSS and MID as one net each, so it c
 | MID_CMID, VSS_CMID | C_MID's two plates |
 | VSS_BIAS | the bias block's ground pin: MA's, MA2's, MSH's and MB's sources, C_VB and C_CG |
 | VSS_FOLLOWER | the follower's ground pin: MT's sources |
+| OUT1_RANGE, OUT2_RANGE | the range block's pins on OUT1 and OUT2: C_R1 and C_R and their 100 kohm ties |
 
 Everything else on VDD, VSS and MID (the supply of the bias, the range shunts and the follower, the decoupling and the bodies) stays on the port node where the bond wire, Ls, L1 and L2 join.
 
 | Ports of `notalo_wires` | Use |
 |---|---|
 | RFIN, LGA, GATE, SRC, OUT1, OUT2, RFOUT, each with NAME_CORE | outer node and core-side node of a net that joins the outside, with its series resistance between them |
+| OUT1_RANGE, OUT2_RANGE | the range block's pins, behind the port wires to C_R1 and C_R and the wires of N3 and N4 or N1 and N2 |
 | G2, FG | core ports that join nothing outside |
 | X1, FS, N1 to N4, B0, B1, B2 | inner nets of the core, which `notalo_wired` reaches by hierarchical name (such as `xcore.xrange.N1`) |
 | VDD, MID and the split nodes | the supply loops |
@@ -110,7 +112,8 @@ Everything else on VDD, VSS and MID (the supply of the bias, the range shunts an
 
 `python -m notalo.wires --netlist build/extracted/notalo_core.spice` writes the cell from the RC extraction of the drawn core, and it reads the netlist through `notalo/wiring.py`:
 
-- The series resistance runs from the port node to M1's gates on GATE, to M1's channel terminals on SRC, and to every current-carrying terminal on the other nets. OUT1 and OUT2 are tanks: the inductor's current, Q times the signal, flows into capacitors that mostly sit near the port, while M2 and M3 drive them as current sources.
+- The series resistance runs from the port node to M1's gates on GATE, to M1's channel terminals on SRC, and to every current-carrying terminal on the other nets, the range shunt's apart. OUT1 and OUT2 are tanks: the inductor's current, Q times the signal, flows into capacitors that mostly sit near the port, while M2 and M3 drive them as current sources.
+- Each range shunt is a chain from its port through C_R (C_R1), N1 (N3), the shunt resistors and N2 (N4) to its switch. Its node sits behind the port's wires to the MIM and each chain net's wires from the devices before it to those after it, which in low gain carry the shunt current in series.
 - RFOUT's series resistance adds FS's wires from MF's sources to C_OUT's plates (2.26 ohm), which carry the follower's output current in series with RFOUT's own.
 - On VDD, VSS and MID, the terminals of each split node are shorted together, every other node of the net's wires is eliminated, and what remains is one resistor between each pair of the port node and the split nodes. This is the wires' exact resistive network between those nodes. The terminals that stay on the port node are taken as sitting there.
 - Every extracted capacitor of a placed net or of VDD, VSS and MID is counted, including the metal3-to-metal4 overlap that Magic adds beside each MIM. The devices themselves, MIMs among them, stay in the cells.
@@ -135,17 +138,17 @@ What the schematic view does not carry: the wire resistance of the bias, control
 
 The range shunts sit 5.70 ohm (OUT2) and 9.43 ohm (OUT1) behind their ports, of which N2's and N4's wires from the shunt resistors to the switches are 4.71 and 7.18 ohm.
 
-The views bench (`signoff sim signoff/notalo.toml views`) on this drawing, before the mending (CI run at f4f5a37, over the five corners) and after it (tt and ff_cold):
+The views bench (`signoff sim signoff/notalo.toml views --corner C`, one run a corner) on this drawing, before the mending (CI run at f4f5a37) and after it:
 
-| Difference, schematic view against RC extraction | Bound | Before, five corners | After, tt | After, ff_cold |
-|---|---|---|---|---|
-| High-gain S21 at 2.44 GHz | 0.5 dB | 1.38 to 1.59 dB, schematic lower | 0.78 dB, schematic higher | 0.79 dB, schematic higher |
-| Low-gain S21 at 2.44 GHz | 0.5 dB | 1.47 to 2.10 dB | 0.03 dB | 0.07 dB |
-| NF at 2.44 GHz | 0.2 dB | 0.08 to 0.22 dB | 0.04 dB | 0.03 dB |
-| Largest peak difference | 15 MHz | 45 to 47 MHz, schematic higher | 11.4 MHz, schematic higher | 13.5 MHz, schematic higher |
-| Chosen code | the same | one higher at ss_hot | the same (4) | the same (6) |
-| Supply current | 2 % | 0.65 to 4.3 % | 0.75 % | 0.75 % |
-| MID | 10 mV | 4.4 to 11.6 mV | 4.1 mV | 4.5 mV |
+| Difference, schematic view against RC extraction | Bound | Before, five corners | After, five corners |
+|---|---|---|---|
+| High-gain S21 at 2.44 GHz | 0.5 dB | 1.38 to 1.59 dB, schematic lower | 0.68 (ff_hot) to 1.01 dB (ss_cold), schematic higher |
+| Low-gain S21 at 2.44 GHz | 0.5 dB | 1.47 to 2.10 dB | 0.01 to 0.14 dB |
+| NF at 2.44 GHz | 0.2 dB | 0.08 to 0.22 dB | 0.03 to 0.06 dB |
+| Largest peak difference | 15 MHz | 45 to 47 MHz, schematic higher | 9.1 to 13.5 MHz, schematic higher |
+| Chosen code | the same | one higher at ss_hot | the same at every corner |
+| Supply current | 2 % | 0.65 to 4.3 % | 0.63 to 0.92 % |
+| MID | 10 mV | 4.4 to 11.6 mV | 3.3 to 5.0 mV |
 
 ## Model
 

@@ -95,7 +95,7 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
   - MB's and MT's sources sit 7 and 9 mV above the VSS pin on the drawn ground, which raises VB and M1's current. The bias and the follower now have ground nodes of their own, and supply current and MID agree within 0.75 % and 4.5 mV.
   - The supplies' capacitance to each other (1.5 pF MID to VSS, 1.3 pF MID to VDD, 0.9 pF VDD to VSS) was dropped, and the RF nets' capacitance to VDD and MID was taken to VSS. Both now land on the loop nodes by their place along the wires.
   - The range shunts carried none of N1 to N4's wires (4.7 ohm on N2 and 7.2 ohm on N4), which left low-gain S21 0.6 dB low. The range block's pins on OUT1 and OUT2 now sit behind them, and FS's 2.26 ohm from MF to C_OUT is added to RFOUT's series resistance.
-  High-gain S21 now lies 0.78 dB above the extraction at tt and 0.79 dB at ff_cold. Shorting the wires of OUT2 or of VDD gains 0.42 and 0.48 dB in the extraction but 0.27 and 0.25 dB in the schematic view, so the lumped loads carry only part of those nets' spread. Not yet mended.
+  The views bench now meets every bound at every corner but high-gain S21, which lies 0.68 to 1.01 dB above the extraction. Shorting the wires of OUT2 or of VDD gains 0.42 and 0.48 dB in the extraction but 0.27 and 0.25 dB in the schematic view, so the lumped loads carry only part of those nets' spread. Not yet mended.
 - **Low-gain IIP3 at ss_cold misses on the mended schematic view:** -8.59 dBm against -8 dBm (iip3 bench through `signoff sim`). The old view's low-gain S21 was 1.5 to 2.1 dB below the extraction's, which flattered its -7.01 dBm. Not yet addressed.
 - **The RF floorplan was never DRC clean.** `make layout` ran Magic's full rules on the hierarchy as read from the GDS and reported no error, while the flat check of the whole core finds 479 error areas, and signoff's KLayout deck 672 violations in 15 rules (poly.2 340, via3.1_b 140, via3.2 75 and more). The script now flattens the core before its check. The drawing is not yet mended, and the row notalo_core:drc stands in the pending list.
 - **M1 and M2 are still two arrays.** The cascode node keeps two contact sets, 2.58 ohm of which 2.04 ohm is contacts, because the dual-gate array that the kit's generator cannot draw was not drawn. The wiring table lists it over its 1 ohm budget.
