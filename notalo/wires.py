@@ -8,26 +8,45 @@ from notalo import kit, wiring
 from notalo.spice import SpiceError
 
 COMMAND = "python -m notalo.wires"
-GROUNDS = ("vss", "vdd", "mid")  # AC grounds of the core
 
 # Nets that join the outside, with the transistor group that the series resistance runs to (None for every
 # terminal). Each gives notalo_wires an outer port and an inner one, NAME_CORE, on the core's port.
-SERIES = {"rfin": None, "lga": None, "gate": "M1", "src": "M1", "out1": "M2", "out2": "M3", "rfout": None}
+# OUT1 and OUT2 are tanks: the inductor's current, Q times the signal, flows into the capacitors, most of
+# which sit near the port, while M2 and M3 drive them as current sources. Their series resistance therefore
+# runs to every terminal. Taken to M2's and M3's drains it put the whole tank behind their strip contacts.
+SERIES = {"rfin": None, "lga": None, "gate": "M1", "src": "M1", "out1": None, "out2": None, "rfout": None}
 PORTED = ("g2", "fg")  # RF ports of the core that join nothing outside
+
+# The range shunts, each a chain from its port through C_R or C_R1, N1 or N3, the shunt resistors and N2
+# or N4 to the switch. The range block's pins on OUT1 and OUT2 get nodes of their own in the split core,
+# behind the port wires to the shunt's MIMs and the chain's wires, which in low gain carry the shunt current
+# in series with it.
+SHUNTS = {"out1": ("OUT1_RANGE", ("xrange_n3", "xrange_n4")), "out2": ("OUT2_RANGE", ("xrange_n1", "xrange_n2"))}
+
+# The follower's output current runs from MF's sources along FS to C_OUT, in series with RFOUT's wires,
+# so RFOUT's series resistance adds FS's wires between MF and C_OUT's plates. MT's drain on FS carries
+# little of it at RF. Other inner nets keep their resistance out of the schematic view.
+FOLDED = {"rfout": ("fs", "MF")}
 
 # Nets inside the core, placed by their hierarchical names in notalo_wired: the inner RF nets of
 # wiring.INNER, and the nets behind the range shunts' and the trim bank's MIMs. Magic's overlap capacitance
 # beside those MIMs couples them to OUT1 and OUT2, and would detune both tanks if it were taken to ground.
-INSIDE = {"x1": "X1", "fs": "FS", "xrange_n1": "N1", "xrange_n3": "N3", "xgain_b0": "B0", "xgain_b1": "B1",
-          "xgain_b2": "B2"}
+# N2 and N4 sit behind C_R and C_R1 and the shunt resistors, so in high gain their wires (70 and 40 fF,
+# mostly to VDD under the switches) load OUT2 and OUT1 as if they were on them.
+INSIDE = {"x1": "X1", "fs": "FS", "xrange_n1": "N1", "xrange_n2": "N2", "xrange_n3": "N3", "xrange_n4": "N4",
+          "xgain_b0": "B0", "xgain_b1": "B1", "xgain_b2": "B2"}
 
-# Supply loops that M3, the bank and stage 1 close through. Each group of terminals is a node of the split
-# core in notalo_wired, picked by the device kind and its gate net (MOS) or the net at its other end; the
-# net's other terminals stay on its port node.
+# Supply loops that M3, the bank and stage 1 close through, and the ground of the bias and the follower.
+# Each group of terminals is a node of the split core in notalo_wired, picked by the device kind and its
+# gate net (mos), the net at its other channel terminal (channel) or the net at its other end; the net's
+# other terminals stay on its port node. MB's sources sit several millivolts above the VSS pin, which
+# raises VB and with it M1's and MT's currents.
 LOOPS = {
     "vdd": {"VDD_GAIN": [("mos", ("g2",))], "VDD_CVM": [("mim", ("mid",))]},
     "vss": {"VSS_GAIN": [("mos", ("trim0", "trim1", "trim2")), ("mim", ("out2",))],
-            "VSS_CMID": [("mim", ("mid",))]},
+            "VSS_CMID": [("mim", ("mid",))],
+            "VSS_BIAS": [("mos", ("xbias_ra",)), ("channel", ("vb",))],
+            "VSS_FOLLOWER": [("channel", ("xfollower_fs",))]},
     "mid": {"MID_INPUT": [("resistor", ("out1",)), ("mim", ("out1",))], "MID_GAIN": [("resistor", ("out2", "tap"))],
             "MID_CMID": [("mim", ("vss",))], "MID_CVM": [("mim", ("vdd",))]},
 }
@@ -41,9 +60,14 @@ def loop_ports():
     return [port for net, groups in LOOPS.items() for port in [net.upper(), *groups] if port != GROUND_PORT]
 
 
+def shunt_ports():
+    return [node for node, _ in SHUNTS.values()]
+
+
 def ports():
     pairs = [port for name in SERIES for port in (name.upper(), f"{name.upper()}_CORE")]
-    return pairs + [name.upper() for name in PORTED] + list(INSIDE.values()) + loop_ports() + [GROUND_PORT]
+    return (pairs + shunt_ports() + [name.upper() for name in PORTED] + list(INSIDE.values()) + loop_ports()
+            + [GROUND_PORT])
 
 
 @dataclass
@@ -55,15 +79,25 @@ class Series:
 
 
 @dataclass
+class Shunt:
+    net: str
+    node: str  # node of the split core
+    ohms: float
+    terminals: str
+
+
+@dataclass
 class Loop:
     net: str
     groups: dict  # node of the split core: number of terminals
     branches: list  # (node, node, ohms)
+    shares: dict = field(default_factory=dict)  # node of the net's wires: {node of the split core: weight}
 
 
 @dataclass
 class Loads:
     series: list = field(default_factory=list)
+    shunts: list = field(default_factory=list)
     loops: list = field(default_factory=list)
     ground: dict = field(default_factory=lambda: defaultdict(float))  # port: farads
     quiet: dict = field(default_factory=lambda: defaultdict(float))  # port: farads from unplaced nets
@@ -75,9 +109,48 @@ def plural(count, noun):
     return f"{count} {noun}" + ("" if count == 1 else "s")
 
 
+def joining(extraction, net, other):
+    """Devices on a net that also have a terminal on another net."""
+    return {device for device, _, _ in net.terminals
+            if any(wiring.base(end) == other for _, end in extraction.devices[device].terminals())}
+
+
+def touching(extraction, net, other):
+    """Current-carrying terminals on a net of the devices that also have a terminal on another net."""
+    devices = joining(extraction, net, other)
+    return {node for device, role, node in net.terminals if role in wiring.CARRYING and device in devices}
+
+
+def shunt_resistance(extraction, name):
+    """Port to the range shunt's MIMs, then along each net of its chain from the devices of the net before
+    to those of the net after, the last ending at the switch."""
+    node, chain = SHUNTS[name]
+    net = extraction.net(name)
+    start = touching(extraction, net, chain[0])
+    if not start:
+        raise wiring.WiringError(f"{extraction.where}: no device joins {name} to {chain[0]}")
+    ohms = wiring.resistance(net, {net.port}, start)
+    previous = name
+    for number, link in enumerate(chain):
+        inner = extraction.net(link)
+        ends = (touching(extraction, inner, chain[number + 1]) if number + 1 < len(chain)
+                else {terminal for device, role, terminal in inner.terminals if role in ("drain", "source")
+                      and extraction.devices[device].kind == "mos"})
+        begins = touching(extraction, inner, previous)
+        if not begins or not ends:
+            raise wiring.WiringError(f"{extraction.where}: the range shunt breaks on {link}")
+        ohms += wiring.resistance(inner, begins, ends)
+        previous = link
+    nets = " and ".join(link.split("_")[-1].upper() for link in chain)
+    return Shunt(net.name, node, ohms, f"{plural(len(start), 'terminal')} of the range shunt, with {nets} to its switch")
+
+
 def series_resistance(extraction, name, label):
     net = extraction.net(name)
     terminals = wiring.port_terminals(extraction, name, label)
+    if name in SHUNTS:
+        shunt = joining(extraction, net, SHUNTS[name][1][0])
+        terminals = {node for device, role, node in net.terminals if role in wiring.CARRYING and device not in shunt}
     ohms, potentials = wiring.potentials(net, {net.port}, terminals)
     count = len(terminals)
     if label is None:
@@ -86,7 +159,23 @@ def series_resistance(extraction, name, label):
         what = f"{plural(count, 'gate')} of {label}"
     else:
         what = f"{plural(count, 'terminal')} of {label}"
+    if name in FOLDED:
+        inner, source = FOLDED[name]
+        folded = folded_resistance(extraction, net.name, inner, source)
+        ohms += folded
+        what += f", and {folded:.4g} ohm of {inner.upper()} from {source}"
     return Series(net.name, ohms, what, potentials)
+
+
+def folded_resistance(extraction, name, inner, source):
+    """Resistance of an inner net between a transistor group's channel terminals and the plates of the
+    devices that also join the named net."""
+    net = extraction.net(wiring.inner_net(extraction, inner))
+    sources = net.carrying(extraction.group(source))
+    ends = touching(extraction, net, name)
+    if not sources or not ends:
+        raise wiring.WiringError(f"{extraction.where}: {net.name} joins no {source} or no device on {name}")
+    return wiring.resistance(net, sources, ends)
 
 
 def loop_terminals(extraction, name, selectors):
@@ -97,10 +186,12 @@ def loop_terminals(extraction, name, selectors):
         if role not in wiring.CARRYING:
             continue
         for kind, nets in selectors:
-            if part.kind != kind:
+            if part.kind != ("mos" if kind == "channel" else kind):
                 continue
             if kind == "mos":
                 ends = {wiring.base(part.node("gate"))}
+            elif kind == "channel":
+                ends = {wiring.base(part.node("source" if role == "drain" else "drain"))}
             else:
                 ends = {wiring.base(other) for other_role, other in part.terminals()
                         if other_role in wiring.CARRYING and wiring.base(other) != name}
@@ -123,14 +214,16 @@ def supply_loop(extraction, name):
         if net.port in found:
             raise wiring.WiringError(f"{extraction.where}: the port node of {name} is a terminal of {group}")
         groups[group] = found
-    matrix = wiring.reduced(net, list(groups.values()))
+    matrix, weights = wiring.reduced(net, list(groups.values()), shares=True)
     names = list(groups)
     branches = []
     for i in range(len(names)):
         for j in range(i + 1, len(names)):
             if -matrix[i, j] > 1 / LOOP_CEILING:
                 branches.append((names[i], names[j], float(-1 / matrix[i, j])))
-    return Loop(name, {group: len(nodes) for group, nodes in groups.items()}, branches)
+    shares = {node: {names[i]: float(weight) for i, weight in enumerate(row) if weight > 0}
+              for node, row in weights.items()}
+    return Loop(name, {group: len(nodes) for group, nodes in groups.items()}, branches, shares)
 
 
 def placed_nets(extraction):
@@ -165,34 +258,51 @@ def loads(extraction, floor=COUPLING_FLOOR):
         raise wiring.WiringError(f"{where}: no capacitors extracted")
     placed = placed_nets(extraction)
     found = Loads(series=[place for place in placed.values() if isinstance(place, Series)],
+                  shunts=[shunt_resistance(extraction, name) for name in SHUNTS],
                   loops=[supply_loop(extraction, name) for name in LOOPS])
-    grounds = set(GROUNDS)
+    loops = {loop.net: loop for loop in found.loops}
+
+    def plate(node, element):
+        """{port: share} of a capacitor plate, or None on a net that is not placed."""
+        net = wiring.base(node)
+        if net in loops:
+            if node not in loops[net].shares:
+                raise wiring.WiringError(f"{where}: {element} sits on {node}, which the wires of {net} do not join")
+            return loops[net].shares[node]
+        if net in placed:
+            return split(placed, node, element, where)
+        return None
 
     for element, first, second, farads in extraction.capacitors:
         if farads < 0:
             raise wiring.WiringError(f"{where}: {element} has a negative value")
-        nets = [wiring.base(first), wiring.base(second)]
-        on = [net in placed and net not in grounds for net in nets]
-        if nets[0] == nets[1] or not any(on):
+        if wiring.base(first) == wiring.base(second):
             continue
-        if all(on):
-            for port_a, share_a in split(placed, first, element, where).items():
-                for port_b, share_b in split(placed, second, element, where).items():
-                    found.coupling[tuple(sorted((port_a, port_b)))] += farads * share_a * share_b
+        ends = [plate(first, element), plate(second, element)]
+        if ends[0] is None and ends[1] is None:
             continue
-        node, other = (first, nets[1]) if on[0] else (second, nets[0])
-        for port, share in split(placed, node, element, where).items():
-            found.ground[port] += farads * share
-            if other not in grounds:
+        if None in ends:
+            here = ends[0] or ends[1]
+            for port, share in here.items():
+                found.ground[port] += farads * share
                 found.quiet[port] += farads * share
+            continue
+        for port_a, share_a in ends[0].items():
+            for port_b, share_b in ends[1].items():
+                found.coupling[tuple(sorted((port_a, port_b)))] += farads * share_a * share_b
 
-    # small couplings
+    # capacitance to the ground port, and small couplings to ground at both ends
     for pair, farads in list(found.coupling.items()):
-        if farads < floor:
+        if GROUND_PORT in pair:
+            del found.coupling[pair]
+            found.ground[pair[0] if pair[1] == GROUND_PORT else pair[1]] += farads
+        elif farads < floor:
             del found.coupling[pair]
             found.folded += farads
             for port in pair:
                 found.ground[port] += farads
+    found.ground.pop(GROUND_PORT, None)
+    found.quiet.pop(GROUND_PORT, None)
     return found
 
 
@@ -224,6 +334,8 @@ def subcircuit(found, netlist):
             lines.append(f"r{series.net} {outer} {inner} {series.ohms:.4g}  $ to {series.terminals}")
         else:
             lines.append(f"v{series.net} {outer} {inner} 0  $ port node among {series.terminals}")
+    for shunt in found.shunts:
+        lines.append(f"r{shunt.node.lower()} {shunt.net.upper()} {shunt.node} {shunt.ohms:.4g}  $ to {shunt.terminals}")
 
     lines += [
         "",
@@ -240,9 +352,11 @@ def subcircuit(found, netlist):
     lines += [
         "",
         "* CAPACITANCE TO GROUND",
-        "* Every extracted capacitor of the net to VSS, VDD, MID and to the nets not placed here (bias, control",
-        "* and supply decoupling), with couplings between placed nets under "
-        f"{femto(COUPLING_FLOOR)} ({femto(found.folded)} in all).",
+        "* Every extracted capacitor of the net to VSS's port node and to the nets not placed here (bias,",
+        "* control and supply decoupling), with couplings under "
+        f"{femto(COUPLING_FLOOR)} ({femto(found.folded)} in all). A plate on VDD,",
+        "* VSS or MID is shared among that net's port and split nodes by its potential with each of them at 1",
+        "* and the others at 0.",
         "* Devices, MIMs among them, are in the cells. Magic's metal3-to-metal4 overlap beside each MIM is an",
         "* extracted capacitor and is kept. On a net with a series resistor, each capacitor is shared between",
         "* the port and the core side by its node's place along the wire.",
@@ -263,6 +377,7 @@ def subcircuit(found, netlist):
 
 def summary(found):
     rows = [f"{series.net}: {series.ohms:.3g} ohm to {series.terminals}" for series in found.series]
+    rows += [f"{shunt.node}: {shunt.ohms:.3g} ohm to {shunt.terminals}" for shunt in found.shunts]
     rows += [f"{first}-{second}: {ohms:.3g} ohm" for loop in found.loops for first, second, ohms in loop.branches]
     rows += [f"{port}: {found.ground[port] * 1e15:.1f} fF to ground" for port in ports() if found.ground.get(port)]
     rows += [f"{first}-{second}: {farads * 1e15:.1f} fF" for (first, second), farads in

@@ -46,7 +46,7 @@ The run is `signoff run signoff/notalo.toml` in a fresh-clone CI run at commit f
 
 Every locked row of the LNA is met at every corner, on the drawing as it stood before its DRC repairs (see Layout). NF at ss_hot keeps 0.56 dB and low-gain IIP3 at ss_cold 0.99 dB, and MID at ss_cold sits 0.136 V inside its window. The NF stretch row of 3.5 dB is missed at ss_hot alone (3.94 dB). The supply current of 8.86 mA is well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA. The model's agreement, 0.82 dB at ss_cold, has less room on the RC extraction than it had on the capacitance-only one (0.11 dB). The start-up calibration's rows are not built.
 
-The schematic view does not yet agree with the RC extraction within the project's own bounds. Over the five corners its high-gain S21 lies 1.4 to 1.6 dB and its low-gain S21 1.5 to 2.1 dB below the extraction's, its peaks lie 45 to 47 MHz higher, it picks a code one higher at ss_hot, and its supply current and MID differ by up to 4.3 % and 11.6 mV. NF agrees within 0.22 dB. The wire loads therefore still lack part of the drawn OUT2 capacitance and part of the loss between the stages, and the rows judged in the schematic view (IIP3, supply, MID and the function tone) carry that error. These rows stand in `signoff/pending` with their figures.
+In that CI run the schematic view did not agree with the RC extraction within the project's own bounds: its high-gain S21 lay 1.4 to 1.6 dB and its low-gain S21 1.5 to 2.1 dB below the extraction's, its peaks 45 to 47 MHz higher, and its supply current and MID up to 4.3 % and 11.6 mV off. Six causes are found and mended (see Wire loads and the failure notes). The views bench now agrees within every bound at every corner but high-gain S21, where the schematic view lies 0.68 to 1.01 dB above the extraction. The low-gain IIP3 at ss_cold, judged in the schematic view, is -8.59 dBm on the mended view (iip3 bench through `signoff sim`), below the -8 dBm limit, where the old view gave -7.01 dBm with its low-gain S21 1.5 dB too low. The high-gain S21 row stands in `signoff/pending` with its figures.
 
 The crossings in `doc/crossings.md` are those of the capacitance-only extraction of the first drawing. `make crossings EXTRACTED=1` has not been run on the RC extraction of the drawing in use, and neither has its crossing with every MIM 4.5 % lighter, which stands in for Magic's double count of the metal3-to-metal4 overlap above each MIM.
 
@@ -87,7 +87,7 @@ The DC drop stays within 10 mV on every net at tt except X1 (12.6 mV), OUT1 (10.
 
 The schematic view (the iip3, headroom, supply and tone benches, the schematic half of the views bench, `make sim` and the crossings' iip3 runs) uses the top cell `notalo_wired`, which places `notalo_wires` between the core and the inductors and harness ports. The harness's DUT line is pointed at it in those decks alone. Every run on the extracted core keeps `notalo` and carries no wire load.
 
-The schematic core `notalo_core` holds VDD, VSS and MID as one net each, so it cannot carry the wires that M3, the bank and stage 1 close their loops through. `notalo_wired` therefore holds the core as `notalo_split_core`, which is `notalo_core` with eight of its connections on nodes of their own, and a test checks that joining them again gives `notalo_core` line for line:
+The schematic core `notalo_core` holds VDD, VSS and MID as one net each, so it cannot carry the wires that M3, the bank and stage 1 close their loops through, nor the ground wires that lift the bias and the follower, nor the range shunts' wires. `notalo_wired` therefore holds the core as `notalo_split_core`, which is `notalo_core` with twelve of its connections on nodes of their own, and a test checks that joining them again gives `notalo_core` line for line:
 
 | Split node | Terminals |
 |---|---|
@@ -95,48 +95,60 @@ The schematic core `notalo_core` holds VDD, VSS and MID as one net each, so it c
 | MID_INPUT | the input block's MID pin: R1 and C_T1 |
 | VDD_CVM, MID_CVM | C_VM's two plates |
 | MID_CMID, VSS_CMID | C_MID's two plates |
+| VSS_BIAS | the bias block's ground pin: MA's, MA2's, MSH's and MB's sources, C_VB and C_CG |
+| VSS_FOLLOWER | the follower's ground pin: MT's sources |
+| OUT1_RANGE, OUT2_RANGE | the range block's pins on OUT1 and OUT2: C_R1 and C_R and their 100 kohm ties |
 
-Everything else on VDD, VSS and MID (the bias, the range shunts, the follower, the decoupling and the bodies) stays on the port node where the bond wire, Ls, L1 and L2 join.
+Everything else on VDD, VSS and MID (the supply of the bias, the range shunts and the follower, the decoupling and the bodies) stays on the port node where the bond wire, Ls, L1 and L2 join.
 
 | Ports of `notalo_wires` | Use |
 |---|---|
 | RFIN, LGA, GATE, SRC, OUT1, OUT2, RFOUT, each with NAME_CORE | outer node and core-side node of a net that joins the outside, with its series resistance between them |
+| OUT1_RANGE, OUT2_RANGE | the range block's pins, behind the port wires to C_R1 and C_R and the wires of N3 and N4 or N1 and N2 |
 | G2, FG | core ports that join nothing outside |
-| X1, FS, N1, N3, B0, B1, B2 | inner nets of the core, which `notalo_wired` reaches by hierarchical name (such as `xcore.xrange.N1`) |
+| X1, FS, N1 to N4, B0, B1, B2 | inner nets of the core, which `notalo_wired` reaches by hierarchical name (such as `xcore.xrange.N1`) |
 | VDD, MID and the split nodes | the supply loops |
 | VSS | ground of every load, and the port node of the VSS loop |
 
 `python -m notalo.wires --netlist build/extracted/notalo_core.spice` writes the cell from the RC extraction of the drawn core, and it reads the netlist through `notalo/wiring.py`:
 
-- The series resistance runs from the port node to M1's gates on GATE, to the channel terminals of M1, M2 and M3 on SRC, OUT1 and OUT2, and to every current-carrying terminal on the other nets.
+- The series resistance runs from the port node to M1's gates on GATE, to M1's channel terminals on SRC, and to every current-carrying terminal on the other nets, the range shunt's apart. OUT1 and OUT2 are tanks: the inductor's current, Q times the signal, flows into capacitors that mostly sit near the port, while M2 and M3 drive them as current sources.
+- Each range shunt is a chain from its port through C_R (C_R1), N1 (N3), the shunt resistors and N2 (N4) to its switch. Its node sits behind the port's wires to the MIM and each chain net's wires from the devices before it to those after it, which in low gain carry the shunt current in series.
+- RFOUT's series resistance adds FS's wires from MF's sources to C_OUT's plates (2.26 ohm), which carry the follower's output current in series with RFOUT's own.
 - On VDD, VSS and MID, the terminals of each split node are shorted together, every other node of the net's wires is eliminated, and what remains is one resistor between each pair of the port node and the split nodes. This is the wires' exact resistive network between those nodes. The terminals that stay on the port node are taken as sitting there.
-- Every extracted capacitor of a placed net is counted, including the metal3-to-metal4 overlap that Magic adds beside each MIM. The devices themselves, MIMs among them, stay in the cells.
-- VSS, VDD and MID are AC grounds for capacitance, and so are the bias, control and decoupling nets that are not placed.
+- Every extracted capacitor of a placed net or of VDD, VSS and MID is counted, including the metal3-to-metal4 overlap that Magic adds beside each MIM. The devices themselves, MIMs among them, stay in the cells.
+- A capacitor plate on VDD, VSS or MID is shared among that net's port and split nodes by its node's potential with each of them held at 1 and the others at 0. The supplies' capacitance to each other (1.5 pF from MID to VSS, 1.3 pF from MID to VDD and 0.9 pF from VDD to VSS) is carried in the same way.
+- The bias, control and decoupling nets that are not placed are AC grounds.
 - Couplings between placed nets of 1 fF or more are kept as capacitors between them. Smaller ones go to ground at both ends.
 - On a net with a series resistor, each capacitor is shared between the two ends by its node's potential along the wire from the port to the terminals.
 
-N1, N3 and B0 to B2 are placed because the overlap beside the range shunts' and the bank's MIMs couples them to OUT1 and OUT2, and taking it to ground would detune both tanks. Note that the schematic holds every device of a net on the core side, so a MIM that the layout puts at the port is seen behind the series resistance. A port node that is itself a terminal gives a zero-volt source instead of a resistor.
+N1, N3 and B0 to B2 are placed because the overlap beside the range shunts' and the bank's MIMs couples them to OUT1 and OUT2, and taking it to ground would detune both tanks. N2 and N4 sit behind C_R, C_R1 and the shunt resistors, so in high gain their 70 and 40 fF of wire load OUT2 and OUT1 as if they were on them. The schematic holds every device of a net on the core side. A port node that is itself a terminal gives a zero-volt source instead of a resistor.
 
-What the schematic view does not carry: the wire resistance of the bias, control and decoupling nets, of the range shunts' and follower's supply and ground, of the inner nets X1, FS, N1 to N4 and B0 to B2 (their capacitance is carried), and the spread of each series resistance over the fingers of M1, M2 and M3, which the schematic sees as one resistor into the whole array.
+The leaf blocks write each transistor as one drawn finger with `m` and `mult` at its finger count, and give it its share of the drawn junctions (strips 0.33 um long between gates and 0.31 um at an array's ends). The kit's corner shift of VTH scales with the instance's `w`, so the same devices written with `nf` at their whole width drew about 10 % less current at ff_cold than the extraction's single fingers, and its body network made M3's drain 7 fF and 0.33 mS heavier at tt. `m` with `mult` gives the extraction's fingers exactly and one mismatch draw of the whole device's area, as `nf` did. LVS matches.
+
+What the schematic view does not carry: the wire resistance of the bias, control and decoupling nets, of the supply of the range shunts and the follower, of the inner nets X1, G2 and B0 to B2 (their capacitance is carried), and the spread of each series resistance and supply loop over the fingers and plates it joins, which the schematic sees as one node. On the RC extraction at tt, code 4, with every wire of OUT2 or of VDD shorted, S21 at 2.44 GHz rose by 0.42 and 0.48 dB, while shorting the same loads in the schematic view raised it by 0.27 and 0.25 dB. Together with X1 these account for most of what high gain still gains in the schematic view. They were found in single AC runs outside CI.
 
 `make layout` regenerates the cell from the present extraction into `build/layout/notalo_wires.spice` and says whether it equals the committed one, and a test of `make test` (which runs `make layout` first) fails when the committed cell differs from the extraction or when there is no extraction. After a change to the drawing, run `python -m notalo.wires` and commit `cells/notalo_wires.spice`. The committed cell is from the drawing at this commit, whose supply loops are:
 
 | Loop | From the port node | Between the split nodes |
 |---|---|---|
-| VDD | 2.22 ohm to M3's sources, 0.112 ohm to C_VM | 82.9 ohm |
-| VSS | 2.69 ohm to the gain block, 87.5 ohm to C_MID | 0.282 ohm |
+| VDD | 2.38 ohm to M3's sources, 0.0073 ohm to C_VM | 2.34 ohm |
+| VSS | 2.81 ohm to the gain block, 0.510 ohm to C_MID, 35.3 ohm to the bias, 2.30 ohm to the follower | 0.243 ohm from the gain block to C_MID, 11.7 ohm from C_MID to the bias, 133 ohm from the bias to the follower |
 | MID | 2.01 ohm to the input block, 23.0 ohm to the gain block, 9.94 ohm to C_MID, 21.9 ohm to C_VM | 0.0139 ohm between C_MID and C_VM, 5.19 ohm from the input block to C_MID |
 
-`make sim` at tt in high gain at code 4, on the schematic with these wire loads and with `EXTRACTED=1` on the RC extraction of the same drawing:
+The range shunts sit 5.70 ohm (OUT2) and 9.43 ohm (OUT1) behind their ports, of which N2's and N4's wires from the shunt resistors to the switches are 4.71 and 7.18 ohm.
 
-| At 2.44 GHz | Schematic view | RC extraction |
-|---|---|---|
-| S21 | 14.90 dB | 15.18 dB |
-| NF | 3.77 dB | 3.69 dB |
-| S11 | -26.2 dB | -15.7 dB |
-| Rollett K | 252 | 11.6 |
+The views bench (`signoff sim signoff/notalo.toml views --corner C`, one run a corner) on this drawing, before the mending (CI run at f4f5a37) and after it:
 
-S21 and NF agree within 0.3 and 0.1 dB, but the schematic view's gain still rises at 2.5 GHz where the extraction's peaks near 2.43 GHz, and its input match and stability factor differ widely. Some of the drawn core's OUT2 capacitance and of its feedback between the stages is not yet carried, which the views bench's rows will show at every corner.
+| Difference, schematic view against RC extraction | Bound | Before, five corners | After, five corners |
+|---|---|---|---|
+| High-gain S21 at 2.44 GHz | 0.5 dB | 1.38 to 1.59 dB, schematic lower | 0.68 (ff_hot) to 1.01 dB (ss_cold), schematic higher |
+| Low-gain S21 at 2.44 GHz | 0.5 dB | 1.47 to 2.10 dB | 0.01 to 0.14 dB |
+| NF at 2.44 GHz | 0.2 dB | 0.08 to 0.22 dB | 0.03 to 0.06 dB |
+| Largest peak difference | 15 MHz | 45 to 47 MHz, schematic higher | 9.1 to 13.5 MHz, schematic higher |
+| Chosen code | the same | one higher at ss_hot | the same at every corner |
+| Supply current | 2 % | 0.65 to 4.3 % | 0.63 to 0.92 % |
+| MID | 10 mV | 4.4 to 11.6 mV | 3.3 to 5.0 mV |
 
 ## Model
 
