@@ -99,10 +99,12 @@ def deck(setup, title, params, source, control, options=()):
     ])
 
 
-# Every operating point of the RC extraction starts from zero, where Newton's direct attempt fails
-# and costs 2.4 s with KLU before gmin stepping finds the point. Going straight to gmin stepping
-# finds the same point. KLU breaks .noise, so noise runs keep the default solver.
-SESSION_OPTIONS = (".option klu", ".option noopiter")
+# Every operating point of the RC extraction starts from zero, even after an alter, and Newton's direct
+# attempt fails there. With KLU, gmin stepping first fails in its dynamic form and then finds the point
+# in 9 to 13 s at tt, and source stepping finds the same point in about 5 s, so sessions go straight to
+# source stepping. KLU breaks .noise, so noise runs keep the default solver, with which source stepping
+# is the slower of the two.
+SESSION_OPTIONS = (".option klu", ".option noopiter", ".option gminsteps=0")
 NOISE_OPTIONS = (".option noopiter",)
 
 

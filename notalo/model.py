@@ -13,6 +13,7 @@ MODULE = "notalo_model"
 GRID = (2.2e9, 2.7e9, 26)  # block runs, 20 MHz steps with 2.44 GHz on the grid
 STATES = [(gmode, code) for gmode in (1, 0) for code in range(8)]
 BASE_STATE = (1, lna.UNTRIMMED)
+BANK_CODES = (0, 1, 2, 4)
 PRIOR = 1e-3  # weight of the linear fit's values in the port fit
 REFINE_STEPS = 30
 SWEEP_V = 0.1  # DC sweeps for the cubic terms, either side of the operating point
@@ -173,6 +174,11 @@ def run_tags():
     return tags
 
 
+def bank_tags():
+    """The block runs that give the bank's weights: OUT2 driven in high gain at codes 0, 1, 2 and 4."""
+    return [((1, code), "OUT2") for code in BANK_CODES]
+
+
 def tag_name(state, drive):
     return f"block_g{state[0]}_t{state[1]}_{drive.lower()}"
 
@@ -250,17 +256,25 @@ def follower_device(netlist):
     raise ModelError(f"no {FOLLOWER_DEVICE} in notalo_follower")
 
 
-def block_deck(setup, op):
-    """The core alone, each signal net held at its operating voltage, driven one net at a time."""
+# With every port net held, Newton's direct attempt converges, and each point of a DC sweep starts from
+# the last one. Going straight to a stepping method would find the whole operating point again at every
+# point of a sweep (70 s against 19 s a sweep at tt).
+BLOCK_OPTIONS = (".option klu",)
+
+
+def block_deck(setup, op, tags=None):
+    """The core alone, each signal net held at its operating voltage, driven one net at a time. Given
+    tags, only those block runs, without the inductors' runs and the DC sweeps."""
     probes = " ".join(f"v({path})" for path in inner_paths(setup.netlist).values())
     currents = " ".join(f"i(vh_{port.lower()})" for port in PORTS)
     inductors = top_inductors(setup.netlist)
     device, geometry = follower_device(setup.netlist)
+    full = tags is None
     lines = [
         "Notalo block runs",
         setup.header,
         setup.netlist,
-        *lna.SESSION_OPTIONS,
+        *BLOCK_OPTIONS,
         ".param " + " ".join(f"{name}={value}" for name, value in lna.base_params(*BASE_STATE).items()),
         "xcore RFIN RFOUT IREF GMODE TRIM0 TRIM1 TRIM2 VDD 0 LGA GATE SRC OUT1 G2 OUT2 FG MID notalo_core",
         *(f"vh_{port.lower()} {port} 0 dc {op[port]:.9g} ac 0" for port in PORTS),
@@ -283,7 +297,7 @@ def block_deck(setup, op):
     # States and drives move by alter on the sources, which keeps the last solution as the next start;
     # a reset would read the RC netlist again
     vdd, driven = lna.supply(setup), None
-    for state, drive in run_tags():
+    for state, drive in run_tags() if full else tags:
         lines += lna.harness_state(vdd, state[1], state[0], 0)
         if driven != drive:
             lines += [f"alter vh_{driven.lower()} acmag = 0"] if driven else []
@@ -291,6 +305,8 @@ def block_deck(setup, op):
             driven = drive
         lines += lna.sweep_lines(f"ac lin {GRID[2]} {GRID[0]:.6g} {GRID[1]:.6g}",
                                  f"write {tag_name(state, drive)}.raw {currents} {probes}")
+    if not full:
+        return "\n".join(lines + [".endc", ".end", ""])
     lines += [f"write inductors.raw " + " ".join(f"i(vind_{name})" for name in inductors)]
     lines += lna.harness_state(vdd, BASE_STATE[1], BASE_STATE[0], 0) + [f"alter vh_{driven.lower()} acmag = 0"]
     cascode = inner_paths(setup.netlist)["X1"]
@@ -302,12 +318,12 @@ def block_deck(setup, op):
     return "\n".join(lines)
 
 
-def read_runs(folder, netlist):
-    """Every block run of a folder; a missing or garbled run raises."""
+def read_runs(folder, netlist, tags=None):
+    """Every block run of a folder, or those of the tags; a missing or garbled run raises."""
     folder = Path(folder)
     runs = []
     probes = {node: f"v({path})".lower() for node, path in inner_paths(netlist).items()}
-    for state, drive in run_tags():
+    for state, drive in run_tags() if tags is None else tags:
         vectors = spice.read_raw(folder / f"{tag_name(state, drive)}.raw")
         freq = np.real(vectors["frequency"])
         volts = {port: np.full(freq.shape, 1.0 if port == drive else 0.0, complex) for port in PORTS}
@@ -656,7 +672,6 @@ class Fit:
     spread: dict  # relative residual of the linear fit at each node
     port_error: float  # RMS relative error of the port admittances after the port fit
     op: dict
-    bank: dict  # bit: its capacitance over bit 0's, from the block runs
 
 
 def bank_weights(runs):
@@ -668,12 +683,12 @@ def bank_weights(runs):
     1 dB in all sixteen states), so the weights are taken where the drawn core shows them."""
     found = {}
     for run in runs:
-        if run.drive == "OUT2" and run.state[0] == 1 and run.state[1] in (0, 1, 2, 4):
+        if run.drive == "OUT2" and run.state[0] == 1 and run.state[1] in BANK_CODES:
             centre = int(np.argmin(np.abs(run.freq - lna.CENTER)))
             if abs(run.freq[centre] - lna.CENTER) > 1e3:
                 raise ModelError("2.44 GHz is not on the block runs' grid")
             found[run.state[1]] = float(np.imag(run.amps["OUT2"][centre]))
-    if sorted(found) != [0, 1, 2, 4]:
+    if sorted(found) != list(BANK_CODES):
         raise ModelError("the block runs lack OUT2 at codes 0, 1, 2 or 4 in high gain")
     unit = found[1] - found[0]
     if not unit > 0:
@@ -692,7 +707,15 @@ def fit(setup, op=None):
     params.update(fit_sweeps(setup.folder, op, params, setup.netlist))
     params["idd"] = op["IDD"] - 100e-6
     params["r_iref"] = op["IREF"] / 100e-6
-    return Fit(params, spread, port_error, op, bank_weights(runs))
+    return Fit(params, spread, port_error, op)
+
+
+def bank_bench(setup):
+    """The bank's weights from the block runs that show them, at the operating point of the whole circuit."""
+    op = operating_point(setup)
+    lna.simulate(setup, block_deck(setup, op, bank_tags()), "bank")
+    weights = bank_weights(read_runs(setup.folder, setup.netlist, bank_tags()))
+    return {f"bank_bit{bit}_units": weights[bit] for bit in (1, 2)}
 
 
 def model_bench(setup, library=None):
@@ -709,8 +732,6 @@ def model_bench(setup, library=None):
         "gm3_ms": params["gm_m3"] * 1e3,
         "gmf_ms": params["gm_mf"] * 1e3,
         "bank_bit0_ff": params["c_cb0"] * 1e15,
-        "bank_bit1_units": result.bank[1],
-        "bank_bit2_units": result.bank[2],
         "fit_bank_bit1_units": params["c_cb1"] / params["c_cb0"],
         "fit_bank_bit2_units": params["c_cb2"] / params["c_cb0"],
         "port_fit_error_pct": result.port_error * 100,

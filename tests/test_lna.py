@@ -144,7 +144,8 @@ def test_benches_of_the_schematic_view_ask_for_wire_loads():
             if isinstance(node, ast.Call) and getattr(node.func, "attr", None) == "from_environment":
                 wired = [keyword.value for keyword in node.keywords if keyword.arg == "wires"]
                 asked[path.stem] = bool(wired) and ast.literal_eval(wired[0])
-    assert asked == {"headroom": True, "iip3": True, "model": False, "rf": False, "schematic": True}
+    assert asked == {"bank": False, "headroom": True, "iip3": True, "model": False, "rf": False,
+                     "schematic": True}
 
 
 def test_extracted_core_stands_in_for_the_schematic(tmp_path):
@@ -296,7 +297,8 @@ def test_each_bench_lists_the_blocks_of_its_view():
         benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
     schematic = sorted([name for name in kit.LEAVES if name != kit.INDUCTOR] + [kit.WIRES])
     views = {name: sorted(bench["cell"]) for name, bench in benches.items()}
-    assert views == {"rf": [kit.CORE], "model": [kit.CORE], "views": sorted([kit.CORE, *schematic]),
+    assert views == {"rf": [kit.CORE], "model": [kit.CORE], "bank": [kit.CORE],
+                     "views": sorted([kit.CORE, *schematic]),
                      **{name: schematic for name in ("iip3", "headroom", "supply", "tone")}}
     with open(kit.ROOT / "signoff" / "notalo_core.toml", "rb") as handle:
         (tone,) = tomllib.load(handle)["bench"]

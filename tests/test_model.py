@@ -234,3 +234,22 @@ def test_bank_weights_refuse_a_missing_code_or_a_dead_bit():
         model.bank_weights(runs)
     with pytest.raises(model.ModelError, match="no capacitance"):
         model.bank_weights(bank_runs((0.0, 3.5e-3, 6.9e-3)))
+
+
+def test_bank_runs_alone_give_the_weights_of_the_full_block_runs(known_runs, tmp_path):
+    folder, netlist, _, op = known_runs
+    setup = lna.Setup(".param vdd=1.8\n.temp 27\n", netlist, 27.0, tmp_path)
+    spice.run(model.block_deck(setup, op, model.bank_tags()), tmp_path, "bank")
+    alone = model.bank_weights(model.read_runs(tmp_path, netlist, model.bank_tags()))
+    full = model.bank_weights(model.read_runs(folder, netlist))
+    assert abs(full[2] - full[1]) > 0.01 * abs(full[1])
+    assert (alone[1], alone[2]) == pytest.approx((full[1], full[2]), rel=1e-6)
+
+
+def test_a_missing_bank_run_fails(known_runs, tmp_path):
+    folder, netlist, _, _ = known_runs
+    for state, drive in model.bank_tags()[1:]:
+        name = f"{model.tag_name(state, drive)}.raw"
+        (tmp_path / name).write_text((folder / name).read_text())
+    with pytest.raises(spice.SpiceError):
+        model.read_runs(tmp_path, netlist, model.bank_tags())
