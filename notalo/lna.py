@@ -100,12 +100,28 @@ def deck(setup, title, params, source, control, options=()):
 
 
 # Every operating point of the RC extraction starts from zero, even after an alter, and Newton's direct
-# attempt fails there. With KLU, gmin stepping first fails in its dynamic form and then finds the point
-# in 9 to 13 s at tt, and source stepping finds the same point in about 5 s, so sessions go straight to
-# source stepping. KLU breaks .noise, so noise runs keep the default solver, with which source stepping
-# is the slower of the two.
-SESSION_OPTIONS = (".option klu", ".option noopiter", ".option gminsteps=0")
+# attempt fails there. With KLU at tt, gmin stepping fails in its dynamic form and then finds the point
+# in 9 to 13 s, adaptive source stepping in about 5 s, and ten fixed source steps in 2 to 3 s, which
+# also found the gmin stepping's point within 0.1 mV at ss_cold and ff_hot. A failed source step falls
+# back to a transient operating point without an error line, which these runs refuse. KLU breaks .noise,
+# so noise runs keep the default solver and gmin stepping.
+SESSION_OPTIONS = (".option klu", ".option noopiter", ".option gminsteps=0", ".option srcsteps=10")
 NOISE_OPTIONS = (".option noopiter",)
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
+
+
+def stepped(text, where):
+    """The output of a run on the session options, refused where a transient found an operating point."""
+    if TRANSIENT_OP.search(text):
+        raise spice.SpiceError(f"{where}: an operating point was found only by a transient")
+    return text
+
+
+class StateSession(spice.Session):
+    """A session on the session options, whose every operating point comes from source stepping."""
+
+    def command(self, *lines):
+        return stepped(super().command(*lines), self.where)
 
 
 def base_params(gmode=1, trim_code=UNTRIMMED):
@@ -174,8 +190,8 @@ def ac_lin(start, stop, points):
 
 def session(setup, title, name):
     """An ngspice session on the setup's netlist with KLU, read once, that moves between states by alter."""
-    return spice.Session(deck(setup, title, base_params(), AC_SOURCE, [], SESSION_OPTIONS), setup.folder, name,
-                         init=setup.init)
+    return StateSession(deck(setup, title, base_params(), AC_SOURCE, [], SESSION_OPTIONS), setup.folder, name,
+                        init=setup.init)
 
 
 def trim_sweep(setup, gmode=1):

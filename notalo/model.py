@@ -203,8 +203,8 @@ def operating_point(setup):
     """Whole circuit, transistors and inductors, at the base state: the voltage of every held net."""
     probes = op_probes(setup)
     control = ["op", "write op.raw " + " ".join(probes.values()) + " i(vsupply)"]
-    lna.simulate(setup, lna.deck(setup, "operating point", lna.base_params(*BASE_STATE), lna.AC_SOURCE, control,
-                                 options=lna.SESSION_OPTIONS), "op")
+    lna.stepped(lna.simulate(setup, lna.deck(setup, "operating point", lna.base_params(*BASE_STATE), lna.AC_SOURCE,
+                                             control, options=lna.SESSION_OPTIONS), "op"), setup.folder / "op")
     return read_operating_point(setup.folder / "op.raw", probes)
 
 
@@ -636,9 +636,8 @@ def s21_states(setup, name, first=()):
     for gmode, code in STATES:
         control += lna.harness_state(vdd, code, gmode, 1)
         control += lna.sweep_lines(lna.ac_lin(*lna.BAND, lna.BAND_POINTS), f"write {name}_g{gmode}_t{code}.raw v(rfout)")
-    lna.simulate(setup, lna.deck(setup, name, lna.base_params(*BASE_STATE), lna.AC_SOURCE, control,
-                                 options=lna.SESSION_OPTIONS),
-                 name)
+    lna.stepped(lna.simulate(setup, lna.deck(setup, name, lna.base_params(*BASE_STATE), lna.AC_SOURCE, control,
+                                             options=lna.SESSION_OPTIONS), name), setup.folder / name)
     curves = {}
     for gmode, code in STATES:
         vectors = spice.read_raw(setup.folder / f"{name}_g{gmode}_t{code}.raw")

@@ -1,13 +1,10 @@
 import argparse
 import os
-import re
 from pathlib import Path
 
 import numpy as np
 
 from notalo import kit, lna, sparams, spice, trim
-
-TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 
 
 def setups(corner="tt", folder=None):
@@ -33,10 +30,8 @@ def setups(corner="tt", folder=None):
 
 def operating_point(run, setup, vdd):
     """Supply current in mA and MID in V at the reset state."""
-    text = run.command(*lna.harness_state(vdd, lna.UNTRIMMED, 1, 0), "op", "let idd = -i(vsupply)",
-                       "let mid = v(xdut.mid)", "write op.raw idd mid")
-    if TRANSIENT_OP.search(text):
-        raise spice.SpiceError(f"{setup.folder}: the operating point was found only by a transient")
+    run.command(*lna.harness_state(vdd, lna.UNTRIMMED, 1, 0), "op", "let idd = -i(vsupply)",
+                "let mid = v(xdut.mid)", "write op.raw idd mid")
     vectors = spice.read_raw(setup.folder / "op.raw")  # ngspice names the vectors by their type
     return float(np.real(vectors["i(idd)"][0])) * 1e3, float(np.real(vectors["v(mid)"][0]))
 

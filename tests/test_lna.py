@@ -303,3 +303,11 @@ def test_each_bench_lists_the_blocks_of_its_view():
     with open(kit.ROOT / "signoff" / "notalo_core.toml", "rb") as handle:
         (tone,) = tomllib.load(handle)["bench"]
     assert ".option klu" in (kit.ROOT / tone["deck"]).read_text().splitlines()
+
+
+def test_a_transient_operating_point_is_refused():
+    clean = "Note: Starting source stepping\nNo. of Data Rows : 21\n"
+    assert lna.stepped(clean, "run") == clean
+    with pytest.raises(spice.SpiceError, match="only by a transient"):
+        lna.stepped("Warning: source stepping failed\nNote: Transient op started\n", "run")
+    assert ".option srcsteps=10" in lna.SESSION_OPTIONS and ".option gminsteps=0" in lna.SESSION_OPTIONS
