@@ -63,7 +63,7 @@ The core measures 446.2 x 293.2 um (0.131 mm2, against a budget of 0.10 mm2) and
 - A p+ ring surrounds the cascode and MB's first half and an n-well ring surrounds M3, each strapped to its supply along its length.
 - MB's two halves sit at the ends of M1's and MT's rows, the CASG divider is interleaved, and the trim bank is one row of 9.4 um unit capacitors over their switches in the order B2 B1 B2 B0 B2 B1 B2 with a dummy at each end.
 
-`signoff run signoff/notalo_core.toml` checks DRC, LVS and the core alone on its RC extraction (core_function, a 15 ns tone in high gain at code 4: 15.49 dB at ff_hot to 19.54 dB at ss_cold, 18.07 dB at tt, in the CI run at f4f5a37).
+`signoff run signoff/notalo_core.toml` checks DRC, LVS and the core alone on its RC extraction (core_function, a tone in high gain at code 4: 15.49 dB at ff_hot to 19.54 dB at ss_cold, 18.07 dB at tt, in the CI run at f4f5a37 with a 15 ns tone at a 2 ps step). The tone now settles for 5 ns and is measured over 8 periods at a 4 ps step, which gave 18.070 dB at tt against the longer run's 18.073 dB, in 114 s against 438 s (`signoff sim`, RC extraction, not a CI run).
 
 ## Wiring table
 
@@ -149,20 +149,22 @@ The model bench (`benches/model.py`, code in `notalo/model.py`) fits every value
 - DC sweeps of M1's and M3's gates in the held circuit, and of a copy of MF at its operating point, give the cubic terms. Each inductor's own AC run gives its inductance and loss.
 - The model then runs the same harness in all sixteen states.
 
-Each of the three ngspice runs reads its netlist once and uses KLU. It moves between states by `alter` on the harness's GMODE and TRIM drivers (the fast rf bench's state lines) and between drives by `alter` on the held nets' AC values, never by `reset`, which would read the RC netlist again. The bank's weights (the rows trim_bank_bit1 and trim_bank_bit2) are the susceptance that each bit adds at OUT2 at 2.44 GHz in the high-gain block runs, over bit 0's. On the RC extraction the fit does not pin down the model's own bank elements, because each bank node there is many nodes several ohms apart and the bits share 2.7 ohm of VSS wiring, so their fitted ratios (printed as fit_bank_bit1_units and fit_bank_bit2_units) came out anywhere from 0.5 to 10 in our runs while the model's S21 stayed within 0.5 dB of the transistors' in all sixteen states.
+Each of the three ngspice runs reads its netlist once and uses KLU. It moves between states by `alter` on the harness's GMODE and TRIM drivers (the fast rf bench's state lines) and between drives by `alter` on the held nets' AC values, never by `reset`, which would read the RC netlist again. The block runs hold every port net, so Newton's method finds their operating points directly, and each point of a DC sweep starts from the last one. The runs of the whole circuit find theirs by adaptive source stepping. The fit magnifies the held nets' last microvolts: when ten fixed source steps (the other benches' way) moved them by 3 uV at tt, the port fit's error went from 0.3 % to 13 % and s21_err_db by 0.05 dB.
 
-`signoff sim signoff/notalo.toml model --corner tt` on the RC extraction of the present drawing took 5 min 40 s on a shared machine, with another bench running beside it. Reading the netlist once per run and KLU replace what would have been 57 reloads with `reset` (about 47 s each with the default solver). It gave:
+The bank's weights (the rows trim_bank_bit1 and trim_bank_bit2) come from a bench of their own, `benches/bank.py`. It finds the same operating point and makes the same block runs as the model bench, but only those with OUT2 driven in high gain at codes 0, 1, 2 and 4, and takes the susceptance that each bit adds at OUT2 at 2.44 GHz over bit 0's. A fault in the bank therefore reruns this bench and not the model's. On the RC extraction the fit does not pin down the model's own bank elements, because each bank node there is many nodes several ohms apart and the bits share 2.7 ohm of VSS wiring, so their fitted ratios (printed by the model bench as fit_bank_bit1_units and fit_bank_bit2_units) came out anywhere from 0.45 to 13 in our runs while the model's S21 stayed within 0.8 dB of the transistors' in all sixteen states.
+
+`signoff sim signoff/notalo.toml model --corner tt` and `... bank --corner tt` on the RC extraction of the present drawing took 239 s and 26 s on a shared machine, with other benches running beside them. Reading the netlist once per run and KLU replace what would have been 57 reloads with `reset` (about 47 s each with the default solver). They gave:
 
 | Figure at tt | Value | Row |
 |---|---|---|
-| s21_err_db, largest difference at 2.44 GHz over both ranges and eight codes | 0.448 dB | model_s21, at most 1 dB |
-| s21_band_err_db, the same over 2.4 to 2.5 GHz | 0.467 dB | |
-| bank_bit1_units | 2.08 | trim_bank_bit1, 1.6 to 2.4 |
-| bank_bit2_units | 4.06 | trim_bank_bit2, 3.2 to 4.8 |
-| fit_bank_bit1_units, fit_bank_bit2_units | 7.24, 2.70 | |
-| port_fit_error_pct | 0.54 % | |
+| model.s21_err_db, largest difference at 2.44 GHz over both ranges and eight codes | 0.679 dB | model_s21, at most 1 dB |
+| model.s21_band_err_db, the same over 2.4 to 2.5 GHz | 0.716 dB | |
+| model.fit_bank_bit1_units, model.fit_bank_bit2_units | 13.3, 0.448 | |
+| model.port_fit_error_pct | 0.31 % | |
+| bank.bank_bit1_units | 2.13 | trim_bank_bit1, 1.6 to 2.4 |
+| bank.bank_bit2_units | 4.21 | trim_bank_bit2, 3.2 to 4.8 |
 
-The same bench on a copy with the planted bank fault gave 3.08 and 3.06 units, so trim_bank_bit2 misses and catches it (and trim_bank_bit1 with it). The other corners have not been run on the RC extraction.
+The bank bench on a copy with the planted bank fault (its patch applied and `make layout` run there) gave 3.18 and 3.15 units at tt, so trim_bank_bit2 misses and catches it (and trim_bank_bit1 with it). The other corners have not been run on the RC extraction.
 
 Nothing comes from the IP's own S-parameters or from an earlier run. In the sign-off run on the capacitance-only extraction of the first drawing, the model's S21 at 2.44 GHz stayed within 0.11 dB of the extracted core's (ss_cold) and within 0.13 dB over the band. The tests fit a known network built from native ngspice elements, whose switched elements follow the control pins' voltages as the core's do, and a missing or garbled block run fails.
 
@@ -205,10 +207,11 @@ Every make target installs what it needs: a virtual environment under `build/ven
 | tone (`notalo_core.toml`) | deck | `benches/tone_core.sp` | extracted core, high gain alone |
 | views | command | `benches/views.py` | both views |
 | model | command | `benches/model.py` | block runs of the extracted core, the model, and the extracted core for comparison |
+| bank | command | `benches/bank.py` | block runs of the extracted core |
 
 Sign-off hands a command bench the netlists of the blocks that its bench lists: the RC extraction for `notalo_core`, and the schematic for the leaf blocks and `notalo_wires`, to which the bench adds the levels above them. It refuses a deck whose own text does not instantiate the blocks that its bench lists, and the leaf blocks sit inside the core, so the schematic view's plain decks (`supply.sp`, `tone.sp`) run through `benches/schematic.py`, which swaps their cell includes for those netlists and points the harness at `notalo_wired`.
 
-On the RC extraction (970 transistor fingers, about 33,000 resistors) every analysis but `.noise` runs with `.option klu`, since KLU breaks `.noise`. A bench reads the netlist once, in one ngspice session that takes its commands in turns, and moves between trim codes, ranges and port drives by `alter` on the harness's own sources (`lna.harness_state`), never by `reset`, which reloads the netlist. The rf bench sweeps all eight codes, picks one, runs both ports in both ranges at that code in the same session, and then runs `.noise` at it in a second run without KLU. Its figures agree with those of the earlier bench, which ran `reset` for each code with the default solver, within 0.001 dB at tt on the same extraction.
+On the RC extraction (970 transistor fingers, about 33,000 resistors) every analysis but `.noise` runs with `.option klu`, since KLU breaks `.noise`. A bench reads the netlist once, in one ngspice session that takes its commands in turns, and moves between trim codes, ranges and port drives by `alter` on the harness's own sources (`lna.harness_state`), never by `reset`, which reloads the netlist. Even after an `alter`, ngspice finds each operating point from zero, where Newton's direct attempt fails on the whole circuit, so sessions go straight to ten fixed source steps (`lna.SESSION_OPTIONS`): 2 to 3 s at tt, against 9 to 13 s by gmin stepping and about 5 s by adaptive source stepping, and the same point within 0.1 mV at ss_cold and ff_hot. A run whose operating point came from a transient is refused. The rf bench sweeps all eight codes, picks one, runs both ports in both ranges at that code in the same session, and then runs `.noise` at it in a second run without KLU. Its figures agree with those of the earlier bench, which ran `reset` for each code with the default solver, within 0.001 dB at tt on the same extraction.
 
 The views bench runs, at every corner and in each view, an operating point, the eight-code sweep, both ports in both ranges at the extracted view's chosen code and `.noise` at that code. It prints both views' figures and each difference as a magnitude, and the project's own rows bound them.
 
@@ -234,10 +237,23 @@ Run times from the fresh-clone CI run at commit f4f5a37 on eight cores (`bash .c
 | supply | schematic view | 30 | 1 to 2 s | |
 | headroom | schematic view | 5 | 1 to 2 s | 6 s |
 
+We then cut the work of the benches on the RC extraction without moving a figure. One run of each bench at tt, with `signoff sim ... --corner tt` on a shared machine with other runs beside it, before (commit 237d353) and after; these are not CI runs:
+
+| Bench | Before | After | Largest change of a figure |
+|---|---|---|---|
+| rf | 273 s | 123 s | 0.0002 dB in S21, 0.0002 dB in NF |
+| model | 526 s | 239 s | 0.003 dB in s21_err_db |
+| views | 177 s | 90 s | 0.003 dB in S21 and NF, 0.05 MHz in a peak, 0.09 mV in MID |
+| bank (the rows trim_bank_bit1 and trim_bank_bit2, from the model before) | part of the model's | 26 s | none (2.13 and 4.21 units) |
+| tone, `notalo_core.toml` | 438 s | 114 s | 0.003 dB |
+| iip3 | 40 s | 36 s | none |
+
+The operating points make most of the difference: ten fixed source steps on the whole circuit, and Newton's direct attempt in the block runs, whose DC sweeps had found the whole operating point again at every point. The planted bank fault now reruns the bank bench alone, about a minute at each corner with the extraction, in place of the model bench. From these runs we expect a CI run of about 21 to 23 minutes, which no CI run has shown yet. A `.noise` in the session after `option sparse` gave the same spectrum as the separate noise run but took 61 s against 26 s, so noise keeps its own run.
+
 Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50 ohm load at RFOUT, VDD through a 1 nH, 0.1 ohm bond wire, IREF of 100 uA from VDD, and GMODE and TRIM through 1 kohm. The S-parameter, noise figure and IIP3 extraction, the trim picker and the crossings run are in the `notalo` package.
 
 | Planted fault | Patch | Caught by |
 |---|---|---|
 | R_FB fed from MID instead of the shifted tap, in schematic and layout alike | `tests/faults/rfb_to_mid.patch` | mid_node (0.59 V at ss_cold) |
 | Bank bit 0's switch drawn on bit 1's drain net | `tests/faults/bank_bit0_drain.patch` | LVS |
-| One of bank bit 2's unit capacitors moved to bit 1 with its switch, in schematic and layout alike | `tests/faults/bank_bit2_unit_on_bit1.patch` | trim_bank_bit2 (3.06 units at tt, from the model bench's block runs of the RC extraction) |
+| One of bank bit 2's unit capacitors moved to bit 1 with its switch, in schematic and layout alike | `tests/faults/bank_bit2_unit_on_bit1.patch` | trim_bank_bit2 (3.15 units at tt, from the bank bench's block runs of the RC extraction) |
