@@ -7,7 +7,8 @@ Notalo tone bench on the drawn core: 2.44 GHz at -40 dBm in high gain
 .param gmode=1 gmode_after=1 t_gmode=1 trim=4 ramp=0 t_ramp=1n port2_ac=0
 .param tone=2.44e9 emf=6.3246e-3
 .option klu
-* Newton's direct attempt fails from zero on the RC extraction, and source stepping is the fastest way in
+* Newton's direct attempt fails on the RC extraction, and source stepping finds the operating point
+* sooner than gmin stepping
 .option noopiter
 .option gminsteps=0
 

@@ -301,8 +301,7 @@ def block_deck(setup, op, tags=None):
         "set num_threads=1",
         "set filetype=ascii",
     ]
-    # States and drives move by alter on the sources, which keeps the last solution as the next start;
-    # a reset would read the RC netlist again
+    # States and drives move by alter on the sources, since a reset would read the RC netlist again
     vdd, driven = lna.supply(setup), None
     for state, drive in run_tags() if full else tags:
         lines += lna.harness_state(vdd, state[1], state[0], 0)
