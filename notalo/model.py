@@ -190,13 +190,6 @@ def op_probes(setup):
     return probes
 
 
-# The fit magnifies the last microvolts of the held nets' operating voltages: with ten fixed source steps
-# they moved by 3 uV at tt, the port fit's error went from 0.3 % to 13 % and s21_err_db by 0.05 dB. The
-# model's runs of the whole circuit therefore keep adaptive source stepping, with which its figures
-# agreed with those of gmin stepping within 0.003 dB.
-WHOLE_OPTIONS = (".option klu", ".option noopiter", ".option gminsteps=0")
-
-
 def transistor_run(setup, name="transistors"):
     """One run of the whole circuit, transistors and inductors: the operating point at the base state, then
     S21 over the band in every state. Returns the operating point, the grid and {state: S21}."""
@@ -211,7 +204,7 @@ def operating_point(setup):
     probes = op_probes(setup)
     control = ["op", "write op.raw " + " ".join(probes.values()) + " i(vsupply)"]
     lna.stepped(lna.simulate(setup, lna.deck(setup, "operating point", lna.base_params(*BASE_STATE), lna.AC_SOURCE,
-                                             control, options=WHOLE_OPTIONS), "op"), setup.folder / "op")
+                                             control, options=lna.SESSION_OPTIONS), "op"), setup.folder / "op")
     return read_operating_point(setup.folder / "op.raw", probes)
 
 
@@ -643,7 +636,7 @@ def s21_states(setup, name, first=()):
         control += lna.harness_state(vdd, code, gmode, 1)
         control += lna.sweep_lines(lna.ac_lin(*lna.BAND, lna.BAND_POINTS), f"write {name}_g{gmode}_t{code}.raw v(rfout)")
     lna.stepped(lna.simulate(setup, lna.deck(setup, name, lna.base_params(*BASE_STATE), lna.AC_SOURCE, control,
-                                             options=WHOLE_OPTIONS), name), setup.folder / name)
+                                             options=lna.SESSION_OPTIONS), name), setup.folder / name)
     curves = {}
     for gmode, code in STATES:
         vectors = spice.read_raw(setup.folder / f"{name}_g{gmode}_t{code}.raw")
