@@ -63,7 +63,7 @@ The core measures 446.2 x 293.2 um (0.131 mm2, against a budget of 0.10 mm2) and
 - A p+ ring surrounds the cascode and MB's first half and an n-well ring surrounds M3, each strapped to its supply along its length.
 - MB's two halves sit at the ends of M1's and MT's rows, the CASG divider is interleaved, and the trim bank is one row of 9.4 um unit capacitors over their switches in the order B2 B1 B2 B0 B2 B1 B2 with a dummy at each end.
 
-`signoff run signoff/notalo_core.toml` checks DRC, LVS and the core alone on its RC extraction (core_function, a tone in high gain at code 4: 15.49 dB at ff_hot to 19.54 dB at ss_cold, 18.07 dB at tt, in the CI run at f4f5a37 with a 15 ns tone at a 2 ps step). The tone now settles for 5 ns and is measured over 8 periods at a 4 ps step, which gave 18.070 dB at tt against the longer run's 18.073 dB, in 114 s against 438 s (`signoff sim`, RC extraction, not a CI run).
+`signoff run signoff/notalo_core.toml` checks DRC, LVS and the core alone on its RC extraction (core_function, a tone in high gain at code 4: 15.49 dB at ff_hot to 19.54 dB at ss_cold, 18.07 dB at tt, in the CI run at f4f5a37 with a 15 ns tone at a 2 ps step). The tone is now measured over 8 periods after its 5 ns of settling, at a 4 ps step, which gave 18.070 dB at tt against the longer run's 18.073 dB, in 114 s against 438 s (`signoff sim`, RC extraction, not a CI run).
 
 ## Wiring table
 
@@ -149,18 +149,20 @@ The model bench (`benches/model.py`, code in `notalo/model.py`) fits every value
 - DC sweeps of M1's and M3's gates in the held circuit, and of a copy of MF at its operating point, give the cubic terms. Each inductor's own AC run gives its inductance and loss.
 - The model then runs the same harness in all sixteen states.
 
-Each of the three ngspice runs reads its netlist once and uses KLU. It moves between states by `alter` on the harness's GMODE and TRIM drivers (the fast rf bench's state lines) and between drives by `alter` on the held nets' AC values, never by `reset`, which would read the RC netlist again. The block runs hold every port net, so Newton's method finds their operating points directly, and each point of a DC sweep starts from the last one. The runs of the whole circuit find theirs by adaptive source stepping. The fit magnifies the held nets' last microvolts: when ten fixed source steps (the other benches' way) moved them by 3 uV at tt, the port fit's error went from 0.3 % to 13 % and s21_err_db by 0.05 dB.
+Each of the three ngspice runs reads its netlist once and uses KLU. It moves between states by `alter` on the harness's GMODE and TRIM drivers (the fast rf bench's state lines) and between drives by `alter` on the held nets' AC values, never by `reset`, which would read the RC netlist again. The block runs hold every port net, so Newton's method finds their operating points directly, and each point of a DC sweep starts from the last one. The runs of the whole circuit take the other benches' ten fixed source steps.
 
-The bank's weights (the rows trim_bank_bit1 and trim_bank_bit2) come from a bench of their own, `benches/bank.py`. It finds the same operating point and makes the same block runs as the model bench, but only those with OUT2 driven in high gain at codes 0, 1, 2 and 4, and takes the susceptance that each bit adds at OUT2 at 2.44 GHz over bit 0's. A fault in the bank therefore reruns this bench and not the model's. On the RC extraction the fit does not pin down the model's own bank elements, because each bank node there is many nodes several ohms apart and the bits share 2.7 ohm of VSS wiring, so their fitted ratios (printed by the model bench as fit_bank_bit1_units and fit_bank_bit2_units) came out anywhere from 0.45 to 13 in our runs while the model's S21 stayed within 0.8 dB of the transistors' in all sixteen states.
+The fit magnifies the smallest differences in its runs. Sign-off extracts the core afresh for each `signoff sim`, and four extractions of the present drawing held the same elements with the nets named and ordered differently. On them the model bench gave s21_err_db from 0.610 to 0.744 dB at tt and port_fit_error_pct from 0.30 to 13.0 %, with held voltages that differed by as little as 2e-10 V. On one and the same extraction, run by hand with sign-off's header and netlist, gmin stepping and the fixed source steps gave 0.6816 and 0.6812 dB. A model figure can therefore move by about 0.15 dB from one CI run to the next.
 
-`signoff sim signoff/notalo.toml model --corner tt` and `... bank --corner tt` on the RC extraction of the present drawing took 239 s and 26 s on a shared machine, with other benches running beside them. Reading the netlist once per run and KLU replace what would have been 57 reloads with `reset` (about 47 s each with the default solver). They gave:
+The bank's weights (the rows trim_bank_bit1 and trim_bank_bit2) come from a bench of their own, `benches/bank.py`. It finds the same operating point and makes the same block runs as the model bench, but only those with OUT2 driven in high gain at codes 0, 1, 2 and 4, and takes the susceptance that each bit adds at OUT2 at 2.44 GHz over bit 0's. A fault in the bank therefore reruns this bench and not the model's. On the RC extraction the fit does not pin down the model's own bank elements, because each bank node there is many nodes several ohms apart and the bits share 2.7 ohm of VSS wiring, so their fitted ratios (printed by the model bench as fit_bank_bit1_units and fit_bank_bit2_units) came out anywhere from 0.43 to 14 in our runs while the model's S21 stayed within 0.8 dB of the transistors' in all sixteen states.
+
+`signoff sim signoff/notalo.toml model --corner tt` and `... bank --corner tt` on the RC extraction of the present drawing took 257 s and 26 s on a shared machine, with other benches running beside them. Reading the netlist once per run and KLU replace what would have been 57 reloads with `reset` (about 47 s each with the default solver). They gave:
 
 | Figure at tt | Value | Row |
 |---|---|---|
-| model.s21_err_db, largest difference at 2.44 GHz over both ranges and eight codes | 0.679 dB | model_s21, at most 1 dB |
-| model.s21_band_err_db, the same over 2.4 to 2.5 GHz | 0.716 dB | |
-| model.fit_bank_bit1_units, model.fit_bank_bit2_units | 13.3, 0.448 | |
-| model.port_fit_error_pct | 0.31 % | |
+| model.s21_err_db, largest difference at 2.44 GHz over both ranges and eight codes | 0.610 dB | model_s21, at most 1 dB |
+| model.s21_band_err_db, the same over 2.4 to 2.5 GHz | 0.621 dB | |
+| model.fit_bank_bit1_units, model.fit_bank_bit2_units | 14.1, 0.429 | |
+| model.port_fit_error_pct | 0.30 % | |
 | bank.bank_bit1_units | 2.13 | trim_bank_bit1, 1.6 to 2.4 |
 | bank.bank_bit2_units | 4.21 | trim_bank_bit2, 3.2 to 4.8 |
 
@@ -242,13 +244,13 @@ We then cut the work of the benches on the RC extraction without moving a figure
 | Bench | Before | After | Largest change of a figure |
 |---|---|---|---|
 | rf | 273 s | 123 s | 0.0002 dB in S21, 0.0002 dB in NF |
-| model | 526 s | 239 s | 0.003 dB in s21_err_db |
+| model | 526 s | 257 s | 0.0005 dB in s21_err_db on the same extraction (see the model's section) |
 | views | 177 s | 90 s | 0.003 dB in S21 and NF, 0.05 MHz in a peak, 0.09 mV in MID |
 | bank (the rows trim_bank_bit1 and trim_bank_bit2, from the model before) | part of the model's | 26 s | none (2.13 and 4.21 units) |
 | tone, `notalo_core.toml` | 438 s | 114 s | 0.003 dB |
 | iip3 | 40 s | 36 s | none |
 
-The operating points make most of the difference: ten fixed source steps on the whole circuit, and Newton's direct attempt in the block runs, whose DC sweeps had found the whole operating point again at every point. Gmin stepping fails only at tt, so the other corners gain less: the rf bench at ss_cold went from 195 s to 169 s, and its figures moved by up to 0.006 dB in S21 and 0.005 dB in NF. The planted bank fault now reruns the bank bench alone, about a minute at each corner with the extraction, in place of the model bench. From these runs we expect a CI run of about 21 to 24 minutes, which no CI run has shown yet. A `.noise` in the session after `option sparse` gave the same spectrum as the separate noise run but took 61 s against 26 s, so noise keeps its own run.
+The operating points make most of the difference: ten fixed source steps on the whole circuit, and Newton's direct attempt in the block runs, whose DC sweeps had found the whole operating point again at every point. Dynamic gmin stepping failed at tt but not at ss_cold or ff_hot, so the other corners gain less: the rf bench at ss_cold went from 195 s to 169 s, and its figures moved by up to 0.006 dB in S21 and 0.005 dB in NF. The planted bank fault now reruns the bank bench alone, about a minute at each corner with the extraction, in place of the model bench. From these runs we expect a CI run of about 21 to 24 minutes, which no CI run has shown yet. A `.noise` in the session after `option sparse` gave the same spectrum as the separate noise run but took 61 s against 26 s, so noise keeps its own run.
 
 Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50 ohm load at RFOUT, VDD through a 1 nH, 0.1 ohm bond wire, IREF of 100 uA from VDD, and GMODE and TRIM through 1 kohm. The S-parameter, noise figure and IIP3 extraction, the trim picker and the crossings run are in the `notalo` package.
 
