@@ -250,7 +250,7 @@ We then cut the work of the benches on the RC extraction without moving a figure
 | tone, `notalo_core.toml` | 438 s | 114 s | 0.003 dB |
 | iip3 | 40 s | 36 s | none |
 
-The operating points make most of the difference: ten fixed source steps on the whole circuit, and Newton's direct attempt in the block runs, whose DC sweeps had found the whole operating point again at every point. Dynamic gmin stepping failed at tt but not at ss_cold or ff_hot, so the other corners gain less: the rf bench at ss_cold went from 195 s to 169 s, and its figures moved by up to 0.006 dB in S21 and 0.005 dB in NF. The planted bank fault now reruns the bank bench alone, about a minute at each corner with the extraction, in place of the model bench. From these runs we expect a CI run of about 21 to 24 minutes, which no CI run has shown yet. A `.noise` in the session after `option sparse` gave the same spectrum as the separate noise run but took 61 s against 26 s, so noise keeps its own run.
+The operating points make most of the difference: ten fixed source steps on the whole circuit, and Newton's direct attempt in the block runs, whose DC sweeps had found the whole operating point again at every point. Dynamic gmin stepping failed at tt but not at ss_cold or ff_hot, so the other corners gain less: the rf bench at ss_cold went from 195 s to 169 s, and its figures moved by up to 0.006 dB in S21 and 0.005 dB in NF. At ff_hot the views bench's figures moved by up to 0.003 dB, 0.06 MHz and 0.11 mV, and the model bench ran at ss_cold in 244 s (s21_err_db 0.769 dB). The planted bank fault now reruns the bank bench alone, about a minute at each corner with the extraction, in place of the model bench. From these runs we expect a CI run of about 21 to 24 minutes, which no CI run has shown yet. A `.noise` in the session after `option sparse` gave the same spectrum as the separate noise run but took 61 s against 26 s, so noise keeps its own run.
 
 Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50 ohm load at RFOUT, VDD through a 1 nH, 0.1 ohm bond wire, IREF of 100 uA from VDD, and GMODE and TRIM through 1 kohm. The S-parameter, noise figure and IIP3 extraction, the trim picker and the crossings run are in the `notalo` package.
 
