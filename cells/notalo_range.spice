@@ -15,11 +15,11 @@ XCR4 OUT2 N1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRBL OUT2 N1 VDD sky130_fd_pr__res_high_po_0p35 l=100
 
 * SHUNT RESISTOR
-* R_R 65 ohm, two 129 ohm segments in parallel, about 80 ohm with the switch. With the OUT1 shunt it
+* R_R 79 ohm, two 157 ohm segments in parallel, about 95 ohm with the switch. With the OUT1 shunt it
 * sets the step near 11.5 dB at tt. Most of the step is taken here, because a high low-gain S21 loads
 * M3's drain and the follower with swing.
-XRR1 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
-XRR2 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1
+XRR1 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1.5
+XRR2 N1 N2 VDD sky130_fd_pr__res_high_po_5p73 l=1.5
 
 * SWITCH
 * W for 16 ohm on at tt, 1.8 V (3.25 kohm um at VSG = VDD, L 0.15), 21 ohm at ss_cold; 62 fF when off
@@ -27,7 +27,8 @@ XMR N2 GMODE VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40
 + ad=29.0 as=30.45 pd=211.6 ps=222.18
 
 * STAGE 1 SHUNT
-* C_R1 5.1 pF into R_R1 (two 129 ohm segments) and MR1 (32 ohm), about 100 ohm across R1 in low gain.
+* C_R1 5.1 pF into R_S1 (three 129 ohm segments, about 43 ohm) and MR1 (about 21 ohm on at tt), about
+* 65 ohm across R1 in low gain.
 * It lowers M3's gate swing, so the gain that R1 buys for NF costs no IIP3.
 XCS1 OUT1 N3 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCS2 OUT1 N3 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -36,7 +37,8 @@ XCS4 OUT1 N3 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRBL1 OUT1 N3 VDD sky130_fd_pr__res_high_po_0p35 l=100
 XRS1 N3 N4 VDD sky130_fd_pr__res_high_po_5p73 l=1
 XRS2 N3 N4 VDD sky130_fd_pr__res_high_po_5p73 l=1
-XMR1 N4 GMODE VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20
-+ ad=14.5 as=15.225 pd=111.6 ps=117.18
+XRS3 N3 N4 VDD sky130_fd_pr__res_high_po_5p73 l=1
+XMR1 N4 GMODE VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30
++ ad=21.75 as=23.2 pd=158.7 ps=169.28
 
 .ends notalo_range

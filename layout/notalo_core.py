@@ -68,12 +68,12 @@ DEVICES = [
     # range, stage 2 then stage 1 shunt
     *repeat("CR", "1234", "mim", dict(w=25, l=25), "OUT2 N1"),
     ("RBL", "res035", dict(l=100), "OUT2 N1 VDD"),
-    *repeat("RR", "12", "res573", dict(l=1), "N1 N2 VDD"),
+    *repeat("RR", "12", "res573", dict(l=1.5), "N1 N2 VDD"),
     ("MR", "pfet", dict(w=200, l=0.15, nf=40), "N2 GMODE VDD VDD"),
     *repeat("CS", "1234", "mim", dict(w=25, l=25), "OUT1 N3"),
     ("RBL1", "res035", dict(l=100), "OUT1 N3 VDD"),
-    *repeat("RS", "12", "res573", dict(l=1), "N3 N4 VDD"),
-    ("MR1", "pfet", dict(w=100, l=0.15, nf=20), "N4 GMODE VDD VDD"),
+    *repeat("RS", "123", "res573", dict(l=1), "N3 N4 VDD"),
+    ("MR1", "pfet", dict(w=150, l=0.15, nf=30), "N4 GMODE VDD VDD"),
 
     # follower
     *repeat("CF", "12", "mim", dict(w=20, l=20), "OUT2 FG"),
@@ -542,6 +542,7 @@ def mim_side(array, side, width=2.0, gap=1.6):
 
 def range_switch(canvas, kit, resistors, switch, bleed, x, y):
     """Shunt resistors, PMOS switch and bleed resistor in one n-well with its VDD ring, from (x, y).
+    Each resistor beyond two lifts the switch and its bars 7 um into the gap below the bleed resistor.
     Returns the pads left for the caller: the shunt node's (N) pads, the bleed's far end (also N),
     the bleed's near end (the coupled net), the switch's VDD bar and its gate tie."""
     n_net, n2_net, _ = TABLE[resistors[0]][2]
@@ -552,20 +553,20 @@ def range_switch(canvas, kit, resistors, switch, bleed, x, y):
         n_pads.append(pad_stack(canvas, n_net, (low[0], low[1], xc - 0.4, low[3]), share=0.5))
         canvas.via(n2_net, "m1", "m2", xc + 0.4, high[1], high[2], high[3], 0.5, "shunt to switch")
         top = high
-    mr = place_mos(canvas, kit, switch, x + 12.0, y + 23.0)
-    mr.columns(n2_net, y + 17.2)
-    mr.columns("VDD", y + 28.6)
+    lift = 7.0 * (len(resistors) - 2)
+    mr = place_mos(canvas, kit, switch, x + 12.0, y + 23.0 + lift)
+    mr.columns(n2_net, y + 17.2 + lift)
+    mr.columns("VDD", y + 28.6 + lift)
     riser = (top[0] + top[2]) / 2 + 0.4
-    canvas.box("m2", min(riser, mr.strips[1][0] - 0.135), y + 16.5, mr.strips[-2][0] + 0.135, y + 17.2)
-    canvas.strap(n2_net, "m2", riser, y + 4.0, top[2], y + 17.2, 1.0, "shunt to switch")
-    canvas.strap("VDD", "m2", mr.strips[0][0] - 0.135, y + 28.6, mr.strips[-1][0] + 0.135, y + 29.6, 0.0,
-                 "switch VDD bar")
+    canvas.box("m2", min(riser, mr.strips[1][0] - 0.135), y + 16.5 + lift, mr.strips[-2][0] + 0.135, y + 17.2 + lift)
+    canvas.strap(n2_net, "m2", riser, y + 4.0, top[2], y + 17.2 + lift, 1.0, "shunt to switch")
+    vdd_bar = (mr.strips[0][0] - 0.135, y + 28.6 + lift, mr.strips[-1][0] + 0.135, y + 29.6 + lift)
+    canvas.strap("VDD", "m2", *vdd_bar, 0.0, "switch VDD bar")
     first, last = resistor(canvas, kit, bleed, x + 0.9, y + 47.0)  # its met4 drop 0.3 um from the gate riser
     inner = (x - 0.2, y - 0.2, x + 24.0, y + 63.0)
     outer = ring(canvas, "n", *inner)
     canvas.box("nwell", outer[0] - 0.4, outer[1] - 0.4, outer[2] + 0.4, outer[3] + 0.4)
-    return n_pads, last, first, (mr.strips[0][0] - 0.135, y + 28.6, mr.strips[-1][0] + 0.135, y + 29.6), \
-        mr.tie["left"], outer
+    return n_pads, last, first, vdd_bar, mr.tie["left"], outer
 
 
 def floorplan(canvas, kit):
@@ -795,7 +796,7 @@ def floorplan(canvas, kit):
         canvas.box("m4", stack[0], stack[1], stack[2], bit_y[bit] + 1.0)
         pullups[name] = pad_stack(canvas, "VDD", vdd, share=0.0)
 
-    cs_range = range_switch(canvas, kit, ["RS1", "RS2"], "MR1", "RBL1", 73.0, 82.5)
+    cs_range = range_switch(canvas, kit, ["RS1", "RS2", "RS3"], "MR1", "RBL1", 73.0, 82.5)
     n_pads, far, near, vdd_bar1, gmode1, well1 = cs_range
     for pad in n_pads:
         canvas.box("m3", pad[0], cs.y1 - 1.0, pad[2], pad[3])
@@ -1039,8 +1040,8 @@ def floorplan(canvas, kit):
                "bias VDD")
     canvas.via("VDD", "m4", "m5", vdd_divider[0] - 0.6, 137.0, vdd_divider[2] + 0.6, 140.5, share("VDD", 0.01),
                "divider VDD")
-    canvas.strap("VDD", "m5", 84.5, 110.6, 89.5, 140.5, 0.0, "range switch VDD")
-    canvas.via("VDD", "m2", "m5", 84.5, 110.6, 89.5, 112.6, 0.0, "range switch VDD")
+    canvas.strap("VDD", "m5", 84.5, 117.6, 89.5, 140.5, 0.0, "range switch VDD")
+    canvas.via("VDD", "m2", "m5", 84.5, 117.6, 89.5, 119.6, 0.0, "range switch VDD")
     canvas.box("m2", vdd_bar1[2], vdd_bar1[1], well1[2], vdd_bar1[3])
     canvas.cuts("via1", well1[2] - 0.5, vdd_bar1[1], well1[2], vdd_bar1[3], margins=(0.09, 0.06))
     canvas.strap("VDD", "m5", 288.0, 60.6, 308.5, 63.0, 0.0, "range switch VDD")
@@ -1102,10 +1103,10 @@ def floorplan(canvas, kit):
     canvas.box("m4", gmode2[0], gmode2[1], gmode2[2], 145.1)
     canvas.via("GMODE", "m4", "m5", gmode2[2] - 1.6, 143.5, gmode2[2], 145.1)
     canvas.box("m5", 78.0, 143.5, gmode2[2], 145.1)
-    canvas.box("m5", 78.0, 104.0, 79.6, 145.1)
-    canvas.via("GMODE", "m3", "m5", 78.0, 104.0, 79.6, 105.6)
+    canvas.box("m5", 78.0, 111.0, 79.6, 145.1)
+    canvas.via("GMODE", "m3", "m5", 78.0, 111.0, 79.6, 112.6)
     canvas.via("GMODE", "m1", "m3", *gmode1)
-    canvas.box("m3", 78.0, 104.0, gmode1[2], 105.6)
+    canvas.box("m3", gmode1[0], 111.0, 79.6, 112.6)
     canvas.label("GMODE", "m5", 78.8, 144.3)
     return locals()
 
