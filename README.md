@@ -54,7 +54,7 @@ The crossings in `doc/crossings.md` are those of the capacitance-only extraction
 
 ![Notalo core](doc/notalo_core.png)
 
-The core measures 446.3 x 293.2 um (0.131 mm2, against a budget of 0.10 mm2) and matches its schematic in LVS, from `make layout`. It is DRC clean: checked flat, Magic's full rules in `make layout` find no error, and `signoff run signoff/notalo_core.toml --only drc` passes with its KLayout deck and Magic's rules. `make layout` fails on any DRC error. On this drawing the rf bench at tt (`signoff sim signoff/notalo.toml rf --corner tt --samples 0`, RC extraction) picks code 4 and gives a lowest high-gain S21 of 17.97 dB over the band, NF 3.01 dB and S11 -11.77 dB, against 17.93 dB, 3.02 dB and -11.79 dB from the same command on the drawing before the repairs. The other benches have not been rerun on it. The inductors stay outside and are not part of that area. Device bodies come from the kit's own generators in a batch Magic session, and `layout/notalo_core.py` places and wires each of them at explicit coordinates from one device table, by signal flow:
+The core measures 446.3 x 293.2 um (0.131 mm2, against a budget of 0.10 mm2) and matches its schematic in LVS, from `make layout`. It is DRC clean: checked flat, Magic's full rules in `make layout` find no error, and `signoff run signoff/notalo_core.toml --only drc` passes with its KLayout deck and Magic's rules. `make layout` fails on any DRC error. On this drawing the rf bench at tt (`signoff sim signoff/notalo.toml rf --corner tt --samples 0`, RC extraction) picks code 4 and gives a lowest high-gain S21 of 17.97 dB over the band, NF 3.01 dB and S11 -11.77 dB, against 17.93 dB, 3.02 dB and -11.79 dB from the same command on the drawing before the repairs. The stage-1 range shunt has since grown to three R_S segments and a 150 um MR1, with R_R's segments at l = 1.5 um (see Design failures). The same command then gives 17.96 dB, 3.01 dB and -11.85 dB at code 4, and a gain step of 11.57 dB against 10.94 dB before, and at ss_cold, ss_hot and ff_cold the step is 12.08, 11.72 and 10.80 dB. Of the other benches only iip3 has been rerun, at ss_cold, where the schematic view gives -5.46 dBm against -7.02 dBm before. The inductors stay outside and are not part of that area. Device bodies come from the kit's own generators in a batch Magic session, and `layout/notalo_core.py` places and wires each of them at explicit coordinates from one device table, by signal flow:
 
 - RFIN enters on the west edge beside C_IN, and LGA, GATE, SRC, OUT1, MID, G2 and OUT2 leave on the south edge beside the devices they serve. RFOUT leaves on the east edge beside C_OUT.
 - M2's fingers stand above M1's, shifted by one strip, so each M1 drain meets an M2 source on a short met2 column. M1 and M2 are still two arrays, so the cascode node carries two contact sets.
