@@ -19,14 +19,21 @@ from notalo import kit, lna, sparams, spice
 matplotlib.use("Agg")
 from matplotlib.figure import Figure  # noqa: E402
 
-SOURCES = {  # bench: netlist that its figures come from
-    "rf": "extracted core",
-    "supply": "extracted core",
-    "tone": "extracted core",
-    "model": "model",
-    "iip3": "schematic",
-    "headroom": "schematic",
+EXTRACTED = "RC extraction"
+SCHEMATIC = "schematic view"
+BOTH = "both views"
+SOURCES = {  # bench: view that its figures come from
+    "rf": EXTRACTED,
+    "model": EXTRACTED,
+    "bank": EXTRACTED,
+    "iip3": SCHEMATIC,
+    "headroom": SCHEMATIC,
+    "supply": SCHEMATIC,
+    "tone": SCHEMATIC,
+    "views": BOTH,
 }
+NOT_BUILT = "not built"
+NOT_RUN = "not run"
 LABELS = {
     "s21_hg": "S21, high gain, lowest in band",
     "nf_hg": "Noise figure at 2.44 GHz, high gain",
@@ -49,13 +56,31 @@ LABELS = {
     "mt_saturation": "MT saturation margin",
     "supply_current_mismatch": "Supply current, mismatch",
     "mid_node_mismatch": "MID at 1.62 V, mismatch",
+    "trim_bank_bit1": "Trim bank bit 1 over bit 0",
+    "trim_bank_bit2": "Trim bank bit 2 over bit 0",
+    "views_s21_hg": "S21 at 2.44 GHz, high gain, view difference",
+    "views_s21_lg": "S21 at 2.44 GHz, low gain, view difference",
+    "views_nf": "Noise figure at 2.44 GHz, view difference",
+    "views_peak": "Peak frequency over the codes, view difference",
+    "views_code": "Chosen trim code, view difference",
+    "views_supply": "Supply current, view difference",
+    "views_mid": "MID, view difference",
+    "cal_function_tt": "Calibration loss, tone at -32 dBm",
+    "cal_function": "Calibration loss, tone at -35 and -29 dBm",
+    "cal_logic_bench": "Calibration logic bench failures",
+    "cal_logic_reset": "Calibration logic outputs unknown after reset",
+    "flow_routed": "Calibration logic routing violations",
+    "flow_setup_slow": "Calibration logic setup slack, slow",
+    "flow_setup_fast": "Calibration logic setup slack, fast",
+    "flow_hold_slow": "Calibration logic hold slack, slow",
+    "flow_hold_fast": "Calibration logic hold slack, fast",
 }
-DECIMALS = {"dB": 2, "dBm": 2, "mA": 2, "V": 3, "us": 2, "": 1}
-NOT_MEASURED = "not measured"
+DECIMALS = {"dB": 2, "dBm": 2, "mA": 2, "V": 3, "us": 2, "ns": 3, "MHz": 1, "mV": 1, "%": 2, "": 2}
 
 RF_FIGURES = ("trim_code", "s21_untrimmed_peak_db", "f_untrimmed_peak_ghz", "s21_untrimmed_min_db",
               "s21_hg_min_db", "nf_hg_db")
 MODEL_FIGURES = ("s21_err_db", "s21_band_err_db")
+PENDING_LINE = re.compile(r"(?P<item>\S+)\s+(?P<reason>\S.*)")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_]+)(?: vdd=(?P<vdd>[0-9.]+))?(?: sample (?P<sample>[1-9][0-9]*))?")
@@ -106,48 +131,100 @@ def read_text(path):
 # CONFIGURATION
 
 def load_config(path, root=kit.ROOT):
-    """(corners, rows) of a sign-off configuration, the included files' first."""
+    """Corners, rows, benches and cells of a sign-off configuration, the included files' first."""
     path = Path(path)
     try:
         table = tomllib.loads(read_text(path))
     except tomllib.TOMLDecodeError as exc:
         raise DatasheetError(f"{path}: {exc}") from None
-    corners, rows = [], []
+    found = {key: [] for key in ("corner", "spec", "bench", "cell")}
     included = table.get("include", [])
     for name in [included] if isinstance(included, str) else included:
-        inner_corners, inner_rows = load_config(Path(root) / name, root)
-        corners += inner_corners
-        rows += inner_rows
-    corners += table.get("corner", [])
-    rows += table.get("spec", [])
-    return corners, rows
+        for key, items in load_config(Path(root) / name, root).items():
+            found[key] += items
+    for key in found:
+        found[key] += table.get(key, [])
+    return found
 
 
-def checked_config(path, root=kit.ROOT):
-    corners, rows = load_config(path, root)
+def read_pending(path, config_name, rows):
+    """({row: reason} of rows the configuration leaves pending, {row: reason} of bare items named as a row)."""
+    names = {row["name"] for row in rows}
+    prefix = f"{config_name}:spec:"
+    pending, notes = {}, {}
+    for number_in_file, line in enumerate(read_text(path).splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = PENDING_LINE.fullmatch(line.strip())
+        if not match:
+            raise DatasheetError(f"{path}, line {number_in_file}: an item without its reason")
+        item, reason = match["item"], match["reason"].strip()
+        if item.startswith(prefix):
+            name = item[len(prefix):]
+            if name not in names:
+                raise DatasheetError(f"{path}, line {number_in_file}: {item} names no row of the configuration")
+            if name in pending:
+                raise DatasheetError(f"{path}, line {number_in_file}: {item} given twice")
+            pending[name] = reason
+        elif item in names:
+            notes[item] = reason
+    return pending, notes
+
+
+def bench_view(bench_table, drawn):
+    cells = bench_table.get("cell", [])
+    cells = [cells] if isinstance(cells, str) else cells
+    if not cells:
+        return None
+    inside = [cell in drawn for cell in cells]
+    return EXTRACTED if all(inside) else SCHEMATIC if not any(inside) else BOTH
+
+
+def checked_config(path, pending=None, root=kit.ROOT):
+    """(corners, rows) of a configuration whose benches each run the view that the datasheet names."""
+    found = load_config(path, root)
+    corners, rows = found["corner"], found["spec"]
+    pending = pending or {}
     names = [corner["name"] for corner in corners]
     if not names or len(set(names)) != len(names):
         raise DatasheetError(f"{path}: corners missing or named twice: {names}")
+    drawn = {cell["name"] for cell in found["cell"] if cell.get("layout")}
+    benches = set()
+    for entry in found["bench"]:
+        name = entry.get("name")
+        if name not in SOURCES:
+            raise DatasheetError(f"{path}: bench {name!r} has no view in the datasheet")
+        view = bench_view(entry, drawn)
+        if view != SOURCES[name]:
+            raise DatasheetError(f"{path}: bench {name}: its cells make {view or 'no view'}, "
+                                 f"the datasheet says {SOURCES[name]}")
+        benches.add(name)
     seen = set()
     for row in rows:
         if row.get("name") in seen:
             raise DatasheetError(f"{path}: row {row.get('name')} given twice")
         seen.add(row.get("name"))
-        bench(row)
+        if bench(row) not in benches and row["name"] not in pending:
+            raise DatasheetError(f"{path}: row {row['name']} is from bench {bench(row)}, which is neither "
+                                 "configured nor pending")
         unknown = sorted(set(row.get("corners", [])) - set(names))
         if unknown:
             raise DatasheetError(f"{path}: row {row['name']} names unknown corners {unknown}")
-        if set(row.get("at", {})) - {"vdd"}:
+        if row["name"] not in pending and set(row.get("at", {})) - {"vdd"}:
             raise DatasheetError(f"{path}: row {row['name']} is set at {row['at']}, which is not read here")
     return corners, rows
 
 
 def bench(row):
     figure = str(row.get("figure", ""))
-    name, _, _ = figure.partition(".")
-    if name not in SOURCES:
-        raise DatasheetError(f"row {row.get('name')}: figure {figure!r} is from no known bench")
+    name, dot, rest = figure.partition(".")
+    if not (name and dot and rest):
+        raise DatasheetError(f"row {row.get('name')}: figure {figure!r} names no bench")
     return name
+
+
+def view(row):
+    return SOURCES.get(bench(row), NOT_BUILT)
 
 
 def row_corners(row, corners):
@@ -175,8 +252,11 @@ def read_values(path, rows, corners):
         corner, sample = parse_where(place, row, corners, where)
         if unit != row.get("unit", ""):
             raise DatasheetError(f"{where}: unit {unit!r}, the row's is {row.get('unit', '')!r}")
-        if netlist == "schematic" and SOURCES[bench(row)] != "schematic":
-            raise DatasheetError(f"{where}: a schematic value for bench {bench(row)}, which runs the extracted core")
+        if bench(row) not in SOURCES:
+            raise DatasheetError(f"{where}: a value for {name}, whose bench {bench(row)} is not built")
+        if netlist == "schematic" and SOURCES[bench(row)] != SCHEMATIC:
+            raise DatasheetError(f"{where}: a schematic value for bench {bench(row)}, which runs the "
+                                 f"{SOURCES[bench(row)]}")
         value = number(text_value, where)
         found = values.setdefault(name, {})
         if sample is None:
@@ -250,18 +330,20 @@ def read_statuses(path, rows):
     return statuses
 
 
-def spec_results(values, statuses, rows):
-    """Every row with its values and status; only a row that was not measured may lack values."""
+def spec_results(values, statuses, rows, pending, notes, benches):
+    """Every row with its values, status and the reason it stands open; only a pending row may lack values."""
     results = []
     for row in rows:
-        status = statuses[row["name"]]
-        found = values.get(row["name"])
-        if status.startswith(NOT_MEASURED):
-            if found:
-                raise DatasheetError(f"row {row['name']} is {status!r} yet has values")
-        elif not found:
-            raise DatasheetError(f"row {row['name']} ({status}) has no values in the run")
-        results.append({"row": row, "values": found or {}, "status": status})
+        name = row["name"]
+        status = statuses[name]
+        found = values.get(name)
+        if not found and name not in pending:
+            raise DatasheetError(f"row {name} ({status}) has no values in the run and is not pending")
+        if not found and status.startswith("met"):
+            raise DatasheetError(f"row {name} is {status!r} yet has no values")
+        reason = pending.get(name, notes.get(name) if not status.startswith("met") else None)
+        results.append({"row": row, "values": found or {}, "status": status, "open": reason,
+                        "built": bool(found), "bench_built": bench(row) in benches})
     return results
 
 
@@ -293,7 +375,7 @@ def rf_figures(run, corners):
 def supply_currents(run, corners, rows):
     """({corner: idd_ma}, {corner: {sample: idd_ma}}) from the supply bench's own folders."""
     folder = Path(run) / "spec" / "supply"
-    nominal = {corner["name"]: bench_figures(folder / corner["name"] / "run.log", ["idd_ma"])["idd_ma"]
+    nominal = {corner["name"]: bench_figures(folder / corner["name"] / "command.log", ["idd_ma"])["idd_ma"]
                for corner in corners}
     sampled = {}
     for row in rows:
@@ -301,15 +383,16 @@ def supply_currents(run, corners, rows):
             continue
         for corner in row_corners(row, corners):
             sampled[corner] = {
-                sample: bench_figures(folder / f"{corner}_sample_{sample}" / "run.log", ["idd_ma"])["idd_ma"]
+                sample: bench_figures(folder / f"{corner}_sample_{sample}" / "command.log", ["idd_ma"])["idd_ma"]
                 for sample in range(1, row["samples"] + 1)}
     return nominal, sampled
 
 
-def model_figures(run, corners):
-    """{corner: figures} of the model bench, or None when the run holds no model bench."""
+def model_figures(run, corners, results):
+    """{corner: figures} of the model bench, or None when its rows are pending and the run holds no model bench."""
     folder = Path(run) / "spec" / "model"
-    if not folder.exists():
+    measured = [result["row"]["name"] for result in results if bench(result["row"]) == "model" and result["built"]]
+    if not folder.exists() and not measured:
         return None
     return {corner["name"]: bench_figures(folder / corner["name"] / "command.log", MODEL_FIGURES)
             for corner in corners}
@@ -737,7 +820,7 @@ def corner_cell(result, corner, corners):
     if corner not in row_corners(row, corners):
         return ""
     if not result["values"]:
-        return "not run"
+        return NOT_RUN if result["bench_built"] else NOT_BUILT
     value = result["values"][corner]
     unit = row.get("unit", "")
     if isinstance(value, dict):
@@ -749,8 +832,10 @@ def corner_cell(result, corner, corners):
 def spec_section(results, corners):
     names = [corner["name"] for corner in corners]
     lines = [(f"`{result['row']['name']}`", row_label(result["row"]), limit_text(result["row"]),
-              *(corner_cell(result, name, corners) for name in names), result["status"],
-              SOURCES[bench(result["row"])]) for result in results]
+              *(corner_cell(result, name, corners) for name in names), status_text(result),
+              view(result["row"]) if result["bench_built"] else NOT_BUILT) for result in results]
+    open_lines = [(f"`{result['row']['name']}`", result["status"], result["open"])
+                  for result in results if result["open"]]
     conditions = [(corner["name"], corner["process"], passives(corner), f"{corner['vdd']:g} V", f"{corner['temp']:g} C")
                   for corner in corners]
     return [
@@ -764,9 +849,31 @@ def spec_section(results, corners):
         "Rows on the rf and iip3 benches are taken after the trim search at each corner, and the tone rows at "
         "the reset code 4. A blank cell is a corner where the row does not apply. Mismatch rows give the least "
         "and greatest value over the fixed-seed samples, and the status is the sign-off run's own wording. "
-        "Stretch rows gate nothing.",
+        "Stretch rows gate nothing. The last column names the view that the row's bench simulates. A row marked "
+        "open stands in the project's pending list. A row that is not run has its bench but no figure in this run, "
+        "and one that is not built has no bench yet.",
         "",
-        *table(["Row", "Figure", "Limit", *names, "Status", "Netlist"], lines),
+        *table(["Row", "Figure", "Limit", *names, "Status", "View"], lines),
+        "",
+        *open_section(open_lines),
+    ]
+
+
+def status_text(result):
+    if not result["built"]:
+        return f"{NOT_RUN if result['bench_built'] else NOT_BUILT}, open"
+    return f"{result['status']}, open" if result["open"] else result["status"]
+
+
+def open_section(lines):
+    if not lines:
+        return []
+    return [
+        "## Open rows",
+        "",
+        "These rows are not met or not built, and each stands in the pending list with the reason below.",
+        "",
+        *table(["Row", "Sign-off status", "Reason"], lines),
         "",
     ]
 
@@ -783,7 +890,7 @@ def passives(corner):
     return res if res == cap else f"res {res}, cap {cap}"
 
 
-def trim_section(size, layout, rf, corners):
+def trim_section(size, rf, corners):
     width, height = size
     lines = [(corner["name"], f"{rf[corner['name']]['s21_untrimmed_peak_db']:.2f}",
               f"{rf[corner['name']]['f_untrimmed_peak_ghz']:.3f}", f"{rf[corner['name']]['s21_untrimmed_min_db']:.2f}",
@@ -793,12 +900,12 @@ def trim_section(size, layout, rf, corners):
         "## Area and trim",
         "",
         f"The core measures {width:.1f} x {height:.1f} um ({width * height / 1e6:.3f} mm2), the bounding box of "
-        f"cell `{CORE_CELL}` in the drawn layout `{layout}`. The four inductors are lumped models outside the "
+        f"cell `{CORE_CELL}` in the drawn layout. The four inductors are lumped models outside the "
         "core, and their area is not included.",
         "",
         "The trim search sweeps the eight codes in high gain and keeps the code whose lowest S21 over 2.4 to "
         "2.5 GHz is highest. The table gives the high-gain S21 at the reset code 4 and after trim, from the rf "
-        "bench on the extracted core.",
+        "bench on the RC extraction.",
         "",
         *table(["Corner", "Peak at code 4 (dB)", "Peak frequency at code 4 (GHz)", "Lowest in band at code 4 (dB)",
                 "Chosen code", "Lowest in band after trim (dB)"], lines),
@@ -816,7 +923,7 @@ def supply_section(nominal, sampled, corners):
         "## Supply current",
         "",
         "The supply current includes the follower and the reference current. It is read from a transient after "
-        "a supply ramp, at the reset code in high gain, on the extracted core.",
+        "a supply ramp, at the reset code in high gain, on the schematic view.",
         "",
         *table(["Corner", "VDD", "Supply current (mA)"], lines),
         "",
@@ -830,13 +937,13 @@ def corner_vdd(corners, name):
 def model_section(model, corners):
     text = ["## Model agreement", ""]
     if model is None:
-        return text + ["The model bench was not run in this sign-off run, so the model row (`model_s21`) has no "
-                       "figure and the model's S21 has not been compared with the transistors.", ""]
+        return text + ["The model bench was not run in this sign-off run, so the model row (`model_s21`) stands "
+                       "open with no figure and the model's S21 has not been compared with the transistors.", ""]
     lines = [(corner["name"], f"{model[corner['name']]['s21_err_db']:.2f}",
               f"{model[corner['name']]['s21_band_err_db']:.2f}") for corner in corners]
     return text + [
-        "The model bench fits the Verilog-A model from block runs at each corner and compares its S21 with the "
-        "transistors, over both ranges and the eight trim codes.",
+        "The model bench fits the Verilog-A model from block runs of the RC extraction at each corner and compares "
+        "its S21 with the transistors, over both ranges and the eight trim codes.",
         "",
         *table(["Corner", "Largest S21 error at 2.44 GHz (dB)", "Largest S21 error over 2.4 to 2.5 GHz (dB)"], lines),
         "",
@@ -858,7 +965,7 @@ def linearity_section(summary, corners):
         "",
         "These records come from the model, not from the transistors. Gain, input 1 dB compression point and "
         "IIP3 are given for each range at each corner. The sign-off row on low-gain IIP3 is taken on the "
-        "schematic and stands in the specification table.",
+        "schematic view and stands in the specification table.",
         "",
         *table(["Corner", "Range", "Gain (dB)", "Input P1dB (dBm)", "IIP3 (dBm)", "Status"], lines),
         "",
@@ -876,9 +983,9 @@ def trim_records_section(summary, rf, corners):
         "## Trim search records",
         "",
         "The model's own trim search gives the codes below, beside the code that the rf bench chose on the "
-        "extracted core. The in-band figures are the model's lowest high-gain S21 over 2.4 to 2.5 GHz.",
+        "RC extraction. The in-band figures are the model's lowest high-gain S21 over 2.4 to 2.5 GHz.",
         "",
-        *table(["Corner", "Model code", "Extracted code", "Lowest in band at code 4 (dB)",
+        *table(["Corner", "Model code", "Code on the RC extraction", "Lowest in band at code 4 (dB)",
                 "Lowest in band after trim (dB)", "Status"], lines),
         "",
     ]
@@ -888,7 +995,7 @@ def plots_section(trim_corner, linearity_corner):
     return [
         "## Plots",
         "",
-        "S21 (left) and S11 (right) of the extracted core from 1 to 4 GHz in both ranges at each corner, after "
+        "S21 (left) and S11 (right) of the RC extraction from 1 to 4 GHz in both ranges at each corner, after "
         "trim. The band is shaded.",
         "",
         f"![S21 and S11]({PLOTS['sparams']})",
@@ -897,7 +1004,7 @@ def plots_section(trim_corner, linearity_corner):
         "",
         f"![Noise figure]({PLOTS['nf']})",
         "",
-        f"High-gain S21 at the eight trim codes at {trim_corner}, extracted core. The chosen code is drawn in black.",
+        f"High-gain S21 at the eight trim codes at {trim_corner}, RC extraction. The chosen code is drawn in black.",
         "",
         f"![Trim curves]({PLOTS['trim']})",
         "",
@@ -914,20 +1021,36 @@ def plots_section(trim_corner, linearity_corner):
 
 
 def conditions_section(inputs):
+    run = inputs["run"]
+    sources = [
+        ("Specification", f"values and statuses of the run in `{run}`", "the view in each row's last column"),
+        ("Open rows", f"the pending list `{inputs['pending']}`", ""),
+        ("Area and trim", f"the drawn layout `{inputs['layout']}` for the area, the rf bench for the trim",
+         f"drawn core, and the {EXTRACTED}"),
+        ("Supply current", "supply bench", SCHEMATIC),
+        ("Model agreement", "model bench", f"model against the {EXTRACTED}"),
+        ("Linearity records", f"records in `{inputs['records']}`", "model"),
+        ("Trim search records", "records, and the rf bench's chosen code", f"model, and the {EXTRACTED}"),
+        ("Plots of S21, S11, NF and trim", "rf bench's raw files", EXTRACTED),
+        ("Plot of the two-tone record", "records", "model"),
+        ("Operating conditions, inductors", f"the top netlist `{inputs['netlist']}`", "schematic"),
+    ]
     text = [
         "## Conditions of these figures",
         "",
-        f"Every figure above comes from the sign-off run in `{inputs['run']}` (verdict SIGNOFF "
-        f"{inputs['verdict']}), apart from the area, the records and the inductor values. The rf, supply and "
-        "tone benches simulate the extracted core with its four lumped inductors. The iip3 bench stays on the "
-        "schematic with the estimated wire loads, and the headroom bench on the schematic. NF is the IEEE noise "
-        "figure from .noise, with the source noise taken at the corner temperature and referred to 290 K. "
-        "The S-parameter, NF and trim plots are drawn from the rf bench's own raw files, which give the same "
-        "S21 and NF as the bench printed. The area is measured on the drawn layout, and the inductor values are read from the top "
-        f"netlist `{inputs['netlist']}`, which matches the copy that the run recorded.",
+        f"The sign-off run is `signoff run {inputs['config']}` (verdict SIGNOFF {inputs['verdict']}). Two views "
+        "are signed off. The rf, model and bank benches simulate the RC extraction of the drawn core "
+        f"`{CORE_CELL}` with its four lumped inductors. The iip3, headroom, supply and tone benches simulate the "
+        "schematic view, which is the leaf blocks with the drawn core's wire loads `notalo_wires`. The views "
+        "bench simulates both and gives their differences as magnitudes.",
         "",
-        f"The linearity and trim search records come from the model and were read from `{inputs['records']}`. "
-        "Their files name the run that wrote them:",
+        *table(["Table", "Source", "View"], sources),
+        "",
+        "NF is the IEEE noise figure from .noise, with the source noise taken at the corner temperature and "
+        "referred to 290 K. The rf bench's raw files give the same S21 and NF as the bench printed. The top "
+        "netlist matches the copy that the run recorded.",
+        "",
+        "The records files name the run that wrote them:",
         "",
     ]
     for name, header in inputs["record_headers"].items():
@@ -942,8 +1065,9 @@ def not_run(results, model, linearity, trim_summary, corners):
     if model is None:
         items.append("the model bench, in this sign-off run")
     for result in results:
-        if not result["values"]:
-            items.append(f"row `{result['row']['name']}`, {result['status']}")
+        if not result["built"]:
+            state = NOT_RUN if result["bench_built"] else NOT_BUILT
+            items.append(f"row `{result['row']['name']}`, {state}: {result['open']}")
     for (corner, span), entry in linearity.items():
         if entry["status"] != "ok":
             items.append(f"the linearity record at {corner} in {span} gain, {entry['status']}")
@@ -963,7 +1087,7 @@ def render(inputs):
     lines = [
         "# Notalo 2.4 GHz low-noise amplifier",
         "",
-        f"This file is generated by `make datasheet` from the sign-off run in `{inputs['run']}`, "
+        f"This file is generated by `make datasheet` from the sign-off run named under Conditions, "
         f"{inputs['stamp']}, and must not be edited by hand.",
         "",
         DESCRIPTION,
@@ -996,7 +1120,7 @@ def render(inputs):
         ]),
         "",
         *spec_section(inputs["results"], corners),
-        *trim_section(inputs["size"], inputs["layout"], inputs["rf"], corners),
+        *trim_section(inputs["size"], inputs["rf"], corners),
         *supply_section(inputs["nominal"], inputs["sampled"], corners),
         *model_section(inputs["model"], corners),
         *linearity_section(inputs["linearity"], corners),
@@ -1014,10 +1138,13 @@ def shown(path, root=kit.ROOT):
     return path.relative_to(Path(root).resolve()) if path.is_relative_to(Path(root).resolve()) else path
 
 
-def collect(run, records, layout, config, netlist, root=kit.ROOT):
+def collect(run, records, layout, config, netlist, root=kit.ROOT, pending_path=None):
     """Every input of the datasheet, read and checked."""
     run = Path(run)
-    corners, rows = checked_config(config, root)
+    config = Path(config)
+    pending_path = Path(pending_path or config.parent / "pending")
+    pending, notes = read_pending(pending_path, config.stem, load_config(config, root)["spec"])
+    corners, rows = checked_config(config, pending, root)
     values = read_values(run / "spec" / "values.csv", rows, corners)
     statuses = read_statuses(run / "spec" / "table.md", rows)
     report = read_report(run)
@@ -1025,13 +1152,16 @@ def collect(run, records, layout, config, netlist, root=kit.ROOT):
     linearity, linearity_curves, linearity_headers = read_linearity(records, corners)
     trim_summary, _, trim_headers = read_trim_records(records, corners)
     nominal, sampled = supply_currents(run, corners, rows)
-    results = spec_results(values, statuses, rows)
-    model = model_figures(run, corners)
+    benches = {entry["name"] for entry in load_config(config, root)["bench"]}
+    results = spec_results(values, statuses, rows, pending, notes, benches)
+    model = model_figures(run, corners, results)
     return {
         "run": shown(run, root),
         "records": shown(records, root),
         "layout": shown(layout, root),
         "netlist": shown(netlist, root),
+        "config": shown(config, root),
+        "pending": shown(pending_path, root),
         "verdict": report["verdict"],
         "stamp": run_stamp(run, report),
         "corners": corners,

@@ -11,8 +11,10 @@ from notalo.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "datasheet"
-CONFIG = CASE / "config.toml"
-CORNERS, ROWS = datasheet.checked_config(CONFIG, ROOT)
+CONFIG = CASE / "notalo.toml"
+PENDING, NOTES = datasheet.read_pending(CASE / "pending", "notalo", datasheet.load_config(CONFIG, ROOT)["spec"])
+BENCHES = {entry["name"] for entry in datasheet.load_config(CONFIG, ROOT)["bench"]}
+CORNERS, ROWS = datasheet.checked_config(CONFIG, PENDING, ROOT)
 NAMES = [corner["name"] for corner in CORNERS]
 
 
@@ -45,6 +47,72 @@ def read_records(folder):
     datasheet.read_trim_records(folder, CORNERS)
 
 
+# CONFIGURATION
+
+def test_pending_known_answers():
+    assert PENDING == {
+        "model_s21": "model bench left out of this case",
+        "cal_function_tt": "start-up calibration not built yet",
+        "cal_function": "start-up calibration not built yet",
+        "views_s21_hg": "schematic view 0.68 to 1.01 dB above the RC extraction",
+    }
+    assert NOTES == {"nf_hg_stretch": "stretch row out of reach at ss_hot"}
+    assert [row["name"] for row in ROWS] == [
+        "s21_hg", "iip3_lg", "supply_current", "nf_hg_stretch", "mid_node", "model_s21", "cal_function_tt",
+        "cal_function", "trim_bank_bit1", "views_s21_hg", "supply_current_mismatch"]
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("notalo:spec:cal_function_tt    start", "notalo:spec:cal_function_tt\nstart", "without its reason"),
+    ("notalo:spec:model_s21   ", "notalo:spec:model_s22   ", "names no row"),
+    ("notalo:spec:cal_function    ", "notalo:spec:cal_function_tt    ", "given twice"),
+])
+def test_pending_refused(tmp_path, old, new, reason):
+    path = tmp_path / "pending"
+    path.write_text((CASE / "pending").read_text())
+    edit(path, old, new)
+    rows = datasheet.load_config(CONFIG, ROOT)["spec"]
+    with pytest.raises(DatasheetError, match=reason):
+        datasheet.read_pending(path, "notalo", rows)
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.read_pending(tmp_path / "missing", "notalo", rows)
+
+
+def test_views_of_the_benches():
+    assert datasheet.SOURCES["supply"] == datasheet.SOURCES["tone"] == datasheet.SOURCES["iip3"] == "schematic view"
+    assert datasheet.SOURCES["rf"] == datasheet.SOURCES["bank"] == datasheet.SOURCES["model"] == "RC extraction"
+    assert datasheet.SOURCES["views"] == "both views"
+    project = datasheet.load_config(ROOT / "signoff" / "notalo.toml", ROOT)
+    drawn = {cell["name"] for cell in project["cell"] if cell.get("layout")}
+    assert {entry["name"]: datasheet.bench_view(entry, drawn) for entry in project["bench"]} == datasheet.SOURCES
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ('benches/schematic.py benches/supply.sp"\ncell = ["notalo_input"',
+     'benches/schematic.py benches/supply.sp"\ncell = ["notalo_core", "notalo_input"',
+     "bench supply: its cells make both views, the datasheet says schematic view"),
+    ('name = "bank"', 'name = "trim"', "bench 'trim' has no view"),
+    ('layout = "build/layout/notalo_core.gds"\n', "", "bench rf: its cells make schematic view"),
+    ('[[bench]]\nname = "bank"\ncommand = "build/venv/bin/python benches/bank.py"\ncell = ["notalo_core"]\n', "",
+     "bench bank, which is neither configured nor pending"),
+    ('corners = ["tt"]\nabout = "supply current over', 'corners = ["typ"]\nabout = "supply current over',
+     "unknown corners"),
+])
+def test_config_refused(tmp_path, old, new, reason):
+    config = tmp_path / "notalo.toml"
+    config.write_text((CASE / "notalo.toml").read_text())
+    edit(config, old, new)
+    with pytest.raises(DatasheetError, match=reason):
+        datasheet.checked_config(config, PENDING, ROOT)
+
+
+def test_unbuilt_bench_needs_a_pending_row():
+    left = dict(PENDING)
+    del left["cal_function"]
+    with pytest.raises(DatasheetError, match="cal_function is from bench cal"):
+        datasheet.checked_config(CONFIG, left, ROOT)
+
+
 # SIGN-OFF RUN
 
 def test_values_known_answers(case):
@@ -54,7 +122,9 @@ def test_values_known_answers(case):
     assert values["mid_node"]["ss_cold"] == 0.824921
     assert values["supply_current"] == {"tt": 9.18044}
     assert values["supply_current_mismatch"]["tt"] == {1: 9.46605, 2: 8.32456}
-    assert "model_s21" not in values
+    assert values["trim_bank_bit1"]["ss_hot"] == 1.9512
+    assert values["views_s21_hg"]["ss_cold"] == 1.0112
+    assert not {"model_s21", "cal_function_tt", "cal_function"} & set(values)
 
 
 def test_values_in_both_orders(case):
@@ -79,7 +149,13 @@ def test_values_in_both_orders(case):
     ("mid_node,tt vdd=1.62", "mid_node,tt", "condition"),
     ("tt sample 2", "tt sample 3", "beyond"),
     ("supply_current,tt,", "supply_current,tt sample 1,", "samples"),
-    ("s21_hg,tt,19.0667,dB,configured", "s21_hg,tt,19.0667,dB,schematic", "schematic value"),
+    ("s21_hg,tt,19.0667,dB,configured", "s21_hg,tt,19.0667,dB,schematic", "schematic value for bench rf"),
+    ("views_s21_hg,tt,0.84215,dB,configured", "views_s21_hg,tt,0.84215,dB,schematic",
+     "schematic value for bench views"),
+    ("trim_bank_bit1,tt,1.9987,,configured", "trim_bank_bit1,tt,1.9987,,schematic", "schematic value for bench bank"),
+    ("supply_current,tt,9.18044,mA,configured\n", "supply_current,tt,9.18044,mA,configured\n"
+     "cal_function_tt,tt,0.1,dB,configured\n", "bench cal is not built"),
+    ("trim_bank_bit1,tt,1.9987,,configured", "trim_bank_bit1,tt,1.9987,dB,configured", "unit"),
     ("s21_hg,tt,19.0667,dB,configured\n", "s21_hg,tt,19.0667,dB,configured\ns21_hg,tt,19.0667,dB,configured\n",
      "given twice"),
     ("row,where,value,unit,netlist", "row,where,value,unit", "header"),
@@ -100,11 +176,12 @@ def test_statuses_known_answers(case):
     statuses = datasheet.read_statuses(case / "run" / "spec" / "table.md", ROWS)
     assert statuses["iip3_lg"] == "met on the schematic"
     assert statuses["nf_hg_stretch"] == "missed (stretch)"
-    assert statuses["model_s21"] == "not measured"
+    assert statuses["model_s21"] == statuses["cal_function"] == "not measured"
+    assert statuses["views_s21_hg"] == "missed"
 
 
 @pytest.mark.parametrize("old, new, reason", [
-    ("| supply current | at most 12 | 9.1804 | mA | tt | 9.1804 | 9.1804 | met |\n", "", "6 rows"),
+    ("| supply current | at most 12 | 9.1804 | mA | tt | 9.1804 | 9.1804 | met |\n", "", "10 rows"),
     ("| low-gain IIP3 |", "| low-gain IIP3 at 1.62 V |", "iip3_lg"),
     ("| Status |\n", "|\n", "header"),
     ("| missed (stretch) |", "| missed (stretch) | extra |", "9 cells"),
@@ -117,15 +194,41 @@ def test_statuses_refused(case, old, new, reason):
         datasheet.read_statuses(path, ROWS)
 
 
-def test_only_an_unmeasured_row_may_lack_values(case):
+def results_of(case):
     spec = case / "run" / "spec"
     values = datasheet.read_values(spec / "values.csv", ROWS, CORNERS)
     statuses = datasheet.read_statuses(spec / "table.md", ROWS)
-    results = datasheet.spec_results(values, statuses, ROWS)
-    assert [result["row"]["name"] for result in results if not result["values"]] == ["model_s21"]
+    return values, statuses
+
+
+def test_only_a_pending_row_may_lack_values(case):
+    values, statuses = results_of(case)
+    found = datasheet.spec_results(values, statuses, ROWS, PENDING, NOTES, BENCHES)
+    results = {result["row"]["name"]: result for result in found}
+    assert [name for name, result in results.items() if not result["built"]] == [
+        "model_s21", "cal_function_tt", "cal_function"]
+    assert results["cal_function"]["open"] == "start-up calibration not built yet"
+    assert results["views_s21_hg"]["built"] and results["views_s21_hg"]["open"].startswith("schematic view 0.68")
+    assert results["nf_hg_stretch"]["open"] == "stretch row out of reach at ss_hot"
+    assert results["s21_hg"]["open"] is None and results["trim_bank_bit1"]["open"] is None
+    assert results["model_s21"]["bench_built"] and not results["cal_function"]["bench_built"]
     del values["s21_hg"]
-    with pytest.raises(DatasheetError, match="s21_hg .met. has no values"):
-        datasheet.spec_results(values, statuses, ROWS)
+    with pytest.raises(DatasheetError, match="s21_hg .met. has no values in the run and is not pending"):
+        datasheet.spec_results(values, statuses, ROWS, PENDING, NOTES, BENCHES)
+
+
+def test_missing_figure_of_a_row_no_longer_pending(case):
+    values, statuses = results_of(case)
+    left = {name: reason for name, reason in PENDING.items() if name != "model_s21"}
+    with pytest.raises(DatasheetError, match="model_s21 .not measured. has no values"):
+        datasheet.spec_results(values, statuses, ROWS, left, NOTES, BENCHES)
+
+
+def test_pending_row_without_values_cannot_be_met(case):
+    values, statuses = results_of(case)
+    statuses["cal_function_tt"] = "met"
+    with pytest.raises(DatasheetError, match="cal_function_tt is 'met' yet has no values"):
+        datasheet.spec_results(values, statuses, ROWS, PENDING, NOTES, BENCHES)
 
 
 def test_bench_logs_known_answers(case):
@@ -141,8 +244,8 @@ def test_bench_logs_known_answers(case):
     ("rf/ss_hot/command.log", "s21_untrimmed_min_db = 17.5791\n", "", "no figure s21_untrimmed_min_db"),
     ("rf/ss_hot/command.log", "17.5791", "17.57x91", "does not parse"),
     ("rf/ss_hot/command.log", "trim_code = 2", "trim_code = 2.5", "not a code"),
-    ("supply/tt_sample_2/run.log", "idd_ma = 8.32456", "idd_ma = ", "does not parse"),
-    ("supply/ff_hot/run.log", "idd_ma = 9.88", "idd_ma = 9.88\nidd_ma = 9.81", "given twice"),
+    ("supply/tt_sample_2/command.log", "idd_ma = 8.32456", "idd_ma = ", "does not parse"),
+    ("supply/ff_hot/command.log", "idd_ma = 9.88", "idd_ma = 9.88\nidd_ma = 9.81", "given twice"),
 ])
 def test_bench_logs_refused(case, path, old, new, reason):
     edit(case / "run" / "spec" / path, old, new)
@@ -158,15 +261,20 @@ def test_bench_folder_missing(case, folder):
 
 
 def test_model_bench_read_when_present(case):
-    assert datasheet.model_figures(case / "run", CORNERS) is None
+    values, statuses = results_of(case)
+    results = datasheet.spec_results(values, statuses, ROWS, PENDING, NOTES, BENCHES)
+    assert datasheet.model_figures(case / "run", CORNERS, results) is None
+    measured = [dict(result, built=True) if result["row"]["name"] == "model_s21" else result for result in results]
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.model_figures(case / "run", CORNERS, measured)
     for name in NAMES:
         folder = case / "run" / "spec" / "model" / name
         folder.mkdir(parents=True)
         (folder / "command.log").write_text("s21_err_db = 0.42\ns21_band_err_db = 0.61\n")
-    assert datasheet.model_figures(case / "run", CORNERS)["ff_hot"] == {"s21_err_db": 0.42, "s21_band_err_db": 0.61}
+    assert datasheet.model_figures(case / "run", CORNERS, results)["ff_hot"] == {"s21_err_db": 0.42, "s21_band_err_db": 0.61}
     (case / "run" / "spec" / "model" / "ss_cold" / "command.log").unlink()
     with pytest.raises(DatasheetError, match="no such file"):
-        datasheet.model_figures(case / "run", CORNERS)
+        datasheet.model_figures(case / "run", CORNERS, results)
 
 
 def test_run_stamp_from_file_time(case):
@@ -309,11 +417,28 @@ def test_document_from_the_case(case, monkeypatch):
     text = datasheet.render(inputs)
     lines = text.splitlines()
     assert lines[0] == "# Notalo 2.4 GHz low-noise amplifier"
-    assert lines[2].startswith("This file is generated by `make datasheet` from the sign-off run in ")
+    assert lines[2].startswith("This file is generated by `make datasheet` from the sign-off run named under ")
     assert lines[2].endswith("and must not be edited by hand.")
-    assert "| `s21_hg` | S21, high gain, lowest in band | at least 10 dB | 19.07 | 20.90 | 18.76 | 17.89 | 16.24 | met |" in text
-    assert "| `supply_current_mismatch` | Supply current, mismatch | at most 12 mA | 8.32 to 9.47 (2 samples) |" in text
+    assert ("| `s21_hg` | S21, high gain, lowest in band | at least 10 dB | 19.07 | 20.90 | 18.76 | 17.89 | 16.24 | "
+            "met | RC extraction |") in text
+    assert "| `iip3_lg` | IIP3, low gain | at least -8 dBm | -3.16 |" in text
+    assert "| met on the schematic | schematic view |" in text
+    assert ("| `supply_current_mismatch` | Supply current, mismatch | at most 12 mA | 8.32 to 9.47 (2 samples) "
+            "|  |  |  |  | met | schematic view |") in text
     assert "| `model_s21` | Model S21 error at 2.44 GHz | at most 1 dB | not run | not run |" in text
+    assert "| not run, open | RC extraction |" in text
+    assert ("| `cal_function_tt` | Calibration loss, tone at -32 dBm | at most 0.5 dB | not built |  |  |  |  | "
+            "not built, open | not built |") in text
+    assert "| 0.84 | 1.01 | 0.93 | 0.75 | 0.68 | missed, open | both views |" in text
+    assert "| `trim_bank_bit1` | Trim bank bit 1 over bit 0 | 1.6 to 2.4 | 2.00 | 1.97 | 1.95 | 2.03 | 2.01 | met " in text
+    assert "| `views_s21_hg` | missed | schematic view 0.68 to 1.01 dB above the RC extraction |" in text
+    assert "| `cal_function` | not measured | start-up calibration not built yet |" in text
+    assert "- row `cal_function`, not built: start-up calibration not built yet" in text
+    assert "| Supply current | supply bench | schematic view |" in text
+    conditions = text[text.index("## Conditions"):]
+    for source in (f"{case / 'run'}`", f"{case / 'records'}`", "tests/cases/datasheet/notalo.toml`",
+                   "tests/cases/datasheet/pending`", "tests/cases/datasheet/notalo.spice`"):
+        assert text.count(source) == conditions.count(source) == 1
     assert "(stretch) | at most 3.5 dB |" in text
     assert "| ss_hot | 19.10 | 2.359 | 17.58 | 2 | 18.76 |" in text
     assert "390.9 x 473.4 um (0.185 mm2)" in text

@@ -83,3 +83,19 @@ figure = "model.s21_err_db"
 max = 1
 unit = "dB"
 about = "largest |S21 model - S21 transistors|"
+
+[[spec]]
+name = "cal_function_tt"
+figure = "cal.cal_loss_db"
+max = 0.5
+unit = "dB"
+corners = ["tt"]
+about = "calibration loss at the typical corner"
+
+[[spec]]
+name = "cal_function"
+figure = "cal.cal_loss_db"
+max = 0.5
+unit = "dB"
+at = {tone_dbm = [-35, -29]}
+about = "calibration loss at both ends of the tone's range"
