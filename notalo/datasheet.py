@@ -871,7 +871,7 @@ def open_section(lines):
     return [
         "## Open rows",
         "",
-        "These rows are not met or not built, and each stands in the pending list with the reason below.",
+        "These rows stand in the project's pending list, which gives the reasons below.",
         "",
         *table(["Row", "Sign-off status", "Reason"], lines),
         "",
