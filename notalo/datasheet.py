@@ -194,9 +194,9 @@ def checked_config(path, pending=None, root=kit.ROOT):
         name = entry.get("name")
         if name not in SOURCES:
             raise DatasheetError(f"{path}: bench {name!r} has no view in the datasheet")
-        view = bench_view(entry, drawn)
-        if view != SOURCES[name]:
-            raise DatasheetError(f"{path}: bench {name}: its cells make {view or 'no view'}, "
+        made = bench_view(entry, drawn)
+        if made != SOURCES[name]:
+            raise DatasheetError(f"{path}: bench {name}: its cells make {made or 'no view'}, "
                                  f"the datasheet says {SOURCES[name]}")
         benches.add(name)
     seen = set()
