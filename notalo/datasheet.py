@@ -341,6 +341,8 @@ def spec_results(values, statuses, rows, pending, notes, benches):
             raise DatasheetError(f"row {name} ({status}) has no values in the run and is not pending")
         if not found and status.startswith("met"):
             raise DatasheetError(f"row {name} is {status!r} yet has no values")
+        if found and status.startswith("not measured"):
+            raise DatasheetError(f"row {name} is {status!r} yet has values")
         reason = pending.get(name, notes.get(name) if not status.startswith("met") else None)
         results.append({"row": row, "values": found or {}, "status": status, "open": reason,
                         "built": bool(found), "bench_built": bench(row) in benches})

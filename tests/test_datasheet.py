@@ -231,6 +231,13 @@ def test_pending_row_without_values_cannot_be_met(case):
         datasheet.spec_results(values, statuses, ROWS, PENDING, NOTES, BENCHES)
 
 
+def test_unmeasured_row_cannot_have_values(case):
+    values, statuses = results_of(case)
+    statuses["views_s21_hg"] = "not measured"
+    with pytest.raises(DatasheetError, match="views_s21_hg is 'not measured' yet has values"):
+        datasheet.spec_results(values, statuses, ROWS, PENDING, NOTES, BENCHES)
+
+
 def test_bench_logs_known_answers(case):
     rf = datasheet.rf_figures(case / "run", CORNERS)
     assert rf["ss_hot"]["trim_code"] == 2 and rf["ss_hot"]["s21_untrimmed_min_db"] == 17.5791
