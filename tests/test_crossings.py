@@ -74,7 +74,7 @@ def test_document_marks_misses_and_failures():
 
     lines = text.splitlines()
     assert lines[0] == crossings.FIRST_LINE
-    assert "schematic in every bench" in text
+    assert "schematic view in every bench" in text
     assert [figure for _, figure, _, _ in misses] == ["nf_hg_db"]
     assert "| rf | nf_hg_db | 4.6 | at most 4.5 dB | **MISS** |" in text
     assert "| rf | gain_step_db | 12 | 8 to 14 dB | met |" in text
@@ -153,7 +153,7 @@ def test_failed_copy_fails_every_mim_run(cases, tmp_path):
     specs = crossings.mim_conditions()
     results, lighter, count = crossings.run_mims(specs, 1, cases / "mim_none.spice", folder=tmp_path)
     assert lighter is None and count == 0 and (tmp_path / "error.txt").is_file()
-    assert sorted(results) == sorted((spec["name"], bench) for spec in specs for bench in ("rf", "supply"))
+    assert sorted(results) == sorted((spec["name"], "rf") for spec in specs)
     assert all(found is None and "no sky130_fd_pr__cap_mim_m3_1" in error for found, error in results.values())
 
 
@@ -162,24 +162,22 @@ def test_document_judges_the_lighter_mims(tmp_path):
     results = {}
     for spec in specs:
         full = results_for(spec)
-        results.update({key: value for key, value in full.items() if key[1] in ("rf", "supply")})
+        results.update({key: value for key, value in full.items() if key[1] == "rf"})
     results[("ff_cold", "rf")][0]["trim_code"] = 7
-    results[("tt", "supply")] = (None, "SpiceError: no convergence")
+    results[("tt", "rf")] = (None, "SpiceError: no convergence")
     lighter = tmp_path / "notalo_core.spice"
     text, misses, failures = crossings.render([AT_LOW], results_for(AT_LOW), ROWS, 2, kit.EXTRACTED_CORE,
                                               "ngspice-45", mims=(specs, results, lighter, 66))
 
     section = text.split("## Lighter MIM capacitors", 1)[1]
     assert f"`{lighter}`, with 66 MIM instances scaled" in section
-    assert "| tt (tt, typical passives, 27 C, 1.80 V) | supply | idd_ma | failed | at most 12 mA | **FAILED** |" \
-        in section
-    assert "| ss_hot (ss, high passives, 85 C, 1.62 V) | supply | vmid_v | 0.9 | 0.7 to 1.3 V | met |" in section
-    assert "| ff_cold (ff, low passives, -40 C, 1.98 V) | supply | vmid_v | 0.9 |  |  |" in section
+    assert "| tt (tt, typical passives, 27 C, 1.80 V) | rf | trim_code | failed |" in section
     assert "| ff_cold (ff, low passives, -40 C, 1.98 V) | rf | trim_code | 7 | 1 to 6 | **MISS** |" in section
     assert "| ss_hot (ss, high passives, 85 C, 1.62 V) | rf | trim_code | 3 | 1 to 6 | met |" in section
     assert sum(line.startswith("| ") and "| rf |" in line for line in section.splitlines()) == 3 * 7
+    assert "| supply |" not in section
     assert [(spec["name"], figure) for spec, figure, _, _ in misses] == [("ff_cold", "trim_code")]
-    assert [(spec["name"], bench) for spec, bench, _ in failures] == [("tt", "supply")]
+    assert [(spec["name"], bench) for spec, bench, _ in failures] == [("tt", "rf")]
     assert "| rf | trim_code | 3 |  |  |" in text.split("## Lighter", 1)[0]  # crossings keep no code limit
 
 
@@ -188,7 +186,7 @@ def test_schematic_run_leaves_the_lighter_mims_out():
     assert "so this run left them out" in text.split("## Lighter MIM capacitors", 1)[1]
 
 
-def test_only_the_iip3_runs_carry_the_wire_loads(monkeypatch, tmp_path):
+def test_only_the_rf_runs_take_the_extraction(monkeypatch, tmp_path):
     core = tmp_path / "notalo_core.spice"
     core.write_text(".subckt notalo_core A\n.ends\n")
     taken = {}
@@ -199,7 +197,6 @@ def test_only_the_iip3_runs_carry_the_wire_loads(monkeypatch, tmp_path):
         extracted = core if bench in crossings.ON_EXTRACTED else None
         crossings.run_bench(bench, kit.corner("tt"), tmp_path / bench, extracted, None)
     assert {bench: setup.wires for bench, setup in taken.items()} == \
-        {"iip3": True, "rf": False, "headroom": False, "supply": False}
-    assert str(kit.cell_file(kit.WIRED)) in taken["iip3"].netlist
-    assert all("notalo_wire" not in taken[bench].netlist and str(core) in taken[bench].netlist
-               for bench in crossings.ON_EXTRACTED)
+        {"iip3": True, "rf": False, "headroom": True, "supply": True}
+    assert all(str(kit.cell_file(kit.WIRED)) in taken[bench].netlist for bench in ("iip3", "headroom", "supply"))
+    assert "notalo_wire" not in taken["rf"].netlist and str(core) in taken["rf"].netlist
