@@ -132,7 +132,7 @@ Figures in R1 to R9 come from the first circuit's ``signoff run signoff/notalo.t
    * - R32
      - The RF floorplan's RC extraction missed NF at ss_hot: 4.75 dB at code 2, with S11 -9.6 dB. Its VDD loop from M3 to C_VM (2.27 ohm), its VSS returns (3.59 ohm to C_MID), M1's gate fed from one tie (4.04 ohm), the two cascode arrays and rings tied at one point cost about 2 dB of gain and 0.4 dB of NF at tt.
      - Blocks nf_hg at ss_hot on the RC extraction.
-     - C_VM's top plates on one met5 sheet with M3's sources, one met5 VSS plane from the pin over the bank to C_MID, gate straps fed from both ties, rings strapped along their length, then the input match and the tanks retuned on the RC extraction: Lg 7.0 nH, Ls 0.45 nH, R1 75 ohm, 9.4 um bank units and C_T 0.13 pF. M1 and M2 are still two arrays (see R33). The noise contributions before and after are in the failure notes.
+     - C_VM's top plates on one met5 sheet with M3's sources, one met5 VSS plane from the pin over the bank to C_MID, gate straps fed from both ties, rings strapped along their length, then the input match and the tanks retuned on the RC extraction: Lg 7.0 nH, Ls 0.45 nH, R1 75 ohm, 9.4 um bank units and C_T 0.13 pF. M1 and M2 are still two arrays (see R33). The noise contributions before and after are in the failure notes. The drawing was then made DRC clean (Magic's rules checked flat, and sign-off's deck), which also fed each of M3's fingers from both ends.
      - nf_hg and s11 at every corner on the RC extraction (see the README's results), and ``python -m notalo.contributions``.
    * - R33
      - The wiring budgets counted the kit's contacts: SRC's 1.47 ohm to M1 is mostly its 177 source licons, and the cascode node's 2.58 ohm is all contacts.
@@ -142,12 +142,12 @@ Figures in R1 to R9 come from the first circuit's ``signoff run signoff/notalo.t
    * - R34
      - On the RC extraction the rf bench reloaded the netlist for each of its eight codes and solved with the default solver, about 9 minutes at tt, and the 40 ns tone took 22 minutes.
      - Blocks CI time.
-     - Every run on the RC extraction reads its netlist once, uses KLU and moves between codes, ranges and drives by ``alter`` on the harness's sources. ``.noise`` runs without KLU. The long transients run in the schematic view, and core_function's tone is 15 ns in high gain alone.
+     - Every run on the RC extraction reads its netlist once, uses KLU and moves between codes, ranges and drives by ``alter`` on the harness's sources. ``.noise`` runs without KLU. The whole circuit's operating points take ten fixed source steps, 2 to 3 s at tt against 9 to 13 s by gmin stepping, and the model's block runs, which hold every port net, take Newton's method directly. The bank's weights come from a bench of their own, so the planted bank fault reruns it and not the model. The long transients run in the schematic view, and core_function's tone is 8 periods at a 4 ps step after 5 ns of settling, in high gain alone.
      - The README's table of bench times from a fresh-clone CI run. The fast rf bench agreed with the old one within 0.001 dB at tt.
    * - R35
      - The schematic view's rows (iip3, supply, MID, the function tone) would be judged on stale wire loads after a layout change.
      - Rows judged on stale or unchecked wire loads.
-     - ``make layout`` regenerates ``notalo_wires`` from the RC extraction, with the VDD, VSS and MID loops through a split core, and the tests fail when the committed cell differs. The views bench compares both views at every corner.
+     - ``make layout`` regenerates ``notalo_wires`` from the RC extraction, with the VDD, VSS and MID loops through a split core, and the tests fail when the committed cell differs. The views bench compares both views at every corner. Its first runs found the schematic view 1.4 to 2.1 dB low with peaks 45 MHz high, and six causes were mended (the failure notes list them): the leaf blocks now write each transistor as its drawn fingers, the range shunts' nodes and wires are placed, the tank capacitors sit where they are drawn along OUT1 and OUT2, and the bias and follower have ground returns of their own. High-gain S21 still lies 0.7 to 1.0 dB above the extraction and stands in signoff/pending.
      - tests/test_wires.py and the views rows.
    * - R36
      - The two views could pick different codes and still agree after trim, since one bank step is about 40 to 60 MHz.
@@ -157,5 +157,5 @@ Figures in R1 to R9 come from the first circuit's ``signoff run signoff/notalo.t
    * - R37
      - The model would be fitted and judged in the schematic view.
      - The model could pass while off the drawn core.
-     - The model bench fits and compares on the RC extraction in all sixteen states, in two runs with ``alter`` between states. The bank rows read the susceptance that each bit adds at OUT2 in the block runs, because the bank's fitted capacitances scatter on the RC extraction, where each bank node is many nodes a few ohms apart.
+     - The model bench fits and compares on the RC extraction in all sixteen states, in two runs with ``alter`` between states. The bank rows read the susceptance that each bit adds at OUT2 in block runs of the RC extraction, made by a bank bench of their own, because the bank's fitted capacitances scatter on the RC extraction, where each bank node is many nodes a few ohms apart.
      - model_s21, trim_bank_bit1 and trim_bank_bit2 on the RC extraction, and the planted fault ``tests/faults/bank_bit2_unit_on_bit1.patch``.

@@ -409,7 +409,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="make crossings")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--extracted", action="store_true",
-                        help="simulate the extracted core in the supply and rf benches")
+                        help="simulate the RC extraction of the drawn core in the rf bench")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
