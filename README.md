@@ -48,7 +48,7 @@ Every locked row of the LNA is met at every corner, on the drawing as it stood b
 
 In that CI run the schematic view did not agree with the RC extraction within the project's own bounds: its high-gain S21 lay 1.4 to 1.6 dB and its low-gain S21 1.5 to 2.1 dB below the extraction's, its peaks 45 to 47 MHz higher, and its supply current and MID up to 4.3 % and 11.6 mV off. Six causes are found and mended (see Wire loads and the failure notes). The views bench now agrees within every bound at every corner but high-gain S21, where the schematic view lies 0.68 to 1.01 dB above the extraction. The low-gain IIP3 at ss_cold, judged in the schematic view, is -8.59 dBm on the mended view (iip3 bench through `signoff sim`), below the -8 dBm limit, where the old view gave -7.01 dBm with its low-gain S21 1.5 dB too low. The high-gain S21 row stands in `signoff/pending` with its figures.
 
-The crossings in `doc/crossings.md` are those of the capacitance-only extraction of the first drawing. `make crossings EXTRACTED=1` has not been run on the RC extraction of the drawing in use, and neither has its crossing with every MIM 4.5 % lighter, which stands in for Magic's double count of the metal3-to-metal4 overlap above each MIM.
+The crossings in `doc/crossings.md` ran on the drawing in use (`make crossings EXTRACTED=1 JOBS=6` at commit e3f5b60): the rf bench on the RC extraction, and the supply, headroom and iip3 benches in the schematic view. No figure misses a limit at the twelve crossings. The worst are NF 4.17 dB and S11 -9.4 dB at ss, low passives, 85 C, 1.62 V, the lowest in-band S21 13.6 dB at ff, low passives, 85 C, 1.62 V, low-gain IIP3 -7.59 dBm at ff, high passives, 85 C, 1.98 V, and MID 0.778 V at ss, low passives, -40 C, 1.62 V. With every MIM 4.5 % lighter, which stands in for Magic's double count of the metal3-to-metal4 overlap above each MIM, the rf bench picks codes 4, 3 and 6 at tt, ss_hot and ff_cold and meets every row.
 
 ## Layout
 
@@ -186,15 +186,7 @@ Nothing comes from the IP's own S-parameters or from an earlier run. In the sign
 
 `make records` fits the model at each corner and runs on it what is too long for CI: the model's own trim search, and two-tone and single-tone sweeps in both ranges at the chosen code. `doc/records/` keeps the results with the command, date and commit that made them, and its README says how each figure was taken and where each sweep stopped.
 
-| Corner | Model's code | High gain: P1dB, IIP3 (dBm) | Low gain: P1dB, IIP3 (dBm) |
-|---|---|---|---|
-| tt | 4 | -20.4, -9.7 | -11.4, -1.7 |
-| ss_cold | 3 | -23.8, -13.2 | -13.8, -4.2 |
-| ss_hot | 3 | -21.3, -10.7 | -11.5, -1.8 |
-| ff_cold | 6 | -18.9, -8.4 | -11.8, -2.2 |
-| ff_hot | 6 | -17.0, -6.5 | -10.0, -0.3 |
-
-These are the model's figures. It carries a cubic term in each transconductor and nothing else that is nonlinear, so its low-gain IIP3 at tt (-1.7 dBm) is 1.5 dB above the iip3 bench's on the schematic (-3.2 dBm), and the iip3_lg row is judged on the schematic alone. The model picks code 3 at ss_hot where the rf bench picks code 2, since the two codes' lowest in-band gains lie within 0.1 dB of each other there.
+The records in `doc/records/` now come from the model fitted on the RC extraction of the drawing in use, and they failed at every corner (`make records` at commit 8bdee81). The model's AC trim search picked the rf bench's codes at tt, ss_cold, ss_hot and ff_hot, but its transients stopped at the first point of every two-tone and single-tone sweep, with ngspice's timestep too small at the bond wire's node or at the model's follower gate. At ff_cold the model's own trim search refused, since its fitted bank moves the peak by 13 MHz from code 2 to 3. Both point at the fit on the RC extraction, whose branch conductances come out negative in places and whose bank elements the block runs do not pin down (see the model bench above). The model publishes no linearity figure until its fit is passive, and the row model_records in `signoff/pending` holds this. The low-gain IIP3 of the specification is judged on the schematic view by the iip3 bench alone.
 
 ## Use
 

@@ -2,7 +2,7 @@
 
 These records come from the Verilog-A model of Notalo, whose parameters are fitted at each corner from block runs of the extracted core. They are model figures, not transistor figures, and they are too long to run in CI. The model's trim search picks the code at each corner. At that code we sweep two tones at 2.44 and 2.46 GHz and one tone at 2.44 GHz in both gain ranges.
 
-This file and the CSV files beside it were written by `python -m notalo.records --corners tt,ss_cold,ss_hot,ff_cold,ff_hot --jobs 3 --out doc/records` (which `make records` runs) on 2026-12-24 05:44 UTC, at commit 58e126b4110179eea41f9d81963dcd829c45c668, clean tree. The run covered tt, ss_cold, ss_hot, ff_cold, ff_hot, at most 3 at a time, and took 10.2 minutes.
+This file and the CSV files beside it were written by `python -m notalo.records --corners tt,ss_cold,ss_hot,ff_cold,ff_hot --jobs 2 --out doc/records` (which `make records` runs) on 2026-12-25 00:09 UTC, at commit 8bdee81, clean tree. The run covered tt, ss_cold, ss_hot, ff_cold, ff_hot, at most 2 at a time, and took 15.5 minutes.
 
 ## Method
 
@@ -15,58 +15,57 @@ This file and the CSV files beside it were written by `python -m notalo.records 
 
 | Corner | Code | Range | Gain (dB) | Input P1dB (dBm) | IIP3 (dBm) | Status |
 |---|---|---|---|---|---|---|
-| tt | 4 | high | 19.15 | -20.40 | -9.65 | ok |
-| tt | 4 | low | 7.88 | -11.36 | -1.67 | ok |
-| ss_cold | 3 | high | 21.29 | -23.81 | -13.17 | ok |
-| ss_cold | 3 | low | 9.59 | -13.80 | -4.15 | ok |
-| ss_hot | 3 | high | 19.21 | -21.28 | -10.73 | ok |
-| ss_hot | 3 | low | 7.62 | -11.54 | -1.78 | ok |
-| ff_cold | 6 | high | 17.91 | -18.92 | -8.35 | ok |
-| ff_cold | 6 | low | 7.59 | -11.79 | -2.21 | ok |
-| ff_hot | 6 | high | 16.31 | -17.04 | -6.50 | ok |
-| ff_hot | 6 | low | 5.62 | -10.00 | -0.26 | ok |
+| tt | 4 | high | 17.92 |  |  | failed |
+| tt | 4 | low | 6.45 |  |  | failed |
+| ss_cold | 3 | high | 20.58 |  |  | failed |
+| ss_cold | 3 | low | 8.42 |  |  | failed |
+| ss_hot | 2 | high | 17.80 |  |  | failed |
+| ss_hot | 2 | low | 6.08 |  |  | failed |
+| ff_cold |  | high |  |  |  | failed |
+| ff_cold |  | low |  |  |  | failed |
+| ff_hot | 5 | high | 15.44 |  |  | failed |
+| ff_hot | 5 | low | 4.56 |  |  | failed |
 
 ## Failures
 
-Every corner and range gave its figures.
+- ff_cold, trim search: failed: trim search: TrimRefused: rule 'peak step': code 2 to 3 moves the peak down by 1.317e+07 Hz, outside 0.5 to 2 x 6e+07 Hz
+- tt, high gain: failed: IIP3: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw"); P1dB: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- tt, low gain: failed: IIP3: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw"); P1dB: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ss_cold, high gain: failed: IIP3: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw"); P1dB: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ss_cold, low gain: failed: IIP3: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw"); P1dB: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ss_hot, high gain: failed: IIP3: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw"); P1dB: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ss_hot, low gain: failed: IIP3: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw"); P1dB: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ff_hot, high gain: failed: IIP3: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "n.xdut.nmodel#gate"); P1dB: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "rfout")
+- ff_hot, low gain: failed: IIP3: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw"); P1dB: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "n.xdut.nmodel#gate")
 
 ## Sweep notes
 
-- tt, high gain: two-tone sweep stopped at -22.5 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
-- tt, high gain: IIP3 at 2f2-f1, lines fitted from -45.0 to -35.0 dBm, IM3 slope 3.03
-- tt, high gain: single-tone sweep stopped at -18.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
-- tt, low gain: two-tone sweep stopped at -10.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
-- tt, low gain: IIP3 at 2f2-f1, lines fitted from -45.0 to -27.5 dBm, IM3 slope 3.00
-- ss_cold, high gain: two-tone sweep stopped at -27.5 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
-- ss_cold, high gain: IIP3 at 2f2-f1, lines fitted from -45.0 to -37.5 dBm, IM3 slope 3.05
-- ss_cold, high gain: single-tone sweep stopped at -21.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
-- ss_cold, low gain: two-tone sweep stopped at -12.5 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
-- ss_cold, low gain: IM3 under the numerical floor at -45.0, -42.5 dBm, points left out
-- ss_cold, low gain: IIP3 at 2f2-f1, lines fitted from -40.0 to -30.0 dBm, IM3 slope 2.99
-- ss_hot, high gain: two-tone sweep stopped at -22.5 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
-- ss_hot, high gain: IIP3 at 2f2-f1, lines fitted from -45.0 to -35.0 dBm, IM3 slope 3.04
-- ss_hot, low gain: two-tone sweep stopped at -10.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
-- ss_hot, low gain: IIP3 at 2f2-f1, lines fitted from -45.0 to -27.5 dBm, IM3 slope 3.00
-- ff_cold, high gain: two-tone sweep stopped at -22.5 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
-- ff_cold, high gain: IIP3 at 2f2-f1, lines fitted from -45.0 to -32.5 dBm, IM3 slope 3.03
-- ff_cold, high gain: single-tone sweep stopped at -17.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
-- ff_cold, low gain: two-tone sweep stopped at -10.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
-- ff_cold, low gain: IIP3 at 2f2-f1, lines fitted from -45.0 to -27.5 dBm, IM3 slope 3.00
-- ff_hot, high gain: two-tone sweep stopped at -20.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
-- ff_hot, high gain: IIP3 at 2f2-f1, lines fitted from -45.0 to -32.5 dBm, IM3 slope 3.02
-- ff_hot, high gain: single-tone sweep stopped at -15.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
-- ff_hot, low gain: two-tone sweep stopped at -10.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
-- ff_hot, low gain: IIP3 at 2f2-f1, lines fitted from -45.0 to -25.0 dBm, IM3 slope 3.00
+- tt, high gain: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- tt, high gain: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- tt, low gain: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- tt, low gain: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ss_cold, high gain: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ss_cold, high gain: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ss_cold, low gain: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ss_cold, low gain: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ss_hot, high gain: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ss_hot, high gain: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ss_hot, low gain: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ss_hot, low gain: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ff_hot, high gain: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "n.xdut.nmodel#gate")
+- ff_hot, high gain: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "rfout")
+- ff_hot, low gain: two-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "vbw")
+- ff_hot, low gain: single-tone sweep stopped at -45.0 dBm (ngspice exited with 1: doAnalyses: TRAN: Timestep too small: trouble with node "n.xdut.nmodel#gate")
 
 ## Model against the extracted core
 
 The worst difference of the model's S21 at 2.44 GHz from the extracted core over both ranges and all eight codes, at each corner:
 
-- tt: worst error -0.085 dB over the 16 states
-- ss_cold: worst error -0.110 dB over the 16 states
-- ss_hot: worst error -0.083 dB over the 16 states
-- ff_cold: worst error -0.069 dB over the 16 states
-- ff_hot: worst error -0.059 dB over the 16 states
+- tt: worst error +0.576 dB over the 16 states
+- ss_cold: worst error +0.622 dB over the 16 states
+- ss_hot: worst error +0.293 dB over the 16 states
+- ff_cold: worst error +0.234 dB over the 16 states
+- ff_hot: worst error +0.267 dB over the 16 states
 
 ## Files
 
