@@ -143,7 +143,7 @@ Figures in R1 to R9 come from the first circuit's ``signoff run signoff/notalo.t
      - On the RC extraction the rf bench reloaded the netlist for each of its eight codes and solved with the default solver, about 9 minutes at tt, and the 40 ns tone took 22 minutes.
      - Blocks CI time.
      - Every run on the RC extraction reads its netlist once, uses KLU and moves between codes, ranges and drives by ``alter`` on the harness's sources. ``.noise`` runs without KLU. The whole circuit's operating points take ten fixed source steps, 2 to 3 s at tt against 9 to 13 s by gmin stepping, and the model's block runs, which hold every port net, take Newton's method directly. The bank's weights come from a bench of their own, so the planted bank fault reruns it and not the model. The long transients run in the schematic view, and core_function's tone is 8 periods at a 4 ps step after 5 ns of settling, in high gain alone.
-     - The README's table of bench times from a fresh-clone CI run. The fast rf bench agreed with the old one within 0.001 dB at tt.
+     - The README's table of bench times from the fresh-clone CI run at 18bf11d, 20 min 30 s in all with the model bench the longest pole (497 s). The fast rf bench agreed with the old one within 0.001 dB at tt.
    * - R35
      - The schematic view's rows (iip3, supply, MID, the function tone) would be judged on stale wire loads after a layout change.
      - Rows judged on stale or unchecked wire loads.

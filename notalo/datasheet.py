@@ -254,7 +254,8 @@ def read_values(path, rows, corners):
             raise DatasheetError(f"{where}: unit {unit!r}, the row's is {row.get('unit', '')!r}")
         if bench(row) not in SOURCES:
             raise DatasheetError(f"{where}: a value for {name}, whose bench {bench(row)} is not built")
-        if netlist == "schematic" and SOURCES[bench(row)] != SCHEMATIC:
+        # Sign-off calls a bench's netlist schematic when any block it lists has no layout
+        if netlist == "schematic" and SOURCES[bench(row)] == EXTRACTED:
             raise DatasheetError(f"{where}: a schematic value for bench {bench(row)}, which runs the "
                                  f"{SOURCES[bench(row)]}")
         value = number(text_value, where)
@@ -439,6 +440,20 @@ def check_input(report, path, root=kit.ROOT):
         raise DatasheetError(f"the run records no digest of {key}")
     if hashlib.sha256(path.read_bytes()).hexdigest() != recorded:
         raise DatasheetError(f"{key} has changed since the run; run sign-off again")
+
+
+def checked_inputs(report, netlist, drawn, root=kit.ROOT):
+    """The top netlist if the run recorded it, else the drawn core's files, which must then all be recorded.
+    Returns the top netlist's standing for the document."""
+    # Sign-off records the blocks that its benches list, and no bench lists the top cell once the core is
+    # drawn, so the inductors then come from the working tree beside a checked drawing
+    if str(shown(netlist, root)) in report.get("inputs", {}):
+        check_input(report, netlist, root)
+        return "matches the copy that the run recorded"
+    for path in drawn:
+        check_input(report, path, root)
+    return ("is not among the run's recorded inputs and was read from the working tree, beside a drawn core "
+            "(" + ", ".join(f"`{shown(path, root)}`" for path in drawn) + ") that matches the run's copy")
 
 
 # RAW FILES
@@ -737,6 +752,10 @@ def plot_trim(freq, curves, chosen, corner, path):
     save(figure, path)
 
 
+def linearity_plot(inputs):
+    return any((inputs["linearity_corner"], span) in inputs["linearity_curves"] for span in RANGES)
+
+
 def plot_linearity(curves, corner, path):
     figure, axes = new_figure()
     for span, style in (("high", "-"), ("low", "--")):
@@ -960,8 +979,16 @@ def linearity_section(summary, corners):
     lines = [(corner["name"], span, optional(entry["gain_db"]), optional(entry["p1db_in_dbm"]),
               optional(entry["iip3_dbm"]), entry["status"])
              for corner in corners for span in RANGES for entry in [summary[(corner["name"], span)]]]
+    held = [span for span in RANGES
+            if any(where == span and entry["status"] == "ok" for (_, where), entry in summary.items())]
     worst = [f"{value:.2f} dBm in {span} gain ({corner})"
-             for span in RANGES for corner, value in [lowest(summary, "iip3_dbm", corners, span)]]
+             for span in held for corner, value in [lowest(summary, "iip3_dbm", corners, span)]]
+    if not held:
+        closing = "No record holds an IIP3 or a P1dB: every linearity sweep failed, as the status column says."
+    elif len(worst) < len(RANGES):
+        closing = f"The lowest IIP3 in the records is {worst[0]}, and no record of the other range holds one."
+    else:
+        closing = f"The lowest IIP3 in the records is {worst[0]} and {worst[1]}."
     return [
         "## Linearity records",
         "",
@@ -971,7 +998,7 @@ def linearity_section(summary, corners):
         "",
         *table(["Corner", "Range", "Gain (dB)", "Input P1dB (dBm)", "IIP3 (dBm)", "Status"], lines),
         "",
-        f"The lowest IIP3 in the records is {worst[0]} and {worst[1]}.",
+        closing,
         "",
     ]
 
@@ -993,7 +1020,7 @@ def trim_records_section(summary, rf, corners):
     ]
 
 
-def plots_section(trim_corner, linearity_corner):
+def plots_section(trim_corner, linearity_corner, linearity_plot=True):
     return [
         "## Plots",
         "",
@@ -1010,10 +1037,11 @@ def plots_section(trim_corner, linearity_corner):
         "",
         f"![Trim curves]({PLOTS['trim']})",
         "",
-        f"Two-tone record of the model at {linearity_corner}, fundamental and third-order product per tone, "
-        "both ranges.",
-        "",
-        f"![Linearity record]({PLOTS['linearity']})",
+        *([f"Two-tone record of the model at {linearity_corner}, fundamental and third-order product per tone, "
+           "both ranges.",
+           "",
+           f"![Linearity record]({PLOTS['linearity']})"] if linearity_plot else
+          [f"No two-tone plot: the model's two-tone records at {linearity_corner} failed."]),
         "",
         "The drawn core, without its inductors.",
         "",
@@ -1050,7 +1078,7 @@ def conditions_section(inputs):
         "",
         "NF is the IEEE noise figure from .noise, with the source noise taken at the corner temperature and "
         "referred to 290 K. The rf bench's raw files give the same S21 and NF as the bench printed. The top "
-        "netlist matches the copy that the run recorded.",
+        f"netlist {inputs['netlist_standing']}.",
         "",
         "The records files name the run that wrote them:",
         "",
@@ -1127,7 +1155,7 @@ def render(inputs):
         *model_section(inputs["model"], corners),
         *linearity_section(inputs["linearity"], corners),
         *trim_records_section(inputs["trim_summary"], inputs["rf"], corners),
-        *plots_section(inputs["trim_corner"], inputs["linearity_corner"]),
+        *plots_section(inputs["trim_corner"], inputs["linearity_corner"], linearity_plot(inputs)),
         *conditions_section(inputs),
     ]
     return "\n".join(lines).rstrip("\n") + "\n"
@@ -1150,7 +1178,7 @@ def collect(run, records, layout, config, netlist, root=kit.ROOT, pending_path=N
     values = read_values(run / "spec" / "values.csv", rows, corners)
     statuses = read_statuses(run / "spec" / "table.md", rows)
     report = read_report(run)
-    check_input(report, netlist, root)
+    standing = checked_inputs(report, netlist, (Path(layout), kit.cell_file(CORE_CELL)), root)
     linearity, linearity_curves, linearity_headers = read_linearity(records, corners)
     trim_summary, _, trim_headers = read_trim_records(records, corners)
     nominal, sampled = supply_currents(run, corners, rows)
@@ -1162,6 +1190,7 @@ def collect(run, records, layout, config, netlist, root=kit.ROOT, pending_path=N
         "records": shown(records, root),
         "layout": shown(layout, root),
         "netlist": shown(netlist, root),
+        "netlist_standing": standing,
         "config": shown(config, root),
         "pending": shown(pending_path, root),
         "verdict": report["verdict"],
@@ -1199,7 +1228,10 @@ def draw(inputs, run, folder):
     trim_corner = inputs["trim_corner"]
     freq, trim = trim_curves(Path(run) / "spec" / "rf" / trim_corner)
     plot_trim(freq, trim, inputs["rf"][trim_corner]["trim_code"], trim_corner, folder / PLOTS["trim"])
-    plot_linearity(inputs["linearity_curves"], inputs["linearity_corner"], folder / PLOTS["linearity"])
+    if linearity_plot(inputs):
+        plot_linearity(inputs["linearity_curves"], inputs["linearity_corner"], folder / PLOTS["linearity"])
+    else:
+        (folder / PLOTS["linearity"]).unlink(missing_ok=True)  # a plot of an earlier record would mislead
 
 
 def main(argv=None):
@@ -1218,7 +1250,7 @@ def main(argv=None):
         raise SystemExit(f"make datasheet: {exc}") from None
     args.out.write_text(text)
     print(f"{shown(args.out)}: {len(inputs['results'])} rows at {len(inputs['corners'])} corners, "
-          f"{len(PLOTS)} plots")
+          f"{len(PLOTS) - (0 if linearity_plot(inputs) else 1)} plots")
     return 0
 
 

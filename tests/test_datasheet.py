@@ -1,3 +1,4 @@
+import hashlib
 import os
 import shutil
 from pathlib import Path
@@ -150,8 +151,6 @@ def test_values_in_both_orders(case):
     ("tt sample 2", "tt sample 3", "beyond"),
     ("supply_current,tt,", "supply_current,tt sample 1,", "samples"),
     ("s21_hg,tt,19.0667,dB,configured", "s21_hg,tt,19.0667,dB,schematic", "schematic value for bench rf"),
-    ("views_s21_hg,tt,0.84215,dB,configured", "views_s21_hg,tt,0.84215,dB,schematic",
-     "schematic value for bench views"),
     ("trim_bank_bit1,tt,1.9987,,configured", "trim_bank_bit1,tt,1.9987,,schematic", "schematic value for bench bank"),
     ("supply_current,tt,9.18044,mA,configured\n", "supply_current,tt,9.18044,mA,configured\n"
      "cal_function_tt,tt,0.1,dB,configured\n", "bench cal is not built"),
@@ -300,6 +299,23 @@ def test_netlist_must_match_the_run(case):
     report["inputs"]["tests/cases/datasheet/notalo.spice"] = "0" * 64
     with pytest.raises(DatasheetError, match="has changed"):
         datasheet.check_input(report, CASE / "notalo.spice", ROOT)
+
+
+def test_drawn_core_stands_in_for_an_unrecorded_top_netlist(tmp_path):
+    layout, core, top = tmp_path / "core.gds", tmp_path / "notalo_core.spice", tmp_path / "notalo.spice"
+    for path in (layout, core, top):
+        path.write_text(path.name)
+    digest = {path.name: hashlib.sha256(path.read_bytes()).hexdigest() for path in (layout, core, top)}
+    report = {"inputs": dict(digest)}
+    assert "matches the copy" in datasheet.checked_inputs(report, top, (layout, core), tmp_path)
+    del report["inputs"][top.name]
+    assert "read from the working tree" in datasheet.checked_inputs(report, top, (layout, core), tmp_path)
+    del report["inputs"][core.name]
+    with pytest.raises(DatasheetError, match="no digest"):
+        datasheet.checked_inputs(report, top, (layout, core), tmp_path)
+    report["inputs"][core.name] = "0" * 64
+    with pytest.raises(DatasheetError, match="has changed"):
+        datasheet.checked_inputs(report, top, (layout, core), tmp_path)
 
 
 def test_raw_files_must_match_the_printed_figures():
@@ -456,3 +472,14 @@ def test_document_from_the_case(case, monkeypatch):
     assert "- the linearity record at ss_hot in high gain, failed: no compression within the sweep" in text
     for name in datasheet.PLOTS.values():
         assert f"]({name})" in text
+
+
+def test_linearity_section_when_every_record_failed():
+    corners = [{"name": "tt"}, {"name": "ss_cold"}]
+    failed = {"gain_db": 17.9, "p1db_in_dbm": None, "iip3_dbm": None, "status": "failed: sweep stopped"}
+    summary = {(corner["name"], span): dict(failed) for corner in corners for span in datasheet.RANGES}
+    text = "\n".join(datasheet.linearity_section(summary, corners))
+    assert "No record holds an IIP3 or a P1dB" in text
+    summary[("tt", "high")] = {"gain_db": 17.9, "p1db_in_dbm": -20.4, "iip3_dbm": -9.65, "status": "ok"}
+    text = "\n".join(datasheet.linearity_section(summary, corners))
+    assert "-9.65 dBm in high gain (tt), and no record of the other range holds one" in text
