@@ -116,5 +116,11 @@ datasheet: venv layout
 	$(PYTHON) -m notalo.datasheet --run $(RUN) --records $(RECORDS) \
 		--layout build/layout/notalo_core.gds --out doc/datasheet.md
 
+# CALIBRATION LOGIC
+# The kit's stock OpenROAD flow in build/flow on one thread, about three minutes
+.PHONY: flow
+flow: venv
+	$(PYTHON) benches/flow.py
+
 clean:
 	rm -rf build/sim build/signoff build/tables
