@@ -55,6 +55,15 @@ JOBS ?= 2
 crossings: venv
 	$(PYTHON) -m notalo.crossings --jobs $(JOBS) $(if $(EXTRACTED),--extracted)
 
+# CALIBRATION LOGIC
+# The logic's self-checking bench in Icarus, the same run as the cal_logic bench of sign-off
+.PHONY: rtl-test
+rtl-test: venv
+	@mkdir -p build/cal_logic
+	$(PYTHON) benches/cal_logic.py > build/cal_logic/figures.txt || { cat build/cal_logic/figures.txt; exit 1; }
+	@cat build/cal_logic/figures.txt
+	@grep -qx 'failures = 0' build/cal_logic/figures.txt && grep -qx 'unknown_outputs = 0' build/cal_logic/figures.txt
+
 # DRAWN CORE
 # DRC is Magic's full deck in batch; LVS and the RC extraction are signoff's. The wiring table is printed,
 # and a budget it misses never fails the target

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from notalo import lna, spice, trim
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+from notalo import lna, spice, trim  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 TONE_HZ = 2.448e9
