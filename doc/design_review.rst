@@ -129,6 +129,16 @@ Figures in R1 to R9 come from the first circuit's ``signoff run signoff/notalo.t
      - A test that cannot catch a swapped S21.
      - A transconductance two-port with input, output and feedback resistors is a known answer in which S21 and S12 differ by about 30 dB. The noise figure is checked against its closed form on the same network.
      - tests/test_sparams.py and tests/test_noise.py. Both fail with S21 and S12 swapped in notalo/sparams.py, and the noise test fails with S12 used for the gain.
+   * - R29
+     - RST_N's rise enables the detector, forces high gain and applies code 0, and code 0 was stored one or two periods later, while DET still moved by tens of millivolts.
+     - A wrong code from a start that has not settled.
+     - The release of RST_N passes two synchronising registers. Two slots with code 0 and the preamplifier in auto-zero then let the detector and the comparator settle, and the comparator's first decision comes at the end of code 0's first period, five periods after the detector turns on. Code 0 is taken whatever the hold holds. RST_N is the system's power-on reset, held low until the supplies and the LNA have settled.
+     - The cal_logic bench (``rtl/tb/notalo_cal_tb.sv``) starts every sweep from reset with the detector off and the hold stale and high, and fails on a hold before the two settling slots end, a hold during the auto-zero, or a code change while the hold is open. Its reset test fails on any unknown output from reset on.
+   * - R30
+     - With no tone every code looks alike, so the strict comparison kept code 0 (or walked to 7 with a negative offset), and CAL_DONE rose with that code for the microcontroller to store.
+     - A silent wrong code without a tone.
+     - An eleventh slot compares the best level with a threshold set at -45 dBm. Below it, CAL_FAIL rises and the TRIM pins keep the bank.
+     - The cal_logic bench at every corner, with no tone and with -50 dBm, and with the comparator's error of either sign: CAL_FAIL high and the TRIM pins' code on the bank, before and after the pins change.
    * - R32
      - The RF floorplan's RC extraction missed NF at ss_hot: 4.75 dB at code 2, with S11 -9.6 dB. Its VDD loop from M3 to C_VM (2.27 ohm), its VSS returns (3.59 ohm to C_MID), M1's gate fed from one tie (4.04 ohm), the two cascode arrays and rings tied at one point cost about 2 dB of gain and 0.4 dB of NF at tt.
      - Blocks nf_hg at ss_hot on the RC extraction.

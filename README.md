@@ -181,6 +181,44 @@ The bank bench on a copy with the planted bank fault (its patch applied and `mak
 
 Nothing comes from the IP's own S-parameters or from an earlier run. In the sign-off run on the capacitance-only extraction of the first drawing, the model's S21 at 2.44 GHz stayed within 0.11 dB of the extracted core's (ss_cold) and within 0.13 dB over the band. The tests fit a known network built from native ngspice elements, whose switched elements follow the control pins' voltages as the core's do, and a missing or garbled block run fails.
 
+## Calibration logic
+
+`rtl/notalo_cal.sv` is the start-up calibration's logic: the sweep state machine, the best-code register, the TRIM multiplexer, the GMODE force, the threshold slot and the clock gate. It is synthesisable SystemVerilog for sky130_fd_sc_hd. A plain Yosys synthesis with the typical Liberty gives 101 cells and one `sky130_fd_sc_hd__dlclkp_1`, which a small wrapper instantiates and for which the bench compiles a functional model (`rtl/tb/sky130_fd_sc_hd__dlclkp_1.v`).
+
+| Port | Direction | Function |
+|---|---|---|
+| CAL_CLK | input | 32 MHz calibration clock |
+| RST_N | input | Asynchronous reset, active low. Its release passes two synchronising registers |
+| CAL_EN | input | Sampled once after reset: 1 calibrates, 0 passes TRIM to the bank |
+| TRIM[2:0] | input | The pins' trim code |
+| GMODE | input | The pin's range, 1 for high gain |
+| COMPARE_ABOVE | input | The comparator's latched decision, high when the level now exceeds the held best |
+| THRESHOLD_ABOVE | input | High when the held best exceeds the threshold of a -45 dBm tone |
+| BANK[2:0] | output | The bank's code |
+| GAIN_HIGH | output | The range control, forced high during the sweep and GMODE otherwise |
+| DETECTOR_ON | output | The detector's bias, high during the sweep alone |
+| AUTO_ZERO | output | The preamplifier's auto-zero, through both settling slots and the first period of every later slot |
+| HOLD | output | The hold strobe, open from the middle of a code slot's second period to its end when that code is taken |
+| CAL_DONE | output | High once the calibration has ended |
+| CAL_FAIL | output | High if the held best stayed under the threshold, with the TRIM pins on the bank |
+| CODE[2:0] | output | The code on the bank |
+
+The sweep starts at the third rising edge of CAL_CLK after RST_N rises, when DETECTOR_ON rises, and CAL_DONE rises 22 periods (687.5 ns) later. Two slots settle with code 0, eight slots try codes 0 to 7 and one slot compares with the threshold. The comparator's latch decides at the edge that ends a slot's auto-zero. The logic takes its output at the falling edge half a period later, opens the hold if the code is taken (code 0 always is), and stores the code at the edge that ends the slot. That edge both closes the hold and applies the next code, so the hold's switch must open before the bank and the detector respond to the new code. After the end the detector is off, GAIN_HIGH follows GMODE, and the clock gate stops every register until the next reset. A reset at any time restarts the sweep, and the bank's code is three bits, so no code outside 0 to 7 reaches it.
+
+The self-checking bench `rtl/tb/notalo_cal_tb.sv` runs in Icarus around a behavioural model of the detector and comparator: a square-law detector settling with a 5 ns time constant, a hold that tracks while HOLD is high and starts each sweep stale and high, a latch with an input-referred error of a third of the detector's change for 0.5 dB at -35 dBm, taken with each sign, and a threshold at a -45 dBm tone through 18 dB. It reads each corner's high-gain S21 at 2.448 GHz for codes 0 to 7, and the lowest in-band S21 that the rf bench's trim picker judges by, from `rtl/tb/trim_responses.txt`. `rtl/tb/trim_responses.py` generates that table from the rf bench's raw files of a sign-off run (here the fresh-clone CI run at commit 18bf11d, RC extraction). At each of the five corners, with tones of -35, -32 and -29 dBm and both signs of the error, the bench checks that the chosen code's lowest in-band S21 lies within 0.5 dB of the picker's code, that CAL_DONE rises 687.5 ns after the start, that GMODE is forced high during the sweep and followed after it, that the detector and the strobes are off and the gated clock stopped after the end, and that no hold comes before the settling slots end, during the auto-zero or across a code change. With no tone and at -50 dBm, CAL_FAIL must rise with the TRIM pins' code on the bank. It also checks that CAL_EN low passes all eight TRIM codes and GMODE with the detector off, and that a reset in mid-sweep restarts the sweep. The reset test drives RST_N low from power-up and fails on any output bit that is unknown at any time from then to the end.
+
+`make rtl-test` and the command bench cal_logic (`benches/cal_logic.py`) compile and run it and print failures and unknown_outputs. A missing tool, a compile error, a garbled table line or a log without both figures fails the bench. `signoff sim signoff/notalo.toml cal_logic --corner tt` gave failures 0 and unknown_outputs 0 (883 checks, about 6 s). The chosen codes, against the picker's, over the three tone levels and both signs of the error:
+
+| Corner | Picker's code | Chosen codes | Largest loss |
+|---|---|---|---|
+| tt | 4 | 3, 4 | 0.344 dB |
+| ss_hot | 2 | 2, 3 | 0.247 dB |
+| ss_cold | 3 | 2, 3 | 0.408 dB (-35 dBm, error favouring the held level) |
+| ff_hot | 5 | 4, 5 | 0.141 dB |
+| ff_cold | 6 | 4, 5, 6 | 0.257 dB |
+
+These figures come from a model of the detector and comparator on the responses of the RC extraction. The whole chain as transistors is the cal bench's. The planted fault `tests/faults/cal_best_code_late.patch` stores the code of the slot after the one taken, and fails cal_logic_bench with 9 failed checks (tt, ss_hot and ss_cold lose 0.74 to 1.79 dB).
+
 ## Records
 
 `make records` fits the model at each corner and runs on it what is too long for CI: the model's own trim search, and two-tone and single-tone sweeps in both ranges at the chosen code. `doc/records/` keeps the results with the command, date and commit that made them, and its README says how each figure was taken and where each sweep stopped.
@@ -200,7 +238,7 @@ Every make target installs what it needs: a virtual environment under `build/ven
 
 ## Sign-off
 
-`signoff` is a required tool of this project, and only a SIGNOFF PASS from `signoff run` is signed off. `signoff/notalo.toml` includes the locked rows in `signoff/notalo.limits.toml`, gives the drawn core its layout, and lists the benches, the project's own rows (saturation margins, the schematic view against the RC extraction, the mismatch spread of supply current and MID, and the bank's binary weights from the model) and the two planted circuit faults. `signoff/notalo_core.toml` includes `signoff/notalo_core.limits.toml` and judges the drawn core alone: DRC, LVS, extraction, core_function and the planted layout fault. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+`signoff` is a required tool of this project, and only a SIGNOFF PASS from `signoff run` is signed off. `signoff/notalo.toml` includes the locked rows in `signoff/notalo.limits.toml`, gives the drawn core its layout, and lists the benches, the project's own rows (saturation margins, the schematic view against the RC extraction, the mismatch spread of supply current and MID, and the bank's binary weights from the model), the two planted circuit faults and the planted logic fault. `signoff/notalo_core.toml` includes `signoff/notalo_core.limits.toml` and judges the drawn core alone: DRC, LVS, extraction, core_function and the planted layout fault. What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 | Bench | Kind | File | Netlist |
 |---|---|---|---|
@@ -213,6 +251,7 @@ Every make target installs what it needs: a virtual environment under `build/ven
 | views | command | `benches/views.py` | both views |
 | model | command | `benches/model.py` | block runs of the extracted core, the model, and the extracted core for comparison |
 | bank | command | `benches/bank.py` | block runs of the extracted core |
+| cal_logic | command, no corners | `benches/cal_logic.py` | none: the calibration logic in Icarus |
 
 Sign-off hands a command bench the netlists of the blocks that its bench lists: the RC extraction for `notalo_core`, and the schematic for the leaf blocks and `notalo_wires`, to which the bench adds the levels above them. It refuses a deck whose own text does not instantiate the blocks that its bench lists, and the leaf blocks sit inside the core, so the schematic view's plain decks (`supply.sp`, `tone.sp`) run through `benches/schematic.py`, which swaps their cell includes for those netlists and points the harness at `notalo_wired`.
 
@@ -263,3 +302,4 @@ Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50
 | R_FB fed from MID instead of the shifted tap, in the schematic and the layout's device table (LVS of the drawn core fails too) | `tests/faults/rfb_to_mid.patch` | mid_node (0.604 V at ss_cold in the CI run at 18bf11d) |
 | Bank bit 0's switch drawn on bit 1's drain net | `tests/faults/bank_bit0_drain.patch` | LVS |
 | One of bank bit 2's unit capacitors moved to bit 1 with its switch, in schematic and layout alike | `tests/faults/bank_bit2_unit_on_bit1.patch` | trim_bank_bit2 (3.14 to 3.17 units over the corners in the CI run at 18bf11d, from the bank bench's block runs of the RC extraction) |
+| The calibration logic stores the best code one slot late | `tests/faults/cal_best_code_late.patch` | cal_logic_bench (9 failed checks in the cal_logic bench applied to a copy, not yet in a CI run) |
