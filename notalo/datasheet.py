@@ -22,6 +22,7 @@ from matplotlib.figure import Figure  # noqa: E402
 EXTRACTED = "RC extraction"
 SCHEMATIC = "schematic view"
 BOTH = "both views"
+RTL = "RTL"
 SOURCES = {  # bench: view that its figures come from
     "rf": EXTRACTED,
     "model": EXTRACTED,
@@ -31,6 +32,7 @@ SOURCES = {  # bench: view that its figures come from
     "supply": SCHEMATIC,
     "tone": SCHEMATIC,
     "views": BOTH,
+    "cal_logic": RTL,
 }
 NOT_BUILT = "not built"
 NOT_RUN = "not run"
@@ -175,7 +177,7 @@ def bench_view(bench_table, drawn):
     cells = bench_table.get("cell", [])
     cells = [cells] if isinstance(cells, str) else cells
     if not cells:
-        return None
+        return RTL
     inside = [cell in drawn for cell in cells]
     return EXTRACTED if all(inside) else SCHEMATIC if not any(inside) else BOTH
 
