@@ -64,6 +64,11 @@ rtl-test: venv
 	@cat build/cal_logic/figures.txt
 	@grep -qx 'failures = 0' build/cal_logic/figures.txt && grep -qx 'unknown_outputs = 0' build/cal_logic/figures.txt
 
+# The kit's stock OpenROAD flow in build/flow on one thread, about three minutes
+.PHONY: flow
+flow: venv
+	$(PYTHON) benches/flow.py
+
 # DRAWN CORE
 # DRC is Magic's full deck in batch; LVS and the RC extraction are signoff's. The wiring table is printed,
 # and a budget it misses never fails the target
@@ -124,12 +129,6 @@ datasheet: venv layout
 	fi
 	$(PYTHON) -m notalo.datasheet --run $(RUN) --records $(RECORDS) \
 		--layout build/layout/notalo_core.gds --out doc/datasheet.md
-
-# CALIBRATION LOGIC
-# The kit's stock OpenROAD flow in build/flow on one thread, about three minutes
-.PHONY: flow
-flow: venv
-	$(PYTHON) benches/flow.py
 
 clean:
 	rm -rf build/sim build/signoff build/tables

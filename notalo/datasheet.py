@@ -33,6 +33,7 @@ SOURCES = {  # bench: view that its figures come from
     "tone": SCHEMATIC,
     "views": BOTH,
     "cal_logic": RTL,
+    "flow": RTL,
 }
 NOT_BUILT = "not built"
 NOT_RUN = "not run"

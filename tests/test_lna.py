@@ -299,7 +299,7 @@ def test_each_bench_lists_the_blocks_of_its_view():
         benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
     schematic = sorted([name for name in kit.LEAVES if name != kit.INDUCTOR] + [kit.WIRES])
     views = {name: sorted(bench["cell"]) for name, bench in benches.items()}
-    assert views == {"rf": [kit.CORE], "model": [kit.CORE], "bank": [kit.CORE], "cal_logic": [],
+    assert views == {"rf": [kit.CORE], "model": [kit.CORE], "bank": [kit.CORE], "cal_logic": [], "flow": [],
                      "views": sorted([kit.CORE, *schematic]),
                      **{name: schematic for name in ("iip3", "headroom", "supply", "tone")}}
     with open(kit.ROOT / "signoff" / "notalo_core.toml", "rb") as handle:

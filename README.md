@@ -219,6 +219,24 @@ The self-checking bench `rtl/tb/notalo_cal_tb.sv` runs in Icarus around a behavi
 
 These figures come from a model of the detector and comparator on the responses of the RC extraction. The whole chain as transistors is the cal bench's. The planted fault `tests/faults/cal_best_code_late.patch` stores the code of the slot after the one taken, and fails cal_logic_bench with 9 failed checks (tt, ss_hot and ss_cold lose 0.74 to 1.79 dB).
 
+## Calibration logic flow
+
+`make flow` and the command bench flow (`benches/flow.py`) run the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) on `rtl/notalo_cal.sv` from synthesis to a routed GDS. The run folder is `build/flow`, which holds copies of `flow/config.mk`, `flow/notalo_cal.sdc`, `flow/slack.tcl` and the RTL, and the flow's own work tree. It runs on one thread. The flow repairs the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V) together, the nearest views the kit has to the logic supply's 1.62 to 1.98 V, with a hold margin of 0.1 ns. The SDC sets 32 MHz on CAL_CLK, derates of 5 % early and late, and input and output delays of 10 ns, so the comparator's latch and the bank each keep a third of the period. The stock reports give the worst slack over both corners, so `flow/slack.tcl` times the routed design again at each corner on the flow's RC extraction with the same SDC. The bench reads the detailed router's DRC report, which must agree with the count its log ends on, and that per-corner report. A missing report or an unparsed line fails it. The flow's own `make lvs` fails as installed and is not run.
+
+`signoff sim signoff/notalo.toml flow --corner tt` gave the figures below, on the logic as committed. The bench has no corners, and its rows' tt stands for this one run of both corners.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Die | 70 x 70 um, core 50 x 50 um | |
+| Cells, without taps, fill and decaps | 138 (120 from synthesis) | a few hundred at most |
+| Cell area | 1419 um2, 58 % of the core | |
+| Routing violations | 0 | 0 |
+| Setup slack, slow / fast | 2.168 / 4.327 ns | at least 0 |
+| Hold slack, slow / fast | 0.255 / 0.099 ns | at least 0 |
+| Run time | 2.6 min | |
+
+The worst setup path runs from the falling-edge register that takes the comparator's decision to the HOLD port, which has half a period less its output delay. The worst hold slack at the fast corner is the reset synchronizer's release against the sweep registers' removal check. The antenna check found no violation. Sign-off's own timing and layout checks of a block were not run on the routed logic, since the configuration is of kind models.
+
 ## Records
 
 `make records` fits the model at each corner and runs on it what is too long for CI: the model's own trim search, and two-tone and single-tone sweeps in both ranges at the chosen code. `doc/records/` keeps the results with the command, date and commit that made them, and its README says how each figure was taken and where each sweep stopped.
