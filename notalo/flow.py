@@ -64,6 +64,8 @@ def environment(folder):
     # A calling make's variables (CORNERS among them) would reach the flow's make through MAKEFLAGS
     env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     return env | {
+        "FLOW_HOME": env.get("FLOW_HOME", "/opt/orfs/flow"),
+        "PDK_ROOT": env.get("PDK_ROOT", "/opt/pdk"),
         "NOTALO_FLOW_DIR": str(folder / "design"),
         "NOTALO_SLACK_REPORT": str(folder / "slack.rpt"),
         "DESIGN_CONFIG": str(folder / "design" / "config.mk"),
@@ -83,7 +85,7 @@ def run(rtl, folder):
     for name in ("config.mk", f"{DESIGN}.sdc", "slack.tcl"):
         shutil.copy(ROOT / "flow" / name, design / name)
     env = environment(folder)
-    flow_home = os.environ["FLOW_HOME"]
+    flow_home = env["FLOW_HOME"]
 
     start = time.monotonic()
     make = ["make", "-C", flow_home, f"DESIGN_CONFIG={env['DESIGN_CONFIG']}", f"WORK_HOME={env['WORK_HOME']}",
@@ -92,7 +94,7 @@ def run(rtl, folder):
         subprocess.run(make + ["finish"], env=env, stdout=log, stderr=subprocess.STDOUT, check=True)
     minutes = (time.monotonic() - start) / 60
 
-    # The flow's run target pipes through tee and so hides openroad's exit status
+    # Timing at each corner
     with open(folder / "slack.log", "w") as log:
         subprocess.run(make + ["run", f"RUN_SCRIPT={design / 'slack.tcl'}", "RUN_LOG_NAME_STEM=notalo_slack"],
                        env=env, stdout=log, stderr=subprocess.STDOUT, check=True)

@@ -233,7 +233,7 @@ These figures come from a model of the detector and comparator on the responses 
 | Routing violations | 0 | 0 |
 | Setup slack, slow / fast | 2.168 / 4.327 ns | at least 0 |
 | Hold slack, slow / fast | 0.255 / 0.099 ns | at least 0 |
-| Run time | 2.6 min | |
+| Run time, one thread | 2.6 min (2.9 min in a later `make flow`) | |
 
 The worst setup path runs from the falling-edge register that takes the comparator's decision to the HOLD port, which has half a period less its output delay. The worst hold slack at the fast corner is the reset synchronizer's release against the sweep registers' removal check. The antenna check found no violation. Sign-off's own timing and layout checks of a block were not run on the routed logic, since the configuration is of kind models.
 
