@@ -99,7 +99,7 @@ alterparam level_dbm=-35
 reset
 tran 1n 2u
 meas tran off_a avg i(vddet) from=1.5u to=2u
-let off_ua = abs(off_a)*1e6
-echo "det_off_ua = $&off_ua"
+let off_na = abs(off_a)*1e9
+echo "det_off_na = $&off_na"
 .endc
 .end

@@ -7,13 +7,13 @@ xcc G RFOUT sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
 xrg VDD G VSS sky130_fd_pr__res_high_po_0p35 l=59
 
 * RECTIFIER AND REPLICA
-* Source followers from VDD into the hold capacitors at 10 uA, 0.5 uA/um (gm/ID about 22 at VSB = 0, tables
-* tt, lvt, L 0.15), where the shift of DET grows with the square of the amplitude. Low-threshold devices give
-* 18 % more shift than nfet_01v8 in the same place. The replica has no signal and sets DREF, so that supply
+* Source followers from VDD into the hold capacitors at 10 uA in 5 um (w is the total over the fingers), 2 uA/um
+* and gm/ID about 21 at VSB = 0 (tables tt, lvt, L 0.15), where the shift of DET grows with the square of the
+* amplitude. Low-threshold devices give 18 % more shift than nfet_01v8 in the same place. The replica has no signal and sets DREF, so that supply
 * and bias move both alike.
 xmr VDD G DET VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=4 ad=1.45 as=1.8125 pd=11.16 ps=13.95 
 xmrr VDD VDD DREF VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=4 ad=1.45 as=1.8125 pd=11.16 ps=13.95 
-* C_H 1 pF each, a time constant of 3.4 ns at 10 uA, so nine of them fit in one 31.25 ns period
+* C_H 1 pF each, a few ns at 10 uA, well inside one 31.25 ns period
 xch DET VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xchr DREF VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
