@@ -129,6 +129,11 @@ Figures in R1 to R9 come from the first circuit's ``signoff run signoff/notalo.t
      - A test that cannot catch a swapped S21.
      - A transconductance two-port with input, output and feedback resistors is a known answer in which S21 and S12 differ by about 30 dB. The noise figure is checked against its closed form on the same network.
      - tests/test_sparams.py and tests/test_noise.py. Both fail with S21 and S12 swapped in notalo/sparams.py, and the noise test fails with S12 used for the gain.
+   * - R27
+     - At 16 dB of S21 a -40 dBm tone gives about 1.7 mV out of a square-law rectifier, so 0.5 dB is 0.2 mV and the comparator would need about 70 uV of error at three sigma.
+     - Blocks the calibration at the weakest tone.
+     - The tone is -32 dBm +-3 dB and the budget is set at -35 dBm. The detector is a low-threshold source follower behind a 44 fF MIM, with a replica for DREF, and gives 685 uV for 0.5 dB at -35 dBm at tt. The comparator amplifies DET - DREF about four times, holds the best level on the preamplifier's input capacitor by zeroing the preamplifier and a second stage at each take, and decides in a StrongARM latch on VDDD. The zeroing happens at each take and in the settling slots, not in every slot, because a hold switched onto the preamplifier's input lost its level to charge sharing. Its input-referred error, offset over a sweep plus three sigma of kT/C, is 83 to 125 uV over 10 mismatch seeds, 5.6 to 8.5 times under the 0.5 dB step, at 40 to 43 uA.
+     - The detector and compare benches at tt (schematic, RFOUT driven directly at the level an 18 dB S21 gives) and the rows detector_load, detector_settle, detector_off, compare_margin, compare_offset and compare_current. The calibration's loss against the picker at -35 and -29 dBm (cal_function) waits for the cal bench.
    * - R32
      - The RF floorplan's RC extraction missed NF at ss_hot: 4.75 dB at code 2, with S11 -9.6 dB. Its VDD loop from M3 to C_VM (2.27 ohm), its VSS returns (3.59 ohm to C_MID), M1's gate fed from one tie (4.04 ohm), the two cascode arrays and rings tied at one point cost about 2 dB of gain and 0.4 dB of NF at tt.
      - Blocks nf_hg at ss_hot on the RC extraction.

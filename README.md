@@ -187,6 +187,70 @@ Nothing comes from the IP's own S-parameters or from an earlier run. In the sign
 
 The records in `doc/records/` now come from the model fitted on the RC extraction of the drawing in use, and they failed at every corner (`make records` at commit 8bdee81). The model's AC trim search picked the rf bench's codes at tt, ss_cold, ss_hot and ff_hot, but its transients stopped at the first point of every two-tone and single-tone sweep, with ngspice's timestep too small at the bond wire's node or at the model's follower gate. At ff_cold the model's own trim search refused, since its fitted bank moves the peak by 13 MHz from code 2 to 3. Both point at the fit on the RC extraction, whose branch conductances come out negative in places and whose bank elements the block runs do not pin down (see the model bench above). The model publishes no linearity figure until its fit is passive, and the row model_records in `signoff/pending` holds this. The low-gain IIP3 of the specification is judged on the schematic view by the iip3 bench alone.
 
+## Start-up calibration blocks
+
+The calibration's detector and comparator are hand-written transistor netlists, `cells/notalo_detector.spice` and `cells/notalo_compare.spice`. They are a first cut, simulated alone in their block benches at tt, and not drawn. The logic and the chain of LNA, detector, comparator and logic (the cal bench) are not part of them.
+
+**Detector**
+
+| Port | Direction | Function |
+|---|---|---|
+| RFOUT | input | The LNA's output, through C_C |
+| EN | input | 1 biases the detector, on VDDD levels from the logic |
+| IREF | input | The LNA's IREF pin, whose voltage sets the bleeds |
+| DET | output | The rectified level on C_H |
+| DREF | output | The replica's level, without signal |
+| VDD, VSS | supply | The LNA's supply |
+
+- C_C (44 fF MIM) couples RFOUT to the rectifier's gate, and R_G (60 kohm) holds that gate at VDD.
+- MR is a low-threshold source follower from VDD into C_H (1 pF). Its small-signal rectification lifts DET with the square of the amplitude.
+- MRR and C_HR are MR's replica without signal and give DREF, so supply and bias move both outputs alike.
+- MB and MBR, each with its R_B, are a tenth of the bias cell's R_REF and MA branch, so with IREF's pin voltage on their gates each bleeds 10 uA.
+- MS and MSR cut both bleeds when EN is low.
+
+**Comparator**
+
+| Port | Direction | Function |
+|---|---|---|
+| DET, DREF | input | From the detector |
+| EN | input | 1 biases the comparator, on VDDD levels |
+| TAKE | input | High through the two settling slots, and for the last half period of a slot whose level is kept: stores the present level as the best and zeroes both gain stages |
+| LATCH | input | Its rising edge, at the middle of a slot's second period, decides. Low resets the latch |
+| OUT | output | On VDDD, 1 when the present level exceeds the held one, kept until the next LATCH |
+| IREF | input | The LNA's IREF pin |
+| VDD, VSS | supply | The LNA's supply, for the analog stages |
+| VDDD, VSSD | supply | The logic's supply, for the latch |
+
+- M1A and M1B, a low-threshold pair on a 10 uA tail with 100 kohm loads, amplify DET - DREF about four times at P1. Its offset is the same for the held and the present level.
+- MF, a follower at 20 uA, drives C_S from a few kohm.
+- C_S (0.5 pF) from F to X2 is the hold. TAKE closes M2, a common source at 20 uA, on itself while the present level stands on F, so C_S keeps the best level against M2's trip point. Afterwards X2 moves by the present level less the held one.
+- M3, a PMOS common source behind C_2 (50 fF), is zeroed by the same TAKE, and C_R keeps its trip point as the latch's reference.
+- The StrongARM latch on VDDD compares Y3 with R at LATCH's rising edge, and a NAND pair keeps the decision.
+- Dummy switches on X2 and X3 take back the zeroing switches' charge. M2's dummy is full size, since its switch gives almost all of its charge to X2.
+- Each bias sink is the detector's tenth of the R_REF and MA branch, and EN cuts them all.
+
+The architecture asks for a preamplifier zeroed in every slot and a hold of its output. Our first comparator did that with a hold capacitor switched onto the preamplifier's input capacitor, and charge sharing moved the held level by 126 mV in one sweep (see the failure notes). So the zeroing itself is the hold here: both stages are zeroed whenever a level is taken, which is at least at code 0 and in the settling slots, and not in the slots between. The logic must raise TAKE through the settling slots and in each slot whose level it keeps, after the latch has decided and while the code is still applied. The threshold slot's -45 dBm comparison needs a threshold level on C_S, which this comparator does not yet provide.
+
+**Figures.** Both benches are plain decks run with `signoff sim signoff/notalo.toml detector --corner tt` and `signoff sim signoff/notalo.toml compare --corner tt --samples 10`, schematic netlists with the kit's tt models at 1.8 V and 27 C. The benches drive RFOUT directly from a 50 ohm source into the 50 ohm port, at the level a tone at RFIN gives through a high-gain S21 of 18 dB.
+
+| Tone at RFIN | -50 dBm | -45 dBm | -40 dBm | -35 dBm | -30 dBm | -25 dBm |
+|---|---|---|---|---|---|---|
+| DET - DREF | 0.22 mV | 0.69 mV | 2.15 mV | 6.58 mV | 19.4 mV | 52.4 mV |
+
+| Figure | Value | Budget | Run |
+|---|---|---|---|
+| DET - DREF change for 0.5 dB at -35 dBm | 685 uV (detector bench), 698 to 707 uV (compare bench, 10 seeds) | | detector, compare |
+| Detector settling after a 3 dB step, to a tenth of the 0.5 dB step | 18 ns | 31.25 ns | detector |
+| Load on RFOUT at 2.448 GHz | 5.6 fF | 50 fF | detector |
+| Detector current, on / off | 17.5 uA / 0.42 nA | off at most 1 uA | detector |
+| Comparator offset over a sweep, 10 seeds | 7 to 50 uV, 59.7 uV at three sigma about the mean | 160 uV at three sigma | compare |
+| kT/C of C_S at three sigma, referred to DET | 70 to 77 uV | | compare |
+| Comparator input-referred error, offset plus kT/C | 83 to 125 uV | a third of the 0.5 dB step | compare |
+| 0.5 dB step over that error | 5.6 to 8.5 | at least 3 | compare |
+| Comparator current on VDD and VDDD, over a sweep | 40 to 43 uA | at most 100 uA | compare |
+
+The comparator bench finds the offset by bisection on the level offered in the last of eleven slots, 420 ns after the last take, against a held level taken at the detector's -35 dBm output. The offset holds the take, its switch charge and the droop. The kT/C term is computed from C_S and the gain from DET to F measured in the same run, since a transient carries no noise. The noise of the input amplifier's loads during a decision is not counted.
+
 ## Use
 
 ```
@@ -213,6 +277,8 @@ Every make target installs what it needs: a virtual environment under `build/ven
 | views | command | `benches/views.py` | both views |
 | model | command | `benches/model.py` | block runs of the extracted core, the model, and the extracted core for comparison |
 | bank | command | `benches/bank.py` | block runs of the extracted core |
+| detector | deck | `benches/detector.sp` | detector and bias cell, schematic |
+| compare | deck | `benches/compare.sp` | comparator, detector and bias cell, schematic |
 
 Sign-off hands a command bench the netlists of the blocks that its bench lists: the RC extraction for `notalo_core`, and the schematic for the leaf blocks and `notalo_wires`, to which the bench adds the levels above them. It refuses a deck whose own text does not instantiate the blocks that its bench lists, and the leaf blocks sit inside the core, so the schematic view's plain decks (`supply.sp`, `tone.sp`) run through `benches/schematic.py`, which swaps their cell includes for those netlists and points the harness at `notalo_wired`.
 
