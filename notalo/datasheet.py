@@ -31,6 +31,8 @@ SOURCES = {  # bench: view that its figures come from
     "supply": SCHEMATIC,
     "tone": SCHEMATIC,
     "views": BOTH,
+    "detector": SCHEMATIC,
+    "compare": SCHEMATIC,
 }
 NOT_BUILT = "not built"
 NOT_RUN = "not run"
@@ -65,6 +67,12 @@ LABELS = {
     "views_code": "Chosen trim code, view difference",
     "views_supply": "Supply current, view difference",
     "views_mid": "MID, view difference",
+    "detector_load": "Detector load on RFOUT",
+    "detector_settle": "Detector settling after a code change",
+    "detector_off": "Detector current, disabled",
+    "compare_margin": "Detector 0.5 dB step over comparator error, mismatch",
+    "compare_offset": "Comparator offset over a sweep, mismatch",
+    "compare_current": "Comparator current while calibrating",
     "cal_function_tt": "Calibration loss, tone at -32 dBm",
     "cal_function": "Calibration loss, tone at -35 and -29 dBm",
     "cal_logic_bench": "Calibration logic bench failures",

@@ -301,7 +301,9 @@ def test_each_bench_lists_the_blocks_of_its_view():
     views = {name: sorted(bench["cell"]) for name, bench in benches.items()}
     assert views == {"rf": [kit.CORE], "model": [kit.CORE], "bank": [kit.CORE],
                      "views": sorted([kit.CORE, *schematic]),
-                     **{name: schematic for name in ("iip3", "headroom", "supply", "tone")}}
+                     **{name: schematic for name in ("iip3", "headroom", "supply", "tone")},
+                     "detector": ["notalo_bias", "notalo_detector"],
+                     "compare": ["notalo_bias", "notalo_compare", "notalo_detector"]}
     with open(kit.ROOT / "signoff" / "notalo_core.toml", "rb") as handle:
         (tone,) = tomllib.load(handle)["bench"]
     assert ".option klu" in (kit.ROOT / tone["deck"]).read_text().splitlines()
