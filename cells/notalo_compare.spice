@@ -2,7 +2,7 @@
 
 * BIAS
 * Each sink is a tenth of the bias cell's R_REF and MA branch (W/L 1.2 against 12, 14 kohm against
-* 1.4 kohm), so 10 uA with IREF's pin voltage on its gate. EN from the logic cuts every sink.
+* 1.4 kohm), so about 9 uA with IREF's pin voltage on its gate. EN from the logic cuts every sink.
 xmt T IREF ST VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrt ST ET VSS sky130_fd_pr__res_high_po_0p35 l=13.2
 xmet ET EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

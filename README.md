@@ -205,7 +205,7 @@ The calibration's detector and comparator are hand-written transistor netlists, 
 - C_C (44 fF MIM) couples RFOUT to the rectifier's gate, and R_G (60 kohm) holds that gate at VDD.
 - MR is a low-threshold source follower from VDD into C_H (1 pF). Its small-signal rectification lifts DET with the square of the amplitude.
 - MRR and C_HR are MR's replica without signal and give DREF, so supply and bias move both outputs alike.
-- MB and MBR, each with its R_B, are a tenth of the bias cell's R_REF and MA branch, so with IREF's pin voltage on their gates each bleeds 10 uA.
+- MB and MBR, each with its R_B, are a tenth of the bias cell's R_REF and MA branch, so with IREF's pin voltage on their gates each bleeds about 9 uA.
 - MS and MSR cut both bleeds when EN is low.
 
 **Comparator**
