@@ -69,7 +69,7 @@ rtl-test: venv
 cal-cosim:
 	@mkdir -p build/cosim
 	iverilog -g2012 -s notalo_cal -o build/cosim/notalo_cal.vvp rtl/notalo_cal.sv rtl/tb/sky130_fd_sc_hd__dlclkp_1.v
-	cd build/cosim && ngspice -b ../../benches/cal_cosim.sp | grep -E '^(detector_on_ns|cal_done_ns|sweep_ns|bank[0-2]|cal_fail) '
+	cd build/cosim && ngspice -b ../../benches/cal_cosim.sp | grep -E '^(detector_on_ns|cal_done_ns|sweep_ns|bank[0-2]|cal_fail) += '
 
 # DRAWN CORE
 # DRC is Magic's full deck in batch; LVS and the RC extraction are signoff's. The wiring table is printed,
