@@ -20,7 +20,9 @@ vthreshold THRESHOLD_ABOVE 0 dc {vddd}
 * LOGIC
 ainputs [CAL_CLK RST_N CAL_EN TRIM2 TRIM1 TRIM0 GMODE COMPARE_ABOVE THRESHOLD_ABOVE]
 + [d_clock d_reset d_enable d_trim2 d_trim1 d_trim0 d_gmode d_above d_threshold] to_logic
-.model to_logic adc_bridge(in_low=0.6 in_high=1.2 rise_delay=10p fall_delay=10p)
+* One threshold: a bridge that passes through unknown makes 0 to x and x to 1 two rising edges
+* for Icarus, and with steps shorter than the clock's edge the sweep then counts every period twice
+.model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
 acal [d_clock d_reset d_enable d_trim2 d_trim1 d_trim0 d_gmode d_above d_threshold]
 + [d_bank2 d_bank1 d_bank0 d_gain d_detector d_zero d_hold d_done d_fail d_code2 d_code1 d_code0] cal
@@ -33,7 +35,7 @@ aoutputs [d_bank2 d_bank1 d_bank0 d_gain d_detector d_zero d_hold d_done d_fail]
 .control
 set num_threads=1
 save CAL_DONE CAL_FAIL DETECTOR_ON BANK2 BANK1 BANK0 RST_N
-tran 100p 1u
+tran 25p 1u 0 25p
 meas tran detector_on_ns when v(DETECTOR_ON)=0.9 rise=1
 meas tran cal_done_ns when v(CAL_DONE)=0.9 rise=1
 let sweep_ns = (cal_done_ns - detector_on_ns) * 1e9
