@@ -12,7 +12,7 @@ from notalo import iip3, kit, lna, sparams, spice, trim
 TONE_HZ = 2.448e9
 TONE_DBM = -32.0
 CLOCK_HZ = 32e6
-STEPS_PER_TONE = 16
+STEPS_PER_TONE = 32
 RESET_NS = 100
 SWEEP_NS = 687.5
 # CAL_DONE comes 22 periods after the third clock edge that follows the reset's release
