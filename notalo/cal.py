@@ -25,6 +25,7 @@ COMPARATOR = "notalo_compare"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" \
     / "sky130_fd_sc_hd.spice"
 DRIVER = "sky130_fd_sc_hd__buf_2"
+INVERTER = "sky130_fd_sc_hd__inv_2"
 FIGURES = ("cal_code", "cal_loss_db", "cal_done_ns", "cal_gain_db", "cal_fail")
 
 
@@ -93,8 +94,11 @@ venable CAL_EN 0 dc {{vdd}}
 vgmodepin GMODE_PIN 0 dc {{vdd*{gmode_pin}}}
 
 * DETECTOR AND COMPARATOR
+* The latch resets through each auto-zero and decides at the clock edge that ends it. No block makes
+* the threshold's decision yet, so THRESHOLD_ABOVE is held high and CAL_FAIL cannot rise here.
 xdetector RFOUT DETECTOR_EN IREF DET DREF VDD 0 {DETECTOR}
-xcompare DET DREF CAL_CLK AUTO_ZERO_DRIVE HOLD_DRIVE COMPARE_ABOVE THRESHOLD_ABOVE IREF VDD VDDD 0 {COMPARATOR}
+xcompare DET DREF DETECTOR_EN TAKE LATCH COMPARE_ABOVE IREF VDD 0 VDDD 0 {COMPARATOR}
+vthreshold THRESHOLD_ABOVE 0 dc {{vdd}}
 
 * LOGIC
 ainputs [CAL_CLK RST_N CAL_EN TRIM2_PIN TRIM1_PIN TRIM0_PIN GMODE_PIN COMPARE_ABOVE THRESHOLD_ABOVE]
@@ -115,15 +119,15 @@ xtrim1 BANK1 0 0 VDDD VDDD TRIM1 {DRIVER}
 xtrim2 BANK2 0 0 VDDD VDDD TRIM2 {DRIVER}
 xgmode GAIN_HIGH 0 0 VDDD VDDD GMODE {DRIVER}
 xdetectoron DETECTOR_ON 0 0 VDDD VDDD DETECTOR_EN {DRIVER}
-xautozero AUTO_ZERO 0 0 VDDD VDDD AUTO_ZERO_DRIVE {DRIVER}
-xhold HOLD 0 0 VDDD VDDD HOLD_DRIVE {DRIVER}
+xtake HOLD 0 0 VDDD VDDD TAKE {DRIVER}
+xlatch AUTO_ZERO 0 0 VDDD VDDD LATCH {INVERTER}
 """
 
 
 def transient_control(step):
     stop = STOP_NS * 1e-9
     return [
-        "save v(rfout) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2)",
+        "save v(rfout) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(det) v(dref) v(compare_above) v(take) v(latch)",
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         "meas tran done_s when v(cal_done)=0.9 rise=1",
         *(f"meas tran bank{bit}_v find v(trim{bit}) at={stop:.6g}" for bit in range(3)),
@@ -140,7 +144,7 @@ def blocks(setup, names=(DETECTOR, COMPARATOR)):
 
 def chain_deck(setup, image, emf):
     step = 1 / (TONE_HZ * STEPS_PER_TONE)
-    netlist = setup.netlist + blocks(setup) + standard_cell(DRIVER)
+    netlist = setup.netlist + blocks(setup) + standard_cell(DRIVER) + standard_cell(INVERTER)
     return "\n".join([
         "Notalo calibration chain",
         setup.header,
