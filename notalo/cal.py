@@ -127,7 +127,7 @@ xlatch AUTO_ZERO 0 0 VDDD VDDD LATCH {INVERTER}
 def transient_control(step):
     stop = STOP_NS * 1e-9
     return [
-        "save v(rfout) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(det) v(dref) v(compare_above) v(take) v(latch)",
+        "save v(rfout) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2)",
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         "meas tran done_s when v(cal_done)=0.9 rise=1",
         *(f"meas tran bank{bit}_v find v(trim{bit}) at={stop:.6g}" for bit in range(3)),
