@@ -235,7 +235,7 @@ The 50 ohm port source gives the tone at 2.448 GHz, at tone_dbm of sign-off's `a
 
 No block makes the threshold's decision yet, so THRESHOLD_ABOVE is held high and CAL_FAIL cannot rise in this bench. The bench is not yet in `signoff/notalo.toml`, since it misses cal_function_tt.
 
-At tt (`build/venv/bin/python benches/cal.py`, schematic view, about 90 s) the chain chose code 0 against the picker's 4, a loss of 3.18 dB. CAL_DONE rose at 860.5 ns, 687.5 ns after the sweep began, as the logic's bench says, and the tone's gain after it was 16.37 dB. The detector ranks the codes as the picker does: DET - DREF at the end of each code's first period ran from 8.6 mV at code 0 to 14.1 mV at code 3 and 13.8 mV at code 4. The comparator, though, is zeroed only by its TAKE, which the logic opens first in the second half of code 0's slot. Until then the hold's node X2 sits 1.2 V under its trip point of about 0.75 V. The take's step couples 0.6 V onto the follower's output through C_S, and the follower's 10 uA sink does not bring it back within the take's 15.6 ns. X2 ends 0.77 V under its trip point and the latch answers "below" for every later code. In a copy of the run with TAKE also held high through the two settling slots, the chain took codes 0 to 3, chose code 3 and lost 0.40 dB. The comparator needs its zeroing in the settling slots from the logic, which is a change of the logic and its bench.
+At tt (`build/venv/bin/python benches/cal.py`, schematic view, about 90 s) the chain chose code 0 against the picker's 4, a loss of 3.18 dB. CAL_DONE rose at 860.5 ns, 687.5 ns after the sweep began, as the logic's bench says, and the tone's gain after it was 16.37 dB. With the bench added to the configuration for one run of `signoff sim signoff/notalo.toml cal --corner tt` alone, it took tone_dbm from sign-off and chose code 0 at -35, -32 and -29 dBm, with gains of 16.41, 16.37 and 16.29 dB. The detector ranks the codes as the picker does: DET - DREF at the end of each code's first period ran from 8.6 mV at code 0 to 14.1 mV at code 3 and 13.8 mV at code 4. The comparator, though, is zeroed only by its TAKE, which the logic opens first in the second half of code 0's slot. Until then the hold's node X2 sits 1.2 V under its trip point of about 0.75 V. The take's step couples 0.6 V onto the follower's output through C_S, and the follower's 10 uA sink does not bring it back within the take's 15.6 ns. X2 ends 0.77 V under its trip point and the latch answers "below" for every later code. In a copy of the run with TAKE also held high through the two settling slots, the chain took codes 0 to 3, chose code 3 and lost 0.40 dB. The comparator needs its zeroing in the settling slots from the logic, which is a change of the logic and its bench.
 
 The small deck `benches/cal_cosim.sp` (`make cal-cosim`) runs the logic alone under d_cosim, with the comparator's outputs from sources. CAL_DONE rises 687.5 ns after DETECTOR_ON, and the logic keeps the code at which the sources stop answering "above". Its input bridges switch at one threshold: a bridge that passes through an unknown level gives Icarus two rising edges for each clock edge (0 to x, then x to 1), and at steps shorter than the clock's edge the sweep then counted every period twice and ended after 343.75 ns.
 
