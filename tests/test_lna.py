@@ -146,7 +146,7 @@ def test_benches_of_the_schematic_view_ask_for_wire_loads():
             if isinstance(node, ast.Call) and getattr(node.func, "attr", None) == "from_environment":
                 wired = [keyword.value for keyword in node.keywords if keyword.arg == "wires"]
                 asked[path.stem] = bool(wired) and ast.literal_eval(wired[0])
-    assert asked == {"bank": False, "headroom": True, "iip3": True, "model": False, "rf": False,
+    assert asked == {"bank": False, "cal": True, "headroom": True, "iip3": True, "model": False, "rf": False,
                      "schematic": True}
 
 
