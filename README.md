@@ -219,26 +219,6 @@ The self-checking bench `rtl/tb/notalo_cal_tb.sv` runs in Icarus around a behavi
 
 These figures come from a model of the detector and comparator on the responses of the RC extraction. The whole chain as transistors is the cal bench's. The planted fault `tests/faults/cal_best_code_late.patch` stores the code of the slot after the one taken, and fails cal_logic_bench with 9 failed checks (tt, ss_hot and ss_cold lose 0.74 to 1.79 dB).
 
-## Calibration chain
-
-`benches/cal.py` (code in `notalo/cal.py`) runs the whole calibration in one ngspice transient. The LNA is the schematic view as the iip3 bench lists it, with the wire loads, the four inductors and the shared harness, less the harness's 1 kohm TRIM and GMODE sources. The detector sits on RFOUT and the comparator on DET and DREF. The logic runs in Icarus under d_cosim, compiled by the bench from `rtl/notalo_cal.sv`, with its inputs through adc_bridge and its outputs through dac_bridge. The kit's standard cells as transistors, on VDDD through a bond wire of its own from the same supply, carry the logic's outputs to the analog gates.
-
-| Logic output | Cell | Reaches |
-|---|---|---|
-| BANK[2:0] | sky130_fd_sc_hd__buf_2 | the core's TRIM gates |
-| GAIN_HIGH | sky130_fd_sc_hd__buf_2 | the core's GMODE gate |
-| DETECTOR_ON | sky130_fd_sc_hd__buf_2 | EN of the detector and the comparator |
-| HOLD | sky130_fd_sc_hd__buf_2 | TAKE of the comparator |
-| AUTO_ZERO | sky130_fd_sc_hd__inv_2 | LATCH of the comparator, which resets through each auto-zero and decides at the edge that ends it |
-
-The 50 ohm port source gives the tone at 2.448 GHz, at tone_dbm of sign-off's `at` values or -32 dBm. The operating point starts the run, RST_N rises at 100 ns with CAL_EN and GMODE high and the TRIM pins at code 4, and the transient runs to 85 ns after CAL_DONE at 32 steps a tone period. The bench prints cal_code (the bank's code at the end), cal_done_ns, cal_fail, cal_gain_db (the tone's gain over the 40 ns from 40 ns after CAL_DONE) and cal_loss_db, which the rf bench's trim picker judges from a second ngspice run of the eight-code sweep on the same netlist with the detector on RFOUT and switched off. That sweep cannot share the transient's run, since ngspice does not restart the Icarus image for a second analysis and the logic's outputs then stand at arbitrary levels.
-
-No block makes the threshold's decision yet, so THRESHOLD_ABOVE is held high and CAL_FAIL cannot rise in this bench. The bench is not yet in `signoff/notalo.toml`, since it misses cal_function_tt.
-
-At tt (`build/venv/bin/python benches/cal.py`, schematic view, about 90 s) the chain chose code 0 against the picker's 4, a loss of 3.18 dB. CAL_DONE rose at 860.5 ns, 687.5 ns after the sweep began, as the logic's bench says, and the tone's gain after it was 16.37 dB. With the bench added to the configuration for one run of `signoff sim signoff/notalo.toml cal --corner tt` alone, it took tone_dbm from sign-off and chose code 0 at -35, -32 and -29 dBm, with gains of 16.41, 16.37 and 16.29 dB. The detector ranks the codes as the picker does: DET - DREF at the end of each code's first period ran from 8.6 mV at code 0 to 14.1 mV at code 3 and 13.8 mV at code 4. The comparator, though, is zeroed only by its TAKE, which the logic opens first in the second half of code 0's slot. Until then the hold's node X2 sits 1.2 V under its trip point of about 0.75 V. The take's step couples 0.6 V onto the follower's output through C_S, and the follower's 10 uA sink does not bring it back within the take's 15.6 ns. X2 ends 0.77 V under its trip point and the latch answers "below" for every later code. In a copy of the run with TAKE also held high through the two settling slots, the chain took codes 0 to 3, chose code 3 and lost 0.40 dB. The comparator needs its zeroing in the settling slots from the logic, which is a change of the logic and its bench.
-
-The small deck `benches/cal_cosim.sp` (`make cal-cosim`) runs the logic alone under d_cosim, with the comparator's outputs from sources. CAL_DONE rises 687.5 ns after DETECTOR_ON, and the logic keeps the code at which the sources stop answering "above". Its input bridges switch at one threshold: a bridge that passes through an unknown level gives Icarus two rising edges for each clock edge (0 to x, then x to 1), and at steps shorter than the clock's edge the sweep then counted every period twice and ended after 343.75 ns.
-
 ## Records
 
 `make records` fits the model at each corner and runs on it what is too long for CI: the model's own trim search, and two-tone and single-tone sweeps in both ranges at the chosen code. `doc/records/` keeps the results with the command, date and commit that made them, and its README says how each figure was taken and where each sweep stopped.
@@ -308,6 +288,26 @@ The architecture asks for a preamplifier zeroed in every slot and a hold of its 
 | Comparator current on VDD and VDDD, over a sweep | 40 to 43 uA | at most 100 uA | compare |
 
 The comparator bench finds the offset by bisection on the level offered in the last of eleven slots, 420 ns after the last take, against a held level taken at the detector's -35 dBm output. The offset holds the take, its switch charge and the droop. The kT/C term is computed from C_S and the gain from DET to F measured in the same run, since a transient carries no noise. The noise of the input amplifier's loads during a decision is not counted.
+
+## Calibration chain
+
+`benches/cal.py` (code in `notalo/cal.py`) runs the whole calibration in one ngspice transient. The LNA is the schematic view as the iip3 bench lists it, with the wire loads, the four inductors and the shared harness, less the harness's 1 kohm TRIM and GMODE sources. The detector sits on RFOUT and the comparator on DET and DREF. The logic runs in Icarus under d_cosim, compiled by the bench from `rtl/notalo_cal.sv`, with its inputs through adc_bridge and its outputs through dac_bridge. The kit's standard cells as transistors, on VDDD through a bond wire of its own from the same supply, carry the logic's outputs to the analog gates.
+
+| Logic output | Cell | Reaches |
+|---|---|---|
+| BANK[2:0] | sky130_fd_sc_hd__buf_2 | the core's TRIM gates |
+| GAIN_HIGH | sky130_fd_sc_hd__buf_2 | the core's GMODE gate |
+| DETECTOR_ON | sky130_fd_sc_hd__buf_2 | EN of the detector and the comparator |
+| HOLD | sky130_fd_sc_hd__buf_2 | TAKE of the comparator |
+| AUTO_ZERO | sky130_fd_sc_hd__inv_2 | LATCH of the comparator, which resets through each auto-zero and decides at the edge that ends it |
+
+The 50 ohm port source gives the tone at 2.448 GHz, at tone_dbm of sign-off's `at` values or -32 dBm. The operating point starts the run, RST_N rises at 100 ns with CAL_EN and GMODE high and the TRIM pins at code 4, and the transient runs to 85 ns after CAL_DONE at 32 steps a tone period. The bench prints cal_code (the bank's code at the end), cal_done_ns, cal_fail, cal_gain_db (the tone's gain over the 40 ns from 40 ns after CAL_DONE) and cal_loss_db, which the rf bench's trim picker judges from a second ngspice run of the eight-code sweep on the same netlist with the detector on RFOUT and switched off. That sweep cannot share the transient's run, since ngspice does not restart the Icarus image for a second analysis and the logic's outputs then stand at arbitrary levels.
+
+No block makes the threshold's decision yet, so THRESHOLD_ABOVE is held high and CAL_FAIL cannot rise in this bench. The bench is not yet in `signoff/notalo.toml`, since it misses cal_function_tt.
+
+At tt (`build/venv/bin/python benches/cal.py`, schematic view, 92 to 115 s on a shared machine) the chain chose code 0 against the picker's 4, a loss of 3.18 dB. CAL_DONE rose at 860.5 ns, 687.5 ns after the sweep began, as the logic's bench says, and the tone's gain after it was 16.37 dB. With the bench added to the configuration for one run of `signoff sim signoff/notalo.toml cal --corner tt` alone, it took tone_dbm from sign-off and chose code 0 at -35, -32 and -29 dBm, with gains of 16.41, 16.37 and 16.29 dB. The detector ranks the codes as the picker does: DET - DREF at the end of each code's first period ran from 8.6 mV at code 0 to 14.1 mV at code 3 and 13.8 mV at code 4. The comparator, though, is zeroed only by its TAKE, which its section above asks high through the settling slots, while the logic's HOLD opens first in the second half of code 0's slot. Until then the hold's node X2 sits 1.2 V under its trip point of about 0.75 V. The take's step couples 0.6 V onto the follower's output through C_S, and the follower's 10 uA sink does not bring it back within the take's 15.6 ns. X2 ends 0.77 V under its trip point and the latch answers "below" for every later code. In a copy of the run with TAKE also held high through the two settling slots, the chain took codes 0 to 3, chose code 3 and lost 0.40 dB. Raising TAKE in the settling slots is a change of the logic and of its bench, which now fails any hold before those slots end. The chain's latch decides at the edge that ends each auto-zero, as the logic's section says, and not at the middle of the second period as the comparator's does, since the logic takes the decision at that falling edge.
+
+The small deck `benches/cal_cosim.sp` (`make cal-cosim`) runs the logic alone under d_cosim, with the comparator's outputs from sources. CAL_DONE rises 687.5 ns after DETECTOR_ON, and the logic keeps the code at which the sources stop answering "above". Its input bridges switch at one threshold: a bridge that passes through an unknown level gives Icarus two rising edges for each clock edge (0 to x, then x to 1), and at steps shorter than the clock's edge the sweep then counted every period twice and ended after 343.75 ns.
 
 ## Use
 
