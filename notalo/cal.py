@@ -15,7 +15,7 @@ CLOCK_HZ = 32e6
 STEPS_PER_TONE = 32
 RESET_NS = 100
 SWEEP_NS = 687.5
-# CAL_DONE comes 22 periods after the third clock edge that follows the reset's release
+# CAL_DONE comes 22 periods after the third clock edge that follows the reset's release, or within one period of that
 DONE_NS = RESET_NS + 3 / CLOCK_HZ * 1e9 + SWEEP_NS
 GAIN_WINDOW_NS = (40, 80)  # after CAL_DONE, the tone's gain at the chosen code
 STOP_NS = DONE_NS + GAIN_WINDOW_NS[1] + 5
@@ -26,7 +26,6 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "lib
     / "sky130_fd_sc_hd.spice"
 DRIVER = "sky130_fd_sc_hd__buf_2"
 INVERTER = "sky130_fd_sc_hd__inv_2"
-FIGURES = ("cal_code", "cal_loss_db", "cal_done_ns", "cal_gain_db", "cal_fail")
 
 
 class ChainError(RuntimeError):
@@ -214,7 +213,7 @@ def loss(freq, curves, code):
 # BENCH
 
 def trim_sweep(setup):
-    """High-gain S21 at all eight codes with the detector on RFOUT and off, through the harness's pins."""
+    """High-gain S21 at all eight codes through the harness's pins, with the detector on RFOUT switched off."""
     source = f"{lna.AC_SOURCE}\nvdetector DETECTOR_EN 0 dc 0\nxdetector RFOUT DETECTOR_EN IREF DET DREF VDD 0 {DETECTOR}"
     setup = replace(setup, netlist=setup.netlist + blocks(setup, [DETECTOR]))
     deck = lna.deck(setup, "trim sweep with the detector", lna.base_params(), source, [], lna.SESSION_OPTIONS)
