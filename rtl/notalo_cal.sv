@@ -38,6 +38,7 @@ module notalo_cal (
     logic [2:0] best_code;
     logic       failed;
     logic       take;
+    logic       settling;
     logic       threshold_met;
 
     logic       code_slot;
@@ -85,10 +86,12 @@ module notalo_cal (
             best_code  <= 3'd0;
             failed     <= 1'b0;
             AUTO_ZERO  <= 1'b0;
+            settling   <= 1'b0;
         end else if (!running && !finished && !bypassed) begin
             running   <= CAL_EN;
             bypassed  <= !CAL_EN;
             AUTO_ZERO <= CAL_EN;
+            settling  <= CAL_EN;
         end else if (running) begin
             if (deciding && take) begin
                 best_code  <= sweep_code;
@@ -99,8 +102,10 @@ module notalo_cal (
                 finished  <= 1'b1;
                 failed    <= !threshold_met;
                 AUTO_ZERO <= 1'b0;
+                settling  <= 1'b0;
             end else begin
                 period     <= next_period;
+                settling   <= next_period < FIRST_CODE_PERIOD;
                 AUTO_ZERO  <= next_period < FIRST_CODE_PERIOD || !next_period[0];
                 sweep_code <= (deciding && take && next_period >= THRESHOLD_PERIOD)
                               ? sweep_code : next_sweep_code;
@@ -120,7 +125,9 @@ module notalo_cal (
                 threshold_met <= THRESHOLD_ABOVE;
         end
 
-    assign HOLD = take && deciding;
+    // The comparator zeroes its stages while the hold is open, so the hold also stays open through
+    // the settling slots, which brings the held level to code 0's before the first decision
+    assign HOLD = settling || (take && deciding);
 
     // OUTPUTS
     assign BANK = running ? sweep_code : (finished && !failed) ? best_code : TRIM;
