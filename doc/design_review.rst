@@ -134,6 +134,11 @@ Figures in R1 to R9 come from the first circuit's ``signoff run signoff/notalo.t
      - Blocks the calibration at the weakest tone.
      - The tone is -32 dBm +-3 dB and the budget is set at -35 dBm. The detector is a low-threshold source follower behind a 44 fF MIM, with a replica for DREF, and gives 685 uV for 0.5 dB at -35 dBm at tt. The comparator amplifies DET - DREF about four times, holds the best level on the preamplifier's input capacitor by zeroing the preamplifier and a second stage at each take, and decides in a StrongARM latch on VDDD. The zeroing happens at each take and in the settling slots, not in every slot, because a hold switched onto the preamplifier's input lost its level to charge sharing. Its input-referred error, offset over a sweep plus three sigma of kT/C, is 83 to 125 uV over 10 mismatch seeds, 5.6 to 8.5 times under the 0.5 dB step, at 40 to 43 uA.
      - The detector and compare benches at tt (schematic, RFOUT driven directly at the level an 18 dB S21 gives) and the rows detector_load, detector_settle, detector_off, compare_margin, compare_offset and compare_current. The calibration's loss against the picker at -35 and -29 dBm (cal_function) waits for the cal bench.
+   * - R28
+     - A whole transistor-level sweep on the extracted core does not fit in CI: the 40 ns tone took 203 s on the capacitance-only extraction and more than ten minutes on the RC extraction, so 700 ns would take hours.
+     - Blocks CI time.
+     - The cal bench runs the chain with the LNA in its schematic view, with the wire loads regenerated from the RC extraction, at 32 steps a tone period and saving only the nets its figures need.
+     - The cal bench took 92 to 115 s a run at tt under `signoff sim`, and its eleven runs (five corners, two more tone levels at each) ran side by side in about four minutes.
    * - R29
      - RST_N's rise enables the detector, forces high gain and applies code 0, and code 0 was stored one or two periods later, while DET still moved by tens of millivolts.
      - A wrong code from a start that has not settled.
@@ -144,6 +149,11 @@ Figures in R1 to R9 come from the first circuit's ``signoff run signoff/notalo.t
      - A silent wrong code without a tone.
      - An eleventh slot compares the best level with a threshold set at -45 dBm. Below it, CAL_FAIL rises and the TRIM pins keep the bank.
      - The cal_logic bench at every corner, with no tone and with -50 dBm, and with the comparator's error of either sign: CAL_FAIL high and the TRIM pins' code on the bank, before and after the pins change.
+   * - R31
+     - The 75th to 78th harmonics of the 32 MHz CAL_CLK fall in the band, and the 77th beats with a 2.45 GHz tone at 14 MHz, whose phase moves from slot to slot.
+     - A code-dependent error from clock harmonics.
+     - The tone is 2.448 GHz, 76.5 times 32 MHz, so each 16 MHz beat divides the 62.5 ns slot and adds the same error at every decision. The logic's clock stops after CAL_DONE.
+     - The cal bench drives the tone at 2.448 GHz with the logic's clock running, and the logic bench checks that the gated clock stops after the end. No run has yet set the tone off 2.448 GHz to show the error it avoids.
    * - R32
      - The RF floorplan's RC extraction missed NF at ss_hot: 4.75 dB at code 2, with S11 -9.6 dB. Its VDD loop from M3 to C_VM (2.27 ohm), its VSS returns (3.59 ohm to C_MID), M1's gate fed from one tie (4.04 ohm), the two cascode arrays and rings tied at one point cost about 2 dB of gain and 0.4 dB of NF at tt.
      - Blocks nf_hg at ss_hot on the RC extraction.

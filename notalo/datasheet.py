@@ -34,6 +34,7 @@ SOURCES = {  # bench: view that its figures come from
     "views": BOTH,
     "cal_logic": RTL,
     "flow": RTL,
+    "cal": SCHEMATIC,
     "detector": SCHEMATIC,
     "compare": SCHEMATIC,
 }
@@ -244,8 +245,10 @@ def row_corners(row, corners):
 
 # SIGN-OFF RUN
 
-def read_values(path, rows, corners):
-    """{row: {corner: value}}, or {row: {corner: {sample: value}}} for a row with samples."""
+def read_values(path, rows, corners, benches=None):
+    """{row: {corner: value}}, or {row: {corner: {sample: value}}} for a row with samples. A value is refused
+    for a row whose bench the configuration (benches) or the datasheet (SOURCES) does not have."""
+    built = set(SOURCES) if benches is None else set(SOURCES) & set(benches)
     text = read_text(path)
     lines = list(csv.reader(text.splitlines()))
     if not lines or lines[0] != VALUES_HEADER:
@@ -263,7 +266,7 @@ def read_values(path, rows, corners):
         corner, sample = parse_where(place, row, corners, where)
         if unit != row.get("unit", ""):
             raise DatasheetError(f"{where}: unit {unit!r}, the row's is {row.get('unit', '')!r}")
-        if bench(row) not in SOURCES:
+        if bench(row) not in built:
             raise DatasheetError(f"{where}: a value for {name}, whose bench {bench(row)} is not built")
         # Sign-off calls a bench's netlist schematic when any block it lists has no layout
         if netlist == "schematic" and SOURCES[bench(row)] == EXTRACTED:
@@ -1186,7 +1189,8 @@ def collect(run, records, layout, config, netlist, root=kit.ROOT, pending_path=N
     pending_path = Path(pending_path or config.parent / "pending")
     pending, notes = read_pending(pending_path, config.stem, load_config(config, root)["spec"])
     corners, rows = checked_config(config, pending, root)
-    values = read_values(run / "spec" / "values.csv", rows, corners)
+    values = read_values(run / "spec" / "values.csv", rows, corners,
+                         [entry["name"] for entry in load_config(config, root)["bench"]])
     statuses = read_statuses(run / "spec" / "table.md", rows)
     report = read_report(run)
     standing = checked_inputs(report, netlist, (Path(layout), kit.cell_file(CORE_CELL)), root)

@@ -163,7 +163,7 @@ def test_values_refused(case, old, new, reason):
     path = case / "run" / "spec" / "values.csv"
     edit(path, old, new)
     with pytest.raises(DatasheetError, match=reason):
-        datasheet.read_values(path, ROWS, CORNERS)
+        datasheet.read_values(path, ROWS, CORNERS, BENCHES)
 
 
 def test_values_file_missing(case):

@@ -303,7 +303,8 @@ def test_each_bench_lists_the_blocks_of_its_view():
                      "views": sorted([kit.CORE, *schematic]),
                      **{name: schematic for name in ("iip3", "headroom", "supply", "tone")},
                      "detector": ["notalo_bias", "notalo_detector"],
-                     "compare": ["notalo_bias", "notalo_compare", "notalo_detector"]}
+                     "compare": ["notalo_bias", "notalo_compare", "notalo_detector"],
+                     "cal": sorted(schematic + ["notalo_detector", "notalo_compare"])}
     with open(kit.ROOT / "signoff" / "notalo_core.toml", "rb") as handle:
         (tone,) = tomllib.load(handle)["bench"]
     assert ".option klu" in (kit.ROOT / tone["deck"]).read_text().splitlines()
