@@ -109,3 +109,9 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
 - **The first take started from a floating X2.** Before any take X2 sat near 0 V, and closing its switch kicked F by 0.5 V, which the follower's 10 uA sink could not pull back within the take, so the level stored was 0.3 V off. TAKE now runs through the settling slots, the follower carries 20 uA, and C_2 is 50 fF instead of 200 fF.
 - **A half-size dummy on X2 left 187 uV of offset at DET** at tt, since M2's zeroing switch gives almost all its charge to X2. A full-size dummy leaves 24 uV, and a switch and dummy of twice the width left -95 uV.
 
+
+## Calibration chain
+
+- **The first whole chain chose code 0 at tt against the picker's code 4** (`benches/cal.py`, schematic view, -32 dBm), a loss of 3.18 dB. The detector ranked the codes right, but the logic opened the hold first in the second half of code 0's slot, while the comparator zeroes only while its TAKE is high, so its hold node sat 1.2 V under the trip point and every later code read "below". The logic now holds HOLD high through the two settling slots, and the chain chose code 3 at tt, a loss of 0.40 dB.
+- **The chain ran to code 7 at ss_cold** at -35 and -29 dBm, a loss of 6.26 dB (`signoff sim signoff/notalo.toml cal --corner ss_cold`), while tt, ss_hot and both fast corners kept within 0.4 dB. The detector and the comparator were sized at tt and have not yet been run alone at ss_cold, so the cause is not yet found, and cal_function stands in the pending list.
+- **The logic's input bridges first switched between two thresholds.** An input passing through the unknown level between them gave Icarus two rising edges for each clock edge, so at short steps the sweep counted every period twice and ended after 343.75 ns. They now switch at one threshold of 0.9 V.
