@@ -45,7 +45,16 @@ The run is `signoff run signoff/notalo.toml` in a fresh-clone CI run at commit 1
 | Model against transistors, largest S21 difference at 2.44 GHz over both ranges and eight codes | 0.72 dB | 0.72 dB, tt | at most 1 dB | model against the RC extraction |
 | Bank bits 1 and 2 over bit 0, from the susceptance each adds at OUT2 | 2.13 and 4.21 | 2.12 to 2.15 and 4.19 to 4.24 over the corners | 1.6 to 2.4 and 3.2 to 4.8 (own rows) | bank, RC extraction |
 
-Every locked row of the LNA is met at every corner, and the drawn core's own configuration ends SIGNOFF PASS (DRC, LVS, the RC extraction, core_function and its planted fault). NF at ss_hot keeps 0.57 dB and low-gain IIP3 at ss_cold 0.84 dB, the gain step keeps 1.9 dB from its upper bound at ss_cold, and MID at ss_cold sits 0.135 V inside its window. The NF stretch row of 3.5 dB is missed at ss_hot alone (3.93 dB). The supply current of 8.95 mA is well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA. The model's agreement, 0.72 dB at tt, has less room on the RC extraction than it had on the capacitance-only one (0.11 dB), and it moves by about 0.15 dB between extractions of the same drawing (see the model bench). The start-up calibration's rows were not built at that commit. The logic's rows (cal_logic_bench, cal_logic_reset and the five flow rows) and cal_function_tt were met since by `signoff sim` runs of the cal_logic, flow and cal benches (see the calibration's sections).
+Every locked row of the LNA is met at every corner, and the drawn core's own configuration ends SIGNOFF PASS (DRC, LVS, the RC extraction, core_function and its planted fault). NF at ss_hot keeps 0.57 dB and low-gain IIP3 at ss_cold 0.84 dB, the gain step keeps 1.9 dB from its upper bound at ss_cold, and MID at ss_cold sits 0.135 V inside its window. The NF stretch row of 3.5 dB is missed at ss_hot alone (3.93 dB). The supply current of 8.95 mA is well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA. The model's agreement, 0.72 dB at tt, has less room on the RC extraction than it had on the capacitance-only one (0.11 dB), and it moves by about 0.15 dB between extractions of the same drawing (see the model bench). The start-up calibration's rows were not built at that commit. The calibration's first cut was then added, and a second fresh-clone CI run at commit 32e10e2 gave these rows of it (the LNA's figures above did not change between the two runs, with the LNA's cells and drawing as they were):
+
+| Figure | Result | Limit | Bench, netlist |
+|---|---|---|---|
+| Calibration loss against the picker, -32 dBm at tt | 0.40 dB (code 3, picker's 4) | at most 0.5 dB | cal, schematic view with the logic in Icarus |
+| The same at -35 and -29 dBm at every corner | 0 to 0.40 dB, but 6.26 dB at ss_cold (code 7) | at most 0.5 dB | cal, open in `signoff/pending` |
+| Failed checks of the logic's bench, unknown outputs after reset | 0, 0 | 0 | cal_logic, RTL |
+| Routing violations; setup slack slow and fast; hold slack slow and fast | 0; 2.12 and 4.28 ns; 0.28 and 0.11 ns | 0; at least 0 | flow, RTL |
+| Detector's load on RFOUT, settling, current when off | 5.6 fF, 18 ns, 0.42 nA | 50 fF, 31.25 ns, 1 uA (own rows) | detector, schematic |
+| Comparator's 0.5 dB step over its error, offset at 3 sigma, current | 5.6 to 8.5, 59.7 uV, 41.5 uA | at least 3, 160 uV, 100 uA (own rows) | compare, schematic, 10 mismatch samples |
 
 The views bench agrees within every bound at every corner but high-gain S21, where the schematic view lies 0.64 dB (ff_hot) to 0.88 dB (ss_cold) above the extraction. That row stands in `signoff/pending`. Before the wire loads were mended (see Wire loads and the failure notes), the schematic view's low-gain S21 lay 1.5 to 2.1 dB under the extraction's, which had flattered low-gain IIP3. On the mended view the low-gain IIP3 at ss_cold fell to -8.60 dBm, and a stronger stage-1 range shunt brought it back to -7.16 dBm in this run.
 
@@ -384,7 +393,7 @@ The views bench runs, at every corner and in each view, an operating point, the 
 | Supply current, from an operating point | within 2 % |
 | MID, from an operating point | within 10 mV |
 
-Run times from the fresh-clone CI run at commit 18bf11d on eight cores (`bash .ci/run` with an empty HOME, 20 min 30 s in all, against 47 min 55 s at commit f4f5a37). Sign-off runs a bench's corners and mismatch samples side by side, one thread each. In `signoff/notalo.toml` the spec check took 773 s and the two planted faults 115 s. In `signoff/notalo_core.toml` DRC took 51 s, LVS 13 s, the RC extraction 40 s, core_function 199 s and the LVS fault 15 s. The longest pole is the model bench. Each run's time below is that from the first file it wrote (its copy of the netlist) to the last.
+Run times from the fresh-clone CI run at commit 18bf11d on eight cores (`bash .ci/run` with an empty HOME, 20 min 30 s in all, against 47 min 55 s at commit f4f5a37). The run at 32e10e2, with the calibration's benches added, took 20 min 36 s: there the spec check of `signoff/notalo.toml` took 852 s and its three faults 119 s, and the cal bench's eleven runs took 72 to 87 s each (318 s from first start to last end), the flow 121 s, the compare bench's eleven runs 42 to 56 s, the detector 30 s and cal_logic 5 s. Sign-off runs a bench's corners and mismatch samples side by side, one thread each. In `signoff/notalo.toml` the spec check took 773 s and the two planted faults 115 s. In `signoff/notalo_core.toml` DRC took 51 s, LVS 13 s, the RC extraction 40 s, core_function 199 s and the LVS fault 15 s. The longest pole is the model bench. Each run's time below is that from the first file it wrote (its copy of the netlist) to the last.
 
 | Bench | Netlist | Runs | Each run | From first start to last end |
 |---|---|---|---|---|
