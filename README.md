@@ -45,7 +45,7 @@ The run is `signoff run signoff/notalo.toml` in a fresh-clone CI run at commit 1
 | Model against transistors, largest S21 difference at 2.44 GHz over both ranges and eight codes | 0.72 dB | 0.72 dB, tt | at most 1 dB | model against the RC extraction |
 | Bank bits 1 and 2 over bit 0, from the susceptance each adds at OUT2 | 2.13 and 4.21 | 2.12 to 2.15 and 4.19 to 4.24 over the corners | 1.6 to 2.4 and 3.2 to 4.8 (own rows) | bank, RC extraction |
 
-Every locked row of the LNA is met at every corner, and the drawn core's own configuration ends SIGNOFF PASS (DRC, LVS, the RC extraction, core_function and its planted fault). NF at ss_hot keeps 0.57 dB and low-gain IIP3 at ss_cold 0.84 dB, the gain step keeps 1.9 dB from its upper bound at ss_cold, and MID at ss_cold sits 0.135 V inside its window. The NF stretch row of 3.5 dB is missed at ss_hot alone (3.93 dB). The supply current of 8.95 mA is well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA. The model's agreement, 0.72 dB at tt, has less room on the RC extraction than it had on the capacitance-only one (0.11 dB), and it moves by about 0.15 dB between extractions of the same drawing (see the model bench). The start-up calibration's rows were not built at that commit. The calibration's first cut was then added, and a second fresh-clone CI run at commit 32e10e2 gave these rows of it (the LNA's figures above did not change between the two runs, with the LNA's cells and drawing as they were):
+Every locked row of the LNA is met at every corner, and the drawn core's own configuration ends SIGNOFF PASS (DRC, LVS, the RC extraction, core_function and its planted fault). NF at ss_hot keeps 0.57 dB and low-gain IIP3 at ss_cold 0.84 dB, the gain step keeps 1.9 dB from its upper bound at ss_cold, and MID at ss_cold sits 0.135 V inside its window. The NF stretch row of 3.5 dB is missed at ss_hot alone (3.93 dB). The supply current of 8.95 mA is well above the specification's aim of about 6 mA, because NF at 85 C and IIP3 at the cold corners both need the stack and follower currents (4.7 and 3.8 mA), and the matched reference takes 0.6 mA. The model's agreement, 0.72 dB at tt, has less room on the RC extraction than it had on the capacitance-only one (0.11 dB), and it moves between extractions of the same drawing, by up to 0.32 dB at one corner between two CI runs (see the model bench). The start-up calibration's rows were not built at that commit. The calibration's first cut was then added, and a second fresh-clone CI run at commit 32e10e2 gave these rows of it (the LNA's cells and drawing were as at 18bf11d, and its rows agreed with the table above to the second decimal, except model_s21, which the fresh extraction moved from 0.32 to 0.64 dB at ff_cold and from 0.72 to 0.69 dB at tt, as the model's section explains):
 
 | Figure | Result | Limit | Bench, netlist |
 |---|---|---|---|
@@ -171,7 +171,7 @@ The model bench (`benches/model.py`, code in `notalo/model.py`) fits every value
 
 Each of the three ngspice runs reads its netlist once and uses KLU. It moves between states by `alter` on the harness's GMODE and TRIM drivers (the fast rf bench's state lines) and between drives by `alter` on the held nets' AC values, never by `reset`, which would read the RC netlist again. The block runs hold every port net, so Newton's method finds their operating points directly, and each point of a DC sweep starts from the last one. The runs of the whole circuit take the other benches' ten fixed source steps.
 
-The fit magnifies the smallest differences in its runs. Sign-off extracts the core afresh for each `signoff sim`, and four extractions of the present drawing held the same elements with the nets named and ordered differently. On them the model bench gave s21_err_db from 0.610 to 0.744 dB at tt and port_fit_error_pct from 0.30 to 13.0 %, with held voltages that differed by as little as 2e-10 V. On one and the same extraction, run by hand with sign-off's header and netlist, gmin stepping and the fixed source steps gave 0.6816 and 0.6812 dB. A model figure can therefore move by about 0.15 dB from one CI run to the next.
+The fit magnifies the smallest differences in its runs. Sign-off extracts the core afresh for each `signoff sim`, and four extractions of the present drawing held the same elements with the nets named and ordered differently. On them the model bench gave s21_err_db from 0.610 to 0.744 dB at tt and port_fit_error_pct from 0.30 to 13.0 %, with held voltages that differed by as little as 2e-10 V. On one and the same extraction, run by hand with sign-off's header and netlist, gmin stepping and the fixed source steps gave 0.6816 and 0.6812 dB. A model figure can therefore move from one CI run to the next: model_s21 at ff_cold read 0.32 dB in the fresh-clone CI run at 18bf11d and 0.64 dB in the one at 32e10e2, on the same drawing, which leaves less room under the 1 dB row than one run shows.
 
 The bank's weights (the rows trim_bank_bit1 and trim_bank_bit2) come from a bench of their own, `benches/bank.py`. It finds the same operating point and makes the same block runs as the model bench, but only those with OUT2 driven in high gain at codes 0, 1, 2 and 4, and takes the susceptance that each bit adds at OUT2 at 2.44 GHz over bit 0's. A fault in the bank therefore reruns this bench and not the model's. On the RC extraction the fit does not pin down the model's own bank elements, because each bank node there is many nodes several ohms apart and the bits share 2.7 ohm of VSS wiring, so their fitted ratios (printed by the model bench as fit_bank_bit1_units and fit_bank_bit2_units) came out anywhere from 0.43 to 14 in our runs while the model's S21 stayed within 0.8 dB of the transistors' in all sixteen states.
 
