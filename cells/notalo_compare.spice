@@ -48,17 +48,20 @@ xaz2 X2 TAKE Y2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 xazd2 X2 TAKEB X2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SECOND STAGE
-* PMOS common source, zeroed with the first. Its trip point is near 0.7 V, so its switches are NMOS.
-* R keeps Y3's trip point as the latch's reference.
+* PMOS common source, zeroed with the first. R keeps Y3's trip point as the latch's reference.
+* M3 is low-threshold because its trip point is also the latch's input level. With nfet_01v8 at 1.62 V
+* and -40 C (ss) it sat at 0.37 V, under the latch's input threshold, so the latch never turned and
+* kept "above" for every code. Low-threshold, it sits at 0.83 V at ss_cold and 1.17 V at tt, where the
+* NMOS switches still pass it.
 xc2 X3 Y2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xm3 Y3 X3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+xm3 Y3 X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
 xaz3 X3 TAKE Y3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xazd3 X3 TAKEB X3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsr Y3 TAKE R VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcr R VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * LATCH
-* StrongARM on VDDD, reset while LATCH is low, with low-threshold inputs for R near 0.7 V. OUTP stays high
+* StrongARM on VDDD, reset while LATCH is low, with low-threshold inputs for R at 0.8 to 1.2 V. OUTP stays high
 * when Y3 is above R, that is when the present level exceeds the held one. The NAND pair keeps the decision
 * until the next LATCH.
 xtl TL LATCH VSSD VSSD sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
