@@ -49,10 +49,10 @@ xazd2 X2 TAKEB X2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 
 * SECOND STAGE
 * PMOS common source, zeroed with the first. R keeps Y3's trip point as the latch's reference.
-* M3 is low-threshold because its trip point is also the latch's input level. With nfet_01v8 at 1.62 V
+* M3 is low-threshold because its trip point is also the latch's input level. With pfet_01v8 at 1.62 V
 * and -40 C (ss) it sat at 0.37 V, under the latch's input threshold, so the latch never turned and
-* kept "above" for every code. Low-threshold, it sits at 0.83 V at ss_cold and 1.17 V at tt, where the
-* NMOS switches still pass it.
+* kept "above" for every code. Low-threshold, it sits at 0.83 V at ss_cold and 1.17 V at tt in the compare
+* bench, where the NMOS switches still pass it.
 xc2 X3 Y2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm3 Y3 X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
 xaz3 X3 TAKE Y3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
