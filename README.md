@@ -50,7 +50,7 @@ Every locked row of the LNA is met at every corner, and the drawn core's own con
 | Figure | Result | Limit | Bench, netlist |
 |---|---|---|---|
 | Calibration loss against the picker, -32 dBm at tt | 0.40 dB (code 3, picker's 4) | at most 0.5 dB | cal, schematic view with the logic in Icarus |
-| The same at -35 and -29 dBm at every corner | 0 to 0.40 dB, but 6.26 dB at ss_cold (code 7) | at most 0.5 dB | cal, open in `signoff/pending` |
+| The same at -35 and -29 dBm at every corner | 0 to 0.40 dB, but 6.26 dB at ss_cold (code 7); 0.503 dB there after the comparator's repair, which came after this run | at most 0.5 dB | cal, open in `signoff/pending` |
 | Failed checks of the logic's bench, unknown outputs after reset | 0, 0 | 0 | cal_logic, RTL |
 | Routing violations; setup slack slow and fast; hold slack slow and fast | 0; 2.12 and 4.28 ns; 0.28 and 0.11 ns | 0; at least 0 | flow, RTL |
 | Detector's load on RFOUT, settling, current when off | 5.6 fF, 18 ns, 0.42 nA | 50 fF, 31.25 ns, 1 uA (own rows) | detector, schematic |
@@ -339,12 +339,12 @@ The first run at tt (`build/venv/bin/python benches/cal.py`, schematic view, 92 
 | Corner | Code, picker's code | Loss (dB) | Tone gain after CAL_DONE (dB) |
 |---|---|---|---|
 | tt | 3, 4 | 0.40 at each level | 18.74 |
-| ss_cold | 7, 3 | 6.26 at each level | 15.33 |
+| ss_cold | 7, 3; 2, 3 after the comparator's repair | 6.26 at each level; 0.503 after it | 15.33 before the repair |
 | ss_hot | 2, 2 | 0 | 18.45 |
 | ff_cold | 5, 6 | 0.09 | 18.14 |
 | ff_hot | 4 or 5, 5 | 0.18 at -32 and -29 dBm, 0 at -35 dBm | 16.10 |
 
-cal_function_tt is met with 0.10 dB to spare. cal_function misses at ss_cold, where the chain ran to code 7, and stands in `signoff/pending` with these figures. CAL_DONE rose at 860.5 ns in every run, 687.5 ns after the sweep began. The chain's latch decides at the edge that ends each auto-zero, as the logic's section says, and not at the middle of the second period as the comparator's section does, since the logic takes the decision at that falling edge.
+cal_function_tt is met with 0.10 dB to spare. At ss_cold the chain first ran to code 7: the comparator's second stage tripped at about 0.37 V there, where the latch's low-threshold NMOS inputs do not turn on, so the latch never decided and its NAND pair kept the last answer, "above". Its PMOS common source is now a low-threshold device of the same size, which trips at 0.83 V at ss_cold and 1.17 V at tt, and the chain then chose code 2 at ss_cold, a loss of 0.503 dB against 0.5 dB, with the other corners as before (`signoff sim`, all five corners). The detector ranks the codes by one 2.448 GHz tone, while the picker judges the lowest S21 over the band, and that difference is the 0.4 to 0.5 dB left at tt and ss_cold. cal_function stands in `signoff/pending` with these figures. CAL_DONE rose at 860.5 ns in every run, 687.5 ns after the sweep began. The chain's latch decides at the edge that ends each auto-zero, as the logic's section says, and not at the middle of the second period as the comparator's section does, since the logic takes the decision at that falling edge.
 
 The small deck `benches/cal_cosim.sp` (`make cal-cosim`) runs the logic alone under d_cosim, with the comparator's outputs from sources. CAL_DONE rises 687.5 ns after DETECTOR_ON, and the logic keeps the code at which the sources stop answering "above". Its input bridges switch at one threshold: a bridge that passes through an unknown level gives Icarus two rising edges for each clock edge (0 to x, then x to 1), and at steps shorter than the clock's edge the sweep then counted every period twice and ended after 343.75 ns.
 
