@@ -289,7 +289,7 @@ The calibration's detector and comparator are hand-written transistor netlists, 
 - M1A and M1B, a low-threshold pair on a 10 uA tail with 100 kohm loads, amplify DET - DREF about four times at P1. Its offset is the same for the held and the present level.
 - MF, a follower at 20 uA, drives C_S from a few kohm.
 - C_S (0.5 pF) from F to X2 is the hold. TAKE closes M2, a common source at 20 uA, on itself while the present level stands on F, so C_S keeps the best level against M2's trip point. Afterwards X2 moves by the present level less the held one.
-- M3, a PMOS common source behind C_2 (50 fF), is zeroed by the same TAKE, and C_R keeps its trip point as the latch's reference.
+- M3, a low-threshold PMOS common source behind C_2 (50 fF), is zeroed by the same TAKE, and C_R keeps its trip point (0.83 V at ss_cold, 1.17 V at tt) as the latch's reference, high enough for the latch's inputs to turn on.
 - The StrongARM latch on VDDD compares Y3 with R at LATCH's rising edge, and a NAND pair keeps the decision.
 - Dummy switches on X2 and X3 take back the zeroing switches' charge. M2's dummy is full size, since its switch gives almost all of its charge to X2.
 - Each bias sink is the detector's tenth of the R_REF and MA branch, and EN cuts them all.
@@ -313,6 +313,8 @@ The architecture asks for a preamplifier zeroed in every slot and a hold of its 
 | Comparator input-referred error, offset plus kT/C | 83 to 125 uV | a third of the 0.5 dB step | compare |
 | 0.5 dB step over that error | 5.6 to 8.5 | at least 3 | compare |
 | Comparator current on VDD and VDDD, over a sweep | 40 to 43 uA | at most 100 uA | compare |
+
+These are the comparator's figures before its second stage became a low-threshold PMOS. After that repair `signoff sim signoff/notalo.toml compare --corner tt` gave a lowest margin of 4.98 over the 10 seeds, an offset of 17.8 uV at three sigma and 41.7 uA.
 
 The comparator bench finds the offset by bisection on the level offered in the last of eleven slots, 420 ns after the last take, against a held level taken at the detector's -35 dBm output. The offset holds the take, its switch charge and the droop. The kT/C term is computed from C_S and the gain from DET to F measured in the same run, since a transient carries no noise. The noise of the input amplifier's loads during a decision is not counted.
 
