@@ -132,7 +132,7 @@ Figures in R1 to R9 come from the first circuit's ``signoff run signoff/notalo.t
    * - R27
      - At 16 dB of S21 a -40 dBm tone gives about 1.7 mV out of a square-law rectifier, so 0.5 dB is 0.2 mV and the comparator would need about 70 uV of error at three sigma.
      - Blocks the calibration at the weakest tone.
-     - The tone is -32 dBm +-3 dB and the budget is set at -35 dBm. The detector is a low-threshold source follower behind a 44 fF MIM, with a replica for DREF, and gives 685 uV for 0.5 dB at -35 dBm at tt. The comparator amplifies DET - DREF about four times, holds the best level on the preamplifier's input capacitor by zeroing the preamplifier and a second stage at each take, and decides in a StrongARM latch on VDDD. The zeroing happens at each take and in the settling slots, not in every slot, because a hold switched onto the preamplifier's input lost its level to charge sharing. Its input-referred error, offset over a sweep plus three sigma of kT/C, is 83 to 125 uV over 10 mismatch seeds, 5.6 to 8.5 times under the 0.5 dB step, at 40 to 43 uA.
+     - The tone is -32 dBm +-3 dB and the budget is set at -35 dBm. The detector is a low-threshold source follower behind a 44 fF MIM, with a replica for DREF, and gives 685 uV for 0.5 dB at -35 dBm at tt. The comparator amplifies DET - DREF about four times, holds the best level on the preamplifier's input capacitor by zeroing the preamplifier and a second stage at each take, and decides in a StrongARM latch on VDDD. The zeroing happens at each take and in the settling slots, not in every slot, because a hold switched onto the preamplifier's input lost its level to charge sharing. Its input-referred error, offset over a sweep plus three sigma of kT/C, is 83 to 125 uV over 10 mismatch seeds, 5.6 to 8.5 times under the 0.5 dB step (the comparator alone; the detector's noise, not counted, is comparable with the step at -35 dBm), at 40 to 43 uA.
      - The detector and compare benches at tt (schematic, RFOUT driven directly at the level an 18 dB S21 gives) and the rows detector_load, detector_settle, detector_off, compare_margin, compare_offset and compare_current. The calibration's loss against the picker at -35 and -29 dBm (cal_function) waits for the cal bench.
    * - R28
      - A whole transistor-level sweep on the extracted core does not fit in CI: the 40 ns tone took 203 s on the capacitance-only extraction and more than ten minutes on the RC extraction, so 700 ns would take hours.

@@ -1158,6 +1158,10 @@ def render(inputs):
             ("Temperature", "-40 to 85 C"),
             ("Reference current IREF", "100 uA, sourced from VDD"),
             ("Source and load", "50 ohm"),
+            ("Ground", "VSS is tied directly to the ground of both RF ports. An inductance shared by VSS and the "
+             "ports' ground, such as a package's ground bond wires, adds to Ls and feeds the output current back "
+             "to the input, and breaks the input match and the stability margin, so VSS needs a ground as direct "
+             "as the benches' (down-bonds or an exposed pad)."),
             ("Band", "2.4 to 2.5 GHz"),
             *((f"{name} ({first} to {second})", f"{value:g} nH, Q = 10 at 2.44 GHz, outside the core")
               for name, first, second, value in inputs["inductors"]),

@@ -316,6 +316,8 @@ The architecture asks for a preamplifier zeroed in every slot and a hold of its 
 
 These are the comparator's figures before its second stage became a low-threshold PMOS. After that repair `signoff sim signoff/notalo.toml compare --corner tt` gave a lowest margin of 4.98 over the 10 seeds, an offset of 17.8 uV at three sigma and 41.7 uA.
 
+The margin counts the comparator's offset and kT/C alone. The detector's own noise on DET - DREF is not counted, and at -35 dBm it is comparable with the 0.5 dB step, so the calibration picks at random between codes whose levels lie within that step.
+
 The comparator bench finds the offset by bisection on the level offered in the last of eleven slots, 420 ns after the last take, against a held level taken at the detector's -35 dBm output. The offset holds the take, its switch charge and the droop. The kT/C term is computed from C_S and the gain from DET to F measured in the same run, since a transient carries no noise. The noise of the input amplifier's loads during a decision is not counted.
 
 ## Calibration chain
@@ -345,6 +347,8 @@ The first run at tt (`build/venv/bin/python benches/cal.py`, schematic view, 92 
 | ss_hot | 2, 2 | 0 | 18.45 |
 | ff_cold | 5, 6 | 0.09 | 18.14 |
 | ff_hot | 4 or 5, 5 | 0.18 at -32 and -29 dBm, 0 at -35 dBm | 16.10 |
+
+These losses come from noiseless transients. With the detector's noise the calibration also fails cal_function at ff_hot at -35 dBm.
 
 cal_function_tt is met with 0.10 dB to spare. At ss_cold the chain first ran to code 7: the comparator's second stage tripped at about 0.37 V there, where the latch's low-threshold NMOS inputs do not turn on, so the latch never decided and its NAND pair kept the last answer, "above". Its PMOS common source is now a low-threshold device of the same size, which trips at 0.83 V at ss_cold and 1.17 V at tt, and the chain then chose code 2 at ss_cold, a loss of 0.503 dB against 0.5 dB, with the other corners as before (`signoff sim`, all five corners). The detector ranks the codes by one 2.448 GHz tone, while the picker judges the lowest S21 over the band, and that difference is the 0.4 to 0.5 dB left at tt and ss_cold. cal_function stands in `signoff/pending` with these figures. CAL_DONE rose at 860.5 ns in every run, 687.5 ns after the sweep began. The chain's latch decides at the edge that ends each auto-zero, as the logic's section says, and not at the middle of the second period as the comparator's section does, since the logic takes the decision at that falling edge.
 
@@ -422,7 +426,7 @@ The cut from 48 to 21 minutes came from the operating points, the bank bench and
 
 A `.noise` in the rf bench's session after `option sparse` gave the same spectrum as the separate noise run but took 61 s against 26 s, so noise keeps its own run.
 
-Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50 ohm load at RFOUT, VDD through a 1 nH, 0.1 ohm bond wire, IREF of 100 uA from VDD, and GMODE and TRIM through 1 kohm. The S-parameter, noise figure and IIP3 extraction, the trim picker and the crossings run are in the `notalo` package.
+Every bench shares `benches/harness.sp`: a 50 ohm source at RFIN, a noiseless 50 ohm load at RFOUT, VDD through a 1 nH, 0.1 ohm bond wire, IREF of 100 uA from VDD, and GMODE and TRIM through 1 kohm. VSS is tied directly to the ground of both RF ports. An inductance shared by VSS and the ports' ground, such as a package's ground bond wires, adds to Ls and feeds the output current back to the input, and breaks the input match and the stability margin, so VSS needs a ground as direct as the benches' (down-bonds or an exposed pad). The S-parameter, noise figure and IIP3 extraction, the trim picker and the crossings run are in the `notalo` package.
 
 | Planted fault | Patch | Caught by |
 |---|---|---|

@@ -114,4 +114,5 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
 
 - **The first whole chain chose code 0 at tt against the picker's code 4** (`benches/cal.py`, schematic view, -32 dBm), a loss of 3.18 dB. The detector ranked the codes right, but the logic opened the hold first in the second half of code 0's slot, while the comparator zeroes only while its TAKE is high, so its hold node sat 1.2 V under the trip point and every later code read "below". The logic now holds HOLD high through the two settling slots, and the chain chose code 3 at tt, a loss of 0.40 dB.
 - **The chain ran to code 7 at ss_cold** at -35 and -29 dBm, a loss of 6.26 dB (`signoff sim signoff/notalo.toml cal --corner ss_cold`), while tt, ss_hot and both fast corners kept within 0.4 dB. The comparator's second stage tripped at about 0.37 V at ss_cold, below where the latch's low-threshold NMOS inputs turn on, so the latch never decided and kept "above". A low-threshold PMOS of the same size in that stage trips at 0.83 V there, and the chain then chose code 2 at ss_cold, 0.503 dB, with tt and the other corners unchanged. The rest is the detector's single-tone ranking against the picker's in-band minimum, and cal_function stays in the pending list.
+- **The comparator's margin and the chain's losses left out the detector's noise.** The margin of 5.6 to 8.5 set the 0.5 dB step at -35 dBm against the comparator's offset and the kT/C of C_S alone, and the cal bench's transient carries no device noise. The rectifier's and the bleeds' noise on the two hold capacitors, estimated from `.noise` of the detector alone, is comparable with that step, and the two levels of a decision, 62.5 ns apart, are independent samples of it. The calibration therefore picks at random between codes whose levels lie within 0.5 dB, which fails cal_function at ff_hot at -35 dBm. There is no repair yet, and cal_function stays open.
 - **The logic's input bridges first switched between two thresholds.** An input passing through the unknown level between them gave Icarus two rising edges for each clock edge, so at short steps the sweep counted every period twice and ended after 343.75 ns. They now switch at one threshold of 0.9 V.
