@@ -2,6 +2,7 @@ import argparse
 import csv
 import datetime
 import hashlib
+import itertools
 import json
 import math
 import re
@@ -95,7 +96,11 @@ MODEL_FIGURES = ("s21_err_db", "s21_band_err_db")
 PENDING_LINE = re.compile(r"(?P<item>\S+)\s+(?P<reason>\S.*)")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_]+)(?: vdd=(?P<vdd>[0-9.]+))?(?: sample (?P<sample>[1-9][0-9]*))?")
+WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_]+)(?P<conditions>(?: [a-z_]+=\S+)*)"
+                   r"(?: sample (?P<sample>[1-9][0-9]*)|, (?P<statistic>\S+) of (?P<count>[1-9][0-9]*) samples)?")
+CONDITION = re.compile(r" (?P<key>[a-z_]+)=(?P<value>[^ ,]+)")
+CONDITION_UNITS = {"vdd": "V", "tone_dbm": "dBm"}  # the conditions a row may be set at
+STATISTICS = {"3sigma": "the mean less and plus three sigma"}  # each is printed as its two ends
 CELL_SPLIT = re.compile(r"(?<!\\)\|")
 
 RECORD_COLUMNS = {
@@ -222,7 +227,7 @@ def checked_config(path, pending=None, root=kit.ROOT):
         unknown = sorted(set(row.get("corners", [])) - set(names))
         if unknown:
             raise DatasheetError(f"{path}: row {row['name']} names unknown corners {unknown}")
-        if row["name"] not in pending and set(row.get("at", {})) - {"vdd"}:
+        if row["name"] not in pending and set(row.get("at", {})) - set(CONDITION_UNITS):
             raise DatasheetError(f"{path}: row {row['name']} is set at {row['at']}, which is not read here")
     return corners, rows
 
@@ -243,11 +248,21 @@ def row_corners(row, corners):
     return row.get("corners", [corner["name"] for corner in corners])
 
 
+def allowed(setting):
+    return setting if isinstance(setting, list) else [setting]
+
+
+def varied(row):
+    """The conditions that a row is judged at more than one value of, in the row's order."""
+    return [key for key, setting in row.get("at", {}).items() if len(allowed(setting)) > 1]
+
+
 # SIGN-OFF RUN
 
 def read_values(path, rows, corners, benches=None):
-    """{row: {corner: value}}, or {row: {corner: {sample: value}}} for a row with samples. A value is refused
-    for a row whose bench the configuration (benches) or the datasheet (SOURCES) does not have."""
+    """{row: {corner: value}}, with {sample: value} for a row with samples, {(condition values): value} for a
+    row set at several conditions and (low, high) for a row judged by a statistic in place of the value. A
+    value is refused for a row whose bench the configuration (benches) or the datasheet (SOURCES) does not have."""
     built = set(SOURCES) if benches is None else set(SOURCES) & set(benches)
     text = read_text(path)
     lines = list(csv.reader(text.splitlines()))
@@ -263,7 +278,7 @@ def read_values(path, rows, corners, benches=None):
         if name not in by_name:
             raise DatasheetError(f"{where}: unknown row {name!r}")
         row = by_name[name]
-        corner, sample = parse_where(place, row, corners, where)
+        corner, key = parse_where(place, row, corners, where)
         if unit != row.get("unit", ""):
             raise DatasheetError(f"{where}: unit {unit!r}, the row's is {row.get('unit', '')!r}")
         if bench(row) not in built:
@@ -274,26 +289,43 @@ def read_values(path, rows, corners, benches=None):
                                  f"{SOURCES[bench(row)]}")
         value = number(text_value, where)
         found = values.setdefault(name, {})
-        if sample is None:
+        if key is None:
             if corner in found:
                 raise DatasheetError(f"{where}: {name} at {corner} given twice")
             found[corner] = value
+        elif "statistic" in row:
+            ends = found.setdefault(corner, [])
+            if len(ends) == 2:
+                raise DatasheetError(f"{where}: {name} at {corner} has more than two ends of its {row['statistic']}")
+            ends.append(value)
         else:
-            samples = found.setdefault(corner, {})
-            if sample in samples:
-                raise DatasheetError(f"{where}: {name} at {corner} sample {sample} given twice")
-            samples[sample] = value
+            keyed = found.setdefault(corner, {})
+            if key in keyed:
+                raise DatasheetError(f"{where}: {name} at {corner} {place!r} given twice")
+            keyed[key] = value
 
     for name, found in values.items():
         row = by_name[name]
         missing = [corner for corner in row_corners(row, corners) if corner not in found]
         if missing:
             raise DatasheetError(f"{path}: row {name} has no value at {', '.join(missing)}")
-        if "samples" in row:
+        if "statistic" in row:
+            for corner, ends in found.items():
+                if len(ends) != 2:
+                    raise DatasheetError(f"{path}: row {name} at {corner} has {len(ends)} end of its "
+                                         f"{row['statistic']}, expected 2")
+                found[corner] = tuple(sorted(ends))
+        elif "samples" in row:
             for corner, samples in found.items():
                 if sorted(samples) != list(range(1, row["samples"] + 1)):
                     raise DatasheetError(f"{path}: row {name} at {corner} has samples {sorted(samples)}, "
                                          f"expected 1 to {row['samples']}")
+        elif varied(row):
+            wanted = set(itertools.product(*(map(float, allowed(row["at"][key])) for key in varied(row))))
+            for corner, keyed in found.items():
+                if set(keyed) != wanted:
+                    raise DatasheetError(f"{path}: row {name} at {corner} is given at {sorted(keyed)} of "
+                                         f"{', '.join(varied(row))}, expected {sorted(wanted)}")
     return values
 
 
@@ -304,16 +336,48 @@ def parse_where(text, row, corners, where):
     corner = match["corner"]
     if corner not in row_corners(row, corners):
         raise DatasheetError(f"{where}: row {row['name']} has no corner {corner!r}")
-    wanted = row.get("at", {}).get("vdd")
-    if (wanted is None) != (match["vdd"] is None) or (
-            wanted is not None and not math.isclose(float(match["vdd"]), float(wanted))):
-        raise DatasheetError(f"{where}: {text!r} does not match the row's condition {row.get('at', {})}")
+    conditions = parse_conditions(match["conditions"], row, where)
     sample = int(match["sample"]) if match["sample"] else None
+    statistic = match["statistic"]
+    if statistic is not None:
+        if statistic != row.get("statistic") or int(match["count"]) != row.get("samples"):
+            raise DatasheetError(f"{where}: {text!r} and the row's statistic ({row.get('statistic')} of "
+                                 f"{row.get('samples')} samples) disagree")
+        if statistic not in STATISTICS:
+            raise DatasheetError(f"{where}: statistic {statistic!r} is not read here")
+        if conditions:
+            raise DatasheetError(f"{where}: a statistic at several conditions is not read here")
+        return corner, statistic
+    if "statistic" in row:
+        raise DatasheetError(f"{where}: {text!r} gives no {row['statistic']}, which the row is judged by")
     if (sample is None) != ("samples" not in row):
         raise DatasheetError(f"{where}: {text!r} and the row's samples ({row.get('samples')}) disagree")
     if sample is not None and sample > row["samples"]:
         raise DatasheetError(f"{where}: sample {sample} beyond the row's {row['samples']}")
-    return corner, sample
+    if sample is not None and conditions:
+        raise DatasheetError(f"{where}: samples at several conditions are not read here")
+    return corner, sample if sample is not None else conditions
+
+
+def parse_conditions(text, row, where):
+    """The values of the row's varied conditions as a tuple, or None when it has none. Every condition of the
+    row must be given, at one of its values."""
+    given = {}
+    for match in CONDITION.finditer(text):
+        given[match["key"]] = number(match["value"], where)
+    if "".join(match[0] for match in CONDITION.finditer(text)) != text:
+        raise DatasheetError(f"{where}: cannot read conditions {text.strip()!r}")
+    settings = row.get("at", {})
+    if set(given) != set(settings):
+        raise DatasheetError(f"{where}: conditions {sorted(given)}, the row's are {sorted(settings)}")
+    for key, value in given.items():
+        if key not in CONDITION_UNITS:
+            raise DatasheetError(f"{where}: condition {key!r} is not read here")
+        if not any(math.isclose(value, float(setting)) for setting in allowed(settings[key])):
+            raise DatasheetError(f"{where}: {key}={value:g} is not one of the row's {settings[key]}")
+    point = tuple(next(float(setting) for setting in allowed(settings[key]) if math.isclose(given[key], float(setting)))
+                  for key in varied(row))
+    return point or None
 
 
 def table_cells(line):
@@ -827,6 +891,19 @@ def fixed(value, unit):
     return f"{value:.3g}" if decimals is None else f"{value:.{decimals}f}"
 
 
+def judged(value, row):
+    """The value at the unit's decimals, with more where rounding would carry it across a limit it misses."""
+    unit = row.get("unit", "")
+    decimals = DECIMALS.get(unit)
+    if decimals is None:
+        return fixed(value, unit)
+    low, high = row.get("min"), row.get("max")
+    while decimals < 6 and ((high is not None and value > high >= round(value, decimals))
+                            or (low is not None and value < low <= round(value, decimals))):
+        decimals += 1
+    return f"{value:.{decimals}f}"
+
+
 def with_unit(text, unit):
     return f"{text} {unit}" if unit else text
 
@@ -857,11 +934,18 @@ def corner_cell(result, corner, corners):
     if not result["values"]:
         return NOT_RUN if result["bench_built"] else NOT_BUILT
     value = result["values"][corner]
-    unit = row.get("unit", "")
+    if isinstance(value, tuple):
+        low, high = value
+        return f"{judged(low, row)} to {judged(high, row)} ({STATISTICS[row['statistic']]}, {row['samples']} samples)"
+    if isinstance(value, dict) and varied(row):
+        keys = varied(row)
+        return ", ".join(f"{judged(value[point], row)} at " + " ".join(
+            f"{setting:g} {CONDITION_UNITS[key]}" for key, setting in zip(keys, point))
+            for point in itertools.product(*(map(float, allowed(row["at"][key])) for key in keys)))
     if isinstance(value, dict):
         least, greatest = spread(value.values())
-        return f"{fixed(least, unit)} to {fixed(greatest, unit)} ({len(value)} samples)"
-    return fixed(value, unit)
+        return f"{judged(least, row)} to {judged(greatest, row)} ({len(value)} samples)"
+    return judged(value, row)
 
 
 def spec_section(results, corners):
@@ -883,7 +967,9 @@ def spec_section(results, corners):
         "",
         "Rows on the rf and iip3 benches are taken after the trim search at each corner, and the tone rows at "
         "the reset code 4. A blank cell is a corner where the row does not apply. Mismatch rows give the least "
-        "and greatest value over the fixed-seed samples, and the status is the sign-off run's own wording. "
+        "and greatest value over the fixed-seed samples, or the two ends of the statistic that the row is judged "
+        "by. A row set at several conditions gives its value at each, and the status is the sign-off run's own "
+        "wording. "
         "Stretch rows gate nothing. The last column names the view that the row's bench simulates. A row marked "
         "open stands in the project's pending list. A row that is not run has its bench but no figure in this run, "
         "and one that is not built has no bench yet.",

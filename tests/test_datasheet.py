@@ -166,6 +166,112 @@ def test_values_refused(case, old, new, reason):
         datasheet.read_values(path, ROWS, CORNERS, BENCHES)
 
 
+CAL_LOSSES = {"tt": (0.40381, 0.40381), "ss_cold": (0.503152, 0.503152), "ss_hot": (0.0, 0.0),
+              "ff_cold": (0.0890824, 0.0890824), "ff_hot": (0.0, 0.179376)}
+OFFSET = {"name": "compare_offset", "figure": "compare.comp_offset_uv", "max": 160, "unit": "uV", "samples": 10,
+          "statistic": "3sigma", "corners": ["tt"]}
+
+
+def with_cal_losses(path):
+    lines = [f"cal_function,{corner} tone_dbm={tone},{loss},dB,schematic\n"
+             for corner, losses in CAL_LOSSES.items() for tone, loss in zip((-35, -29), losses)]
+    path.write_text(path.read_text() + "".join(lines))
+
+
+def result_of(row, values):
+    return {"row": row, "values": values, "bench_built": True}
+
+
+def test_values_at_conditions_known_answers(case):
+    path = case / "run" / "spec" / "values.csv"
+    with_cal_losses(path)
+    values = datasheet.read_values(path, ROWS, CORNERS)
+    assert values["cal_function"]["ff_hot"] == {(-35.0,): 0.0, (-29.0,): 0.179376}
+    assert values["mid_node"]["ss_cold"] == 0.824921
+    reverse_body(path)
+    assert datasheet.read_values(path, ROWS, CORNERS) == values
+    row = next(row for row in ROWS if row["name"] == "cal_function")
+    result = result_of(row, values["cal_function"])
+    assert datasheet.corner_cell(result, "ff_hot", CORNERS) == "0.00 at -35 dBm, 0.18 at -29 dBm"
+    assert datasheet.corner_cell(result, "ss_cold", CORNERS) == "0.503 at -35 dBm, 0.503 at -29 dBm"
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("ff_hot tone_dbm=-29,0.179376", "ff_hot tone_dbm=-32,0.179376", "not one of the row's"),
+    ("cal_function,ff_hot tone_dbm=-29,0.179376,dB,schematic\n", "", r"ff_hot is given at \[\(-35.0,\)\]"),
+    ("ff_hot tone_dbm=-29", "ff_hot tone=-29", "the row's are"),
+    ("ff_hot tone_dbm=-29", "ff_hot tone_dbm=-29 vdd=1.8", "the row's are"),
+    ("ff_hot tone_dbm=-29", "ff_hot tone_dbm=-2x9", "cannot read number"),
+    ("ff_hot tone_dbm=-29,0.179376,dB,schematic\n", "ff_hot tone_dbm=-29,0.179376,dB,schematic\n"
+     "cal_function,ff_hot tone_dbm=-29.0,0.2,dB,schematic\n", "given twice"),
+    ("ff_hot tone_dbm=-29", "ff_hot", "the row's are"),
+])
+def test_values_at_conditions_refused(case, old, new, reason):
+    path = case / "run" / "spec" / "values.csv"
+    with_cal_losses(path)
+    edit(path, old, new)
+    with pytest.raises(DatasheetError, match=reason):
+        datasheet.read_values(path, ROWS, CORNERS)
+
+
+def test_condition_not_read_here(tmp_path):
+    config = tmp_path / "notalo.toml"
+    config.write_text((CASE / "notalo.toml").read_text().replace(
+        'about = "bank bit 1 over bit 0"', 'at = {cload = "1p"}\nabout = "bank bit 1 over bit 0"'))
+    with pytest.raises(DatasheetError, match="trim_bank_bit1 is set at"):
+        datasheet.checked_config(config, PENDING, ROOT)
+
+
+def offset_values(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"compare_offset,{line},uV,schematic\n"
+                                                                 for line in lines))
+    return datasheet.read_values(path, [OFFSET], CORNERS)
+
+
+def test_statistic_known_answers(tmp_path):
+    ends = ['"tt, 3sigma of 10 samples",-88.5191142019545', '"tt, 3sigma of 10 samples",17.815954201954497']
+    values = offset_values(tmp_path, ends)
+    assert values == {"compare_offset": {"tt": (-88.5191142019545, 17.815954201954497)}}
+    assert offset_values(tmp_path, ends[::-1]) == values
+    cell = datasheet.corner_cell(result_of(OFFSET, values["compare_offset"]), "tt", CORNERS)
+    assert cell == "-88.5 to 17.8 (the mean less and plus three sigma, 10 samples)"
+
+
+@pytest.mark.parametrize("lines, reason", [
+    (['"tt, 3sigma of 10 samples",17.8'], "has 1 end"),
+    (['"tt, 3sigma of 10 samples",17.8'] * 3, "more than two ends"),
+    (['"tt, 3sigma of 9 samples",17.8', '"tt, 3sigma of 9 samples",-88.5'], "disagree"),
+    (['"tt, sigma of 10 samples",17.8', '"tt, sigma of 10 samples",-88.5'], "disagree"),
+    (['tt sample 1,17.8'], "gives no 3sigma"),
+    (['tt,17.8'], "gives no 3sigma"),
+    (['"tt, 3sigma of ten samples",17.8'], "cannot read where"),
+])
+def test_statistic_refused(tmp_path, lines, reason):
+    with pytest.raises(DatasheetError, match=reason):
+        offset_values(tmp_path, lines)
+
+
+def test_statistic_not_read_here(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\ncompare_offset,"tt, sigma of 10 samples",5,uV,schematic\n')
+    with pytest.raises(DatasheetError, match="statistic 'sigma' is not read here"):
+        datasheet.read_values(path, [OFFSET | {"statistic": "sigma"}], CORNERS)
+
+
+@pytest.mark.parametrize("value, row, text", [
+    (0.503152, {"max": 0.5, "unit": "dB"}, "0.503"),
+    (0.4951, {"max": 0.5, "unit": "dB"}, "0.50"),
+    (0.5, {"max": 0.5, "unit": "dB"}, "0.50"),
+    (9.9991, {"min": 10, "unit": "dB"}, "9.999"),
+    (10.004, {"min": 10, "unit": "dB"}, "10.00"),
+    (0.5000001, {"max": 0.5, "unit": "dB"}, "0.500000"),
+    (1234.5, {"max": 1000, "unit": "nA"}, "1.23e+03"),
+])
+def test_judged_keeps_a_miss_visible(value, row, text):
+    assert datasheet.judged(value, row) == text
+
+
 def test_values_file_missing(case):
     with pytest.raises(DatasheetError, match="no such file"):
         datasheet.read_values(case / "run" / "spec" / "nothing.csv", ROWS, CORNERS)
