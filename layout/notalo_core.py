@@ -1,4 +1,5 @@
 import csv
+import datetime
 import math
 import os
 import subprocess
@@ -1120,7 +1121,10 @@ def main():
     floorplan(canvas, kit)
     for cell in top.dependencies(True):
         library.add(cell)
-    library.write_gds(str(BUILD / "notalo_core.gds"))
+
+    # A fixed timestamp keeps every draw of the same geometry byte for byte the same, so a sign-off run's
+    # recorded digest of the GDS still holds after make layout runs again
+    library.write_gds(str(BUILD / "notalo_core.gds"), timestamp=datetime.datetime(1970, 1, 1))
     with open(BUILD / "wires.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["net", "layer", "width_um", "cuts", "share", "where"])
