@@ -257,6 +257,11 @@ def varied(row):
     return [key for key, setting in row.get("at", {}).items() if len(allowed(setting)) > 1]
 
 
+def condition_points(row):
+    """Every combination of the row's varied conditions, in the row's order."""
+    return list(itertools.product(*(map(float, allowed(row["at"][key])) for key in varied(row))))
+
+
 # SIGN-OFF RUN
 
 def read_values(path, rows, corners, benches=None):
@@ -321,7 +326,7 @@ def read_values(path, rows, corners, benches=None):
                     raise DatasheetError(f"{path}: row {name} at {corner} has samples {sorted(samples)}, "
                                          f"expected 1 to {row['samples']}")
         elif varied(row):
-            wanted = set(itertools.product(*(map(float, allowed(row["at"][key])) for key in varied(row))))
+            wanted = set(condition_points(row))
             for corner, keyed in found.items():
                 if set(keyed) != wanted:
                     raise DatasheetError(f"{path}: row {name} at {corner} is given at {sorted(keyed)} of "
@@ -362,22 +367,22 @@ def parse_where(text, row, corners, where):
 def parse_conditions(text, row, where):
     """The values of the row's varied conditions as a tuple, or None when it has none. Every condition of the
     row must be given, at one of its values."""
-    given = {}
-    for match in CONDITION.finditer(text):
-        given[match["key"]] = number(match["value"], where)
-    if "".join(match[0] for match in CONDITION.finditer(text)) != text:
+    matches = list(CONDITION.finditer(text))
+    if "".join(match[0] for match in matches) != text:
         raise DatasheetError(f"{where}: cannot read conditions {text.strip()!r}")
+    given = {match["key"]: number(match["value"], where) for match in matches}
     settings = row.get("at", {})
     if set(given) != set(settings):
         raise DatasheetError(f"{where}: conditions {sorted(given)}, the row's are {sorted(settings)}")
+    chosen = {}
     for key, value in given.items():
         if key not in CONDITION_UNITS:
             raise DatasheetError(f"{where}: condition {key!r} is not read here")
-        if not any(math.isclose(value, float(setting)) for setting in allowed(settings[key])):
+        chosen[key] = next((float(setting) for setting in allowed(settings[key])
+                            if math.isclose(value, float(setting))), None)
+        if chosen[key] is None:
             raise DatasheetError(f"{where}: {key}={value:g} is not one of the row's {settings[key]}")
-    point = tuple(next(float(setting) for setting in allowed(settings[key]) if math.isclose(given[key], float(setting)))
-                  for key in varied(row))
-    return point or None
+    return tuple(chosen[key] for key in varied(row)) or None
 
 
 def table_cells(line):
@@ -941,7 +946,7 @@ def corner_cell(result, corner, corners):
         keys = varied(row)
         return ", ".join(f"{judged(value[point], row)} at " + " ".join(
             f"{setting:g} {CONDITION_UNITS[key]}" for key, setting in zip(keys, point))
-            for point in itertools.product(*(map(float, allowed(row["at"][key])) for key in keys)))
+            for point in condition_points(row))
     if isinstance(value, dict):
         least, greatest = spread(value.values())
         return f"{judged(least, row)} to {judged(greatest, row)} ({len(value)} samples)"
