@@ -52,6 +52,13 @@ LOOPS = {
 }
 LOOP_CEILING = 1e6  # ohm, a loop branch above it is left open
 
+# The extraction puts each coupling of a net in equal parts on a few of the net's nodes, and where several
+# nodes are alike, as the plates of one MIM array are, it picks among them afresh on each run: two runs on
+# one GDS put a quarter of MID's plate capacitance, 380 fF, on C_MID's plate or on C_VM's. Split nodes that
+# a branch under JOINED joins (C_MID's and C_VM's plates on MID, 0.014 ohm; VDD's port and C_VM's plate,
+# 0.007 ohm) are one node at RF, so a plate's share of them is pooled and divided by their device terminals.
+JOINED = 0.1  # ohm
+
 COUPLING_FLOOR = 1e-15  # smaller couplings go to ground at both ends
 GROUND_PORT = "VSS"
 
@@ -92,6 +99,7 @@ class Loop:
     groups: dict  # node of the split core: number of terminals
     branches: list  # (node, node, ohms)
     shares: dict = field(default_factory=dict)  # node of the net's wires: {node of the split core: weight}
+    joined: list = field(default_factory=list)  # ({node of the split core: device terminals}, ...) under JOINED
 
 
 @dataclass
@@ -221,9 +229,47 @@ def supply_loop(extraction, name):
         for j in range(i + 1, len(names)):
             if -matrix[i, j] > 1 / LOOP_CEILING:
                 branches.append((names[i], names[j], float(-1 / matrix[i, j])))
-    shares = {node: {names[i]: float(weight) for i, weight in enumerate(row) if weight > 0}
+    devices = {group: sum(1 for _, role, node in net.terminals if role in wiring.CARRYING and node in nodes)
+               for group, nodes in groups.items()}
+    joined = [{group: devices[group] for group in cluster} for cluster in joined_groups(names, branches)]
+    shares = {node: pooled({names[i]: float(weight) for i, weight in enumerate(row) if weight > 0}, joined)
               for node, row in weights.items()}
-    return Loop(name, {group: len(nodes) for group, nodes in groups.items()}, branches, shares)
+    return Loop(name, {group: len(nodes) for group, nodes in groups.items()}, branches, shares,
+                [cluster for cluster in joined if len(cluster) > 1])
+
+
+def joined_groups(names, branches):
+    """The groups of a loop that branches under JOINED join, in the loop's order."""
+    owner = {name: name for name in names}
+
+    def root(name):
+        while owner[name] != name:
+            name = owner[name]
+        return name
+
+    for first, second, ohms in branches:
+        if ohms < JOINED and root(first) != root(second):
+            owner[root(second)] = root(first)
+    clusters = {}
+    for name in names:
+        clusters.setdefault(root(name), []).append(name)
+    return list(clusters.values())
+
+
+def pooled(share, joined):
+    """{group: weight} of a plate, with the weight on each set of joined groups divided among them by their
+    device terminals (evenly where they have none)."""
+    found = {}
+    for cluster in joined:
+        total = sum(share.get(group, 0.0) for group in cluster)
+        if total <= 0:
+            continue
+        count = sum(cluster.values())
+        for group, terminals in cluster.items():
+            part = total * (terminals / count if count else 1 / len(cluster))
+            if part > 0:
+                found[group] = part
+    return found
 
 
 def placed_nets(extraction):
@@ -346,6 +392,9 @@ def subcircuit(found, netlist):
     for loop in found.loops:
         groups = ", ".join(f"{group} {plural(count, 'terminal')}" for group, count in loop.groups.items())
         lines.append(f"* {loop.net.upper()}: {groups}")
+        for cluster in loop.joined:
+            terminals = " and ".join(f"{group} {count}" for group, count in cluster.items())
+            lines.append(f"* joined under {JOINED:g} ohm, plates shared by device terminals: {terminals}")
         for first, second, ohms in loop.branches:
             lines.append(f"r{first.lower()}_{second.lower()} {first} {second} {ohms:.4g}")
 
@@ -356,7 +405,9 @@ def subcircuit(found, netlist):
         "* control and supply decoupling), with couplings under "
         f"{femto(COUPLING_FLOOR)} ({femto(found.folded)} in all). A plate on VDD,",
         "* VSS or MID is shared among that net's port and split nodes by its potential with each of them at 1",
-        "* and the others at 0.",
+        "* and the others at 0, and its share of split nodes joined under "
+        f"{JOINED:g} ohm is divided among them by their device",
+        "* terminals, since the extraction picks which of such nodes carry a net's capacitance afresh on each run.",
         "* Devices, MIMs among them, are in the cells. Magic's metal3-to-metal4 overlap beside each MIM is an",
         "* extracted capacitor and is kept. On a net with a series resistor, each capacitor is shared between",
         "* the port and the core side by its node's place along the wire.",

@@ -126,6 +126,7 @@ Everything else on VDD, VSS and MID (the supply of the bias, the range shunts an
 - On VDD, VSS and MID, the terminals of each split node are shorted together, every other node of the net's wires is eliminated, and what remains is one resistor between each pair of the port node and the split nodes. This is the wires' exact resistive network between those nodes. The terminals that stay on the port node are taken as sitting there.
 - Every extracted capacitor of a placed net or of VDD, VSS and MID is counted, including the metal3-to-metal4 overlap that Magic adds beside each MIM. The devices themselves, MIMs among them, stay in the cells.
 - A capacitor plate on VDD, VSS or MID is shared among that net's port and split nodes by its node's potential with each of them held at 1 and the others at 0. The supplies' capacitance to each other (1.5 pF from MID to VSS, 1.3 pF from MID to VDD and 0.9 pF from VDD to VSS) is carried in the same way.
+- Split nodes that one branch of under 0.1 ohm joins are one node at RF: C_MID's and C_VM's plates on MID (0.014 ohm), and VDD's port node and C_VM's plate (0.007 ohm). A plate's share of such nodes is pooled and divided among them by the device terminals on each. The extraction puts each coupling of a net in equal parts on a few of its nodes, and where several nodes are alike, as the plates of one MIM array are, it picks among them afresh on each run: of two `signoff extract` runs on one GDS, one put a quarter of MID's plate capacitance, about 380 fF, on one of C_VM's plates and the other on one of C_MID's, which moved it between the two nodes of the cell.
 - The bias, control and decoupling nets that are not placed are AC grounds.
 - Couplings between placed nets of 1 fF or more are kept as capacitors between them. Smaller ones go to ground at both ends.
 - On a net with a series resistor, each capacitor is shared between the two ends by its node's potential along the wire from the port to the terminals.

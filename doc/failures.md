@@ -100,6 +100,7 @@ Each entry is a failure met while designing Notalo, with its cause and the fix t
 - **The flat check's violations came from a few drawing habits.** The pfet bodies' fingers without a pad on one side stopped 25 nm short of the poly rail there, cut arrays drawn over each other merged into long cuts, resistor pieces stood 0.73 um apart in rpm against 0.84 um, the bank's MIMs sat 1.04 um from their neighbours' bottom plates against Magic's 1.34 um, and the wide met3 buses kept 0.3 um where 0.4 um is needed. The rail now reaches the finger ends, a cut is left out where an earlier array already has one, and the resistor pitch, the bank pitch and the bus edges follow the rules, which with a few single boxes brought Magic's flat check and signoff's DRC to zero. Every path of the wiring table moved by under 0.5 % except M3's gate, which fell from 2.50 to 1.64 ohm because each of its fingers had been fed from one end only.
 - **M1 and M2 are still two arrays.** The cascode node keeps two contact sets, 2.58 ohm of which 2.04 ohm is contacts, because the dual-gate array that the kit's generator cannot draw was not drawn. The wiring table lists it over its 1 ohm budget.
 - **Low-gain IIP3 at ss_cold fell to -8.60 dBm, under its row of -8 dBm, once the schematic view's wire loads were mended** (`signoff sim signoff/notalo.toml iip3 --corner ss_cold`). The old view's low-gain S21 lay 1.5 to 2.1 dB below the extraction's, which had flattered its -7.01 dBm. Trials on the mended view found the stage-1 shunt to be the lever. A third R_S segment alone gave -7.71 dBm, MR1 from 20 to 30 fingers alone -8.15 dBm, a third R_R segment on OUT2 alone -8.22 dBm, and R_S segments of half length -8.06 dBm. A third R_S segment with MR1 at 30 fingers gave -7.06 dBm but a step 1.3 dB larger, so the OUT2 shunt's two segments went from l = 1 to 1.5 um to give part of it back, which gave -7.30 dBm with a step 0.55 dB larger than before. That change went in, with MR1 lifted 7 um in its n-well above the third segment. On the RC extraction (`rf`, `--samples 0`) the step rose from 11.49 to 12.08 dB at ss_cold and from 10.11 to 10.80 dB at ff_cold, and the band's lowest high-gain S21 fell by 0.21 dB at ss_cold, of which runs with one change undone put 0.14 dB on MR1's size and 0.08 dB on the longer R_R segments. On the merged schematic view, with the wire loads regenerated from the drawing in use, the iip3 bench gives -7.16 dBm at ss_cold and -5.11 dBm at ss_hot.
+- **The wire loads changed between two extractions of one GDS.** The extraction puts each coupling of a net in equal parts on a few of its nodes and picks among alike nodes, such as the plates of one MIM array, afresh on each run. On one CI run a quarter of MID's plate capacitance, about 380 fF, landed on one of C_MID's plates instead of one of C_VM's, so `cells/notalo_wires.spice` moved it from MID_CVM to MID_CMID and no longer matched the committed cell. The two nodes are 0.014 ohm apart, as are VDD's port node and C_VM's plate at 0.007 ohm. Split nodes joined by under 0.1 ohm now pool a plate's share and divide it by their device terminals. 23 runs of `signoff extract` on the same GDS, one of them with the shift, now give the same cell.
 
 ## Start-up calibration blocks
 
