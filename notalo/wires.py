@@ -4,6 +4,8 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from scipy.sparse import csgraph
+
 from notalo import kit, wiring
 from notalo.spice import SpiceError
 
@@ -231,44 +233,32 @@ def supply_loop(extraction, name):
                 branches.append((names[i], names[j], float(-1 / matrix[i, j])))
     devices = {group: sum(1 for _, role, node in net.terminals if role in wiring.CARRYING and node in nodes)
                for group, nodes in groups.items()}
-    joined = [{group: devices[group] for group in cluster} for cluster in joined_groups(names, branches)]
+    joined = [{group: devices[group] for group in cluster} for cluster in joined_groups(names, matrix)]
     shares = {node: pooled({names[i]: float(weight) for i, weight in enumerate(row) if weight > 0}, joined)
               for node, row in weights.items()}
-    return Loop(name, {group: len(nodes) for group, nodes in groups.items()}, branches, shares,
-                [cluster for cluster in joined if len(cluster) > 1])
+    return Loop(name, {group: len(nodes) for group, nodes in groups.items()}, branches, shares, joined)
 
 
-def joined_groups(names, branches):
-    """The groups of a loop that branches under JOINED join, in the loop's order."""
-    owner = {name: name for name in names}
-
-    def root(name):
-        while owner[name] != name:
-            name = owner[name]
-        return name
-
-    for first, second, ohms in branches:
-        if ohms < JOINED and root(first) != root(second):
-            owner[root(second)] = root(first)
+def joined_groups(names, matrix):
+    """The sets of two or more groups that branches under JOINED join, from the loop's reduced conductance
+    matrix, in the loop's order."""
+    _, labels = csgraph.connected_components(-matrix > 1 / JOINED, directed=False)
     clusters = {}
-    for name in names:
-        clusters.setdefault(root(name), []).append(name)
-    return list(clusters.values())
+    for name, label in zip(names, labels):
+        clusters.setdefault(label, []).append(name)
+    return [cluster for cluster in clusters.values() if len(cluster) > 1]
 
 
 def pooled(share, joined):
     """{group: weight} of a plate, with the weight on each set of joined groups divided among them by their
-    device terminals (evenly where they have none)."""
-    found = {}
+    device terminals. Only the port's group can have none, and a set holds at least one other."""
+    found = dict(share)
     for cluster in joined:
-        total = sum(share.get(group, 0.0) for group in cluster)
-        if total <= 0:
-            continue
+        total = sum(found.pop(group, 0.0) for group in cluster)
         count = sum(cluster.values())
         for group, terminals in cluster.items():
-            part = total * (terminals / count if count else 1 / len(cluster))
-            if part > 0:
-                found[group] = part
+            if total > 0 and terminals:
+                found[group] = total * terminals / count
     return found
 
 

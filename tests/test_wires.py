@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from notalo import kit, spice, wires, wiring
@@ -94,10 +95,11 @@ def test_joined_plates_share_their_capacitance_wherever_it_sits(core_text, tmp_p
     assert found[1] == pytest.approx(found[0])
 
 
-def test_joined_groups_without_terminals_share_evenly():
-    assert wires.pooled({"A": 0.2, "B": 0.6, "C": 0.2}, [{"A": 0, "B": 0}, {"C": 3}]) == \
-        pytest.approx({"A": 0.4, "B": 0.4, "C": 0.2})
-    assert wires.joined_groups(["A", "B", "C"], [("A", "C", 0.05), ("A", "B", 0.2)]) == [["A", "C"], ["B"]]
+def test_joined_groups_pool_their_share_by_device_terminals():
+    # A and C joined by 0.05 ohm, B 0.2 ohm from A: only A and C pool, and the port A has no terminal of its own
+    matrix = -np.array([[0, 5, 20], [5, 0, 0], [20, 0, 0]], dtype=float)
+    assert wires.joined_groups(["A", "B", "C"], matrix) == [["A", "C"]]
+    assert wires.pooled({"A": 0.2, "B": 0.6, "C": 0.2}, [{"A": 0, "C": 3}]) == pytest.approx({"B": 0.6, "C": 0.4})
 
 
 def test_generated_cell(generated):
